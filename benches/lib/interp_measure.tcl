@@ -1,0 +1,233 @@
+namespace eval interp {}
+
+# CODE MAPPING
+
+# Returns the 16 thermometer levels (therm0 first) and the two sign levels of a code.
+proc interp::code_lines {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+        error "code must be an integer from 0 to 63, got '$code'"
+    }
+    set quadrant [expr {$code / 16}]
+    set k [expr {$code % 16}]
+    set count [expr {($quadrant % 2) == 0 ? $k : 16 - $k}]
+    set sign0 [expr {($quadrant == 1 || $quadrant == 2) ? 1 : 0}]
+    set sign1 [expr {($quadrant >= 2) ? 1 : 0}]
+    set lines {}
+    for {set j 0} {$j < 16} {incr j} {
+        lappend lines [expr {$j < $count ? 1 : 0}]
+    }
+    return [list $lines $sign0 $sign1]
+}
+
+# WAVEFORM CHECKS
+
+proc interp::check_waveform {times values} {
+    if {[llength $times] != [llength $values]} {
+        error "waveform has [llength $times] times but [llength $values] values"
+    }
+    if {[llength $times] < 2} {
+        error "waveform has fewer than two samples"
+    }
+    set previous {}
+    foreach t $times v $values {
+        if {![string is double -strict $t] || ![string is double -strict $v]} {
+            error "waveform sample is not a number: '$t' '$v'"
+        }
+        if {$previous ne {} && $t <= $previous} {
+            error "waveform times do not increase at $t"
+        }
+        set previous $t
+    }
+}
+
+# EDGES
+
+# Times where the waveform crosses level in the given direction, by linear interpolation.
+proc interp::crossings {times values level {direction rise}} {
+    if {$direction ni {rise fall}} {
+        error "direction must be rise or fall, got '$direction'"
+    }
+    check_waveform $times $values
+    set edges {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {$direction eq "rise"} {
+            set hit [expr {$v0 < $level && $v1 >= $level}]
+        } else {
+            set hit [expr {$v0 > $level && $v1 <= $level}]
+        }
+        if {$hit} {
+            lappend edges [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $edges
+}
+
+# Linear interpolation of the waveform at time t.
+proc interp::sample_at {times values t} {
+    check_waveform $times $values
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "time $t is outside the waveform"
+    }
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set ta [lindex $times $low]
+    set tb [lindex $times $high]
+    set va [lindex $values $low]
+    set vb [lindex $values $high]
+    return [expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}]
+}
+
+# PHASE
+
+proc interp::wrap {value period} {
+    set wrapped [expr {fmod($value, $period)}]
+    if {$wrapped < 0} {
+        set wrapped [expr {$wrapped + $period}]
+    }
+    return $wrapped
+}
+
+# Mean phase of the edges inside [start, end) against reference edges at reference + n * period.
+proc interp::code_phase {edges reference period start end} {
+    if {$period <= 0} {
+        error "period must be positive"
+    }
+    set first {}
+    set sum 0.0
+    set count 0
+    foreach edge $edges {
+        if {$edge < $start || $edge >= $end} {
+            continue
+        }
+        set phase [wrap [expr {$edge - $reference}] $period]
+        # Unwrap against the first edge so that a phase near 0 and one near period average correctly.
+        if {$first eq {}} {
+            set first $phase
+        } else {
+            set phase [expr {$first + [signed_difference $phase $first $period]}]
+        }
+        set sum [expr {$sum + $phase}]
+        incr count
+    }
+    if {$count == 0} {
+        error "no edge between $start and $end"
+    }
+    return [wrap [expr {$sum / $count}] $period]
+}
+
+# Difference a - b folded into [-period/2, period/2).
+proc interp::signed_difference {a b period} {
+    set half [expr {$period / 2.0}]
+    return [expr {[wrap [expr {$a - $b + $half}] $period] - $half}]
+}
+
+# Steps between adjacent codes, the step from the last code back to the first included last.
+proc interp::steps {phases period} {
+    if {[llength $phases] < 2} {
+        error "need at least two phases"
+    }
+    foreach phase $phases {
+        if {![string is double -strict $phase]} {
+            error "phase is not a number: '$phase'"
+        }
+    }
+    set result {}
+    set count [llength $phases]
+    for {set n 0} {$n < $count} {incr n} {
+        set next [lindex $phases [expr {($n + 1) % $count}]]
+        lappend result [signed_difference $next [lindex $phases $n] $period]
+    }
+    set total [expr {[tcl::mathop::+ {*}$result]}]
+    if {abs($total - $period) > 1e-6 * $period} {
+        error "phases do not span one period (sum of steps $total)"
+    }
+    return $result
+}
+
+proc interp::largest {values} {
+    if {[llength $values] == 0} {
+        error "empty list"
+    }
+    return [tcl::mathfunc::max {*}$values]
+}
+
+proc interp::smallest {values} {
+    if {[llength $values] == 0} {
+        error "empty list"
+    }
+    return [tcl::mathfunc::min {*}$values]
+}
+
+# GLITCHES
+
+# Counts the edges missing, extra, or more than tolerance outside the span between the phases
+# before and after a code step, over the reference cycles whose expected edge falls in [start, end).
+proc interp::glitches {edges reference period start end before after tolerance} {
+    if {$end <= $start} {
+        error "empty glitch window"
+    }
+    set shift [signed_difference $after $before $period]
+    set low [expr {$shift < 0 ? $before + $shift : $before}]
+    set high [expr {$shift < 0 ? $before : $before + $shift}]
+    set centre [expr {($low + $high) / 2.0}]
+    set first [expr {int(ceil(($start - $reference - $centre) / $period))}]
+    set last [expr {int(ceil(($end - $reference - $centre) / $period)) - 1}]
+    if {$last < $first} {
+        error "glitch window holds no whole cycle"
+    }
+    set count 0
+    for {set n $first} {$n <= $last} {incr n} {
+        set middle [expr {$reference + $n * $period + $centre}]
+        set found {}
+        foreach edge $edges {
+            if {$edge >= $middle - $period / 2.0 && $edge < $middle + $period / 2.0} {
+                lappend found $edge
+            }
+        }
+        if {[llength $found] == 0} {
+            incr count
+            continue
+        }
+        incr count [expr {[llength $found] - 1}]
+        set placed 0
+        foreach edge $found {
+            set offset [expr {$edge - $reference - $n * $period}]
+            if {$offset >= $low - $tolerance && $offset <= $high + $tolerance} {
+                set placed 1
+            }
+        }
+        if {!$placed} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# TIME CONSTANT
+
+# First-order time constant that turns a square current of the given period and fully
+# switched swing into a node of the given peak amplitude: amplitude = swing * tanh(period / 4 tau).
+proc interp::square_tau {amplitude swing period} {
+    foreach value [list $amplitude $swing $period] {
+        if {![string is double -strict $value]} {
+            error "not a number: '$value'"
+        }
+    }
+    if {$amplitude <= 0 || $swing <= 0 || $amplitude >= $swing} {
+        error "amplitude $amplitude must lie between 0 and the swing $swing"
+    }
+    set ratio [expr {double($amplitude) / $swing}]
+    return [expr {$period / (2 * log((1 + $ratio) / (1 - $ratio)))}]
+}

@@ -1,0 +1,108 @@
+namespace eval spice {
+    variable folder ""
+    variable includes {}
+}
+
+# RUN ONE DECK
+# Writes NAME.sp in the run folder, runs ngspice in batch and returns the
+# log. Any sign of a failed run is an error, since ngspice can abort with
+# exit code 0.
+proc spice::run {name body} {
+    variable folder
+    write_deck $name $body
+    if {[catch {exec ngspice -b [file join $folder $name.sp] > [file join $folder $name.log] 2>@1} message]} {
+        error "ngspice failed on $name.sp: [lindex [split $message \n] 0]"
+    }
+    return [check_log $name]
+}
+
+proc spice::write_deck {name body} {
+    variable folder
+    variable includes
+    set handle [open [file join $folder $name.sp] w]
+    puts $handle "* $name"
+    puts $handle ".options klu"
+    foreach path $includes {
+        puts $handle ".include \"$path\""
+    }
+    puts $handle $body
+    puts $handle ".end"
+    close $handle
+}
+
+proc spice::check_log {name} {
+    variable folder
+    set log [file join $folder $name.log]
+    if {![file readable $log]} {
+        error "ngspice left no log for $name.sp"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    foreach pattern {
+        {(?m)^\s*(Error|ERROR|Fatal|FATAL)\b.*$}
+        {(?m)^.*[Ee]rror:.*$}
+        {(?m)^.*simulation\(s\) aborted.*$}
+        {(?m)^.*Timestep too small.*$}
+        {(?m)^.*no such vector.*$}
+        {(?m)^.*is not available or has zero length.*$}
+    } {
+        if {[regexp $pattern $text line]} {
+            error "ngspice reported '[string trim $line]' in $name.sp; see $log"
+        }
+    }
+    if {![regexp {Total analysis time|No. of Data Rows} $text]} {
+        error "ngspice ran no analysis in $name.sp; see $log"
+    }
+    return $text
+}
+
+# PIECEWISE-LINEAR BIT SOURCE
+# One value per slot starting at start, with the given edge time.
+proc spice::pwl_bits {bits start slot edge high} {
+    set points [list 0 [expr {[lindex $bits 0] ? $high : 0}]]
+    set last [lindex $bits 0]
+    set index 0
+    foreach bit $bits {
+        if {$bit != $last} {
+            set at [expr {$start + $index * $slot}]
+            lappend points [format %.4e $at] [expr {$last ? $high : 0}]
+            lappend points [format %.4e [expr {$at + $edge}]] [expr {$bit ? $high : 0}]
+            set last $bit
+        }
+        incr index
+    }
+    return "pwl([join $points { }])"
+}
+
+# PWL AT GIVEN CHANGE TIMES
+proc spice::pwl_steps {times values edge} {
+    set points [list 0 [lindex $values 0]]
+    set last [lindex $values 0]
+    foreach time $times value $values {
+        if {$value != $last} {
+            lappend points [format %.4e $time] $last [format %.4e [expr {$time + $edge}]] $value
+            set last $value
+        }
+    }
+    return "pwl([join $points { }])"
+}
+
+# RUN SEVERAL DECKS AT ONCE
+# One ngspice process, one thread each.
+proc spice::run_many {names bodies} {
+    variable folder
+    set commands {}
+    foreach name $names {
+        lappend commands "ngspice -b [file join $folder $name.sp] > [file join $folder $name.log] 2>&1 &"
+    }
+    foreach name $names body $bodies {
+        write_deck $name $body
+    }
+    if {[catch {exec sh -c "[join $commands { }] wait"} message]} {
+        error "ngspice failed: $message"
+    }
+    foreach name $names {
+        check_log $name
+    }
+}

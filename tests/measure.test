@@ -1,0 +1,183 @@
+package require tcltest
+namespace import ::tcltest::*
+set lib [file join [file dirname [file normalize [info script]]] .. benches lib]
+source [file join $lib wave.tcl]
+source [file join $lib prbs.tcl]
+source [file join $lib measure.tcl]
+
+# NRZ WITH LINEAR EDGES
+# Each bit starts at n*ui + shift(n), where shift alternates +jitter and
+# -jitter on successive transitions; levels low and high.
+proc nrz {bits ui rise low high jitter step} {
+    set times {}
+    set values {}
+    set edges {}
+    set last [lindex $bits 0]
+    set sign 1
+    for {set n 1} {$n < [llength $bits]} {incr n} {
+        set bit [lindex $bits $n]
+        if {$bit != $last} {
+            lappend edges [list [expr {$n * $ui + $sign * $jitter}] $bit]
+            set sign [expr {-$sign}]
+        }
+        set last $bit
+    }
+    set end [expr {[llength $bits] * $ui}]
+    set level [expr {[lindex $bits 0] ? $high : $low}]
+    set index 0
+    for {set time 0.0} {$time < $end} {set time [expr {$time + $step}]} {
+        set value [expr {[lindex $bits 0] ? $high : $low}]
+        foreach edge $edges {
+            lassign $edge at bit
+            set from [expr {$bit ? $low : $high}]
+            set to [expr {$bit ? $high : $low}]
+            if {$time >= $at + $rise} {
+                set value $to
+            } elseif {$time > $at} {
+                set value [expr {$from + ($to - $from) * ($time - $at) / $rise}]
+            } else {
+                break
+            }
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+set ui 62.5e-12
+set pattern [prbs::sequence 7 300]
+
+test compare-1 {finds the offset with no errors} {
+    measure::compare_bits $pattern [lrange $pattern 37 136]
+} {offset 37 errors 0 bits 100}
+
+test compare-2 {counts flipped bits at the right offset} {
+    set received [lrange $pattern 5 104]
+    lset received 0 [expr {1 - [lindex $received 0]}]
+    lset received 99 [expr {1 - [lindex $received 99]}]
+    measure::compare_bits $pattern $received
+} {offset 5 errors 2 bits 100}
+
+test compare-3 {a match at the last offset is found} {
+    set received [lrange $pattern 200 299]
+    dict get [measure::compare_bits [lrange $pattern 0 299] $received] offset
+} 73
+
+test compare-4 {inverted data reads as all errors at best} {
+    set received {}
+    foreach bit [lrange $pattern 0 126] { lappend received [expr {1 - $bit}] }
+    expr {[dict get [measure::compare_bits [lrange $pattern 0 126] $received] errors] == 127}
+} 1
+
+test compare-5 {a garbled bit fails} -body {
+    measure::compare_bits $pattern {0 1 x 1}
+} -returnCodes error -match glob -result {*not a bit*}
+
+test compare-6 {nothing received fails} -body {
+    measure::compare_bits $pattern {}
+} -returnCodes error -match glob -result {*empty*}
+
+test compare-7 {more received than sent fails} -body {
+    measure::compare_bits {0 1 1} {0 1 1 0}
+} -returnCodes error -match glob -result {*only 3 sent*}
+
+test eye-1 {clean NRZ: height is the swing, width nearly one UI} {
+    lassign [nrz [lrange $pattern 0 79] $ui 10e-12 0.1 0.6 0 0.5e-12] times values
+    set eye [measure::eye $times $values $ui 0.35 $pattern]
+    list [format %.3f [dict get $eye height]] [expr {[dict get $eye width] >= 62.0/64}]
+} {0.500 1}
+
+test eye-2 {5 ps of alternating jitter closes 10 ps of width} {
+    lassign [nrz [lrange $pattern 0 79] $ui 10e-12 0.1 0.6 5e-12 0.5e-12] times values
+    set eye [measure::eye $times $values $ui 0.35 $pattern]
+    set width [dict get $eye width]
+    expr {abs($width - 52.5 / 62.5) <= 1.5 / 64}
+} 1
+
+test eye-3 {a low reference opens late on rising and early on falling edges} {
+    lassign [nrz [lrange $pattern 0 79] $ui 10e-12 0.1 0.6 0 0.5e-12] times values
+    set width [dict get [measure::eye $times $values $ui 0.2 $pattern] width]
+    expr {abs($width - (62.5 - 6.0) / 62.5) <= 1.5 / 64}
+} 1
+
+# Moves every sample of bit n to level.
+proc bend {times values ui n level} {
+    set from [expr {$n * $ui}]
+    set to [expr {($n + 1) * $ui + 2e-12}]
+    set index 0
+    foreach time $times {
+        if {$time >= $from && $time < $to} { lset values $index $level }
+        incr index
+    }
+    return $values
+}
+
+# First and last bits of a value inside the compared span.
+proc pick {bits value} {
+    set first [lsearch -exact -start 3 $bits $value]
+    set last [lindex [lsearch -exact -all [lrange $bits 0 end-6] $value] end]
+    list $first $last
+}
+
+test eye-4 {the worst one sets the height, first or last} {
+    set bits [lrange $pattern 0 79]
+    lassign [nrz $bits $ui 10e-12 0.1 0.6 0 0.5e-12] times values
+    set heights {}
+    foreach n [pick $bits 1] {
+        set bent [bend $times $values $ui $n 0.5]
+        lappend heights [format %.3f [dict get [measure::eye $times $bent $ui 0.35 $pattern] height]]
+    }
+    set heights
+} {0.400 0.400}
+
+test eye-5 {the worst zero sets the height, first or last} {
+    set bits [lrange $pattern 0 79]
+    lassign [nrz $bits $ui 10e-12 0.1 0.6 0 0.5e-12] times values
+    set heights {}
+    foreach n [pick $bits 0] {
+        set bent [bend $times $values $ui $n 0.25]
+        lappend heights [format %.3f [dict get [measure::eye $times $bent $ui 0.35 $pattern] height]]
+    }
+    set heights
+} {0.350 0.350}
+
+test eye-6 {a closed eye reads as closed} {
+    set times {}
+    set values {}
+    for {set k 0} {$k < 4000} {incr k} {
+        lappend times [expr {$k * 0.5e-12}]
+        lappend values [expr {0.35 + 0.2 * sin($k * 0.0123)}]
+    }
+    dict get [measure::eye $times $values $ui 0.35 $pattern] open
+} 0
+
+test eye-7 {too short a record fails} -body {
+    measure::eye {0 1e-12} {0 1} $ui 0.35 $pattern
+} -returnCodes error -match glob -result {*fewer than 8 UI*}
+
+test run-1 {longest run wraps round the end} {
+    measure::longest_run {1 1 0 0 1 1 1}
+} {4 5}
+
+test run-2 {longest run without wrap} {
+    measure::longest_run {1 1 0 0 1 1 1} 0
+} {4 3}
+
+test energy-1 {1 mA from 0.7 V at 16 Gb/s} {
+    set times {0 1e-9 2e-9}
+    set current {-1e-3 -1e-3 -1e-3}
+    format %.5f [measure::energy_pj_bit $times $current 0.7 0 2e-9 16e9]
+} 0.04375
+
+test energy-2 {a ramp averages to its middle} {
+    set times {0 1e-9 2e-9}
+    set current {0 -1e-3 -2e-3}
+    format %.5f [measure::energy_pj_bit $times $current 0.7 0 2e-9 16e9]
+} 0.04375
+
+test energy-3 {a window outside the record fails} -body {
+    measure::energy_pj_bit {0 1e-9} {0 0} 0.7 0 2e-9 16e9
+} -returnCodes error -match glob -result {*outside the record*}
+
+cleanupTests
