@@ -311,7 +311,16 @@ puts [format "swing_mv = %.1f" [expr {1000 * [interp::smallest $swing]}]]
 set start [expr {[lindex $effective 0] + $settle}]
 set end [lindex $effective 64]
 set drops [lmap p [window sum_d $start $end] m [window sum_db $start $end] {expr {2 * $vdd - $p - $m}}]
-puts [format "swing_dc_mv = %.1f" [expr {1000 * [tcl::mathop::+ {*}$drops] / [llength $drops]}]]
+set full_swing [expr {[tcl::mathop::+ {*}$drops] / [llength $drops]}]
+puts [format "swing_dc_mv = %.1f" [expr {1000 * $full_swing}]]
+
+# At code 0 only the I pair switches, so the summing node sees a square current and its
+# amplitude against the fully switched swing gives the node's time constant.
+set start [expr {[lindex $effective 0] + $settle}]
+set end [lindex $effective 1]
+set sum_difference [lmap p [window sum_d $start $end] m [window sum_db $start $end] {expr {$p - $m}}]
+set amplitude [expr {([interp::largest $sum_difference] - [interp::smallest $sum_difference]) / 2}]
+puts [format "tau_ps = %.1f" [interp::square_tau $amplitude $full_swing $period]]
 
 # CLOCK BUFFER
 
@@ -332,16 +341,8 @@ if {[llength $low_edges] < 1 || [llength $high_edges] < 1} {
     fail "no full clkd0 rising edge at code 0"
 }
 puts [format "clkd0_rise_ps = %.1f" [expr {[lindex $high_edges 0] - [lindex $low_edges 0]}]]
-set quarter [interp::signed_difference [interp::code_phase $e_rises $reference $period $start $end] [lindex $phases 0] $period]
-puts [format "e_lag_ps = %.2f" $quarter]
-
-# At code 0 only the I pair switches, so the summing node sees a square current and its
-# amplitude against the fully switched swing gives the node's time constant.
-set start [expr {[lindex $effective 0] + $settle}]
-set end [lindex $effective 1]
-set sum_difference [lmap p [window sum_d $start $end] m [window sum_db $start $end] {expr {$p - $m}}]
-set amplitude [expr {([interp::largest $sum_difference] - [interp::smallest $sum_difference]) / 2}]
-puts [format "tau_ps = %.1f" [interp::square_tau $amplitude [expr {[tcl::mathop::+ {*}$drops] / [llength $drops]}] $period]]
+set lag [interp::signed_difference [interp::code_phase $e_rises $reference $period $start $end] [lindex $phases 0] $period]
+puts [format "e_lag_ps = %.2f" $lag]
 
 # ENERGY
 
@@ -350,4 +351,4 @@ if {![string is double -strict $supply]} {
 }
 puts [format "power_mw = %.3f" [expr {-$supply * $vdd * 1e3}]]
 puts [format "energy_pj_bit = %.4f" [expr {-$supply * $vdd / 16e9 * 1e12}]]
-puts [format "cpu_s = %.1f" [expr {$probe_seconds + $seconds}]]
+puts [format "sim_s = %.1f" [expr {$probe_seconds + $seconds}]]

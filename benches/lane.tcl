@@ -147,7 +147,7 @@ proc data_path {} {
         [word_sources [list $constant] {0}] \
         [static_line aggr1 aggr1 0] [static_line aggr3 aggr3 0] [static_line cal cal 0] \
         "v_rstrx rst_rx_src 0 pwl(0 {vdd} 1.2n {vdd} 1.21n 0)\nr_rstrx rst_rx_src rst_rx 1k" \
-        [lane_instance] ".tran 5p 3n uic" \
+        [lane_instance] ".tran 2p 3n uic" \
         [save_lines datapath.txt {v(ck2tx) v(ck2) v(xlane.xtx.ser) v(xlane.xrx.sin) v(vref)}]] \n]
     spice::run datapath $body
     set data [wave::read [file join $folder datapath.txt]]
@@ -178,6 +178,8 @@ proc data_path {} {
 # code moves half-way between edges, as the logic would move it. The word
 # clock follows the interpolator by about one step a code, so its edges are
 # predicted from the code-0 run; a change found near an edge fails the bench.
+# The pad sits 60 mV above vref, because a slicer whose input rests exactly
+# on its reference resolves slowly and costs the simulator many steps.
 set sweepStart 1.8e-9
 set sweepStep 500e-12
 set codeStep [expr {125e-12 / 64}]
@@ -210,12 +212,12 @@ proc sweep_deck {codes firstWord} {
     set body [join [list [supplies] \
         [clock_source cki cki $::clockStart] [clock_source ckq ckq [expr {$::clockStart + $::period / 4}]] \
         "v_vref vref_src 0 {vdd/2}\nr_vref vref_src vref 1k\nc_vref vref 0 {1p*cscale}" \
-        "v_pad pad_src 0 {vdd/2}\nr_pad pad_src pad 45" [static_line cal cal 1] \
+        "v_pad pad_src 0 {vdd/2+0.06}\nr_pad pad_src pad 45" [static_line cal cal 0] \
         "v_rstrx rst_rx_src 0 pwl(0 {vdd} 1.2n {vdd} 1.21n 0)\nr_rstrx rst_rx_src rst_rx 1k" \
         [join $lines \n] \
         "xck [join $ports { }] ck2 clkd0 clke0 clkd1 clke1 vdd_ckdrv vdd_ckrx vdd_pi vdd_ckbuf 0 ckpath" \
         "xrx [join $rxports { }] ck2 vdd_rx 0 rx" \
-        ".tran 5p [format %.4e $stop] uic"] \n]
+        ".tran 2p [format %.4e $stop] uic"] \n]
     return [list $body [lrange $changes 1 end]]
 }
 
@@ -303,7 +305,7 @@ proc whole_lane {code launch} {
         [aggressor_sources [expr {$launch + 20e-12}] [expr {int($stop / $ui) + 4}]] \
         [static_line cal cal 0] \
         "v_rstrx rst_rx_src 0 pwl(0 {vdd} 1.2n {vdd} 1.21n 0)\nr_rstrx rst_rx_src rst_rx 1k" \
-        [lane_instance] ".tran 5p [format %.4e $stop] uic" \
+        [lane_instance] ".tran 2p [format %.4e $stop] uic" \
         [save_lines lane.txt $vectors]] \n]
     spice::run lane $body
     return [list $bits [wave::read [file join $folder lane.txt]]]

@@ -102,14 +102,6 @@ test crossings-6 {an empty waveform is refused} -body {
     interp::crossings {} {} 0.5
 } -returnCodes error -match glob -result {waveform has fewer than two samples}
 
-test sample_at-1 {interpolates between samples} {
-    interp::sample_at {0 10 20} {0.0 1.0 3.0} 15
-} 2.0
-
-test sample_at-2 {outside the waveform is refused} -body {
-    interp::sample_at {0 10 20} {0.0 1.0 3.0} 25
-} -returnCodes error -match glob -result {time 25 is outside*}
-
 # PHASE
 
 test code_phase-1 {mean phase of edges against the reference} {

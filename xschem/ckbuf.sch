@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 320 -380 0 0 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 320 -320 0 0 {name=l7 lab=amp[3:0]}
 C {devices/lab_pin.sym} 320 -350 0 0 {name=l8 lab=vdd}
 C {devices/nmos4.sym} 100 -200 0 0 {name=N1[3:0] model=nmos_lvt w=0 l=20n m=1 extra="nfin=4"}
-T {lvt pair keeps gain with the input common mode near vdd - 0.25 V} 60 -270 0 0 0.2 0.2 {}
+T {lvt pair keeps gain with the input common mode near vdd - 0.2 V} 60 -270 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 80 -200 0 0 {name=l9 lab=ckeb,ckdb,cke,ckd}
 C {devices/lab_pin.sym} 120 -230 0 0 {name=l10 lab=mirror[3:0]}
 C {devices/lab_pin.sym} 120 -170 0 0 {name=l11 lab=tail[3:0]}
@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 320 -230 0 0 {name=l14 lab=amp[3:0]}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l15 lab=tail[3:0]}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=l16 lab=vss}
 C {devices/nmos4.sym} 200 -80 0 0 {name=N5[3:0] model=nmos_rvt w=0 l=20n m=1 extra="nfin=4"}
-T {gate at vdd, about 80 uA at tt; no bias port on this cell} 160 -30 0 0 0.2 0.2 {}
+T {gate at vdd, since the cell has no bias port} 160 -30 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 180 -80 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 220 -110 0 0 {name=l18 lab=tail[3:0]}
 C {devices/lab_pin.sym} 220 -50 0 0 {name=l19 lab=vss}

@@ -41,7 +41,7 @@ C {devices/opin.sym} 0 -540 0 0 {name=p34 lab=ck2}
 C {devices/iopin.sym} -400 -600 0 0 {name=p35 lab=vdd}
 C {devices/iopin.sym} -400 -570 0 0 {name=p36 lab=vss}
 T {D0 STREAM} 100 -200 0 0 0.3 0.3 {}
-T {d0 and the votes of path 1 are launched on ckd edges, so a latch open while ckd is low hands them to the ckdb shift register half a cycle later. A ckd flop would leave too little time at ss.} 100 -160 0 0 0.2 0.2 {}
+T {d0 and the votes of path 1 are sampled on the ckd rising edge by a latch that is open while ckd is low, which hands them to the ckdb shift register half a cycle later. A ckd flop there would leave negative slack at ss.} 100 -160 0 0 0.2 0.2 {}
 C {kit/DLLx1_ASAP7_75t_R.sym} 200 0 0 0 {name=x10}
 C {devices/lab_pin.sym} 200 -60 0 0 {name=l100 lab=vss}
 C {devices/lab_pin.sym} 200 60 0 0 {name=l101 lab=vdd}
@@ -549,38 +549,39 @@ C {devices/lab_pin.sym} 1920 2410 0 0 {name=l733 lab=count_y_next}
 C {devices/lab_pin.sym} 1920 2470 0 0 {name=l734 lab=vss}
 C {devices/lab_pin.sym} 1920 2440 0 0 {name=l735 lab=vss}
 T {WORD CLOCK DRIVER} 2200 2240 0 0 0.3 0.3 {}
-C {devices/pmos4.sym} 2200 2340 0 0 {name=N74 model=pmos_rvt w=0 l=20n m=1 extra="nfin=2"}
+T {The output register samples the ckdb shift register on this clock. With 14 fins the edge took 55 ps at tt and the register caught bits as they shifted, so keep it sharp and early.} 2200 2200 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 2200 2340 0 0 {name=N74 model=pmos_lvt w=0 l=20n m=1 extra="nfin=4"}
 T {light load on the counter flop} 2240 2320 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2180 2340 0 0 {name=l736 lab=count_y_n}
 C {devices/lab_pin.sym} 2220 2310 0 0 {name=l737 lab=vdd}
 C {devices/lab_pin.sym} 2220 2370 0 0 {name=l738 lab=ck2_drive1}
 C {devices/lab_pin.sym} 2220 2340 0 0 {name=l739 lab=vdd}
-C {devices/nmos4.sym} 2200 2460 0 0 {name=N75 model=nmos_rvt w=0 l=20n m=1 extra="nfin=2"}
+C {devices/nmos4.sym} 2200 2460 0 0 {name=N75 model=nmos_lvt w=0 l=20n m=1 extra="nfin=4"}
 T {light load on the counter flop} 2240 2480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2180 2460 0 0 {name=l740 lab=count_y_n}
 C {devices/lab_pin.sym} 2220 2430 0 0 {name=l741 lab=ck2_drive1}
 C {devices/lab_pin.sym} 2220 2490 0 0 {name=l742 lab=vss}
 C {devices/lab_pin.sym} 2220 2460 0 0 {name=l743 lab=vss}
-C {devices/pmos4.sym} 2400 2340 0 0 {name=N76 model=pmos_rvt w=0 l=20n m=1 extra="nfin=5"}
-T {taper of about three} 2440 2320 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 2400 2340 0 0 {name=N76 model=pmos_lvt w=0 l=20n m=1 extra="nfin=16"}
+T {taper of four} 2440 2320 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2380 2340 0 0 {name=l744 lab=ck2_drive1}
 C {devices/lab_pin.sym} 2420 2310 0 0 {name=l745 lab=vdd}
 C {devices/lab_pin.sym} 2420 2370 0 0 {name=l746 lab=ck2_drive2}
 C {devices/lab_pin.sym} 2420 2340 0 0 {name=l747 lab=vdd}
-C {devices/nmos4.sym} 2400 2460 0 0 {name=N77 model=nmos_rvt w=0 l=20n m=1 extra="nfin=5"}
-T {taper of about three} 2440 2480 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 2400 2460 0 0 {name=N77 model=nmos_lvt w=0 l=20n m=1 extra="nfin=16"}
+T {taper of four} 2440 2480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2380 2460 0 0 {name=l748 lab=ck2_drive1}
 C {devices/lab_pin.sym} 2420 2430 0 0 {name=l749 lab=ck2_drive2}
 C {devices/lab_pin.sym} 2420 2490 0 0 {name=l750 lab=vss}
 C {devices/lab_pin.sym} 2420 2460 0 0 {name=l751 lab=vss}
-C {devices/pmos4.sym} 2600 2340 0 0 {name=N78 model=pmos_rvt w=0 l=20n m=1 extra="nfin=14"}
-T {24 output flops and the interpolator retiming, about 40 fF} 2640 2320 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 2600 2340 0 0 {name=N78 model=pmos_lvt w=0 l=20n m=1 extra="nfin=64"}
+T {about 45 fF of flop clocks; a sharp edge keeps the output register clear of the shift register} 2640 2320 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2580 2340 0 0 {name=l752 lab=ck2_drive2}
 C {devices/lab_pin.sym} 2620 2310 0 0 {name=l753 lab=vdd}
 C {devices/lab_pin.sym} 2620 2370 0 0 {name=l754 lab=ck2}
 C {devices/lab_pin.sym} 2620 2340 0 0 {name=l755 lab=vdd}
-C {devices/nmos4.sym} 2600 2460 0 0 {name=N79 model=nmos_rvt w=0 l=20n m=1 extra="nfin=14"}
-T {24 output flops and the interpolator retiming, about 40 fF} 2640 2480 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 2600 2460 0 0 {name=N79 model=nmos_lvt w=0 l=20n m=1 extra="nfin=64"}
+T {about 45 fF of flop clocks; a sharp edge keeps the output register clear of the shift register} 2640 2480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2580 2460 0 0 {name=l756 lab=ck2_drive2}
 C {devices/lab_pin.sym} 2620 2430 0 0 {name=l757 lab=ck2}
 C {devices/lab_pin.sym} 2620 2490 0 0 {name=l758 lab=vss}

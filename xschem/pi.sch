@@ -255,7 +255,7 @@ C {devices/lab_pin.sym} 1520 -630 0 0 {name=l129 lab=ib,i,q,qb}
 C {devices/lab_pin.sym} 1520 -600 0 0 {name=l130 lab=vdd}
 T {SUMMING LOADS} 0 -460 0 0 0.4 0.4 {}
 C {devices/res.sym} 100 -350 0 0 {name=R1 value=\{950*rscale\} m=1}
-T {about 0.38 V fully switched swing at tt} 140 -370 0 0 0.2 0.2 {}
+T {0.41 V fully switched swing at tt} 140 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 100 -380 0 0 {name=l131 lab=vdd}
 C {devices/lab_pin.sym} 100 -320 0 0 {name=l132 lab=sum_d}
 C {devices/res.sym} 300 -350 0 0 {name=R2 value=\{950*rscale\} m=1}
@@ -352,3 +352,33 @@ C {devices/lab_pin.sym} 1400 -20 0 0 {name=l204 lab=vss}
 C {devices/capa.sym} 1500 -50 0 0 {name=C23[17:0] value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 1500 -80 0 0 {name=l205 lab=slave_down[17:0]}
 C {devices/lab_pin.sym} 1500 -20 0 0 {name=l206 lab=vss}
+C {devices/pmos4.sym} 1600 -1450 0 0 {name=N37[17:0] model=pmos_rvt w=0 l=20n m=1 extra="nfin=1"}
+T {keeper, holds the code while ck2 is low, so the mixers see a valid code before the word clock starts} 1560 -1520 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1580 -1450 0 0 {name=l207 lab=sign1_held_bar,sign0_held_bar,therm_held_bar[15:0]}
+C {devices/lab_pin.sym} 1620 -1480 0 0 {name=l208 lab=vdd}
+C {devices/lab_pin.sym} 1620 -1420 0 0 {name=l209 lab=keep_up[17:0]}
+C {devices/lab_pin.sym} 1620 -1450 0 0 {name=l210 lab=vdd}
+C {devices/pmos4.sym} 1600 -1350 0 0 {name=N38[17:0] model=pmos_rvt w=0 l=20n m=1 extra="nfin=1"}
+T {keeper on while ck2 is low} 1560 -1300 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1580 -1350 0 0 {name=l211 lab=retime}
+C {devices/lab_pin.sym} 1620 -1380 0 0 {name=l212 lab=keep_up[17:0]}
+C {devices/lab_pin.sym} 1620 -1320 0 0 {name=l213 lab=sign1_held,sign0_held,therm_held[15:0]}
+C {devices/lab_pin.sym} 1620 -1350 0 0 {name=l214 lab=vdd}
+C {devices/nmos4.sym} 1800 -1450 0 0 {name=N39[17:0] model=nmos_rvt w=0 l=20n m=1 extra="nfin=1"}
+T {keeper on while ck2 is low} 1760 -1500 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1780 -1450 0 0 {name=l215 lab=ck2_bar}
+C {devices/lab_pin.sym} 1820 -1480 0 0 {name=l216 lab=sign1_held,sign0_held,therm_held[15:0]}
+C {devices/lab_pin.sym} 1820 -1420 0 0 {name=l217 lab=keep_down[17:0]}
+C {devices/lab_pin.sym} 1820 -1450 0 0 {name=l218 lab=vss}
+C {devices/nmos4.sym} 1800 -1350 0 0 {name=N40[17:0] model=nmos_rvt w=0 l=20n m=1 extra="nfin=1"}
+T {keeper input} 1760 -1300 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1780 -1350 0 0 {name=l219 lab=sign1_held_bar,sign0_held_bar,therm_held_bar[15:0]}
+C {devices/lab_pin.sym} 1820 -1380 0 0 {name=l220 lab=keep_down[17:0]}
+C {devices/lab_pin.sym} 1820 -1320 0 0 {name=l221 lab=vss}
+C {devices/lab_pin.sym} 1820 -1350 0 0 {name=l222 lab=vss}
+C {devices/capa.sym} 1600 -50 0 0 {name=C24[17:0] value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 1600 -80 0 0 {name=l223 lab=keep_up[17:0]}
+C {devices/lab_pin.sym} 1600 -20 0 0 {name=l224 lab=vss}
+C {devices/capa.sym} 1700 -50 0 0 {name=C25[17:0] value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 1700 -80 0 0 {name=l225 lab=keep_down[17:0]}
+C {devices/lab_pin.sym} 1700 -20 0 0 {name=l226 lab=vss}

@@ -8,7 +8,7 @@ C {devices/opin.sym} 300 -100 0 0 {name=p1 lab=vbn}
 C {devices/iopin.sym} 0 -300 0 0 {name=p2 lab=vdd}
 C {devices/iopin.sym} 0 -250 0 0 {name=p3 lab=vss}
 C {devices/res.sym} 120 -170 0 0 {name=R1 value=\{4k*rscale\} m=1}
-T {about 60 uA at tt; tracks the load resistors, so the swing does not follow rscale} 150 -190 0 0 0.2 0.2 {}
+T {tracks the load resistors, so the swing does not follow rscale} 150 -190 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 -200 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 120 -140 0 0 {name=l2 lab=vbn}
 C {devices/nmos4.sym} 100 -50 0 0 {name=N1 model=nmos_rvt w=0 l=20n m=1 extra="nfin=8"}

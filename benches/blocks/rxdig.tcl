@@ -23,7 +23,7 @@ set inverterDelay 4.0
 
 # RESET RELEASES
 # Each segment holds reset for five ckd cycles and then runs. The first
-# segment is the long one; the release offsets walk across one ckd period,
+# segment is the long one. The release offsets walk across one ckd period,
 # both edges included.
 set releaseOffsets {60 0 30 90 115}
 set segmentLengths {5000 2250 2250 2250 2250}
@@ -91,8 +91,8 @@ foreach stream $streams {
     }
     append sources "v$stream ${stream}_source 0 pwl(\n[pwl $times $values])\n"
     append sources "r$stream ${stream}_source ${stream}_drive 100\n"
-    append sources "N${stream}p $stream ${stream}_drive vdd vdd pmos_rvt l=20n nfin=2\n"
-    append sources "N${stream}n $stream ${stream}_drive 0 0 nmos_rvt l=20n nfin=2\n"
+    append sources "N${stream}p $stream ${stream}_drive vdd vdd pmos_rvt l=20n nfin=4\n"
+    append sources "N${stream}n $stream ${stream}_drive 0 0 nmos_rvt l=20n nfin=4\n"
 }
 
 # RESET
@@ -144,11 +144,13 @@ xdeser4 d0 late0 early0 d1 late1 early1 ckd ckdb rst [join $outputs { }] ck2 vdd
 * next stages: a logic flop input and wire on each output, the interpolator
 * code retiming and the logic on the word clock
 ${loads}cck2 ck2 0 20f
+* KLU makes the run three times faster. With steps up to 5 ps the kit
+* flip-flops failed to converge at tt, so the step is held to 2.5 ps.
 .options klu
 .control
 set num_threads=1
 save $probes
-tran 5p [format %.0f $stop]p uic
+tran 5p [format %.0f $stop]p 0 2.5p uic
 linearize $probes
 set wr_singlescale
 set wr_vecnames
@@ -266,8 +268,8 @@ for {set s 0} {$s < $segments} {incr s} {
         foreach i {12 13 14 15 20 21 22 23} { incr earlyVotes [lindex $w $i] }
         incr k
     }
-    # bits from the release to the first bit of the first word, in ckd cycles
-    puts [format "frame_%d = %d" $s [expr {$best - int(ceil(($release - $start) / $period))}]]
+    # word boundary against the first ckd edge after the release, in ckd cycles
+    puts [format "frame_%d = %d" $s [expr {($best - int(ceil(($release - $start) / $period))) % 4}]]
     puts [format "release_%d_ps = %.1f" $s [expr {fmod($release - $start, $period)}]]
 
     # output delay after the word clock

@@ -116,12 +116,13 @@ proc testbench {code sin_source {others 1}} {
     return $body
 }
 
-# Piecewise-linear sin with one level a cycle, changed early in the low phase.
+# Piecewise-linear sin with one level a cycle, changed early in the low phase. It starts
+# at vref because at ff, code 63 and sin near ground the operating point failed once to
+# converge, and any small change of the deck made it converge again.
 proc level_source {levels} {
     global period
-    set first [lindex $levels 0]
-    set points "0 {vdd/2+$first}"
-    set previous $first
+    set points "0 {vdd/2}"
+    set previous 0
     set k 0
     foreach level $levels {
         append points " [expr {$k * $period + 5e-12}] {vdd/2+$previous} [expr {$k * $period + 15e-12}] {vdd/2+$level}"

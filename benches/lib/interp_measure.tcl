@@ -66,29 +66,6 @@ proc interp::crossings {times values level {direction rise}} {
     return $edges
 }
 
-# Linear interpolation of the waveform at time t.
-proc interp::sample_at {times values t} {
-    check_waveform $times $values
-    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
-        error "time $t is outside the waveform"
-    }
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $t} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set ta [lindex $times $low]
-    set tb [lindex $times $high]
-    set va [lindex $values $low]
-    set vb [lindex $values $high]
-    return [expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}]
-}
-
 # PHASE
 
 proc interp::wrap {value period} {
