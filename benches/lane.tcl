@@ -132,6 +132,47 @@ proc driver_impedance {} {
     return $results
 }
 
+# SLICER SAMPLING INSTANT
+# The time after the clock's mid-rail crossing at which a 100 mV step on sin
+# stops reaching the decision, found by bisection for a rising and a falling
+# step; their mean is added to each slicer clock edge.
+proc sampling_offset {} {
+    global vdd folder
+    set clock 100e-12
+    set results {}
+    foreach {name low high} {rise -0.05 0.05 fall 0.05 -0.05} {
+        set early -30e-12
+        set late 40e-12
+        for {set step 0} {$step < 9} {incr step} {
+            set middle [expr {($early + $late) / 2}]
+            set at [expr {$clock + 5e-12 + $middle}]
+            set body "v_supply vdd_rx 0 {vdd}
+v_ref vref 0 {vdd/2}
+v_in sin_src 0 pwl(0 {vdd/2+$low} [format %.4e [expr {$at - 2.5e-12}]] {vdd/2+$low} [format %.4e [expr {$at + 2.5e-12}]] {vdd/2+$high})
+r_in sin_src sin 50
+v_ck ck_src 0 pulse(0 {vdd} [format %.4e $clock] 10p 10p 52.5p 125p)
+r_ck ck_src ck 100
+xs sin vref ck vdd_rx 0 0 0 0 0 q qb vdd_rx 0 slicer
+c_q q 0 3f
+c_qb qb 0 3f
+.tran 1p 180p uic
+.control
+run
+meas tran decision find v(q) at=175p
+.endc"
+            set log [spice::run aperture_$name $body]
+            if {![regexp {decision\s*=\s*(\S+)} $log -> level]} {
+                error "no decision in aperture_$name.log"
+            }
+            # a step that arrived in time decides for its new level
+            set reached [expr {($level > $vdd / 2) == ($high > 0)}]
+            if {$reached} { set early $middle } else { set late $middle }
+        }
+        lappend results [expr {($early + $late) / 2}]
+    }
+    return [expr {([lindex $results 0] + [lindex $results 1]) / 2}]
+}
+
 proc after_time {times start} {
     return [lmap time $times { expr {$time > $start ? $time : [continue]} }]
 }
@@ -179,7 +220,9 @@ proc data_path {} {
 # clock follows the interpolator by about one step a code, so its edges are
 # predicted from the code-0 run; a change found near an edge fails the bench.
 # The pad sits 60 mV above vref, because a slicer whose input rests exactly
-# on its reference resolves slowly and costs the simulator many steps.
+# on its reference resolves slowly and costs the simulator many steps. Edge
+# times are set by the step control rather than by reltol, so the sweep runs
+# at a looser reltol to save time.
 set sweepStart 1.8e-9
 set sweepStep 500e-12
 set codeStep [expr {125e-12 / 64}]
@@ -208,7 +251,7 @@ proc sweep_deck {codes firstWord} {
     set ports [concat cki ckq $names sign0 sign1]
     set rxports {pad vref cal clkd0 clke0 clkd1 clke1 rst_rx}
     for {set n 0} {$n < 24} {incr n} { lappend rxports out$n }
-    set stop [expr {[lindex $changes end] + $sweepStep + 150e-12}]
+    set stop [expr {[lindex $changes end] + $sweepStep + 300e-12}]
     set body [join [list [supplies] \
         [clock_source cki cki $::clockStart] [clock_source ckq ckq [expr {$::clockStart + $::period / 4}]] \
         "v_vref vref_src 0 {vdd/2}\nr_vref vref_src vref 1k\nc_vref vref 0 {1p*cscale}" \
@@ -217,12 +260,12 @@ proc sweep_deck {codes firstWord} {
         [join $lines \n] \
         "xck [join $ports { }] ck2 clkd0 clke0 clkd1 clke1 vdd_ckdrv vdd_ckrx vdd_pi vdd_ckbuf 0 ckpath" \
         "xrx [join $rxports { }] ck2 vdd_rx 0 rx" \
-        ".tran 2p [format %.4e $stop] uic"] \n]
+        ".options reltol=3e-3" ".tran 2p [format %.4e $stop] uic"] \n]
     return [list $body [lrange $changes 1 end]]
 }
 
 proc clock_sweep {firstWord} {
-    global folder vdd
+    global folder vdd sweepStep
     set names {}
     set bodies {}
     set moves {}
@@ -260,10 +303,10 @@ proc clock_sweep {firstWord} {
         foreach change $starts next [concat $changes [expr {[lindex $changes end] + 500e-12}]] {
             set code [expr {16 * $chunk + $index}]
             set from [lindex [after_time $words $change] 0]
-            set to [lindex [after_time $words $next] 0]
-            if {$from eq "" || $to eq ""} {
-                error "$name: no word clock edges round code $code"
+            if {$from eq ""} {
+                error "$name: no word clock edge after the change to code $code"
             }
+            set to [expr {min($from + $sweepStep - 20e-12, [lindex $times end])}]
             set row [list $code]
             foreach clock {clkd0 clke0 clkd1 clke1} {
                 set inside [lmap time [dict get $edges $clock] { expr {$time > $from + 200e-12 && $time < $to ? $time : [continue]} }]
@@ -281,13 +324,16 @@ proc clock_sweep {firstWord} {
 }
 
 # THE WHOLE LANE
-set skipWords 5
+# Words are read from one nanosecond after the first word clock edge, by
+# when the deserialiser holds only bits that crossed the channel.
+set skipTime 1.0e-9
 set compareWords 17
 
-proc whole_lane {code launch} {
-    global folder vdd ui skipWords compareWords
-    set count [expr {$skipWords + $compareWords + 5}]
-    set bits [prbs::sequence 7 [expr {8 * ($count + 2)}]]
+proc whole_lane {code launch firstWord} {
+    global folder vdd ui skipTime compareWords
+    set stop [expr {$firstWord + $skipTime + ($compareWords + 1) * 500e-12 + 400e-12}]
+    set count [expr {int(ceil(($stop - $launch) / 500e-12)) + 1}]
+    set bits [prbs::sequence 7 [expr {8 * $count}]]
     set words {}
     set changes {}
     # one idle word ahead, so the first launch edge sends word zero
@@ -297,7 +343,6 @@ proc whole_lane {code launch} {
         lappend words [lrange $bits [expr {8 * $word}] [expr {8 * $word + 7}]]
         lappend changes [expr {$launch - 250e-12 + $word * 500e-12}]
     }
-    set stop [expr {$launch + ($count - 1) * 500e-12 + 1.5e-9}]
     set vectors [concat [outputs] {v(ck2) v(xlane.xrx.sin) v(vref)} \
         [lmap group $::groups { string cat "i(v_" $group ")" }]]
     set body [join [list [common_sources] [code_sources $code] \
@@ -307,7 +352,10 @@ proc whole_lane {code launch} {
         "v_rstrx rst_rx_src 0 pwl(0 {vdd} 1.2n {vdd} 1.21n 0)\nr_rstrx rst_rx_src rst_rx 1k" \
         [lane_instance] ".tran 2p [format %.4e $stop] uic" \
         [save_lines lane.txt $vectors]] \n]
-    spice::run lane $body
+    set log [spice::run lane $body]
+    if {[regexp {Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
+        report cpu_s_per_bit [expr {$seconds / ($stop / $ui)}]
+    }
     return [list $bits [wave::read [file join $folder lane.txt]]]
 }
 
@@ -339,7 +387,7 @@ proc received {data from} {
 }
 
 proc main {} {
-    global vdd ui folder groups skipWords compareWords rate
+    global vdd ui folder groups compareWords rate
 
     lassign [driver_impedance] up down
     report txdrv_rout_up_ohm $up
@@ -349,21 +397,27 @@ proc main {} {
     report data_delay_ps [expr {[dict get $path delay] * 1e12}]
 
     set table [clock_sweep [dict get $path word]]
+    set delays [timing::absolute_delays $table $::reference $::period]
     set handle [open [file join $folder clock_delays.csv] w]
-    puts $handle "code,clkd0_ps,clke0_ps,clkd1_ps,clke1_ps,receiver_ps"
-    foreach row $table {
-        puts $handle [join [lmap value $row { expr {[string is integer $value] ? $value : [format %.2f [expr {$value * 1e12}]]} }] ,]
+    puts $handle "code,d0_ps,e0_ps,d1_ps,e1_ps"
+    foreach row $delays {
+        puts $handle [join [concat [lindex $row 0] [lmap value [lrange $row 1 end] { format %.2f [expr {$value * 1e12}] }]] ,]
     }
     close $handle
-    set first [lindex $table 0]
-    report clock_delay_code0_ps [expr {[timing::wrap [expr {[lindex $first 1] - $::reference}] $::period] * 1e12}]
+    report clock_delay_code0_ps [expr {[lindex $delays 0 1] * 1e12}]
+    report clock_delay_code63_ps [expr {[lindex $delays end 1] * 1e12}]
 
-    lassign [timing::place_code $table [dict get $path phase] $ui] code miss
+    set aperture [sampling_offset]
+    report sampling_offset_ps [expr {$aperture * 1e12}]
+
+    # A slicer samples its aperture's worth after its clock edge, so the edge
+    # aims that much ahead of the eye centre.
+    lassign [timing::place_code $table [expr {[dict get $path phase] - $aperture}] $ui] code miss
     report code $code %d
     report placement_error_ps [expr {$miss * 1e12}]
 
-    lassign [whole_lane $code [dict get $path launch]] bits data
-    set words [received $data [expr {[dict get $path word] + 2.5e-9}]]
+    lassign [whole_lane $code [dict get $path launch] [dict get $path word]] bits data
+    set words [received $data [expr {[dict get $path word] + $::skipTime}]]
     set stream [dict get $words stream]
     set wanted [expr {8 * $compareWords}]
     if {[llength $stream] < $wanted} {
@@ -394,6 +448,8 @@ proc main {} {
     report energy_pj_bit $energy
 }
 
-if {[catch main message]} {
-    fail $message
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch main message]} {
+        fail $message
+    }
 }

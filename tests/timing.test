@@ -32,20 +32,28 @@ test timing-5 {lag fails when nothing lines up} -body {
 } -returnCodes error -match glob -result {*no lag*}
 
 test timing-6 {the code nearest the eye centre wins, in either order} {
-    set rows {{0 10 0 0 0 0} {1 31.5 0 0 0 0} {2 50 0 0 0 0}}
+    set rows {{0 10 0 72.5} {1 31.5 0 94} {2 50 0 112.5}}
     list [lindex [timing::place_code $rows 0 62.5] 0] [lindex [timing::place_code [lreverse $rows] 0 62.5] 0]
 } {1 1}
 
 test timing-7 {placement wraps round the UI} {
-    set rows {{7 60 0 0 0 0} {8 1 0 0 0 0} {9 20 0 0 0 0}}
+    set rows {{7 60 0 122.5} {8 1 0 63.5} {9 20 0 82.5}}
     # crossings at 30 put the centre at 61.25, nearer 60 than 1
     lindex [timing::place_code $rows 30 62.5] 0
 } 7
 
-test timing-8 {placement keeps a late edge late} {
-    set rows {{3 33 0 0 0 0} {4 29 0 0 0 0}}
-    # the centre is at 31.25; 33 misses by 1.75 and 29 by 2.25
+test timing-8 {D1 late by 6 ps pulls the choice early by half of it} {
+    # target 31.25: code 3 has D0 at 31.25 but D1 at 37.25 (mean 34.25);
+    # code 2 has D0 at 28.25 and D1 at 34.25, a mean of 31.25
+    set rows {{2 28.25 0 96.75} {3 31.25 0 99.75}}
     lindex [timing::place_code $rows 0 62.5] 0
-} 3
+} 2
+
+test timing-9 {absolute delays unwrap D0 over the codes} {
+    # receiver 90 after the edge; D0 100, 130 and 150 after the receiver;
+    # E0, D1 and E1 30, 68 and 94 after D0
+    set table {{0 69 99 12 38 94} {1 99 4 42 68 94} {2 119 24 62 88 94}}
+    lmap row [timing::absolute_delays $table 4 125] { lmap value $row { format %.1f $value } }
+} {{0.0 190.0 220.0 258.0 284.0} {1.0 220.0 250.0 288.0 314.0} {2.0 240.0 270.0 308.0 334.0}}
 
 cleanupTests

@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 280 -1350 0 0 {name=l13 lab=ck2_bar}
 C {devices/lab_pin.sym} 320 -1380 0 0 {name=l14 lab=retime}
 C {devices/lab_pin.sym} 320 -1320 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 320 -1350 0 0 {name=l16 lab=vss}
-T {C2MOS master-slave flops, one per code line, so a step toggles one held line. They are dynamic, which is fine while ck2 runs at 2 GHz, and cost far fewer devices than the kit flop.} 520 -1530 0 0 0.2 0.2 {}
+T {C2MOS master-slave flops, one per code line, so a step toggles one held line. They cost far fewer devices than the kit flop. The master is dynamic while ck2 is high.} 520 -1530 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 600 -1450 0 0 {name=N5[17:0] model=pmos_rvt w=0 l=20n m=1 extra="nfin=1"}
 T {master input, loads the code line lightly} 560 -1500 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 580 -1450 0 0 {name=l17 lab=sign1,sign0,therm15,therm14,therm13,therm12,therm11,therm10,therm9,therm8,therm7,therm6,therm5,therm4,therm3,therm2,therm1,therm0}

@@ -43,18 +43,46 @@ proc timing::wrap {time span} {
 }
 
 # PLACE THE CODE
-# The data slicers belong at the middle of the UI after the crossing; both
-# clocks repeat every UI modulo the half-rate period, so the code whose D0
-# edge lands nearest that phase is taken.
+# Rows hold a code and its D0, E0, D1 and E1 edge times modulo the half-rate
+# period. D0 and D1 each belong at the middle of the UI after a crossing;
+# since the two mixer outputs need not be exactly half a period apart, the
+# code whose D0 and D1 edges straddle that phase most evenly is taken.
 proc timing::place_code {table crossingPhase ui} {
     set target [wrap [expr {$crossingPhase + $ui / 2}] $ui]
     set best {}
     foreach row $table {
-        set error [expr {abs([wrap [expr {[lindex $row 1] - $target + $ui / 2}] $ui] - $ui / 2)}]
+        lassign $row code d0 e0 d1
+        set phase [circular_mean [list [wrap $d0 $ui] [wrap $d1 $ui]] $ui]
+        set error [expr {abs([wrap [expr {$phase - $target + $ui / 2}] $ui] - $ui / 2)}]
         if {$best eq "" || $error < [lindex $best 1]} {
-            set best [list [lindex $row 0] $error]
+            set best [list $code $error]
         }
     }
     return $best
 }
 
+# ABSOLUTE CLOCK DELAYS
+# Edge times come modulo the period. The receiver output follows the bench
+# edge by less than a period, and D0 follows the receiver by less than a
+# period at code 0; from there D0 is unwrapped over the codes, and E0, D1
+# and E1 are placed within the period after D0.
+proc timing::absolute_delays {table reference period} {
+    set rows {}
+    set last ""
+    foreach row $table {
+        lassign $row code d0 e0 d1 e1 receiver
+        set front [wrap [expr {$receiver - $reference}] $period]
+        set path [wrap [expr {$d0 - $receiver}] $period]
+        if {$last ne ""} {
+            while {$path < $last - $period / 2} { set path [expr {$path + $period}] }
+        }
+        set last $path
+        set first [expr {$front + $path}]
+        set out [list $code $first]
+        foreach clock [list $e0 $d1 $e1] {
+            lappend out [expr {$first + [wrap [expr {$clock - $d0}] $period]}]
+        }
+        lappend rows $out
+    }
+    return $rows
+}

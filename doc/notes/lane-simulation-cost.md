@@ -18,8 +18,11 @@ added up:
   devices and most of the equations. Without the parasitics the same slice
   ran in 38 s instead of 69 s.
 
-We changed the lane decks to `.tran 5p ... uic` with `.options klu`, and the
-interpolator and phase detector retiming now use the project's own flops
+We changed the lane decks to `.options klu` and a larger step. A 5 ps step
+limit then failed in the data-path deck ("timestep too small" at the bench
+clock node after 268 ps), while 2 ps ran clean at about 200 CPU seconds a
+simulated nanosecond, so the lane decks use `.tran 2p ... uic`. The
+interpolator and phase detector retiming use the project's own flops
 (see the pi and deser4 notes). The XSPICE stand-ins were dropped once the
 transistor cells existed, because their hard switching made the simulator
 take very small steps; the lane was therefore first closed on the transistor

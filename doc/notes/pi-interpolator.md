@@ -6,7 +6,7 @@
 
 Interpolation comes from the summing node, not from the pairs, which switch in a few ps. Each summing node has a 950 ohm load and 38 fF, both scaled by rscale and cscale, and a second pole (2 kohm into 4 fF) before the output takes out most of the remaining third harmonic. A behavioural calculation showed that a single 23 ps pole gives steps of up to 5.2 ps, while the two poles bring the worst step near 3.7 ps (see the summing-node note).
 
-The 18 code lines are retimed inside `pi` on the rising edge of ck2 by C2MOS master-slave flops, so all lines of a step reach the mixers together. The flops are dynamic and hold for one ck2 half-period only, which is fine while ck2 runs at 2 GHz. The testbench places code changes halfway between ck2 edges.
+The 18 code lines are retimed inside `pi` on the rising edge of ck2 by C2MOS master-slave flops, so all lines of a step reach the mixers together. A clocked keeper holds each slave while ck2 is low, and the master is dynamic while ck2 is high. The testbench places code changes halfway between ck2 edges.
 
 `pibias` is a 4 kohm resistor into an 8-fin diode (about 55 uA at tt) with 50 fF on vbn. The unit tail is half the diode, so the fully switched swing is a resistor ratio times (vdd - Vgs) and does not follow rscale.
 
@@ -36,26 +36,26 @@ Schematic figures from `signoff sim build/dev/pi/dev.toml interp`, one run per c
 
 | figure | ff | tt | ss |
 |---|---|---|---|
-| step_max_ps | 2.90 | 2.21 | 2.36 |
-| step_min_ps | 1.43 | 1.73 | 1.47 |
+| step_max_ps | 2.91 | 2.21 | 2.33 |
+| step_min_ps | 1.43 | 1.74 | 1.43 |
 | codes | 64 | 64 | 64 |
 | glitch_edges | 0 | 0 | 0 |
-| tau_ps | 36.9 | 48.2 | 62.1 |
-| swing_dc_mv | 466 | 408 | 342 |
-| swing_mv | 209 | 138 | 90 |
-| duty_pct | 50.4 | 49.5 | 46.8 |
-| clkd0_rise_ps | 6.1 | 7.9 | 12.2 |
+| tau_ps | 36.9 | 48.1 | 62.1 |
+| swing_dc_mv | 466 | 407 | 341 |
+| swing_mv | 208 | 138 | 90 |
+| duty_pct | 50.4 | 49.6 | 46.8 |
+| clkd0_rise_ps | 6.1 | 7.9 | 12.3 |
 | e_lag_ps | 30.7 | 30.7 | 30.4 |
 | energy_pj_bit | 0.079 | 0.058 | 0.043 |
-| sim_s | 332 | 327 | 304 |
+| sim_s | 406 | 367 | 364 |
 
-`sim_s` is the wall time of the probe and sweep runs, each on one thread, so it is close to their CPU time. The stretch run with every wire load doubled, which signoff adds at every corner and which costs as much again, gave a largest step of 2.71 ps at ff, 2.18 ps at tt and 2.38 ps at ss.
+`sim_s` is the wall time of the probe and sweep runs, each on one thread, so it is close to their CPU time. The stretch run with every wire load doubled, which signoff adds at every corner and which costs as much again, gave a largest step of 2.68 ps at ff, 2.16 ps at tt and 2.35 ps at ss.
 
 Note that `tau_ps` comes from a first-order fit to the amplitude, so the finite switching time of the pairs and the pair drain capacitance both push it above the RC product of the ideal parts (26 ps at ff, 36 ps at tt, 48 ps at ss). The clke0 lag is short of 31.25 ps by 0.6 to 0.8 ps, probably because clkd0 carries the heavier load in this testbench.
 
 The fully switched swing stays above 0.3 V at ss. The differential amplitude at 8 GHz is far smaller (90 mV at ss for the worst code), as it must be with a summing node this slow. ckbuf still switches on it, with a duty of 46.8 % and a 12 ps rise.
 
-Two crossed corners were run once outside the locked set, with the same bench (`--at`):
+Two crossed corners were run once outside the locked set, with the same bench (`--at`), before the keepers were added:
 
 | figure | ss at 0 C | ff at 100 C and 0.665 V |
 |---|---|---|
@@ -71,4 +71,4 @@ Two crossed corners were run once outside the locked set, with the same bench (`
 - The crossed corners with the opposite passive spread (each process with the other corner's rscale and cscale).
 - Mismatch. The unit tails, switches and pairs see no threshold spread in this testbench.
 - Code steps downwards across the quadrant boundaries. The sweep only crosses them upwards.
-- A stopped ck2. The retiming flops are dynamic, and how long they hold the code with ck2 stopped was not simulated.
+- A stopped ck2. The keepers were only exercised by the running sweep, and how long the dynamic master holds with ck2 stopped high was not simulated.
