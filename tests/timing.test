@@ -27,8 +27,21 @@ test timing-4 {lag of a shifted periodic pattern} {
     format %.1f [timing::pair_lag $first $second]
 } 47.0
 
+test timing-4b {lag survives pattern-dependent delay of a few ps} {
+    set first {}
+    set second {}
+    set index 0
+    foreach base {0 1 3 4 6 8 9 11 12 14 16 17 19 20 22 24} {
+        lappend first [expr {$base * 62.5e-12}]
+        # ISI moves alternate crossings by +-6 ps
+        lappend second [expr {$base * 62.5e-12 + 70e-12 + ($index % 2 ? 6e-12 : -6e-12)}]
+        incr index
+    }
+    format %.1f [expr {[timing::pair_lag $first $second] * 1e12}]
+} 70.0
+
 test timing-5 {lag fails when nothing lines up} -body {
-    timing::pair_lag {0 10 30 35 70} {3 50 51 90 200 201 300 400 401 500 777}
+    timing::pair_lag {0 10e-12 30e-12 35e-12 70e-12} {3e-12 50e-12 51e-12 90e-12 200e-12 201e-12 300e-12 400e-12 401e-12 500e-12 777e-12}
 } -returnCodes error -match glob -result {*no lag*}
 
 test timing-6 {the code nearest the eye centre wins, in either order} {

@@ -15,10 +15,12 @@ proc timing::circular_mean {times span} {
 }
 
 # LAG BETWEEN TWO CROSSING SEQUENCES
-# The same periodic pattern seen at two nodes: the smallest positive lag at
-# which every crossing of the first list has its twin in the second.
+# The same periodic pattern seen at two nodes. Each shift of the second list
+# pairs the crossings one way; the right pairings spread only by the
+# pattern's own ISI, the wrong ones by a UI or more. Of the pairings that
+# spread least (within 5 ps of the best), the smallest positive lag is taken.
 proc timing::pair_lag {first second} {
-    set best {}
+    set candidates {}
     for {set shift 0} {$shift < 8} {incr shift} {
         set lags {}
         foreach a $first b [lrange $second $shift end] {
@@ -27,13 +29,21 @@ proc timing::pair_lag {first second} {
         }
         if {[llength $lags] < 4} continue
         set mean [expr {[tcl::mathop::+ {*}$lags] / [llength $lags]}]
-        if {$mean <= 0} continue
         set spread [expr {[tcl::mathfunc::max {*}$lags] - [tcl::mathfunc::min {*}$lags]}]
-        if {$spread < 5e-12 && ($best eq "" || $mean < $best)} {
+        if {$mean > 0} {
+            lappend candidates [list $spread $mean]
+        }
+    }
+    if {[llength $candidates] == 0} { error "no lag pairs the two crossing lists" }
+    set least [tcl::mathfunc::min {*}[lmap candidate $candidates { lindex $candidate 0 }]]
+    if {$least > 25e-12} { error "no lag pairs the two crossing lists within 25 ps" }
+    set best {}
+    foreach candidate $candidates {
+        lassign $candidate spread mean
+        if {$spread <= $least + 5e-12 && ($best eq "" || $mean < $best)} {
             set best $mean
         }
     }
-    if {$best eq ""} { error "no lag pairs the two crossing lists" }
     return $best
 }
 
