@@ -5,7 +5,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps netlists channel lane interp signoff test plots clean
+.PHONY: all deps netlists channel lane interp signoff test plots eye clean
 
 all: netlists channel
 
@@ -50,3 +50,8 @@ plots: all deps
 
 clean:
 	rm -rf build
+
+# Redraws doc/eye_tt.png from the typical lane run that `make lane` leaves.
+eye: deps
+	$(PYTHON) scripts/plot_eye.py build/signoff/lane.sim.lane/spec/lane/tt/lane.txt doc/eye_tt.png --start 2.6e-9 \
+		--title "slicer input at tt, transistor lane, PRBS7 with PRBS9/11 neighbours"

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] lib interp_measure.tcl]
+source [file join [file dirname [file normalize [info script]]] lib code.tcl]
 
 set directory $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
@@ -76,8 +77,7 @@ proc line_sources {times codes} {
     lappend names sign0 sign1
     set levels {}
     foreach code $codes {
-        lassign [interp::code_lines $code] therm sign0 sign1
-        lappend levels [concat $therm $sign0 $sign1]
+        lappend levels [code::lines $code]
     }
     set text ""
     set index -1

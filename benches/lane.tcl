@@ -108,7 +108,7 @@ proc aggressor_sources {start count} {
 }
 
 proc save_lines {file vectors} {
-    return ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nrun\nwrdata [file join $::folder $file] [join $vectors { }]\n.endc"
+    return ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nrun\nrusage time\nwrdata [file join $::folder $file] [join $vectors { }]\n.endc"
 }
 
 proc outputs {} {

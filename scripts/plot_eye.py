@@ -38,7 +38,7 @@ def main():
     value = np.interp(grid, time, value)
     folded = (grid - args.phase) % (2 * UI)
 
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
     order = np.argsort(grid)
     breaks = np.where(np.diff(folded[order]) < 0)[0] + 1
     for piece_time, piece_value in zip(np.split(folded[order], breaks), np.split(value[order], breaks)):

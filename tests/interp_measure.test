@@ -28,50 +28,6 @@ proc square {period delay duration step edge high} {
     list $times $values
 }
 
-# CODE MAPPING
-
-test code_lines-1 {code 0 has no line high} {
-    interp::code_lines 0
-} {{0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0} 0 0}
-
-test code_lines-2 {code 5 raises therm0 to therm4 in quadrant 0} {
-    interp::code_lines 5
-} {{1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0} 0 0}
-
-test code_lines-3 {code 16 is all thermometer lines with sign0} {
-    interp::code_lines 16
-} {{1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1} 1 0}
-
-test code_lines-4 {code 17 counts down in quadrant 1} {
-    lindex [interp::code_lines 17] 0
-} {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0}
-
-test code_lines-5 {quadrants 2 and 3 set the signs} {
-    list [lrange [interp::code_lines 40] 1 2] [lrange [interp::code_lines 50] 1 2]
-} {{1 1} {0 1}}
-
-test code_lines-6 {one step toggles one thermometer line, or one line and the sign of an idle side} {
-    set worst 0
-    for {set code 0} {$code < 64} {incr code} {
-        set a [interp::code_lines $code]
-        set b [interp::code_lines [expr {($code + 1) % 64}]]
-        set changed 0
-        foreach x [lindex $a 0] y [lindex $b 0] {
-            if {$x != $y} {incr changed}
-        }
-        if {$changed != 1} {set worst $code}
-    }
-    set worst
-} 0
-
-test code_lines-7 {code out of range is refused} -body {
-    interp::code_lines 64
-} -returnCodes error -match glob -result {code must be*}
-
-test code_lines-8 {garbled code is refused} -body {
-    interp::code_lines 1x
-} -returnCodes error -match glob -result {code must be*}
-
 # EDGES
 
 test crossings-1 {rising edges of a known square wave} -body {

@@ -1,24 +1,5 @@
 namespace eval interp {}
 
-# CODE MAPPING
-
-# Returns the 16 thermometer levels (therm0 first) and the two sign levels of a code.
-proc interp::code_lines {code} {
-    if {![string is integer -strict $code] || $code < 0 || $code > 63} {
-        error "code must be an integer from 0 to 63, got '$code'"
-    }
-    set quadrant [expr {$code / 16}]
-    set k [expr {$code % 16}]
-    set count [expr {($quadrant % 2) == 0 ? $k : 16 - $k}]
-    set sign0 [expr {($quadrant == 1 || $quadrant == 2) ? 1 : 0}]
-    set sign1 [expr {($quadrant >= 2) ? 1 : 0}]
-    set lines {}
-    for {set j 0} {$j < 16} {incr j} {
-        lappend lines [expr {$j < $count ? 1 : 0}]
-    }
-    return [list $lines $sign0 $sign1]
-}
-
 # WAVEFORM CHECKS
 
 proc interp::check_waveform {times values} {

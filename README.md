@@ -25,7 +25,70 @@ schematic simulated in ngspice, and nothing analog is drawn.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is a schematic (transistor) figure from ngspice 45 on the
+ASAP7 models; no model figure exists yet, because the Python link model is not
+built. "Run" names the bench and corner of the `signoff run signoff/lane.toml`
+that produced it, on a clean clone of commit COMMIT. The lane compares a
+short run of bits, so zero errors says nothing about a low error rate.
+
+### The lane
+
+| figure | tt | limit | run |
+|---|---|---|---|
+| PRBS7 errors, neighbours on PRBS9 and PRBS11 | 0 | 0 | lane, tt |
+| bits compared | 136 | 127 or more | lane, tt |
+| eye height at the slicer input (mV) | 583 | 120 at ss | lane, tt |
+| eye width at the slicer input (UI) | 0.83 | 0.55 at ss | lane, tt |
+| energy, clock lanes shared over 16 (pJ/bit) | 0.23 | 0.8 | lane, tt |
+| late minus early votes over the compared bits | -23 | | lane, tt |
+| interpolator code placed from the measured delays | 34 | | lane, tt |
+| data path, bench 8 GHz edge to slicer-input crossing (ps) | 67.6 | | lane, tt |
+| clock path, CKI edge to D0 clock edge, code 0 / 63 (ps) | 150.4 / 274.0 | | lane, tt |
+| slicer sampling instant after its clock edge (ps) | 4.8 | | lane, tt |
+
+Energy by supply at tt (pJ/bit): driver 0.090, receiver (rxfe, slicers,
+phase detectors, deserialiser) 0.043, interpolator and bias 0.039, clock
+buffers 0.020, serialiser and divider 0.004, forwarded-clock drivers and
+receivers over 16 lanes 0.036. The launch flops that stand in for the logic
+and the neighbours' drivers are not counted.
+
+At ss the lane bench does not reach the whole-lane run yet: in its clock
+sweep the receive word clock slips from about code 11 (see
+`doc/notes/lane-word-clock-at-ss.md`). The ff figures are in the sign-off
+report. The whole transistor lane deck (about 3,000 transistors, with the kit
+flip-flops' extracted parasitics) costs about 12 CPU seconds a simulated bit
+at tt (about 39 CPU minutes for 12 ns), far above the plan's one second; see
+`doc/notes/lane-simulation-cost.md`.
+
+`doc/eye_tt.png` shows the slicer-input eye of the tt lane run over the
+compared bits (schematic).
+
+### Interpolator (bench `interp`, all 64 codes at 8 GHz)
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| largest step (ps) | 2.21 | 2.33 | 2.91 | 4.5 |
+| smallest step (ps) | 1.74 | 1.43 | 1.43 | 0 or more |
+| codes measured | 64 | 64 | 64 | 64 |
+| glitch edges across 15-16, 31-32, 47-48, 63-0 | 0 | 0 | 0 | 0 |
+| largest step, wire loads doubled (ps) | 2.16 | 2.35 | see run | 4.5 (stretch) |
+| mixer output time constant (ps) | 48.1 | 62.1 | 36.9 | 23 at ff |
+| pi, pibias and ckbuf energy (pJ/bit) | 0.058 | 0.043 | 0.079 | |
+
+### Driver (from the lane bench's characterisation)
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| output impedance, pull-up / pull-down (ohm) | 33.6 / 34.6 | 44.4 / 43.9 | 26.8 / 28.1 | 50 at ss |
+
+The channel is our own coupled RLGC model (12 sections of 0.25 mm) fitted to
+2.5 dB of |S21| at 8 GHz at typical; `doc/channel.png` shows its loss and
+crosstalk, and `tests/test_channel.py` holds its transient pulse against an
+inverse FFT of its ngspice S21.
+
+Rows not met yet, and every part of the specification not built yet, are in
+`signoff/pending`, with the reason for each.
+
 
 ## Running it
 
