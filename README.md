@@ -27,24 +27,31 @@ schematic simulated in ngspice, and nothing analog is drawn.
 
 Every figure below is a schematic (transistor) figure from ngspice 45 on the
 ASAP7 models; no model figure exists yet, because the Python link model is not
-built. "Run" names the bench and corner of the `signoff run signoff/lane.toml`
-that produced it, on a clean clone of commit COMMIT. The lane compares a
-short run of bits, so zero errors says nothing about a low error rate.
+built. All come from the `signoff run signoff/lane.toml` that `.ci/run` made
+on a clean clone of commit 0c5b45f: the lane table from the `lane` bench, the
+interpolator table from the `interp` bench, each at the corner of its column.
+Later commits changed no circuit or bench figure. The lane compares 136 bits,
+so zero errors says nothing about a low error rate.
 
 ### The lane
 
-| figure | tt | limit | run |
+| figure | tt | ff | limit |
 |---|---|---|---|
-| PRBS7 errors, neighbours on PRBS9 and PRBS11 | 0 | 0 | lane, tt |
-| bits compared | 136 | 127 or more | lane, tt |
-| eye height at the slicer input (mV) | 583 | 120 at ss | lane, tt |
-| eye width at the slicer input (UI) | 0.83 | 0.55 at ss | lane, tt |
-| energy, clock lanes shared over 16 (pJ/bit) | 0.23 | 0.8 | lane, tt |
-| late minus early votes over the compared bits | -23 | | lane, tt |
-| interpolator code placed from the measured delays | 34 | | lane, tt |
-| data path, bench 8 GHz edge to slicer-input crossing (ps) | 67.6 | | lane, tt |
-| clock path, CKI edge to D0 clock edge, code 0 / 63 (ps) | 150.4 / 274.0 | | lane, tt |
-| slicer sampling instant after its clock edge (ps) | 4.8 | | lane, tt |
+| PRBS7 errors, neighbours on PRBS9 and PRBS11 | 0 | 0 | 0 |
+| bits compared | 136 | 136 | 127 or more |
+| eye height at the slicer input (mV) | 583 | 708 | 120 at ss |
+| eye width at the slicer input (UI) | 0.83 | 0.92 | 0.55 at ss |
+| energy, clock lanes shared over 16 (pJ/bit) | 0.23 | 0.27 | 0.8 at tt |
+| late minus early votes over the compared bits | -23 | -29 | |
+| interpolator code placed from the measured delays | 34 | 10 | |
+| data path, bench 8 GHz edge to slicer-input crossing (ps) | 67.6 | 56.2 | |
+| clock path, CKI edge to D0 clock edge, code 0 / 63 (ps) | 150.4 / 274.0 | 122.0 / 245.8 | |
+| slicer sampling instant after its clock edge (ps) | 4.8 | 3.6 | |
+
+At ss the driver measures 44.4 / 43.9 ohm, but the lane bench does not reach
+the whole-lane run: in its clock sweep the receive word clock slips from
+about code 11 (see `doc/notes/lane-word-clock-at-ss.md`), so the slow corner
+has no errors, bits or eye yet.
 
 Energy by supply at tt (pJ/bit): driver 0.090, receiver (rxfe, slicers,
 phase detectors, deserialiser) 0.043, interpolator and bias 0.039, clock
@@ -52,16 +59,15 @@ buffers 0.020, serialiser and divider 0.004, forwarded-clock drivers and
 receivers over 16 lanes 0.036. The launch flops that stand in for the logic
 and the neighbours' drivers are not counted.
 
-At ss the lane bench does not reach the whole-lane run yet: in its clock
-sweep the receive word clock slips from about code 11 (see
-`doc/notes/lane-word-clock-at-ss.md`). The ff figures are in the sign-off
-report. The whole transistor lane deck (about 3,000 transistors, with the kit
+The whole transistor lane deck (about 3,000 transistors, with the kit
 flip-flops' extracted parasitics) costs about 12 CPU seconds a simulated bit
 at tt (about 39 CPU minutes for 12 ns), far above the plan's one second; see
-`doc/notes/lane-simulation-cost.md`.
+`doc/notes/lane-simulation-cost.md`. The negative vote balance says that the
+edge slicers sit slightly ahead of the crossings at the placed code.
 
-`doc/eye_tt.png` shows the slicer-input eye of the tt lane run over the
-compared bits (schematic).
+`doc/eye_tt.png` shows the slicer-input eye over the compared bits at tt
+(schematic, from a development run of the same bench and circuits, which gave
+the same figures as the sign-off run; `make eye` redraws it from `make lane`).
 
 ### Interpolator (bench `interp`, all 64 codes at 8 GHz)
 
@@ -71,7 +77,7 @@ compared bits (schematic).
 | smallest step (ps) | 1.74 | 1.43 | 1.43 | 0 or more |
 | codes measured | 64 | 64 | 64 | 64 |
 | glitch edges across 15-16, 31-32, 47-48, 63-0 | 0 | 0 | 0 | 0 |
-| largest step, wire loads doubled (ps) | 2.16 | 2.35 | see run | 4.5 (stretch) |
+| largest step, wire loads doubled (ps) | 2.16 | 2.35 | 2.68 | 4.5 (stretch) |
 | mixer output time constant (ps) | 48.1 | 62.1 | 36.9 | 23 at ff |
 | pi, pibias and ckbuf energy (pJ/bit) | 0.058 | 0.043 | 0.079 | |
 
