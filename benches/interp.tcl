@@ -123,18 +123,18 @@ proc write_deck {path stop times codes data} {
     }
     append deck "xbias vbn vdut 0 pibias\n"
     append deck "xpi i ib q qb [join $therm { }] sign0 sign1 ck2 vbn ckd ckdb cke ckeb vdut 0 pi\n"
-    append deck "xbuf ckd ckdb cke ckeb clkd0 clke0 clkd1 clke1 vdut 0 ckbuf\n"
+    append deck "xbuf ckd ckdb cke ckeb clkd0 clke0 clkd1 clke1 dclkd0 dclke0 dclkd1 dclke1 vdut 0 ckbuf\n"
     append deck "\n* SLICER AND DESERIALISER CLOCK LOADS\n"
     foreach name {clkd0 clke0 clkd1 clke1} {
         append deck "cslicer_$name $name 0 {4f*cscale}\n"
     }
-    append deck "nload_n0 0 clkd0 0 0 nmos_rvt l=20n nfin=4\n"
-    append deck "nload_p0 vbench clkd0 vbench vbench pmos_rvt l=20n nfin=4\n"
-    append deck "nload_n1 0 clkd1 0 0 nmos_rvt l=20n nfin=6\n"
-    append deck "nload_p1 vbench clkd1 vbench vbench pmos_rvt l=20n nfin=6\n"
+    append deck "nload_n0 0 dclkd0 0 0 nmos_rvt l=20n nfin=4\n"
+    append deck "nload_p0 vbench dclkd0 vbench vbench pmos_rvt l=20n nfin=4\n"
+    append deck "nload_n1 0 dclkd1 0 0 nmos_rvt l=20n nfin=6\n"
+    append deck "nload_p1 vbench dclkd1 vbench vbench pmos_rvt l=20n nfin=6\n"
     append deck "\n* RECEIVE DIVIDER STAND-IN\n"
     append deck [kit_cell DFFHQNx1_ASAP7_75t_R]
-    append deck "xdivide4 0 vbench clkd0 ck4 ck4 DFFHQNx1_ASAP7_75t_R\n"
+    append deck "xdivide4 0 vbench dclkd0 ck4 ck4 DFFHQNx1_ASAP7_75t_R\n"
     append deck "xdivide2 0 vbench ck4 ck2 ck2 DFFHQNx1_ASAP7_75t_R\n"
     append deck "\n.control\n"
     append deck "tran [ps $sample] [ps $stop] 0 4p uic\n"

@@ -58,7 +58,7 @@ proc lane_instance {} {
     for {set n 0} {$n < 8} {incr n} { lappend ports wb$n }
     lappend ports aggr1 aggr3 cki ckq vref cal rst_rx
     for {set n 0} {$n < 16} {incr n} { lappend ports therm$n }
-    lappend ports sign0 sign1
+    lappend ports sign0 sign1 {*}[trim_names]
     for {set n 0} {$n < 24} {incr n} { lappend ports out$n }
     lappend ports ck2 ck2tx {*}$::groups 0
     return "xlane [join $ports { }] lane"
@@ -72,6 +72,29 @@ proc common_sources {} {
     lappend lines [clock_source ckq ckq [expr {$clockStart + $::period / 4}]]
     lappend lines "v_vref vref_src 0 {vdd/2}\nr_vref vref_src vref 1k\nc_vref vref 0 {1p*cscale}"
     lappend lines "v_rsttx rst_tx_src 0 pwl(0 {vdd} 300p {vdd} 310p 0)\nr_rsttx rst_tx_src rst_tx 1k"
+    return [join $lines \n]
+}
+
+# SLICER TRIMS
+# Six lines a slicer, most significant first, in the order D0, E0, D1, E1.
+proc trim_names {} {
+    set names {}
+    foreach slicer {d0 e0 d1 e1} {
+        for {set bit 5} {$bit >= 0} {incr bit -1} { lappend names trim_${slicer}_$bit }
+    }
+    return $names
+}
+
+proc trim_sources {trims} {
+    set lines {}
+    foreach slicer {d0 e0 d1 e1} trim $trims {
+        if {![string is integer -strict $trim] || $trim < 0 || $trim > 63} {
+            error "trim: '$trim' is not a code from 0 to 63"
+        }
+        for {set bit 5} {$bit >= 0} {incr bit -1} {
+            lappend lines [static_line trim_${slicer}_$bit trim_${slicer}_$bit [expr {($trim >> $bit) & 1}]]
+        }
+    }
     return [join $lines \n]
 }
 
@@ -184,7 +207,7 @@ proc after_time {times start} {
 proc data_path {} {
     global vdd ui reference folder
     set constant {1 1 0 1 0 0 1 0}
-    set body [join [list [common_sources] [code_sources 0] \
+    set body [join [list [common_sources] [code_sources 0] [trim_sources {32 32 32 32}] \
         [word_sources [list $constant] {0}] \
         [static_line aggr1 aggr1 0] [static_line aggr3 aggr3 0] [static_line cal cal 0] \
         "v_rstrx rst_rx_src 0 pwl(0 {vdd} 1.2n {vdd} 1.21n 0)\nr_rstrx rst_rx_src rst_rx 1k" \
@@ -249,7 +272,7 @@ proc sweep_deck {codes firstWord} {
         incr position
     }
     set ports [concat cki ckq $names sign0 sign1]
-    set rxports {pad vref cal clkd0 clke0 clkd1 clke1 rst_rx}
+    set rxports [concat {pad vref cal clkd0 clke0 clkd1 clke1 dclkd0 dclke0 dclkd1 dclke1 rst_rx} [trim_names]]
     for {set n 0} {$n < 24} {incr n} { lappend rxports out$n }
     set stop [expr {[lindex $changes end] + $sweepStep + 300e-12}]
     set body [join [list [supplies] \
@@ -258,7 +281,8 @@ proc sweep_deck {codes firstWord} {
         "v_pad pad_src 0 {vdd/2+0.06}\nr_pad pad_src pad 45" [static_line cal cal 0] \
         "v_rstrx rst_rx_src 0 pwl(0 {vdd} 1.2n {vdd} 1.21n 0)\nr_rstrx rst_rx_src rst_rx 1k" \
         [join $lines \n] \
-        "xck [join $ports { }] ck2 clkd0 clke0 clkd1 clke1 vdd_ckdrv vdd_ckrx vdd_pi vdd_ckbuf 0 ckpath" \
+        [trim_sources {32 32 32 32}] \
+        "xck [join $ports { }] ck2 clkd0 clke0 clkd1 clke1 dclkd0 dclke0 dclkd1 dclke1 vdd_ckdrv vdd_ckrx vdd_pi vdd_ckbuf 0 ckpath" \
         "xrx [join $rxports { }] ck2 vdd_rx 0 rx" \
         ".options reltol=3e-3" ".tran 2p [format %.4e $stop] uic"] \n]
     return [list $body [lrange $changes 1 end]]
@@ -329,7 +353,7 @@ proc clock_sweep {firstWord} {
 set skipTime 1.0e-9
 set compareWords 17
 
-proc whole_lane {code launch firstWord} {
+proc whole_lane {code trims launch firstWord} {
     global folder vdd ui skipTime compareWords
     set stop [expr {$firstWord + $skipTime + ($compareWords + 1) * 500e-12 + 400e-12}]
     set count [expr {int(ceil(($stop - $launch) / 500e-12)) + 1}]
@@ -345,7 +369,7 @@ proc whole_lane {code launch firstWord} {
     }
     set vectors [concat [outputs] {v(ck2) v(xlane.xrx.sin) v(vref)} \
         [lmap group $::groups { string cat "i(v_" $group ")" }]]
-    set body [join [list [common_sources] [code_sources $code] \
+    set body [join [list [common_sources] [code_sources $code] [trim_sources $trims] \
         [word_sources $words $changes] \
         [aggressor_sources [expr {$launch + 20e-12}] [expr {int($stop / $ui) + 4}]] \
         [static_line cal cal 0] \
@@ -416,7 +440,7 @@ proc main {} {
     report code $code %d
     report placement_error_ps [expr {$miss * 1e12}]
 
-    lassign [whole_lane $code [dict get $path launch] [dict get $path word]] bits data
+    lassign [whole_lane $code {32 32 32 32} [dict get $path launch] [dict get $path word]] bits data
     set words [received $data [expr {[dict get $path word] + $::skipTime}]]
     set stream [dict get $words stream]
     set wanted [expr {8 * $compareWords}]

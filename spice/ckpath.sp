@@ -21,7 +21,7 @@ cdistb outb vss {160f*cscale}
 
 .subckt ckpath cki ckq therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 sign0 sign1 ck2
-+ clkd0 clke0 clkd1 clke1 vdd_ckdrv vdd_ckrx vdd_pi vdd_ckbuf vss
++ clkd0 clke0 clkd1 clke1 dclkd0 dclke0 dclkd1 dclke1 vdd_ckdrv vdd_ckrx vdd_pi vdd_ckbuf vss
 xli cki i ib vdd_ckdrv vdd_ckrx vss ckline
 xlq ckq q qb vdd_ckdrv vdd_ckrx vss ckline
 
@@ -29,5 +29,5 @@ xbias vbn vdd_pi vss pibias
 xpi i ib q qb therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 sign0 sign1 ck2
 + vbn ckd ckdb cke ckeb vdd_pi vss pi
-xbuf ckd ckdb cke ckeb clkd0 clke0 clkd1 clke1 vdd_ckbuf vss ckbuf
+xbuf ckd ckdb cke ckeb clkd0 clke0 clkd1 clke1 dclkd0 dclke0 dclkd1 dclke1 vdd_ckbuf vss ckbuf
 .ends ckpath

@@ -12,6 +12,10 @@ C {devices/opin.sym} 1200 -600 0 0 {name=p5 lab=clkd0}
 C {devices/opin.sym} 1200 -580 0 0 {name=p6 lab=clke0}
 C {devices/opin.sym} 1200 -560 0 0 {name=p7 lab=clkd1}
 C {devices/opin.sym} 1200 -540 0 0 {name=p8 lab=clke1}
+C {devices/opin.sym} 1200 -520 0 0 {name=p11 lab=dclkd0}
+C {devices/opin.sym} 1200 -500 0 0 {name=p12 lab=dclke0}
+C {devices/opin.sym} 1200 -480 0 0 {name=p13 lab=dclkd1}
+C {devices/opin.sym} 1200 -460 0 0 {name=p14 lab=dclke1}
 C {devices/iopin.sym} 0 -700 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} 0 -680 0 0 {name=p10 lab=vss}
 T {index 3..0 is clke1, clkd1, clke0, clkd0} 0 -800 0 0 0.3 0.3 {}
@@ -84,3 +88,17 @@ C {devices/lab_pin.sym} 900 -170 0 0 {name=l44 lab=vss}
 C {devices/capa.sym} 1000 -200 0 0 {name=C5[3:0] value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 1000 -230 0 0 {name=l45 lab=clke1,clkd1,clke0,clkd0}
 C {devices/lab_pin.sym} 1000 -170 0 0 {name=l46 lab=vss}
+C {devices/pmos4.sym} 700 -650 0 0 {name=N10[3:0] model=pmos_lvt w=0 l=20n m=1 extra="nfin=12"}
+T {separate drive for the phase detector and deserialiser clocks, so their load stays off the slicer clocks} 660 -720 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 680 -650 0 0 {name=l47 lab=middle[3:0]}
+C {devices/lab_pin.sym} 720 -680 0 0 {name=l48 lab=vdd}
+C {devices/lab_pin.sym} 720 -620 0 0 {name=l49 lab=dclke1,dclkd1,dclke0,dclkd0}
+C {devices/lab_pin.sym} 720 -650 0 0 {name=l50 lab=vdd}
+C {devices/nmos4.sym} 700 -500 0 0 {name=N11[3:0] model=nmos_lvt w=0 l=20n m=1 extra="nfin=12"}
+C {devices/lab_pin.sym} 680 -500 0 0 {name=l51 lab=middle[3:0]}
+C {devices/lab_pin.sym} 720 -530 0 0 {name=l52 lab=dclke1,dclkd1,dclke0,dclkd0}
+C {devices/lab_pin.sym} 720 -470 0 0 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 720 -500 0 0 {name=l54 lab=vss}
+C {devices/capa.sym} 1100 -200 0 0 {name=C6[3:0] value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 1100 -230 0 0 {name=l55 lab=dclke1,dclkd1,dclke0,dclkd0}
+C {devices/lab_pin.sym} 1100 -170 0 0 {name=l56 lab=vss}
