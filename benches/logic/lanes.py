@@ -1,0 +1,401 @@
+from dataclasses import dataclass, field
+
+from cocotb.triggers import FallingEdge, Timer
+
+from model.loop import prbs7_sequence
+from model.stream import LaneStream
+
+LANES = 16
+MARKER = 0x4F1A
+
+RESET, TRIM, ACQUIRE, ALIGN, CHECK, READY, FAIL = range(7)
+FAIL_TRIM_FLAG = 3
+LOCK_BAND_CODES = 3.2            # 0.1 UI
+TRIM_RESIDUAL_MV = 4.0           # about one trim step near the centre, plus noise
+UI_CODES = 32
+
+PATTERN_AUTO, PATTERN_DATA, PATTERN_PRBS7, PATTERN_MARKER = range(4)
+
+
+def traffic_words():
+    """Core data for READY: PRBS7 as 16-bit words, bit 0 first, one period of 127 words."""
+    bits = prbs7_sequence(127) * 16
+    return [sum(bit << n for n, bit in enumerate(bits[16 * k:16 * k + 16])) for k in range(127)]
+
+
+TRAFFIC = traffic_words()
+
+
+def lane_address(lane, register):
+    return 0x100 + 0x20 * lane + 4 * register
+
+
+CONTROL, TRIM_OVERRIDE, STATUS, TRIMS, LOCK, ERRORS = range(6)
+
+
+def control_word(kp=4, ki=8, start_code=0, pattern=PATTERN_AUTO, trim_override=False):
+    return kp | ki << 4 | start_code << 8 | pattern << 16 | int(trim_override) << 18
+
+
+def trim_word(trims):
+    d0, e0, d1, e1 = trims
+    return d0 | e0 << 8 | d1 << 16 | e1 << 24
+
+
+def decode_status(value):
+    return {"state": value & 7, "fail_code": value >> 4 & 7, "code": value >> 8 & 63,
+            "slip": value >> 16 & 15, "trim_flags": value >> 20 & 15, "quarter_turns": value >> 24 & 255}
+
+
+def decode_code(therm, sign):
+    """Code from the 16 thermometer and two sign lines, which must be a proper thermometer."""
+    count = bin(therm).count("1")
+    if therm != (1 << count) - 1:
+        raise ValueError(f"thermometer lines {therm:016b} are not a thermometer")
+    quadrant = {0b00: 0, 0b01: 1, 0b11: 2, 0b10: 3}[sign]
+    step = 16 - count if quadrant % 2 else count
+    if step == 16:
+        raise ValueError(f"lines {therm:016b} and sign {sign:02b} are no code")
+    return 16 * quadrant + step
+
+
+def band_distance(code, centre):
+    offset = (code - centre) % UI_CODES
+    return min(offset, UI_CODES - offset)
+
+
+@dataclass
+class LaneSetup:
+    case: str
+    start_code: int
+    stream: dict = field(default_factory=dict)    # LaneStream keyword arguments
+    trim_override: tuple = None
+    bit_delay: int = 0
+    judge_lock: bool = True
+
+
+class Bench:
+    """Sixteen RTL lanes, each closed around its own LaneStream, one 2 GHz word a step."""
+
+    def __init__(self, dut, params, setups):
+        self.dut = dut
+        self.params = params
+        self.setups = setups
+        self.streams = [None] * LANES
+        self.centres = [None] * LANES
+        self.delay_lines = [[0] * setup.bit_delay if setup else [] for setup in setups]
+        self.words = 0
+        self.states = [RESET] * LANES
+        self.codes = [0] * LANES
+        self.rx_data = [0] * LANES
+        self.acquire_start = [None] * LANES
+        self.last_outside = [None] * LANES
+        self.traces = [[] for _ in range(LANES)]
+        self.tracking = [True] * LANES
+        self.idle = [False] * LANES
+        self.stepping = False
+        self.queue = []
+        self.scripts = {}
+        self.waiting = {}
+        self.results = {}
+        self.apb_phase = 0
+
+    # REGISTERS
+
+    def write(self, address, value):
+        return ("write", address, value)
+
+    def read(self, address):
+        return ("read", address)
+
+    def _apb(self):
+        """One core cycle of the APB transfer at the head of the queue."""
+        dut = self.dut
+        if not self.queue:
+            return
+        lane, op = self.queue[0]
+        if self.apb_phase == 0:
+            dut.psel.value = 1
+            dut.penable.value = 0
+            dut.paddr.value = op[1]
+            dut.pwrite.value = int(op[0] == "write")
+            dut.pwdata.value = op[2] if op[0] == "write" else 0
+            self.apb_phase = 1
+        elif self.apb_phase == 1:
+            dut.penable.value = 1
+            self.apb_phase = 2
+        else:
+            value = int(dut.prdata.value) if op[0] == "read" else None
+            dut.psel.value = 0
+            dut.penable.value = 0
+            dut.pwrite.value = 0
+            self.apb_phase = 0
+            self.queue.pop(0)
+            self.waiting[lane] = ("done", value)
+
+    # SCRIPTS
+
+    def start(self, lane, script):
+        self.scripts[lane] = script
+        self.waiting[lane] = ("done", None)
+
+    def _advance(self):
+        for lane in list(self.scripts):
+            status = self.waiting.get(lane)
+            if status is None:
+                continue
+            value = status[1]
+            self.waiting[lane] = ("done", None)
+            try:
+                request = self.scripts[lane].send(value)
+            except StopIteration as finished:
+                self.results[lane] = finished.value
+                del self.scripts[lane]
+                del self.waiting[lane]
+                continue
+            if request is not None:
+                self.queue.append((lane, request))
+                self.waiting[lane] = None
+
+    # ONE WORD
+
+    def _lock_tracking(self, lane, state):
+        setup = self.setups[lane]
+        if setup is None or not setup.judge_lock or not self.tracking[lane]:
+            return
+        if state == ACQUIRE and self.acquire_start[lane] is None:
+            self.acquire_start[lane] = self.words
+        if self.acquire_start[lane] is not None:
+            if band_distance(self.codes[lane], self.centres[lane]) > LOCK_BAND_CODES:
+                self.last_outside[lane] = self.words
+
+    def lock_words(self, lane):
+        if self.acquire_start[lane] is None:
+            return None
+        if self.last_outside[lane] == self.words:
+            return None
+        last = self.last_outside[lane]
+        if last is None:
+            return 0
+        return last + 1 - self.acquire_start[lane]
+
+    def start_streams(self):
+        for lane, setup in enumerate(self.setups):
+            if setup is None:
+                continue
+            stream = LaneStream(self.params, start_code=setup.start_code, **setup.stream)
+            self.streams[lane] = stream
+            self.centres[lane] = stream.eye_centre_code()
+        self.stepping = True
+
+    async def step(self):
+        dut = self.dut
+        await FallingEdge(dut.clk_tx)
+        core_edge = int(dut.clk_core.value) == 0
+        tx = int(dut.tx_word.value)
+        therm = int(dut.therm.value)
+        sign = int(dut.sign.value)
+        trims = int(dut.trims.value)
+        cal = int(dut.cal.value)
+        rx = 0
+        if self.stepping:
+            for lane, stream in enumerate(self.streams):
+                if stream is None:
+                    continue
+                code = decode_code(therm >> 16 * lane & 0xFFFF, sign >> 2 * lane & 3)
+                self.codes[lane] = code
+                bits = [tx >> (8 * lane + n) & 1 for n in range(8)]
+                line = self.delay_lines[lane]
+                if line:
+                    line.extend(bits)
+                    bits = line[:8]
+                    del line[:8]
+                lane_trims = tuple(trims >> (24 * lane + 6 * n) & 63 for n in range(4))
+                word = stream.step(bits, code, lane_trims, bool(cal >> lane & 1))
+                packed = 0
+                for n, value in enumerate(word):
+                    packed |= value << n
+                rx |= packed << 24 * lane
+        dut.rx_word.value = rx
+
+        if core_edge:
+            traffic = 0 if all(self.idle) else TRAFFIC[self.words % len(TRAFFIC)]
+            dut.tx_data.value = sum(0 if idle else traffic << 16 * lane for lane, idle in enumerate(self.idle))
+            self.words += 1
+            state_vector = int(dut.lane_state.value)
+            data_vector = int(dut.rx_data.value)
+            for lane in range(LANES):
+                self.states[lane] = state_vector >> 3 * lane & 7
+                self.rx_data[lane] = data_vector >> 16 * lane & 0xFFFF
+                if self.stepping:
+                    self._lock_tracking(lane, self.states[lane])
+                    self.traces[lane].append((self.states[lane], self.codes[lane]))
+            self._apb()
+            self._advance()
+
+    async def reset(self):
+        dut = self.dut
+        dut.reset_n.value = 0
+        dut.rx_word.value = 0
+        dut.tx_data.value = 0
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+        dut.paddr.value = 0
+        dut.pwdata.value = 0
+        await Timer(5000, unit="ps")
+        dut.reset_n.value = 1
+        for _ in range(10):
+            await self.step()
+
+    async def run(self, max_words):
+        """Steps until every script has finished or max_words core words have passed."""
+        limit = self.words + max_words
+        while (self.scripts or self.queue) and self.words < limit:
+            await self.step()
+        return self.words < limit
+
+
+# SCRIPTS, ONE A LANE
+
+def wait_words(count):
+    for _ in range(count):
+        yield
+
+
+def configure(bench, lane):
+    setup = bench.setups[lane]
+    override = setup.trim_override is not None
+    if override:
+        yield bench.write(lane_address(lane, TRIM_OVERRIDE), trim_word(setup.trim_override))
+    yield bench.write(lane_address(lane, CONTROL), control_word(start_code=setup.start_code,
+                                                               trim_override=override))
+    return None
+
+
+def wait_for_end(bench, lane, max_words):
+    for _ in range(max_words):
+        if bench.states[lane] in (READY, FAIL):
+            break
+        yield
+    status = yield bench.read(lane_address(lane, STATUS))
+    return decode_status(status)
+
+
+def set_pattern(bench, lane, pattern):
+    setup = bench.setups[lane]
+    return bench.write(lane_address(lane, CONTROL), control_word(start_code=setup.start_code, pattern=pattern,
+                                                                 trim_override=setup.trim_override is not None))
+
+
+def lock_judged(bench, lane, outcome):
+    """Lock is judged up to here, and the words that follow no longer count."""
+    lock = bench.lock_words(lane)
+    bench.tracking[lane] = False
+    if bench.setups[lane].judge_lock:
+        outcome["lock_words"] = lock
+        if lock is None:
+            outcome["problems"].append("never settled within 0.1 UI of the eye centre")
+
+
+def expect_ready(bench, lane, max_words, after_words=64):
+    """A lane that must reach READY, locked within 0.1 UI of the eye centre, with trims that
+    null the slicer offsets. In READY the far end sends core data, which is PRBS7 traffic."""
+    status = yield from wait_for_end(bench, lane, max_words)
+    outcome = {"status": status, "problems": []}
+    if status["state"] != READY:
+        outcome["problems"].append(f"ended in state {status['state']} with fail code {status['fail_code']}")
+        bench.tracking[lane] = False
+        return outcome
+    if bench.setups[lane].trim_override is None:
+        trims = yield bench.read(lane_address(lane, TRIMS))
+        trims = [trims >> shift & 63 for shift in (0, 8, 16, 24)]
+        stream = bench.streams[lane]
+        residual = [float(stream.threshold_mv(trim)) + float(offset)
+                    for trim, offset in zip(trims, stream.offsets_mv)]
+        outcome.update(trims=trims, trim_residual_mv=[round(value, 2) for value in residual])
+        if max(abs(value) for value in residual) > TRIM_RESIDUAL_MV:
+            outcome["problems"].append(f"trims {trims} leave {outcome['trim_residual_mv']} mV")
+    yield from wait_words(after_words)
+    lock_judged(bench, lane, outcome)
+    return outcome
+
+
+def expect_trim_fail(bench, lane, max_words):
+    status = yield from wait_for_end(bench, lane, max_words)
+    outcome = {"status": status, "problems": []}
+    if status["state"] != FAIL or status["fail_code"] != FAIL_TRIM_FLAG or not status["trim_flags"]:
+        outcome["problems"].append(f"expected FAIL with a flagged trim, got {status}")
+    return outcome
+
+
+def quiet_in_ready(bench, lane, max_words, pattern, quiet_words):
+    """READY, then quiet_words of idle data or of the marker with no quarter turn and the
+    same word boundary, then traffic with no PRBS7 error and the code back in the lock band."""
+    outcome = yield from expect_ready(bench, lane, max_words, after_words=64)
+    if outcome["problems"]:
+        return outcome
+    before = decode_status((yield bench.read(lane_address(lane, STATUS))))
+    if pattern == PATTERN_DATA:
+        bench.idle[lane] = True
+    else:
+        yield set_pattern(bench, lane, pattern)
+    markers = 0
+    for _ in range(quiet_words):
+        yield
+        markers += bench.rx_data[lane] == MARKER
+    bench.idle[lane] = False
+    yield set_pattern(bench, lane, PATTERN_AUTO)
+    yield from wait_words(64)
+    yield bench.write(lane_address(lane, ERRORS), 0)
+    yield from wait_words(200)
+    errors = yield bench.read(lane_address(lane, ERRORS))
+    after = decode_status((yield bench.read(lane_address(lane, STATUS))))
+    distance = band_distance(bench.codes[lane], bench.centres[lane])
+    outcome.update(before=before, after=after, errors=errors, markers=markers, final_distance=distance)
+    if after["quarter_turns"] != before["quarter_turns"]:
+        outcome["problems"].append("quarter turn after READY")
+    if after["slip"] != before["slip"]:
+        outcome["problems"].append("word boundary moved")
+    if after["state"] != READY:
+        outcome["problems"].append(f"left READY for state {after['state']}")
+    if errors:
+        outcome["problems"].append(f"{errors} PRBS7 errors after the quiet words")
+    if distance > LOCK_BAND_CODES:
+        outcome["problems"].append(f"code {bench.codes[lane]} is {distance:.1f} codes from the eye centre")
+    if pattern == PATTERN_MARKER and markers < quiet_words - 16:
+        outcome["problems"].append(f"marker read on only {markers} of {quiet_words} words")
+    return outcome
+
+
+def track_drift(bench, lane, max_words, track_words):
+    """READY, then track_words of traffic with no PRBS7 error while the data phase drifts."""
+    outcome = yield from wait_for_end(bench, lane, max_words)
+    outcome = {"status": outcome, "problems": []}
+    if outcome["status"]["state"] != READY:
+        outcome["problems"].append(f"ended in state {outcome['status']['state']}")
+        return outcome
+    yield from wait_words(64)
+    first_code = bench.codes[lane]
+    yield bench.write(lane_address(lane, ERRORS), 0)
+    moved = 0
+    previous = first_code
+    for _ in range(track_words):
+        yield
+        step = (bench.codes[lane] - previous + 32) % 64 - 32
+        moved += step
+        previous = bench.codes[lane]
+    errors = yield bench.read(lane_address(lane, ERRORS))
+    after = decode_status((yield bench.read(lane_address(lane, STATUS))))
+    outcome.update(errors=errors, code_moved=moved, after=after)
+    if errors:
+        outcome["problems"].append(f"{errors} PRBS7 errors while drifting")
+    if after["state"] != READY:
+        outcome["problems"].append(f"left READY for state {after['state']}")
+    return outcome
+
+
+def aligned_marker(bench, lane, max_words):
+    """READY, then the marker must read back on the found word boundary."""
+    outcome = yield from quiet_in_ready(bench, lane, max_words, PATTERN_MARKER, 48)
+    return outcome

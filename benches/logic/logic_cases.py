@@ -1,0 +1,208 @@
+import json
+import os
+import random
+from pathlib import Path
+
+import cocotb
+
+from lanes import (LANES, PATTERN_DATA, PATTERN_MARKER, TRIMS, Bench, LaneSetup, aligned_marker, configure,
+                   expect_ready, expect_trim_fail, lane_address, quiet_in_ready, track_drift)
+from model.params import load
+from model.stream import LaneStream
+
+MAX_WORDS = 6000          # beyond the sequencer's own time-outs, which must end every lane first
+BAD_LANE = 5
+JITTER_PS = 0.4
+VREF_LOW_MV = -100.0      # no vote at all at the mirror phase on the typical set
+EDGE_OFFSET_MV = 12.0
+DRIFT_PS_PER_WORD = 0.02  # per 2 GHz word, 24 ps (about 12 codes) over the tracked words
+DRIFT_WORDS = 600
+
+
+def params():
+    return load(os.environ.get("LOGIC_PARAMS", "model/params/typical.json"))
+
+
+def save(name, bench, outcomes):
+    folder = Path(os.environ.get("LOGIC_RESULTS", "build/logic"))
+    folder.mkdir(parents=True, exist_ok=True)
+    lanes = {}
+    for lane, outcome in outcomes.items():
+        setup = bench.setups[lane]
+        lanes[lane] = {"case": setup.case, "start_code": setup.start_code,
+                       "centre": bench.centres[lane], **outcome,
+                       "trace": "".join(f"{state}{code:02d} " for state, code in bench.traces[lane])}
+    (folder / f"{name}.json").write_text(json.dumps({"run": name, "words": bench.words, "lanes": lanes},
+                                                    indent=1, default=str))
+
+
+async def bring_up(bench, scripts, max_words):
+    """Configures every lane, enables them together, then runs one script a lane."""
+    for lane, setup in enumerate(bench.setups):
+        if setup is not None:
+            bench.start(lane, configure(bench, lane))
+    assert await bench.run(2000), "lane configuration did not finish"
+    mask = sum(1 << lane for lane, setup in enumerate(bench.setups) if setup is not None)
+
+    def enable():
+        yield bench.write(0x004, mask)
+
+    bench.start(-1, enable())
+    await bench.run(20)
+    bench.start_streams()
+    for lane, script in scripts.items():
+        bench.start(lane, script)
+    finished = await bench.run(max_words)
+    outcomes = {}
+    for lane in scripts:
+        outcome = bench.results.get(lane)
+        if outcome is None:
+            outcome = {"problems": [f"script did not finish in {max_words} words"]}
+        outcomes[lane] = outcome
+    return finished, outcomes
+
+
+def offsets(rng, lane):
+    values = [round(rng.uniform(-15.0, 15.0), 1) for _ in range(4)]
+    if lane == BAD_LANE:
+        values[1] = -100.0          # beyond the E0 trim range
+    return tuple(values)
+
+
+@cocotb.test()
+async def sixteen_lanes(dut):
+    """Every lane from its own code round the circle, offsets on all four slicers, one beyond the trim range."""
+    rng = random.Random(11)
+    setups = []
+    for lane in range(LANES):
+        setups.append(LaneSetup(case="bad_trim" if lane == BAD_LANE else "main", start_code=(4 * lane + 1) % 64,
+                                stream={"offsets_mv": offsets(rng, lane), "seed": 100 + lane,
+                                        "jitter_ps_rms": JITTER_PS},
+                                judge_lock=lane != BAD_LANE))
+    bench = Bench(dut, params(), setups)
+    await bench.reset()
+    scripts = {lane: (expect_trim_fail(bench, lane, MAX_WORDS) if lane == BAD_LANE
+                      else expect_ready(bench, lane, MAX_WORDS)) for lane in range(LANES)}
+    await bring_up(bench, scripts, MAX_WORDS + 400)
+    save("sixteen_lanes", bench, {lane: bench.results.get(lane, {"problems": ["no result"]}) for lane in range(LANES)})
+
+
+def mirror_code(parameters, **stream):
+    centre = LaneStream(parameters, start_code=0, seed=0, **stream).eye_centre_code()
+    return int(round(centre + 16)) % 64
+
+
+async def case_run(dut, name, setups, script_for, check=None):
+    parameters = params()
+    bench = Bench(dut, parameters, setups + [None] * (LANES - len(setups)))
+    await bench.reset()
+    scripts = {lane: script_for(bench, lane) for lane in range(len(setups))}
+    await bring_up(bench, scripts, MAX_WORDS + 1500)
+    outcomes = {lane: bench.results.get(lane, {"problems": ["no result"]}) for lane in scripts}
+    if check:
+        check(bench, outcomes)
+    save(name, bench, outcomes)
+
+
+@cocotb.test()
+async def vref_low(dut):
+    """vref low enough that the single-edge detector hears no vote at the mirror phase."""
+    stream = {"vref_shift_mv": VREF_LOW_MV, "jitter_ps_rms": JITTER_PS}
+    mirror = mirror_code(params(), **stream)
+    shifts = (-1, 0, 1, 8)
+    setups = [LaneSetup(case="vref_low", start_code=(mirror + shift) % 64, stream={**stream, "seed": 200 + n})
+              for n, shift in enumerate(shifts)]
+
+    # A lane started at the mirror hears no vote, so only a quarter turn can bring it in.
+    def check_turns(bench, outcomes):
+        for lane, shift in enumerate(shifts):
+            turns = outcomes[lane].get("status", {}).get("quarter_turns", 0)
+            if abs(shift) <= 1 and not turns:
+                outcomes[lane]["problems"].append("no quarter turn, so the case never met a silent detector")
+
+    await case_run(dut, "vref_low", setups, lambda bench, lane: expect_ready(bench, lane, MAX_WORDS), check_turns)
+
+
+@cocotb.test()
+async def mirror(dut):
+    """Starts at the mirror phase and two codes either side, neighbours in step."""
+    stream = {"neighbours": "in_step", "jitter_ps_rms": JITTER_PS}
+    centre = mirror_code(params(), **stream)
+    setups = [LaneSetup(case="mirror", start_code=(centre + shift) % 64, stream={**stream, "seed": 300 + n})
+              for n, shift in enumerate((-2, -1, 0, 1, 2))]
+    await case_run(dut, "mirror", setups, lambda bench, lane: expect_ready(bench, lane, MAX_WORDS))
+
+
+@cocotb.test()
+async def idle_and_marker(dut):
+    """100 idle words in READY, and the marker after PRBS7 lock with 12 mV left on the edge slicers."""
+    setups = [LaneSetup(case="idle", start_code=code, stream={"seed": 400 + n, "jitter_ps_rms": JITTER_PS})
+              for n, code in enumerate((7, 29, 50))]
+    for n, sign in enumerate((1, -1)):
+        setups.append(LaneSetup(case="marker_edge_offset", start_code=(20 + 30 * n) % 64,
+                                stream={"seed": 410 + n, "jitter_ps_rms": JITTER_PS,
+                                        "offsets_mv": (0.0, sign * EDGE_OFFSET_MV, 0.0, sign * EDGE_OFFSET_MV)},
+                                trim_override=(32, 32, 32, 32)))
+
+    def script(bench, lane):
+        if bench.setups[lane].case == "idle":
+            return quiet_in_ready(bench, lane, MAX_WORDS, PATTERN_DATA, 100)
+        return quiet_in_ready(bench, lane, MAX_WORDS, PATTERN_MARKER, 100)
+
+    await case_run(dut, "idle_and_marker", setups, script)
+
+
+@cocotb.test()
+async def drift(dut):
+    """A slow phase drift that the locked loop tracks with no PRBS7 error."""
+    setups = [LaneSetup(case="drift", start_code=code, judge_lock=False,
+                        stream={"seed": 500 + n, "jitter_ps_rms": JITTER_PS, "drift_ps_per_word": rate})
+              for n, (code, rate) in enumerate(((12, DRIFT_PS_PER_WORD), (44, -DRIFT_PS_PER_WORD)))]
+    await case_run(dut, "drift", setups, lambda bench, lane: track_drift(bench, lane, MAX_WORDS, DRIFT_WORDS))
+
+
+@cocotb.test()
+async def word_offsets(dut):
+    """All sixteen word offsets, each aligned before READY and reading the marker back."""
+    # Every lane starts at the eye centre, so all lock in one UI and the delays give sixteen boundaries.
+    centre = (mirror_code(params()) + 16) % 64
+    setups = [LaneSetup(case="word_offset", start_code=centre, bit_delay=lane,
+                        stream={"seed": 600 + lane, "jitter_ps_rms": JITTER_PS}) for lane in range(LANES)]
+
+    def check_boundaries(bench, outcomes):
+        slips = {outcome.get("status", {}).get("slip") for outcome in outcomes.values()}
+        if len(slips) != LANES:
+            outcomes[0]["problems"].append(f"the lanes aligned on only {len(slips)} different boundaries")
+
+    await case_run(dut, "word_offsets", setups, lambda bench, lane: aligned_marker(bench, lane, MAX_WORDS),
+                   check_boundaries)
+
+
+@cocotb.test()
+async def train(dut):
+    """One lane from the mirror phase on the given parameters, for the lane bench."""
+    parameters = params()
+    start = mirror_code(parameters)
+    setups = [LaneSetup(case="train", start_code=start, stream={"seed": 1, "jitter_ps_rms": JITTER_PS})]
+    bench = Bench(dut, parameters, setups + [None] * (LANES - 1))
+    await bench.reset()
+    enabled_at = []
+
+    def script(bench, lane):
+        enabled_at.append(bench.words)
+        outcome = yield from expect_ready(bench, lane, MAX_WORDS)
+        trims = yield bench.read(lane_address(lane, TRIMS))
+        outcome["trims"] = [trims >> shift & 63 for shift in (0, 8, 16, 24)]
+        outcome["code"] = bench.codes[lane]
+        outcome["words"] = bench.words - enabled_at[0]
+        return outcome
+
+    await bring_up(bench, {0: script(bench, 0)}, MAX_WORDS + 400)
+    outcome = bench.results.get(0, {"problems": ["no result"], "status": {"state": None}})
+    folder = Path(os.environ.get("LOGIC_RESULTS", "build/logic"))
+    names = {5: "READY", 6: "FAIL"}
+    state = outcome.get("status", {}).get("state")
+    trained = {"code": outcome.get("code"), "trims": outcome.get("trims"),
+               "state": names.get(state, str(state)), "words": outcome.get("words"),
+               "start_code": start, "eye_centre_code": bench.centres[0], "problems": outcome["problems"]}
+    (folder / "trained.json").write_text(json.dumps(trained, indent=1) + "\n")

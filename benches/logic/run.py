@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE), str(ROOT)]
+
+from cocotb_tools.runner import get_runner  # noqa: E402
+
+RUNS = ["sixteen_lanes", "vref_low", "mirror", "idle_and_marker", "drift", "word_offsets"]
+
+
+def simulate(folder, tests, params):
+    runner = get_runner("icarus")
+    build = folder / "sim"
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [HERE / "logic_tb.sv"]
+    runner.build(sources=sources, hdl_toplevel="logic_tb", build_dir=build, always=True,
+                 build_args=["-g2012"])
+    os.environ["LOGIC_RESULTS"] = str(folder)
+    os.environ["LOGIC_PARAMS"] = str(params)
+    return runner.test(test_module="logic_cases", hdl_toplevel="logic_tb", build_dir=build, test_dir=folder,
+                       testcase=tests)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--runs", nargs="*", default=RUNS)
+    parser.add_argument("--params", default=str(ROOT / "model" / "params" / "typical.json"))
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    folder.mkdir(parents=True, exist_ok=True)
+    for run in args.runs:
+        (folder / f"{run}.json").unlink(missing_ok=True)
+
+    started = time.time()
+    os.chdir(ROOT)
+    simulate(folder, args.runs, Path(args.params).resolve())
+
+    failures = 0
+    flagged = 0
+    lock = []
+    unlocked = 0
+    for run in args.runs:
+        path = folder / f"{run}.json"
+        if not path.exists():
+            print(f"logic: run {run} left no results")
+            return 1
+        result = json.loads(path.read_text())
+        for lane, outcome in sorted(result["lanes"].items(), key=lambda item: int(item[0])):
+            problems = outcome.get("problems", ["no outcome"])
+            status = outcome.get("status") or {}
+            if outcome.get("case") == "bad_trim" and not problems:
+                flagged += 1
+            if outcome.get("case") in ("main", "mirror"):
+                if outcome.get("lock_words") is None:
+                    unlocked += 1
+                else:
+                    lock.append(outcome["lock_words"])
+            failures += bool(problems)
+            print(f"{run} lane {lane} {outcome.get('case')}: start {outcome.get('start_code')} "
+                  f"lock {outcome.get('lock_words')} {status} {'; '.join(problems) or 'ok'}")
+    print(f"wall_s = {time.time() - started:.1f}")
+    print(f"failures = {failures}")
+    # A lane that never locked has no lock figure, so the worst lane is unknown.
+    if lock and not unlocked:
+        print(f"lock_cycles = {max(lock)}")
+    else:
+        print(f"logic: {unlocked} lanes never locked, so no lock_cycles")
+    print(f"cal_fail_flagged = {flagged}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

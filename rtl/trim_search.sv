@@ -1,0 +1,134 @@
+// Successive-approximation offset trim of the four slicers with their inputs tied to vref.
+`timescale 1ps/1ps
+
+module trim_search #(
+    parameter int SETTLE_WORDS = 10,   // trim change to counted samples, through model and pipeline
+    parameter int COUNT_WORDS  = 8     // eight samples of one slicer a word
+) (
+    input  logic        clk,
+    input  logic        reset_n,
+    input  logic        start,
+    input  logic        valid,
+    input  logic [3:0]  d0_ones,
+    input  logic [3:0]  d1_ones,
+    input  logic [3:0]  late0_ones,
+    input  logic [3:0]  early1_ones,
+    output logic [23:0] trims,         // D0, E0, D1, E1 from bit 0
+    output logic        done,
+    output logic [3:0]  flags          // D0, E0, D1, E1: search ended at 0 or 63
+);
+    localparam int HALF = COUNT_WORDS * 8 / 2;
+
+    logic [5:0] found_d0, found_e0, found_d1, found_e1;
+    logic [5:0] trial;
+    logic [1:0] slicer;                // search order D0, D1, E0, E1
+    logic [2:0] bit_index;
+    logic       counting;
+    logic [7:0] word_count;
+    logic [9:0] ones;
+    logic [3:0] sample_ones;
+    logic [5:0] decided;
+    logic       keep;
+    logic       busy;
+
+    // SAMPLES OF THE SLICER UNDER SEARCH
+    // The edge slicers are read through the votes, so D0 and D1 are parked
+    // at the ends (D0 = 0, D1 = 1) which make late0 equal E0 and early1 E1.
+    always_comb begin
+        case (slicer)
+            2'd0:    sample_ones = d0_ones;
+            2'd1:    sample_ones = d1_ones;
+            2'd2:    sample_ones = late0_ones;
+            default: sample_ones = early1_ones;
+        endcase
+
+        trims = {found_e1, found_d1, found_e0, found_d0};
+        if (busy) begin
+            case (slicer)
+                2'd0: trims[5:0] = trial;
+                2'd1: trims[17:12] = trial;
+                2'd2: begin
+                    trims[5:0]   = 6'd63;
+                    trims[17:12] = 6'd0;
+                    trims[11:6]  = trial;
+                end
+                default: begin
+                    trims[5:0]   = 6'd63;
+                    trims[17:12] = 6'd0;
+                    trims[23:18] = trial;
+                end
+            endcase
+        end
+
+        keep    = ones > 10'(HALF);
+        decided = keep ? trial : trial & ~(6'd1 << bit_index);
+    end
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            found_d0   <= 6'd32;
+            found_e0   <= 6'd32;
+            found_d1   <= 6'd32;
+            found_e1   <= 6'd32;
+            trial      <= 6'd32;
+            slicer     <= '0;
+            bit_index  <= 3'd5;
+            counting   <= 1'b0;
+            word_count <= '0;
+            ones       <= '0;
+            busy       <= 1'b0;
+            done       <= 1'b0;
+            flags      <= '0;
+        end else if (start) begin
+            trial      <= 6'd32;
+            slicer     <= '0;
+            bit_index  <= 3'd5;
+            counting   <= 1'b0;
+            word_count <= '0;
+            ones       <= '0;
+            busy       <= 1'b1;
+            done       <= 1'b0;
+            flags      <= '0;
+        end else if (busy && valid) begin
+            if (!counting) begin
+                word_count <= word_count + 8'd1;
+                if (word_count == 8'(SETTLE_WORDS - 1)) begin
+                    counting   <= 1'b1;
+                    word_count <= '0;
+                    ones       <= '0;
+                end
+            end else if (word_count != 8'(COUNT_WORDS)) begin
+                word_count <= word_count + 8'd1;
+                ones       <= ones + {6'd0, sample_ones};
+            end else begin
+                counting   <= 1'b0;
+                word_count <= '0;
+                if (bit_index != 3'd0) begin
+                    bit_index <= bit_index - 3'd1;
+                    trial     <= decided | (6'd1 << (bit_index - 3'd1));
+                end else begin
+                    case (slicer)
+                        2'd0: found_d0 <= decided;
+                        2'd1: found_d1 <= decided;
+                        2'd2: found_e0 <= decided;
+                        default: found_e1 <= decided;
+                    endcase
+                    if (decided == 6'd0 || decided == 6'd63)
+                        case (slicer)
+                            2'd0: flags[0] <= 1'b1;
+                            2'd1: flags[2] <= 1'b1;
+                            2'd2: flags[1] <= 1'b1;
+                            default: flags[3] <= 1'b1;
+                        endcase
+                    bit_index <= 3'd5;
+                    trial     <= 6'd32;
+                    slicer    <= slicer + 2'd1;
+                    if (slicer == 2'd3) begin
+                        busy <= 1'b0;
+                        done <= 1'b1;
+                    end
+                end
+            end
+        end
+    end
+endmodule

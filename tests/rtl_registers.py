@@ -1,0 +1,76 @@
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge
+
+from model.loop import clamp_gains
+
+
+async def transfer(dut, address, value=None):
+    dut.psel.value = 1
+    dut.penable.value = 0
+    dut.pwrite.value = int(value is not None)
+    dut.paddr.value = address
+    dut.pwdata.value = value or 0
+    await FallingEdge(dut.clk)
+    dut.penable.value = 1
+    await FallingEdge(dut.clk)
+    result = int(dut.prdata.value), int(dut.pslverr.value)
+    dut.psel.value = 0
+    dut.penable.value = 0
+    dut.pwrite.value = 0
+    await FallingEdge(dut.clk)
+    return result
+
+
+@cocotb.test()
+async def registers(dut):
+    cocotb.start_soon(Clock(dut.clk, 1000, unit="ps").start())
+    for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "state", "fail_code", "code", "slip",
+                 "trim_flags", "quarter_turns", "trims", "lock_words", "error_count"):
+        getattr(dut, name).value = 0
+    dut.reset_n.value = 0
+    await FallingEdge(dut.clk)
+    dut.reset_n.value = 1
+    await FallingEdge(dut.clk)
+
+    assert await transfer(dut, 0x000) == (0x4E560001, 0)
+    assert (await transfer(dut, 0x100))[0] == 4 | 8 << 4, "reset gains"
+    assert (await transfer(dut, 0x104))[0] == 0x20202020, "reset trims"
+
+    # gains are clamped as the model clamps them, lane 11 here
+    for kp in range(16):
+        for ki in range(16):
+            await transfer(dut, 0x100 + 0x20 * 11, kp | ki << 4 | 45 << 8 | 2 << 16)
+            value, _ = await transfer(dut, 0x100 + 0x20 * 11)
+            assert (value & 15, value >> 4 & 15) == clamp_gains(kp, ki), (kp, ki, hex(value))
+            assert value >> 8 & 63 == 45 and value >> 16 & 3 == 2
+            assert int(dut.kp.value) >> 44 & 15 == value & 15
+
+    await transfer(dut, 0x104 + 0x20 * 3, 0x3F2A1501)
+    assert int(dut.trim_values.value) >> 72 & 0xFFFFFF == 0x01 | 0x15 << 6 | 0x2A << 12 | 0x3F << 18
+
+    # status of lane 9
+    dut.state.value = 5 << 27
+    dut.code.value = 37 << 54
+    dut.slip.value = 6 << 36
+    dut.quarter_turns.value = 3 << 72
+    value, _ = await transfer(dut, 0x108 + 0x20 * 9)
+    assert value == 5 | 37 << 8 | 6 << 16 | 3 << 24, hex(value)
+    assert await transfer(dut, 0x008) == (1 << 9, 0)
+
+    # a write to ERRORS pulses the clear of that lane only
+    seen = []
+    dut.psel.value = 1
+    dut.pwrite.value = 1
+    dut.paddr.value = 0x114 + 0x20 * 4
+    await FallingEdge(dut.clk)
+    dut.penable.value = 1
+    for _ in range(3):
+        await FallingEdge(dut.clk)
+        seen.append(int(dut.error_clear.value))
+        dut.psel.value = 0
+        dut.penable.value = 0
+    assert seen == [1 << 4, 0, 0], seen
+
+    assert (await transfer(dut, 0x11C))[1] == 1, "unmapped address"
+    assert (await transfer(dut, 0x010))[1] == 1, "unmapped address"

@@ -1,0 +1,52 @@
+import sys
+from pathlib import Path
+
+from cocotb_tools.runner import get_runner
+
+ROOT = Path(__file__).resolve().parents[1]
+# The runner passes sys.path on to the simulator's Python.
+sys.path[:0] = [str(ROOT / "tests"), str(ROOT)]
+
+
+def test_rtl_loop_filter_matches_model():
+    runner = get_runner("icarus")
+    build = ROOT / "build" / "cocotb" / "loop"
+    runner.build(sources=[ROOT / "rtl" / "loop_filter.sv"], hdl_toplevel="loop_filter",
+                 build_dir=build, always=True, build_args=["-g2012"])
+    results = runner.test(test_module="rtl_loop", hdl_toplevel="loop_filter", build_dir=build, test_dir=build)
+    text = Path(results).read_text()
+    assert "<failure" not in text and "<error" not in text
+    assert 'name="loop_matches_model"' in text
+
+
+def test_rtl_code_lines_match_model():
+    runner = get_runner("icarus")
+    build = ROOT / "build" / "cocotb" / "code_lines"
+    runner.build(sources=[ROOT / "rtl" / "code_lines.sv"], hdl_toplevel="code_lines",
+                 build_dir=build, always=True, build_args=["-g2012"])
+    results = runner.test(test_module="rtl_code_lines", hdl_toplevel="code_lines", build_dir=build, test_dir=build)
+    text = Path(results).read_text()
+    assert "<failure" not in text and "<error" not in text
+    assert 'name="lines_match_model"' in text
+
+
+def test_rtl_registers():
+    runner = get_runner("icarus")
+    build = ROOT / "build" / "cocotb" / "registers"
+    runner.build(sources=[ROOT / "rtl" / "apb_registers.sv"], hdl_toplevel="apb_registers",
+                 build_dir=build, always=True, build_args=["-g2012"])
+    results = runner.test(test_module="rtl_registers", hdl_toplevel="apb_registers", build_dir=build, test_dir=build)
+    text = Path(results).read_text()
+    assert "<failure" not in text and "<error" not in text
+    assert 'name="registers"' in text
+
+
+def test_rtl_mirror_detector():
+    runner = get_runner("icarus")
+    build = ROOT / "build" / "cocotb" / "mirror"
+    runner.build(sources=[ROOT / "rtl" / "mirror_detector.sv"], hdl_toplevel="mirror_detector",
+                 build_dir=build, always=True, build_args=["-g2012"])
+    results = runner.test(test_module="rtl_mirror", hdl_toplevel="mirror_detector", build_dir=build, test_dir=build)
+    text = Path(results).read_text()
+    assert "<failure" not in text and "<error" not in text
+    assert 'name="turns"' in text
