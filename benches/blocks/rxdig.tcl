@@ -1,6 +1,8 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root benches lib wave.tcl]
 source [file join $root benches lib prbs.tcl]
+source [file join $root benches lib spice.tcl]
+source [file join $root benches lib slack.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     if {![info exists env($name)]} {
@@ -10,9 +12,148 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
 }
 set vdd $env(SIGNOFF_VDD)
 set dir $env(SIGNOFF_DIR)
+set spice::folder $dir
+set spice::includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
+    [file join $root spice sepd.sp] [file join $root spice deser4.sp]]
+
+proc fail {message} {
+    puts stderr "rxdig: $message"
+    exit 1
+}
+
+proc analysis_seconds {log} {
+    if {![regexp {Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
+        fail "ngspice printed no analysis time"
+    }
+    return $seconds
+}
+
+proc pwl {times values} {
+    set points {}
+    foreach time $times value $values {
+        lappend points [format "%.3fp %.4f" $time $value]
+    }
+    set lines {}
+    for {set i 0} {$i < [llength $points]} {incr i 6} {
+        lappend lines "+ [join [lrange $points $i [expr {$i + 5}]] { }]"
+    }
+    return [join $lines "\n"]
+}
+
+# FLOP SETUP AND HOLD
+# One flop per offset and case, each clocked through its own 100 ohm from one
+# source and fed through 100 ohm and a two-fin inverter, like a flop output.
+# Setup cases move a data edge towards the second clock edge; hold cases
+# hold the new value from well before that edge and take it away after it.
+set setupOffsets {}
+for {set offset -4} {$offset <= 34} {incr offset 2} { lappend setupOffsets $offset }
+lappend setupOffsets 60
+set holdOffsets {}
+for {set offset -16} {$offset <= 14} {incr offset 2} { lappend holdOffsets $offset }
+lappend holdOffsets 40
+
+set characterisation ""
+append characterisation "vdd vdd 0 {vdd}\n"
+append characterisation "vck ck_source 0 pwl(0 0 145p 0 155p {vdd} 270p {vdd} 280p 0 395p 0 405p {vdd} 520p {vdd} 530p 0)\n"
+set cases {}
+foreach kind {setup hold} {
+    foreach value {1 0} {
+        set offsets [expr {$kind eq "setup" ? $setupOffsets : $holdOffsets}]
+        foreach offset $offsets {
+            set name ${kind}${value}_[expr {$offset < 0 ? "m[expr {-$offset}]" : $offset}]
+            lappend cases [list $name $kind $value]
+            set old [expr {1 - $value}]
+            # the source drives the complement through the inverter
+            if {$kind eq "setup"} {
+                set change [expr {400.0 - $offset}]
+                set times [list 0 [expr {$change - 5}] [expr {$change + 5}]]
+                set levels [list $value $value $old]
+            } else {
+                set change [expr {400.0 + $offset}]
+                set times [list 0 245 255 [expr {$change - 5}] [expr {$change + 5}]]
+                set levels [list $value $value $old $old $value]
+            }
+            set levels [lmap level $levels {expr {$level ? $vdd : 0.0}}]
+            append characterisation "v$name ${name}_source 0 pwl(\n[pwl $times $levels])\n"
+            append characterisation "r$name ${name}_source ${name}_drive 100\n"
+            append characterisation "N${name}p ${name}_d ${name}_drive vdd vdd pmos_rvt l=20n nfin=2\n"
+            append characterisation "N${name}n ${name}_d ${name}_drive 0 0 nmos_rvt l=20n nfin=2\n"
+            append characterisation "c${name}d ${name}_d 0 {cwire}\n"
+            append characterisation "rck$name ck_source ${name}_ck 100\n"
+            append characterisation "x$name ${name}_d ${name}_ck ${name}_q ${name}_qn vdd 0 dff\n"
+            append characterisation "c${name}q ${name}_q 0 1f\n"
+        }
+    }
+}
+set characterisationProbes {}
+foreach entry $cases {
+    set name [lindex $entry 0]
+    lappend characterisationProbes v(${name}_d) v(${name}_ck) v(${name}_q)
+}
+append characterisation ".control
+set num_threads=1
+save $characterisationProbes
+tran 2p 600p 0 2p uic
+set wr_singlescale
+set wr_vecnames
+wrdata $dir/flop.dat $characterisationProbes
+rusage everything
+.endc"
+if {[catch {spice::run flop $characterisation} log]} {
+    fail $log
+}
+set cpu [analysis_seconds $log]
+if {[catch {wave::read [file join $dir flop.dat]} flop]} {
+    fail $flop
+}
+set flopTimes [lmap t [dict get $flop time] {expr {$t * 1e12}}]
+
+# Offsets are taken from the waveforms at the flop pins, and clock-to-q from
+# the second clock edge. A case that ends with the wrong value counts as a
+# failed capture.
+foreach kind {setup hold} {
+    set worst {}
+    foreach value {1 0} {
+        set offsets {}
+        set delays {}
+        foreach entry $cases {
+            lassign $entry name caseKind caseValue
+            if {$caseKind ne $kind || $caseValue != $value} continue
+            set d [dict get $flop v(${name}_d)]
+            set q [dict get $flop v(${name}_q)]
+            set clockEdges [wave::crossings $flopTimes [dict get $flop v(${name}_ck)] [expr {$vdd / 2}] rise]
+            set dataEdges [wave::crossings $flopTimes $d [expr {$vdd / 2}] both]
+            if {[llength $clockEdges] != 2 || [llength $dataEdges] == 0} {
+                fail "flop case $name has [llength $clockEdges] clock edges and [llength $dataEdges] data edges"
+            }
+            set clockEdge [lindex $clockEdges 1]
+            set dataEdge [lindex $dataEdges end]
+            if {$kind eq "setup"} {
+                lappend offsets [expr {$clockEdge - $dataEdge}]
+            } else {
+                lappend offsets [expr {$dataEdge - $clockEdge}]
+            }
+            set direction [expr {$value ? "rise" : "fall"}]
+            set final [wave::at $flopTimes $q 590.0]
+            set edges [lmap t [wave::crossings $flopTimes $q [expr {$vdd / 2}] $direction] {
+                expr {$t > $clockEdge ? $t : [continue]}
+            }]
+            if {($final > $vdd / 2) != $value || [llength $edges] == 0} {
+                lappend delays {}
+            } else {
+                lappend delays [expr {[lindex $edges 0] - $clockEdge}]
+            }
+        }
+        if {[catch {slack::requirement $offsets $delays} required]} {
+            fail "flop $kind for a $value: $required"
+        }
+        if {$worst eq "" || $required > $worst} { set worst $required }
+    }
+    set requirement($kind) $worst
+}
 
 # TIMING
-# Times in ps. clkd0 rises at start + 125 n, and clke0, clkd1 and clke1
+# Times in ps. dclkd0 rises at start + 125 n, and dclke0, dclkd1 and dclke1
 # follow at a quarter period each.
 set period 125.0
 set start 250.0
@@ -22,13 +163,14 @@ set clockToQMax 40.0
 set inverterDelay 4.0
 
 # RESET RELEASES
-# Each segment holds reset for five ckd cycles and then runs. The first
+# Each segment holds reset for four ckd cycles and then runs. The first
 # segment is the long one. The release offsets walk across one ckd period,
 # both edges included.
 set releaseOffsets {60 0 30 90 115}
-set segmentLengths {5000 2250 2250 2250 2250}
-set resetHold 625.0
-set settle 500.0
+set segmentLengths {2500 1900 1900 1900 1900}
+set resetHold 500.0
+set settle 400.0
+set tail 300.0
 
 set segments [llength $releaseOffsets]
 set segmentStarts {}
@@ -64,17 +206,6 @@ for {set n 0} {$n < $cycles} {incr n} {
 # carries the complement, timed so that q crosses mid-rail clockToQ after the
 # slicer's own clock edge.
 set launch [dict create d0 0.0 e0 31.25 d1 62.5 e1 93.75]
-proc pwl {times values} {
-    set points {}
-    foreach time $times value $values {
-        lappend points [format "%.3fp %.4f" $time $value]
-    }
-    set lines {}
-    for {set i 0} {$i < [llength $points]} {incr i 6} {
-        lappend lines "+ [join [lrange $points $i [expr {$i + 5}]] { }]"
-    }
-    return [join $lines "\n"]
-}
 set sources {}
 foreach stream $streams {
     set times {0}
@@ -113,11 +244,15 @@ for {set s 0} {$s < $segments} {incr s} {
 }
 
 # CLOCKS
+# The four copies of the slicer clocks that ckbuf drives for the phase
+# detectors and the deserialiser, each behind 100 ohm. Each is a squared sine
+# with a 10-90 % edge of about 11 ps. It sets no breakpoints, so the run needs
+# about a quarter fewer time points than with pulse sources.
 set clocks {}
-foreach {name offset} {ckd 0.0 clke0 31.25 ckdb 62.5 clke1 93.75} {
-    set delay [expr {$start + $offset - $edge / 2}]
-    append clocks [format "v%s %s_source 0 pulse(0 {vdd} %.3fp %.1fp %.1fp %.3fp %.1fp)\n" \
-        $name $name $delay $edge $edge [expr {$period / 2 - $edge}] $period]
+foreach {name offset} {dclkd0 0.0 dclke0 31.25 dclkd1 62.5 dclke1 93.75} {
+    set rise [expr {($start + $offset) * 1e-12}]
+    append clocks [format "b%s %s_source 0 v={vdd}/2*(1+tanh(4*sin(2*pi*8e9*(time-%.6e))))\n" \
+        $name $name $rise]
     append clocks "r$name ${name}_source $name 100\n"
 }
 
@@ -128,56 +263,40 @@ set loads {}
 foreach output $outputs {
     append loads "c$output $output 0 1f\n"
 }
-set probes [join [concat {v(ck2) v(ckd) v(clke0) v(clke1) v(late0) v(early0) v(late1) v(early1)} \
+set probes [join [concat {v(ck2) v(dclkd0) v(dclkd1) v(dclke0) v(dclke1) v(late0) v(early0) v(late1) v(early1)} \
     [lmap o $outputs {string cat v($o)}]] { }]
-set deck "rxdig bench
-.include $env(SIGNOFF_HEADER)
-.include $env(SIGNOFF_NETLIST)
-vdd vdd 0 {vdd}
+set deck "vdd vdd 0 {vdd}
 $clocks$sources
 vrst rst_source 0 pwl(
 [pwl $resetTimes $resetValues])
 rrst rst_source rst 100
-xsepd0 d0 e0 d1 clke0 late0 early0 vdd 0 sepd
-xsepd1 d1 e1 d0 clke1 late1 early1 vdd 0 sepd
-xdeser4 d0 late0 early0 d1 late1 early1 ckd ckdb rst [join $outputs { }] ck2 vdd 0 deser4
+xsepd0 d0 e0 d1 dclke0 late0 early0 vdd 0 sepd
+xsepd1 d1 e1 d0 dclke1 late1 early1 vdd 0 sepd
+xdeser4 d0 late0 early0 d1 late1 early1 dclkd0 dclkd1 rst [join $outputs { }] ck2 vdd 0 deser4
 * next stages: a logic flop input and wire on each output, the interpolator
 * code retiming and the logic on the word clock
 ${loads}cck2 ck2 0 20f
-* KLU makes the run three times faster. With steps up to 5 ps the kit
-* flip-flops failed to converge at tt, so the step is held to 2.5 ps.
-.options klu
+* Steps of 4 or 5 ps stop the run at tt and ff on a time step too small at
+* dclkd0, so the step is held to 2 ps.
 .control
 set num_threads=1
 save $probes
-tran 5p [format %.0f $stop]p 0 2.5p uic
-linearize $probes
+tran 2p [format %.0f $stop]p 0 2p uic
 set wr_singlescale
 set wr_vecnames
 wrdata $dir/rxdig.dat $probes
-.endc
-.end
-"
-set handle [open [file join $dir rxdig.sp] w]
-puts $handle $deck
-close $handle
-
-if {[catch {exec ngspice -b [file join $dir rxdig.sp] > [file join $dir rxdig.log] 2>@1}]} {
-    puts stderr "rxdig: ngspice failed, see [file join $dir rxdig.log]"
-    exit 1
+rusage everything
+.endc"
+if {[catch {spice::run rxdig $deck} log]} {
+    fail $log
 }
-set handle [open [file join $dir rxdig.log]]
-set log [read $handle]
-close $handle
-if {[regexp -line {^(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted)} $log line]} {
-    puts stderr "rxdig: $line"
-    exit 1
+set cpu [expr {$cpu + [analysis_seconds $log]}]
+if {[catch {wave::read [file join $dir rxdig.dat]} wave]} {
+    fail $wave
 }
-set wave [wave::read [file join $dir rxdig.dat]]
 set times [lmap t [dict get $wave time] {expr {$t * 1e12}}]
 if {[lindex $times end] < $stop - 1.0} {
-    puts stderr "rxdig: the run stopped at [lindex $times end] ps"
-    exit 1
+    fail "the run stopped at [lindex $times end] ps"
 }
 
 # EXPECTED VOTES
@@ -198,7 +317,7 @@ set expected(d1) $bits(d1)
 
 # WORD MAP
 # Stream, first output, and how many bits the stream lags the data in one word.
-set map {d0 0 0 d1 4 0 l0 8 1 ea0 12 1 l1 16 2 ea1 20 2}
+set map {d0 0 0 d1 4 0 l0 8 2 ea0 12 2 l1 16 2 ea1 20 2}
 
 proc word {wave times time} {
     set word {}
@@ -238,11 +357,10 @@ for {set s 0} {$s < $segments} {incr s} {
     set release [lindex $releases $s]
     set segmentEnd [lindex $segmentStarts [expr {$s + 1}]]
     set edges [lmap t $risings {
-        expr {$t > $release + $settle && $t + 500.0 < $segmentEnd ? $t : [continue]}
+        expr {$t > $release + $settle && $t + $tail < $segmentEnd ? $t : [continue]}
     }]
     if {[llength $edges] < 2} {
-        puts stderr "rxdig: segment $s has [llength $edges] word clock edges"
-        exit 1
+        fail "segment $s has [llength $edges] word clock edges"
     }
     set sampled [lmap t $edges {word $wave $times [expr {$t + 250.0}]}]
     set best {}
@@ -262,11 +380,9 @@ for {set s 0} {$s < $segments} {incr s} {
     }
     incr errors $bestErrors
     incr words [llength $sampled]
-    set k 0
     foreach w $sampled {
         foreach i {8 9 10 11 16 17 18 19} { incr lateVotes [lindex $w $i] }
         foreach i {12 13 14 15 20 21 22 23} { incr earlyVotes [lindex $w $i] }
-        incr k
     }
     # word boundary against the first ckd edge after the release, in ckd cycles
     puts [format "frame_%d = %d" $s [expr {($best - int(ceil(($release - $start) / $period))) % 4}]]
@@ -296,17 +412,42 @@ proc delays {times wave clock nets from to} {
     return $found
 }
 set from [expr {$start + 2 * $period}]
-set sepd [concat [delays $times $wave clke0 {late0 early0} $from $stop] \
-    [delays $times $wave clke1 {late1 early1} $from $stop]]
-set ck2Delays [delays $times $wave ckd {ck2} $from $stop]
+set sepd [concat [delays $times $wave dclke0 {late0 early0} $from $stop] \
+    [delays $times $wave dclke1 {late1 early1} $from $stop]]
+set ck2Delays [delays $times $wave dclkd0 {ck2} $from $stop]
+
+# VOTE SLACK AT THE DESERIALISER
+# Path 0 votes are caught on dclkd0 and path 1 votes on dclkd1, both rising.
+set slackSetup {}
+set slackHold {}
+foreach {clock nets} {dclkd0 {late0 early0} dclkd1 {late1 early1}} {
+    set sampling [lmap t [wave::crossings $times [dict get $wave v($clock)] [expr {$vdd / 2}] rise] {
+        expr {$t > $from ? $t : [continue]}
+    }]
+    foreach net $nets {
+        set transitions [lmap t [wave::crossings $times [dict get $wave v($net)] [expr {$vdd / 2}] both] {
+            expr {$t > $from ? $t : [continue]}
+        }]
+        if {[catch {slack::window $transitions $sampling} window]} {
+            fail "$net: $window"
+        }
+        lappend slackSetup [lindex $window 0]
+        lappend slackHold [lindex $window 1]
+    }
+}
 
 puts "errors = $errors"
 puts "words = $words"
 puts "late_votes = $lateVotes"
 puts "early_votes = $earlyVotes"
+puts [format "flop_setup_ps = %.1f" $requirement(setup)]
+puts [format "flop_hold_ps = %.1f" $requirement(hold)]
+puts [format "vote_setup_ps = %.1f" [expr {[tcl::mathfunc::min {*}$slackSetup] - $requirement(setup)}]]
+puts [format "vote_hold_ps = %.1f" [expr {[tcl::mathfunc::min {*}$slackHold] - $requirement(hold)}]]
 puts [format "output_delay_min_ps = %.1f" [tcl::mathfunc::min {*}$delays]]
 puts [format "output_delay_max_ps = %.1f" [tcl::mathfunc::max {*}$delays]]
 puts [format "sepd_delay_min_ps = %.1f" [tcl::mathfunc::min {*}$sepd]]
 puts [format "sepd_delay_max_ps = %.1f" [tcl::mathfunc::max {*}$sepd]]
 puts [format "ck2_delay_min_ps = %.1f" [tcl::mathfunc::min {*}$ck2Delays]]
 puts [format "ck2_delay_max_ps = %.1f" [tcl::mathfunc::max {*}$ck2Delays]]
+puts [format "cpu_s = %.1f" $cpu]

@@ -1,13 +1,13 @@
 # deser4: 1:4 deserialiser with one word divider
 
-deser4 turns the six 8 GHz streams of the two half-rate paths (data, late and early votes) into 24 outputs at 2 GHz. One divide-by-four on ckd frames all six streams, so the two paths cannot come out of step after a reset.
+deser4 turns the six 8 GHz streams of the two half-rate paths (data, late and early votes) into 24 outputs at 2 GHz. One divide-by-four on ckd frames all six streams, so the two paths cannot come out of step after a reset. It is a hand-written level (`spice/deser4.sp`) over our own flop, NOR2 and word clock driver (see `flop-and-latch-cells.md`).
 
 | port | direction | function |
 |---|---|---|
 | d0, d1 | input | D0 and D1 slicer outputs |
 | l0, e0 | input | late and early of sepd0 |
 | l1, e1 | input | late and early of sepd1 |
-| ckd, ckdb | input | clkd0 and clkd1, 8 GHz, complementary |
+| ckd, ckdb | input | dclkd0 and dclkd1, 8 GHz, complementary |
 | rst | input | active high, asynchronous to ckd |
 | out0 to out23 | output | word, see the map below |
 | ck2 | output | 2 GHz word clock, ckd divided by four |
@@ -15,43 +15,43 @@ deser4 turns the six 8 GHz streams of the two half-rate paths (data, late and ea
 
 ## Design
 
-- d1, l0 and e0 are taken straight into shift registers on the ckdb rising edge.
-- d0, l1 and e1 are settled too late for that edge, so each first passes a DLLx1 latch that is open while ckd is low and closes on the ckd rising edge. The latch hands the bit to the ckdb shift register half a cycle later.
-- Each stream has a four-flop shift register on ckdb. Its four taps go to 24 output flops on ck2, through one inverter on the odd taps because every kit flop inverts.
-- rst passes two ckd flops before it reaches the divider, a Johnson pair on ckd whose second flop is cleared by the retimed reset. The divider leaves reset in a fixed state on a known ckd edge.
-- ck2 is driven by three lvt inverters (4, 16 and 64 fins) from the divider. It must rise well before the ckdb shift register changes, about 110 ps after a ckd edge at tt, which is why this driver is large (see deser4-word-clock-edge.md).
+- Every stream passes a four-flop shift register on ckdb, and the 24 taps are loaded into the output register on the rising edge of ck2.
+- d1 and the path 1 votes enter the ckdb shift register directly. The path 1 votes, launched by sepd1 on dclke1, are taken 93.75 ps after their launch.
+- d0 and the path 0 votes settle too late for the ckdb edge, so each is first caught by a flop on ckd and reaches the shift register half a cycle later. The path 0 votes are taken 93.75 ps after sepd0 launched them on dclke0.
+- rst passes two ckd flops. The retimed reset clears the first flop of a Johnson pair on ckd through a NOR2, and the second flop follows a cycle later, so the divider leaves reset from a fixed state.
+- ck2 is the second Johnson flop through three lvt inverters. It rises 41 to 71 ps after ckd (ff to ss), while the ckdb shift register moves 62.5 ps plus a clock-to-q of 17 to 34 ps after ckd. The output register therefore takes the taps about 20 ps (ss) to 40 ps (ff) before the next shift and about 100 ps after the last one. These margins are estimated from the measured ck2 delay and the sepd flops' clock-to-q, because the bench does not record the taps.
 
-The kit flip-flops are slow (51 ps clock-to-q at tt, 72 ps at ss), so every flop-to-flop path is a whole cycle on one clock, and the only half-cycle hand-offs go through latches (see deser4-kit-flop-delay.md).
+Every flop-to-flop path is a whole cycle on one clock, except the hand-off from the ckd capture flops to the ckdb shift register, which has half a cycle (62.5 ps) for a clock-to-q of at most about 35 ps and a setup of 20 ps at ss.
 
 ## Word map
 
-All 24 outputs change together shortly after a ck2 rising edge and hold until the same delay after the next one. The logic samples them on the next ck2 rising edge. In a word whose data bits are d0(m) to d0(m+3) and d1(m) to d1(m+3), the votes are a fixed number of bits older, because they pass sepd first.
+All 24 outputs change together 22 to 45 ps after a ck2 rising edge (ff to ss) and hold until the same delay after the next one. The logic samples them on the next ck2 rising edge. In a word whose data bits are d0(m) to d0(m+3) and d1(m) to d1(m+3), the votes are two bits older.
 
 | outputs | stream | bits, oldest first |
 |---|---|---|
 | out0 to out3 | d0 | m to m+3 |
 | out4 to out7 | d1 | m to m+3 |
-| out8 to out11 | late0 | m-1 to m+2 |
-| out12 to out15 | early0 | m-1 to m+2 |
+| out8 to out11 | late0 | m-2 to m+1 |
+| out12 to out15 | early0 | m-2 to m+1 |
 | out16 to out19 | late1 | m-2 to m+1 |
 | out20 to out23 | early1 | m-2 to m+1 |
 
-Here late0(n) and early0(n) judge the transition from d0(n) to d1(n), and late1(n) and early1(n) the one from d1(n) to d0(n+1). The loop filter only sums the votes of a word, so the offset costs it nothing but one word of latency on part of the votes.
+Here late0(n) and early0(n) judge the transition from d0(n) to d1(n), and late1(n) and early1(n) the one from d1(n) to d0(n+1). The first cut had late0 and early0 one bit older and the path 1 votes two bits older. The loop filter only sums the votes of a word, so the offset delays half of each word's votes by one word.
 
-## Loads
+## Reset and word boundary
 
-ckdb clocks 24 flops and ckd clocks 4 flops and 3 latches, so clkd1 carries about three times the deserialiser load of clkd0. ck2 drives the 24 output flops and the next stages.
+The word boundary is fixed by the first ckd edge that takes the release of rst. The bench releases rst at 0, 30, 60, 90 and 115 ps after a ckd rising edge. Counted from the first ckd edge after the release, the boundary is the same for releases 0 to 90 ps after an edge at every corner. A release 10 ps before an edge is taken by that edge at tt and ff, and one cycle later at ss, where the first reset flop needs more setup. Every word after the release is framed the same way, and the logic's word alignment takes care of the boundary.
 
 ## Results
 
-Schematic (transistor) figures from benches/blocks/rxdig.tcl with sepd0, sepd1 and deser4. The bench drives the slicer outputs from PWL sources behind 100 ohm and a four-fin inverter, with a clock-to-q drawn for every bit between 15 and 40 ps from a fixed-seed generator. The kit flip-flops that the bench plan suggested give 39 to 72 ps, outside the slicer's range, so they were not used. The data is PRBS7 and the edge samples are random, so every input combination of sepd occurs. Reset is released five times, at 0, 30, 60, 90 and 115 ps after a ckd rising edge.
+Schematic (transistor) figures from `benches/blocks/rxdig.tcl` (bench `rxdig`) with sepd0, sepd1 and deser4. The bench drives the slicer outputs from PWL sources behind 100 ohm and a four-fin inverter, with a clock-to-q drawn for every bit between 15 and 40 ps from a fixed-seed generator. The data is PRBS7 and the edge samples are random, so every input combination of sepd occurs. Reset is released five times, and every word after each release is checked against the exact rule and the map above.
 
-| corner | wrong outputs | words checked | late / early votes | word boundary after release (ckd cycles, all five releases) | outputs change after ck2 (ps) | ck2 after ckd (ps) |
+| corner | wrong outputs | words | late / early votes | outputs after ck2 (ps) | ck2 after ckd (ps) | CPU (s) |
 |---|---|---|---|---|---|---|
-| ss | 0 | 16 | 17 / 16 | 1 | 76 to 78 | 102 to 106 |
+| tt | 0 | 13 | 12 / 12 | 29.1 to 31.9 | 51.3 to 53.6 | 258 |
+| ss | 0 | 13 | 13 / 12 | 40.6 to 45.3 | 68.0 to 71.1 | 306 |
+| ff | 0 | 14 | 14 / 13 | 21.9 to 23.7 | 41.2 to 42.9 | 261 |
 
-The word boundary is the same for every release instant. The ss run used a time step of up to 5 ps; the bench now holds it to 2.5 ps because a tt run failed to converge at 5 ns with 5 ps steps.
+## Cost
 
-## Cost and what was not run
-
-deser4 holds 52 kit flip-flops and 3 latches, about 1,400 transistors with the kit's extracted parasitics. The rxdig bench simulates 17.4 ns, 2 word clocks per reset and 8 in the first segment, and takes about half an hour a corner. In the lane deck this cell alone is close to the 2,000 transistors planned for the whole lane.
+deser4 holds 55 flops, one NOR2 and the word clock driver, about 1,110 transistors with no extracted parasitics, and each sepd holds 124. The rxdig bench simulates 12.85 ns with a 2 ps step and takes about 260 CPU seconds a corner, above the 3 minutes aimed at (see `rxdig-bench-cost.md`).

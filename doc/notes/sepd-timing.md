@@ -1,37 +1,58 @@
-# sepd: clock choice and output timing
+# sepd: single-edge phase detector and vote timing
 
-sepd forms the single-edge votes of one half-rate path: late = not dn and en and dn1, early = dn and en and not dn1. Each instance takes one slicer clock on ck and needs no other clock.
+sepd forms the votes of one half-rate path: late = not dn and en and dn1, early = dn and en and not dn1. It is a hand-written level (`spice/sepd.sp`) over our own leaf cells (see `flop-and-latch-cells.md`), and it needs one clock.
 
 | port | direction | function |
 |---|---|---|
 | dn | input | data bit n (D0 for path 0, D1 for path 1) |
 | en | input | edge sample between bits n and n+1 (E0 or E1) |
 | dn1 | input | data bit n+1 (D1 for path 0, the following D0 for path 1) |
-| ck | input | slicer clock, clke0 for path 0 and clke1 for path 1 |
-| late | output | vote, valid as below |
-| early | output | vote, valid as below |
+| ck | input | dclke0 for path 0, dclke1 for path 1 |
+| late | output | vote, changes just after a ck rising edge |
+| early | output | vote, changes just after a ck rising edge |
 | vdd, vss | supply | |
 
-## Clock choice
+## Design
 
-The lane wires sepd0's ck to clke0 (the E0 slicer clock) and sepd1's ck to clke1. Times below are for path 0, with clkd0 rising at t0; path 1 is the same 62.5 ps later.
+- dn is held by a latch that is open while ck is high and closes on the ck falling edge, because dn changes again before the next rising edge.
+- On the next ck rising edge T, three flops take the held dn, en and dn1.
+- Two NAND3 gates form the inverted votes from the flops' q and qn outputs.
+- Two more flops take the NAND outputs on the edge after, T + 125 ps, and give the votes on their qn outputs.
 
-- dn is valid from t0 + 40 to t0 + 140 ps. A DHLx1 latch, open while ck is high, closes on the ck falling edge at t0 + 93.75, with 54 ps of setup and 46 ps of hold against the slicer window.
-- On the next ck rising edge, T = t0 + 156.25, three DFFHQNx1 flops take the held dn, en and dn1. en is valid from t0 + 71 to t0 + 171 ps and dn1 from t0 + 102 to t0 + 202 ps, which gives 85 ps setup and 15 ps hold for en, and 54 and 46 ps for dn1.
-- Two static NOR3 gates, fed from the flops' inverted outputs and one inverter each, form late and early.
+The specification describes the detector as two flops, an AND gate and two latches. At half rate the three samples of one vote come from three slicers a quarter cycle apart, so they are first brought to one edge (one latch and three flops, shared by both votes), and the AND of each vote is a NAND3 whose output is turned back by the vote flop. Both votes use the same three retimed samples, so the rule holds exactly for every bit.
 
-en is launched by the same clkE0 edge that samples it, so its hold is the slicer's clock-to-q (at least 15 ps) against the kit flop's hold time, which we measured at 5 to 10 ps at tt in a scratch deck. This is the tightest point of the cell.
+The vote flops are the retiming stage that the deserialiser needs. In the first cut the gate outputs went straight to deser4, which sampled them 156 ps after T, 31 ps after the next launch, so the read was right only while the gates were slower than 31 ps plus a hold time. Now the votes change only a clock-to-q after their own ck edge, and deser4 samples path 0 on dclkd0 and path 1 on dclkd1, each 93.75 ps after that edge. The setup is 93.75 ps less the vote delay, and the hold is 31.25 ps plus the vote delay.
 
-## When late and early are valid
+## Input timing
 
-The votes change only after the ck rising edge T. They are settled from T plus the largest delay below until T + 125 ps plus the smallest one. The gates may glitch while the flops switch, which matters only inside the transition band.
+Times for path 0, with dclkd0 rising at t0 and the slicer outputs valid from 15 to 40 ps after their own clock until the same time a cycle later.
 
-Schematic (transistor) figures from benches/blocks/rxdig.tcl, mid-rail crossings of late and early after the rising edge of their own ck, both paths:
+| input | valid | taken | setup (ps) | hold (ps) |
+|---|---|---|---|---|
+| dn | t0 + 40 to t0 + 140 | latch closes at t0 + 93.75 | 53.75 | 46.25 |
+| en | t0 + 71.25 to t0 + 171.25 | flop at t0 + 156.25 | 85 | 15 |
+| dn1 | t0 + 102.5 to t0 + 202.5 | flop at t0 + 156.25 | 53.75 | 46.25 |
 
-| corner | earliest change after T (ps) | latest settling after T (ps) | valid window |
+en is launched by the same edge that takes it, so its hold rests on the slicer's clock-to-q against the flop's hold time of about 1 ps.
+
+## Results
+
+Schematic (transistor) figures from `benches/blocks/rxdig.tcl` (bench `rxdig`, sepd0, sepd1 and deser4). The vote delay is from the rising edge of the detector's own clock to the mid-rail crossing of late or early. The slack is the smallest setup and hold of the four votes at deser4's sampling edges over the run, less the flop's own setup and hold taken in the same bench.
+
+| corner | vote delay (ps) | vote setup slack (ps) | vote hold slack (ps) |
 |---|---|---|---|
-| ss | 42.9 | 98.0 | T + 98 to T + 168 |
+| tt | 21.9 to 25.5 | 53.7 | 52.2 |
+| ss | 28.6 to 34.3 | 38.0 | 58.2 |
+| ff | 17.3 to 19.9 | 62.6 | 46.5 |
 
-At ss the NOR3 outputs are slow (about 60 ps from 0 to 90 % of the rail through three series pmos), and one late0 pulse in the run started to fall 43 ps after the next ck edge, well before the flops can switch. We have not yet found which input moved. The deserialiser still read every vote right, but its sample at T + 156 ps fell on that falling edge, so this is the open risk of the cell. Wider or lvt pull-ups in the NOR3 gates are the first thing to try.
+## Crossed corners
 
-deser4 samples late0 and early0 on the ckdb rising edge at T + 156.25 ps and late1 and early1 on the ckd rising edge at T + 156.25 ps, both inside these windows.
+The same bench was run once outside CI at the crossed corners. The bench has no resistor or capacitor that follows rscale and cscale (the wire loads are fixed), so the passive spread moves nothing and ss with 0.85 gives exactly the ss figures.
+
+| case | wrong outputs | vote delay (ps) | vote setup slack (ps) | vote hold slack (ps) |
+|---|---|---|---|---|
+| ss, 0 C | 0 | 28.0 to 32.9 | 41.1 | 57.7 |
+| ff, 100 C, 0.665 V | 0 | 20.8 to 24.2 | 54.7 | 50.5 |
+| ss, rscale and cscale 0.85 | 0 | 28.6 to 34.3 | 38.0 | 58.2 |
+| ff, rscale and cscale 1.15 | 0 | 17.3 to 19.9 | 62.6 | 46.5 |
+
