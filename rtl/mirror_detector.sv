@@ -34,7 +34,8 @@ module mirror_detector #(
         distance     = offset[5] ? 6'd0 - offset : offset;
         quarter_step = active && stepping && valid;
         window_end   = active && !stepping && valid && word_count == 7'(WINDOW_WORDS - 1);
-        turn         = (error_words > 7'(ERROR_WORDS) && farthest <= 6'(STILL_CODES)
+        turn         = (error_words + 7'(error_checked && word_error) > 7'(ERROR_WORDS)
+                        && farthest <= 6'(STILL_CODES)
                         && distance <= 6'(STILL_CODES))
                     || (vote_words == 0 && !voted);
     end

@@ -54,6 +54,8 @@ async def turns(dut):
 
     assert await window(dut, set(range(33)), ALL, STILL), "33 error words"
     assert not await window(dut, set(range(32)), ALL, STILL), "32 error words"
+    assert await window(dut, set(range(31, 64)), ALL, STILL), "33 error words, the last word among them"
+    assert not await window(dut, set(range(32, 64)), ALL, STILL), "32 error words, the last word among them"
 
     wander = [(word // 8) % 3 for word in range(64)]          # 0, 1, 2 codes away
     assert await window(dut, ALL, ALL, wander), "two codes away"
