@@ -1,11 +1,11 @@
-CELLS := txdiv ser4 ser2 txdrv pad rxfe slicer sepd deser4 ckrx pi pibias ckbuf
+CELLS := txdiv ser4 ser2 txdrv pad rxfe slicer ckrx pi pibias ckbuf dff dlat nand3 nor2 ck2drv
 NETLIST := build/netlist
 CHANNEL := build/channel/trace3.sp
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps netlists channel lane interp signoff test plots eye clean
+.PHONY: all deps netlists channel lane interp signoff test plots eye clean model-params
 
 all: netlists channel
 
@@ -40,8 +40,46 @@ interp: all
 signoff: all
 	signoff run signoff/lane.toml
 
+# MODEL PARAMETERS
+# The build runs in a copy of the characterisation, so the bench's run folder is left as it was.
+MODEL_CHARACTERISATION ?= build/signoff/lane.sim.model/spec/model/tt
+
+model-params: channel deps
+	rm -rf build/model/typical
+	mkdir -p build/model/typical
+	cp $(MODEL_CHARACTERISATION)/characterisation.json $(MODEL_CHARACTERISATION)/clock_delays.csv build/model/typical/
+	$(PYTHON) -m model.build build/model/typical --publish model/params/typical.json --source $(MODEL_CHARACTERISATION)
+
+# LOGIC
+.PHONY: rtl-lint rtl-synth logic reset
+
+RTL := $(sort $(wildcard rtl/*.sv))
+RTL_TOP := norvane_top
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module $(RTL_TOP) $(RTL)
+
+rtl-synth: build/rtl/synth.log
+
+# Yosys must see TMPDIR=/tmp, because abc hangs on a long one. ABC's note
+# that the network it was given is combinational is waived: synth hands it
+# the logic between the flops only, so it always says so.
+build/rtl/synth.log: $(RTL)
+	@mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l $@.part -p "read_slang $(RTL) --top $(RTL_TOP); synth -top $(RTL_TOP); check -assert" \
+		>/dev/null || { tail -20 $@.part; exit 1; }
+	@! grep -Ei '^warning|warning:' $@.part | grep -v '^ABC: Warning: The network is combinational' \
+		|| { echo "yosys warnings in $@.part"; exit 1; }
+	@mv $@.part $@
+
+logic: deps
+	signoff sim signoff/lane.toml logic
+
+reset:
+	signoff sim signoff/lane.toml reset
+
 # TESTS
-test: all deps
+test: all deps rtl-lint rtl-synth
 	tclsh tests/all.tcl
 	$(PYTHON) -m pytest -q tests
 
@@ -53,5 +91,5 @@ clean:
 
 # Redraws doc/eye_tt.png from the typical lane run that `make lane` leaves.
 eye: deps
-	$(PYTHON) scripts/plot_eye.py build/signoff/lane.sim.lane/spec/lane/tt/lane.txt doc/eye_tt.png --start 2.6e-9 \
+	$(PYTHON) scripts/plot_eye.py build/signoff/lane.sim.lane/spec/lane/tt doc/eye_tt.png \
 		--title "slicer input at tt, transistor lane, PRBS7 with PRBS9/11 neighbours"

@@ -15,6 +15,14 @@ set line_edge 10.0
 set settle 230.0
 set probe_stop 1600.0
 set sample 0.25
+# With a 4 ps ceiling on the internal step, ngspice stopped at ff with "timestep too small"
+# a few hundred ps into the probe run, so the ceiling is 2 ps.
+set max_step 2.0
+set threshold_stop 2200.0
+set threshold_start 1000.0
+set threshold_cycles 8
+set threshold_steps 8
+set threshold_nets {clkd0 clke0 clkd1 clke1 dclkd0 dclke0 dclkd1 dclke1 ckd ckdb cke ckeb}
 
 # One step at a time through all 64 codes and back to 0, so the sweep also crosses every
 # quadrant boundary and the wrap with the clocks running.
@@ -99,8 +107,34 @@ proc line_sources {times codes} {
     return $text
 }
 
+# Each slicer clock carries its slicer. The phase detector and deserialiser clocks carry their
+# flops' clock pins, each an inverter of 4 + 4 fins (the clock fins of one dff) with one wire
+# on each side. deser4 has 7 flops on ckd and 24 on ckdb, and each sepd 5 flops and a latch,
+# so dclkd0 gets one pin spare. dclkd0 also drives the divider that makes ck2.
+set flop_pins {dclkd0 8 dclkd1 24 dclke0 6 dclke1 6}
+
+proc clock_loads {} {
+    global flop_pins
+    set text "\n* SLICER AND DESERIALISER CLOCK LOADS\n"
+    foreach name {clkd0 clke0 clkd1 clke1} {
+        append text "cslicer_$name $name 0 {4f*cscale}\n"
+    }
+    foreach {name pins} $flop_pins {
+        set fins [expr {4 * $pins}]
+        append text "nload_n_$name ${name}_pins $name 0 0 nmos_rvt l=20n nfin=$fins\n"
+        append text "nload_p_$name ${name}_pins $name vbench vbench pmos_rvt l=20n nfin=$fins\n"
+        append text "cload_$name $name 0 {$pins*cwire}\n"
+        append text "cpins_$name ${name}_pins 0 {$pins*cwire}\n"
+    }
+    append text "\n* RECEIVE DIVIDER STAND-IN\n"
+    append text [kit_cell DFFHQNx1_ASAP7_75t_R]
+    append text "xdivide4 0 vbench dclkd0 ck4 ck4 DFFHQNx1_ASAP7_75t_R\n"
+    append text "xdivide2 0 vbench ck4 ck2 ck2 DFFHQNx1_ASAP7_75t_R\n"
+    return $text
+}
+
 proc write_deck {path stop times codes data} {
-    global env clock_delay clock_edge period sample
+    global env clock_delay clock_edge period sample max_step
     set high [expr {$period / 2 - $clock_edge}]
     set deck "interpolator bench\n"
     append deck ".include $env(SIGNOFF_HEADER)\n"
@@ -124,28 +158,39 @@ proc write_deck {path stop times codes data} {
     append deck "xbias vbn vdut 0 pibias\n"
     append deck "xpi i ib q qb [join $therm { }] sign0 sign1 ck2 vbn ckd ckdb cke ckeb vdut 0 pi\n"
     append deck "xbuf ckd ckdb cke ckeb clkd0 clke0 clkd1 clke1 dclkd0 dclke0 dclkd1 dclke1 vdut 0 ckbuf\n"
-    append deck "\n* SLICER AND DESERIALISER CLOCK LOADS\n"
-    foreach name {clkd0 clke0 clkd1 clke1} {
-        append deck "cslicer_$name $name 0 {4f*cscale}\n"
-    }
-    append deck "nload_n0 0 dclkd0 0 0 nmos_rvt l=20n nfin=4\n"
-    append deck "nload_p0 vbench dclkd0 vbench vbench pmos_rvt l=20n nfin=4\n"
-    append deck "nload_n1 0 dclkd1 0 0 nmos_rvt l=20n nfin=6\n"
-    append deck "nload_p1 vbench dclkd1 vbench vbench pmos_rvt l=20n nfin=6\n"
-    append deck "\n* RECEIVE DIVIDER STAND-IN\n"
-    append deck [kit_cell DFFHQNx1_ASAP7_75t_R]
-    append deck "xdivide4 0 vbench dclkd0 ck4 ck4 DFFHQNx1_ASAP7_75t_R\n"
-    append deck "xdivide2 0 vbench ck4 ck2 ck2 DFFHQNx1_ASAP7_75t_R\n"
+    append deck [clock_loads]
     append deck "\n.control\n"
-    append deck "tran [ps $sample] [ps $stop] 0 4p uic\n"
+    append deck "tran [ps $sample] [ps $stop] 0 [ps $max_step] uic\n"
     append deck "meas tran supply avg i(vdut) from=[ps [expr {$stop / 4}]] to=[ps $stop]\n"
-    append deck "linearize v(clkd0) v(clke0) v(ck2) v(ckd) v(ckdb) v(cke) v(ckeb) v(xpi.sum_d) v(xpi.sum_db)\n"
+    append deck "linearize v(clkd0) v(clke0) v(ck2) v(ckd) v(ckdb) v(cke) v(ckeb) v(xpi.sum_d) v(xpi.sum_db) v(clkd1) v(clke1)\n"
     append deck "set wr_singlescale\n"
-    append deck "wrdata $data v(clkd0) v(clke0) v(ck2) v(ckd) v(ckdb) v(cke) v(ckeb) v(xpi.sum_d) v(xpi.sum_db)\n"
+    append deck "wrdata $data v(clkd0) v(clke0) v(ck2) v(ckd) v(ckdb) v(cke) v(ckeb) v(xpi.sum_d) v(xpi.sum_db) v(clkd1) v(clke1)\n"
     append deck ".endc\n.end\n"
     set file [open $path w]
     puts -nonewline $file $deck
     close $file
+}
+
+# CPU seconds of the ngspice run, from the shell's account of its children.
+proc run_ngspice {deck log} {
+    if {[catch {exec sh -c {ngspice -b "$1" > "$2" 2>&1; status=$?; times; exit $status} sh $deck $log} account]} {
+        fail "ngspice failed, see $log"
+    }
+    set lines [split [string trim $account] \n]
+    if {![regexp {^(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s$} [lindex $lines end] -> user_m user_s system_m system_s]} {
+        fail "no CPU account for $deck"
+    }
+    return [expr {60 * $user_m + $user_s + 60 * $system_m + $system_s}]
+}
+
+proc read_log {log} {
+    set file [open $log]
+    set text [read $file]
+    close $file
+    if {[regexp -nocase {simulation interrupted|timestep too small|singular matrix|error:} $text line]} {
+        fail "ngspice reported '$line' in $log"
+    }
+    return $text
 }
 
 proc simulate {name stop times codes} {
@@ -155,17 +200,8 @@ proc simulate {name stop times codes} {
     set data [file join $directory $name.txt]
     file delete -force $data
     write_deck $deck $stop $times $codes $data
-    set started [clock milliseconds]
-    if {[catch {exec ngspice -b $deck >& $log}]} {
-        fail "ngspice failed, see $log"
-    }
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set file [open $log]
-    set text [read $file]
-    close $file
-    if {[regexp -nocase {simulation interrupted|timestep too small|singular matrix|error:} $text line]} {
-        fail "ngspice reported '$line' in $log"
-    }
+    set seconds [run_ngspice $deck $log]
+    set text [read_log $log]
     if {![file exists $data]} {
         fail "ngspice wrote no waveform for $name"
     }
@@ -178,7 +214,7 @@ proc simulate {name stop times codes} {
             continue
         }
         lappend columns(time) [expr {[lindex $row 0] * 1e12}]
-        foreach key {clkd0 clke0 ck2 ckd ckdb cke ckeb sum_d sum_db} value [lrange $row 1 end] {
+        foreach key {clkd0 clke0 ck2 ckd ckdb cke ckeb sum_d sum_db clkd1 clke1} value [lrange $row 1 end] {
             lappend columns($key) $value
         }
     }
@@ -187,6 +223,83 @@ proc simulate {name stop times codes} {
         fail "$name stopped early"
     }
     return [list [array get columns] $supply $seconds]
+}
+
+# Sines at the mixer's common mode behind a copy of its output network (load resistor and
+# summing capacitor, then the output resistor and capacitor), so ckbuf sees the source
+# impedance of pi. E trails D by a quarter period, as in pi.
+proc write_threshold_deck {path source_amplitude common data} {
+    global env sample threshold_stop max_step
+    set deck "clock buffer threshold\n"
+    append deck ".include $env(SIGNOFF_HEADER)\n"
+    append deck ".include $env(SIGNOFF_NETLIST)\n"
+    append deck ".option klu\n"
+    append deck "vdut vdut 0 {vdd}\n"
+    append deck "vbench vbench 0 {vdd}\n"
+    append deck "\n* MIXER OUTPUT STAND-IN\n"
+    foreach {name phase} {ckd 0 ckdb 180 cke -90 ckeb 90} {
+        append deck "v$name ${name}_source 0 sin([format %.5f $common] [format %.6f $source_amplitude] 8g 0 0 $phase)\n"
+        append deck "r${name}_load ${name}_source ${name}_sum {950*rscale}\n"
+        append deck "c${name}_sum ${name}_sum 0 {38f*cscale}\n"
+        append deck "r${name}_out ${name}_sum $name {2k*rscale}\n"
+        append deck "c${name}_out $name 0 {4f*cscale}\n"
+        append deck "c${name}_wire $name 0 {cwire}\n"
+    }
+    append deck "\n* CLOCK BUFFER\n"
+    append deck "xbuf ckd ckdb cke ckeb clkd0 clke0 clkd1 clke1 dclkd0 dclke0 dclkd1 dclke1 vdut 0 ckbuf\n"
+    append deck [clock_loads]
+    set probes [lmap name $::threshold_nets {format v(%s) $name}]
+    append deck "\n.control\n"
+    append deck "tran [ps $sample] [ps $threshold_stop] 0 [ps $max_step] uic\n"
+    append deck "linearize [join $probes { }]\n"
+    append deck "set wr_singlescale\n"
+    append deck "wrdata $data [join $probes { }]\n"
+    append deck ".endc\n.end\n"
+    set file [open $path w]
+    puts -nonewline $file $deck
+    close $file
+}
+
+# One threshold run: 1 when every clock output swings fully in every cycle of the window.
+# The input amplitude measured at ckbuf is kept for each source amplitude.
+proc threshold_run {source_amplitude} {
+    global directory vdd period common threshold_start threshold_cycles threshold_nets threshold_inputs threshold_seconds
+    set name threshold[dict size $threshold_inputs]
+    set deck [file join $directory $name.sp]
+    set log [file join $directory $name.log]
+    set data [file join $directory $name.txt]
+    file delete -force $data
+    write_threshold_deck $deck $source_amplitude $common $data
+    set threshold_seconds [expr {$threshold_seconds + [run_ngspice $deck $log]}]
+    read_log $log
+    if {![file exists $data]} {
+        fail "ngspice wrote no waveform for $name"
+    }
+    array set columns {}
+    set file [open $data]
+    while {[gets $file row] >= 0} {
+        if {![string is double -strict [lindex $row 0]]} {
+            continue
+        }
+        lappend columns(time) [expr {[lindex $row 0] * 1e12}]
+        foreach key $threshold_nets value [lrange $row 1 end] {
+            lappend columns($key) $value
+        }
+    }
+    close $file
+    set end [expr {$threshold_start + $threshold_cycles * $period}]
+    set input [expr {max([interp::amplitude $columns(time) $columns(ckd) $columns(ckdb) $threshold_start $end],
+                         [interp::amplitude $columns(time) $columns(cke) $columns(ckeb) $threshold_start $end])}]
+    set pass 1
+    foreach output {clkd0 clke0 clkd1 clke1 dclkd0 dclke0 dclkd1 dclke1} {
+        set good [interp::full_toggles $columns(time) $columns($output) $period $threshold_start $threshold_cycles \
+            [expr {0.2 * $vdd}] [expr {0.8 * $vdd}]]
+        if {$good < $threshold_cycles} {
+            set pass 0
+        }
+    }
+    dict set threshold_inputs $source_amplitude $input
+    return $pass
 }
 
 # CK2 PHASE PROBE
@@ -344,6 +457,50 @@ puts [format "clkd0_rise_ps = %.1f" [expr {[lindex $high_edges 0] - [lindex $low
 set lag [interp::signed_difference [interp::code_phase $e_rises $reference $period $start $end] [lindex $phases 0] $period]
 puts [format "e_lag_ps = %.2f" $lag]
 
+# Every slicer clock at every settled code, because the duty moves with the mixer amplitude.
+set duties {}
+for {set n 0} {$n < 64} {incr n} {
+    set start [expr {[lindex $effective $n] + $settle}]
+    set end [lindex $effective [expr {$n + 1}]]
+    foreach name {clkd0 clke0 clkd1 clke1} {
+        lappend duties [interp::duty [window time $start $end] [window $name $start $end] [expr {$vdd / 2}] $start $end]
+    }
+}
+puts [format "duty_min_pct = %.1f" [expr {100 * [interp::smallest $duties]}]]
+puts [format "duty_max_pct = %.1f" [expr {100 * [interp::largest $duties]}]]
+
+# CLOCK BUFFER THRESHOLD
+
+# The smallest input that still toggles every clock output in every cycle, with its real
+# loads, is bisected on a separate deck between zero and twice the worst-code amplitude.
+set worst [interp::smallest $swing]
+set levels {}
+for {set n 0} {$n < 64} {incr n} {
+    set start [expr {[lindex $effective $n] + $settle}]
+    set end [lindex $effective [expr {$n + 1}]]
+    foreach plus [window ckd $start $end] minus [window ckdb $start $end] {
+        lappend levels [expr {($plus + $minus) / 2}]
+    }
+}
+set common [expr {[tcl::mathop::+ {*}$levels] / [llength $levels]}]
+puts [format "common_mv = %.1f" [expr {1000 * $common}]]
+
+set threshold_inputs {}
+set threshold_seconds 0.0
+threshold_run $worst
+set gain [expr {[dict get $threshold_inputs $worst] / $worst}]
+set top [expr {2 * $worst / $gain}]
+if {[threshold_run $top]} {
+    set found [interp::bisect 0.0 $top $threshold_steps threshold_run]
+    set threshold [dict get $threshold_inputs $found]
+} else {
+    puts stderr "interp: ckbuf misses cycles even at twice the worst-code amplitude, so the margin printed is an upper bound"
+    set threshold [dict get $threshold_inputs $top]
+}
+puts [format "ckbuf_threshold_mv = %.2f" [expr {1000 * $threshold}]]
+puts [format "ckbuf_margin = %.3f" [expr {$worst / $threshold}]]
+puts [format "threshold_cpu_s = %.1f" $threshold_seconds]
+
 # ENERGY
 
 if {![string is double -strict $supply]} {
@@ -351,4 +508,4 @@ if {![string is double -strict $supply]} {
 }
 puts [format "power_mw = %.3f" [expr {-$supply * $vdd * 1e3}]]
 puts [format "energy_pj_bit = %.4f" [expr {-$supply * $vdd / 16e9 * 1e12}]]
-puts [format "sim_s = %.1f" [expr {$probe_seconds + $seconds}]]
+puts [format "cpu_s = %.1f" [expr {$probe_seconds + $seconds + $threshold_seconds}]]

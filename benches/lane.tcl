@@ -1,6 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach library {wave prbs measure spice code timing} {
+foreach library {wave prbs measure spice code timing json} {
     source [file join $here lib $library.tcl]
 }
 
@@ -14,9 +14,18 @@ set reference [expr {$clockStart + $edge / 2}]
 set rate 16e9
 
 set spice::folder $folder
+# LANE_NGSPICE caps the ngspice runs started at once (three by default).
+if {[info exists env(LANE_NGSPICE)]} {
+    if {![string is integer -strict $env(LANE_NGSPICE)] || $env(LANE_NGSPICE) < 1} {
+        puts stderr "lane: LANE_NGSPICE must be a count of 1 or more, not '$env(LANE_NGSPICE)'"
+        exit 1
+    }
+    set spice::limit $env(LANE_NGSPICE)
+}
 set spice::includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
     [file join $root build channel trace3.sp] \
     [file join $root spice tx.sp] [file join $root spice rx.sp] \
+    [file join $root spice sepd.sp] [file join $root spice deser4.sp] \
     [file join $root spice ckpath.sp] [file join $root spice lane.sp]]
 
 proc fail {message} {
@@ -31,9 +40,10 @@ proc report {name value {format %.4g}} {
 # SUPPLIES AND BENCH SOURCES
 set groups {vdd_logic vdd_ser vdd_drv vdd_aggr vdd_rx vdd_ckdrv vdd_ckrx vdd_pi vdd_ckbuf}
 
-proc supplies {} {
+proc supplies {{groups ""}} {
+    if {$groups eq ""} { set groups $::groups }
     set lines {}
-    foreach group $::groups {
+    foreach group $groups {
         lappend lines "v_$group $group 0 {vdd}"
     }
     return [join $lines \n]
@@ -64,15 +74,31 @@ proc lane_instance {} {
     return "xlane [join $ports { }] lane"
 }
 
+# vref sits behind 1 kohm on 1 pF, a 1 ns time constant, so it starts at its
+# level rather than settling through the first nanoseconds of every run.
+proc vref_source {} {
+    return "v_vref vref_src 0 {vdd/2}\nr_vref vref_src vref 1k\nc_vref vref 0 {1p*cscale}\n.ic v(vref)=[expr {$::vdd / 2}]"
+}
+
 proc common_sources {} {
     global vdd clockStart
     set lines [list [supplies]]
     lappend lines [clock_source ck8 ck8 $clockStart] [clock_source_inverted ck8b ck8b $clockStart]
     lappend lines [clock_source cki cki $clockStart]
     lappend lines [clock_source ckq ckq [expr {$clockStart + $::period / 4}]]
-    lappend lines "v_vref vref_src 0 {vdd/2}\nr_vref vref_src vref 1k\nc_vref vref 0 {1p*cscale}"
+    lappend lines [vref_source]
     lappend lines "v_rsttx rst_tx_src 0 pwl(0 {vdd} 300p {vdd} 310p 0)\nr_rsttx rst_tx_src rst_tx 1k"
     return [join $lines \n]
+}
+
+# The receive path leaves reset once the forwarded clocks run. Its first word
+# clock edge at code 0 is estimated for the corner; the clock sweep checks it.
+set rxReset 0.8e-9
+set wordEstimates {tt 1.27e-9 ss 1.32e-9 ff 1.24e-9}
+
+proc rx_reset {} {
+    set at [format %.4e $::rxReset]
+    return "v_rstrx rst_rx_src 0 pwl(0 {vdd} $at {vdd} [format %.4e [expr {$::rxReset + 10e-12}]] 0)\nr_rstrx rst_rx_src rst_rx 1k"
 }
 
 # SLICER TRIMS
@@ -131,7 +157,7 @@ proc aggressor_sources {start count} {
 }
 
 proc save_lines {file vectors} {
-    return ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nrun\nrusage time\nwrdata [file join $::folder $file] [join $vectors { }]\n.endc"
+    return ".save [join $vectors { }]\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\nrun\nrusage time\nwrdata [file join $::folder $file] [join $vectors { }]\n.endc"
 }
 
 proc outputs {} {
@@ -159,17 +185,9 @@ proc driver_impedance {} {
 # The time after the clock's mid-rail crossing at which a 100 mV step on sin
 # stops reaching the decision, found by bisection for a rising and a falling
 # step; their mean is added to each slicer clock edge.
-proc sampling_offset {} {
-    global vdd folder
+proc aperture_deck {low high at} {
     set clock 100e-12
-    set results {}
-    foreach {name low high} {rise -0.05 0.05 fall 0.05 -0.05} {
-        set early -30e-12
-        set late 40e-12
-        for {set step 0} {$step < 9} {incr step} {
-            set middle [expr {($early + $late) / 2}]
-            set at [expr {$clock + 5e-12 + $middle}]
-            set body "v_supply vdd_rx 0 {vdd}
+    return "v_supply vdd_rx 0 {vdd}
 v_ref vref 0 {vdd/2}
 v_in sin_src 0 pwl(0 {vdd/2+$low} [format %.4e [expr {$at - 2.5e-12}]] {vdd/2+$low} [format %.4e [expr {$at + 2.5e-12}]] {vdd/2+$high})
 r_in sin_src sin 50
@@ -182,18 +200,145 @@ c_qb qb 0 3f
 .control
 run
 meas tran decision find v(q) at=175p
+rusage time
 .endc"
-            set log [spice::run aperture_$name $body]
-            if {![regexp {decision\s*=\s*(\S+)} $log -> level]} {
+}
+
+# Both bisections run side by side, one step at a time.
+proc sampling_offset {} {
+    global vdd folder
+    set clock 100e-12
+    set steps {rise {-0.05 0.05} fall {0.05 -0.05}}
+    set early {rise -30e-12 fall -30e-12}
+    set late {rise 40e-12 fall 40e-12}
+    for {set step 0} {$step < 9} {incr step} {
+        set names {}
+        set bodies {}
+        dict for {name levels} $steps {
+            set middle [expr {([dict get $early $name] + [dict get $late $name]) / 2}]
+            lappend names aperture_$name
+            lappend bodies [aperture_deck {*}$levels [expr {$clock + 5e-12 + $middle}]]
+        }
+        spice::run_many $names $bodies
+        dict for {name levels} $steps {
+            set log [spice::check_log aperture_$name]
+            if {![regexp {decision\s*=\s*(\S+)} $log -> level] || ![string is double -strict $level]} {
                 error "no decision in aperture_$name.log"
             }
+            set middle [expr {([dict get $early $name] + [dict get $late $name]) / 2}]
             # a step that arrived in time decides for its new level
-            set reached [expr {($level > $vdd / 2) == ($high > 0)}]
-            if {$reached} { set early $middle } else { set late $middle }
+            if {($level > $vdd / 2) == ([lindex $levels 1] > 0)} {
+                dict set early $name $middle
+            } else {
+                dict set late $name $middle
+            }
         }
-        lappend results [expr {($early + $late) / 2}]
     }
+    set results [lmap name {rise fall} { expr {([dict get $early $name] + [dict get $late $name]) / 2} }]
     return [expr {([lindex $results 0] + [lindex $results 1]) / 2}]
+}
+
+# SLICER THRESHOLD AGAINST TRIM CODE
+# One slicer behind the pad and rxfe for each code, all in one deck, each
+# with its own vref and clock resistor. Every round steps each pad through a
+# ladder of levels, one a cycle, rising, after one settling cycle at the
+# lowest; the count of zeros narrows each window. Sub-mV ripple on vref from
+# the kickback can move a threshold just outside a narrowed window, so such a
+# window is re-centred on the edge it missed, at most three times. The first
+# window spans the pad's whole range below vref; the lowest codes read 1 at
+# every level in it, and are returned apart as reading 1 down to ground.
+set thresholdCodes {0 16 24 28 30 31 32 33 34 36 40 48 63}
+set thresholdTop 0.25
+
+proc threshold_deck {codes windows levels} {
+    global period vdd
+    set high [expr {$period / 2 - 10e-12}]
+    set lines [list "v_rx vdd_rx 0 {vdd}" "v_ck ck_src 0 pulse(0 {vdd} 50p 10p 10p [format %.4e $high] [format %.4e $period])"]
+    foreach code $codes window $windows {
+        lassign $window low top
+        set sequence [list $low]
+        for {set k 0} {$k < $levels} {incr k} {
+            lappend sequence [expr {$low + ($top - $low) * $k / ($levels - 1.0)}]
+        }
+        set points "0 {vdd/2+$low}"
+        set previous $low
+        set k 0
+        foreach level $sequence {
+            append points " [format %.4e [expr {$k * $period + 5e-12}]] {vdd/2+$previous} [format %.4e [expr {$k * $period + 15e-12}]] {vdd/2+$level}"
+            set previous $level
+            incr k
+        }
+        set trims [lmap bit {5 4 3 2 1 0} { expr {($code >> $bit) & 1 ? "vdd_rx" : 0} }]
+        lappend lines "v_pad$code pad${code}_src 0 pwl($points)\nr_pad$code pad${code}_src pad$code 50" \
+            "v_ref$code vref${code}_src 0 {vdd/2}\nr_ref$code vref${code}_src vref$code 1k\nc_ref$code vref$code 0 {1p*cscale}" \
+            "r_ck$code ck_src ck$code 100" \
+            "xpad$code pad$code vdd_rx 0 pad\nxfe$code pad$code vref$code 0 sin$code vdd_rx 0 rxfe" \
+            "xs$code sin$code vref$code ck$code [join $trims { }] q$code qb$code vdd_rx 0 slicer" \
+            "c_q$code q$code 0 {3f*cscale}\nc_qb$code qb$code 0 {3f*cscale}" \
+            ".ic v(vref$code)=[expr {$vdd / 2}] v(pad$code)=[expr {$vdd / 2 + $low}] v(sin$code)=[expr {$vdd / 2 + $low}]"
+    }
+    lappend lines ".tran 2p [format %.4e [expr {($levels + 1) * $period + 20e-12}]] uic"
+    return [join $lines \n]
+}
+
+proc slicer_thresholds {codes} {
+    global folder vdd period thresholdTop
+    set floor [expr {-$vdd / 2}]
+    set windows [lmap code $codes { list $floor $thresholdTop }]
+    set rounds [lmap code $codes { expr 0 }]
+    set moves [lmap code $codes { expr 0 }]
+    set below {}
+    for {set run 0} {$run < 8 && [tcl::mathfunc::min {*}$rounds] < 3} {incr run} {
+        set levels [expr {$run == 0 ? 13 : 11}]
+        set active {}
+        set open {}
+        foreach code $codes window $windows round $rounds {
+            if {$round < 3} {
+                lappend active $code
+                lappend open $window
+            }
+        }
+        set body [threshold_deck $active $open $levels]
+        append body \n[save_lines threshold$run.txt [lmap code $active { string cat v(q$code) }]]
+        spice::run threshold$run $body
+        set data [wave::read [file join $folder threshold$run.txt]]
+        set times [dict get $data time]
+        set index -1
+        foreach code $codes window $windows round $rounds move $moves {
+            incr index
+            if {$round >= 3} continue
+            lassign $window low top
+            set zeros 0
+            for {set k 1} {$k <= $levels} {incr k} {
+                if {[wave::at $times [dict get $data v(q$code)] [expr {$k * $period + 120e-12}]] < $vdd / 2} { incr zeros }
+            }
+            set next [measure::ladder_window $low $top $levels $zeros]
+            if {$round == 0 && $next eq "below"} {
+                dict set below $code [expr {$floor * 1000}]
+                lset rounds $index 3
+            } elseif {$next in {below above}} {
+                if {$round == 0 || $move >= 3} {
+                    error "slicer threshold at code $code lies outside [format %.1f [expr {$low * 1e3}]] to [format %.1f [expr {$top * 1e3}]] mV"
+                }
+                set edge [expr {$next eq "above" ? $top : $low}]
+                lset windows $index [list [expr {$edge - ($top - $low) / 2}] [expr {$edge + ($top - $low) / 2}]]
+                lset moves $index [expr {$move + 1}]
+            } else {
+                lset windows $index $next
+                lset rounds $index [expr {$round + 1}]
+            }
+        }
+    }
+    if {[tcl::mathfunc::min {*}$rounds] < 3} {
+        error "slicer thresholds did not settle in $run runs"
+    }
+    set measured {}
+    foreach code $codes window $windows {
+        if {![dict exists $below $code]} {
+            dict set measured $code [expr {([lindex $window 0] + [lindex $window 1]) / 2 * 1000}]
+        }
+    }
+    return [list $measured $below]
 }
 
 proc after_time {times start} {
@@ -201,30 +346,41 @@ proc after_time {times start} {
 }
 
 # DATA PATH
+# The transmit path, the channel with both neighbours held low, and the
+# receive pad and rxfe with the four slicers as their load, clocks held low.
 # A constant word needs no timing against the launch clock. Its eight-bit
 # pattern gives the launch clock's phase, the crossing phase at the slicer
 # input and the absolute delay from the bench clock edge to that crossing.
 proc data_path {} {
     global vdd ui reference folder
     set constant {1 1 0 1 0 0 1 0}
-    set body [join [list [common_sources] [code_sources 0] [trim_sources {32 32 32 32}] \
-        [word_sources [list $constant] {0}] \
+    set words {}
+    for {set n 0} {$n < 8} {incr n} { lappend words wb$n }
+    set trims [lmap bit {5 4 3 2 1 0} { expr {(32 >> $bit) & 1 ? "vdd_rx" : 0} }]
+    set lines [list [common_sources] [word_sources [list $constant] {0}] \
         [static_line aggr1 aggr1 0] [static_line aggr3 aggr3 0] [static_line cal cal 0] \
-        "v_rstrx rst_rx_src 0 pwl(0 {vdd} 1.2n {vdd} 1.21n 0)\nr_rstrx rst_rx_src rst_rx 1k" \
-        [lane_instance] ".tran 2p 3n uic" \
-        [save_lines datapath.txt {v(ck2tx) v(ck2) v(xlane.xtx.ser) v(xlane.xrx.sin) v(vref)}]] \n]
-    spice::run datapath $body
+        "xtx ck8 ck8b rst_tx [join $words { }] near2 ck2tx vdd_logic vdd_ser vdd_drv 0 tx" \
+        "xa1 aggr1 near1 vdd_aggr 0 txdrv\nxa3 aggr3 near3 vdd_aggr 0 txdrv" \
+        "xpa1 near1 vdd_aggr 0 pad\nxpa3 near3 vdd_aggr 0 pad" \
+        "xtrace near1 near2 near3 far1 far2 far3 0 trace3" \
+        "xpf1 far1 vdd_aggr 0 pad\nxpf3 far3 vdd_aggr 0 pad" \
+        "xpad far2 vdd_rx 0 pad\nxfe far2 vref cal sin vdd_rx 0 rxfe"]
+    foreach slicer {d0 e0 d1 e1} {
+        lappend lines "xs$slicer sin vref 0 [join $trims { }] $slicer ${slicer}b vdd_rx 0 slicer"
+    }
+    lappend lines ".tran 2p 2.6n uic" [save_lines datapath.txt {v(ck2tx) v(xtx.ser) v(sin) v(vref)}]
+    spice::run datapath [join $lines \n]
     set data [wave::read [file join $folder datapath.txt]]
     set times [dict get $data time]
 
     set launches [after_time [wave::crossings $times [dict get $data v(ck2tx)] [expr {$vdd / 2}] rise] 0.5e-9]
-    set words [after_time [wave::crossings $times [dict get $data v(ck2)] [expr {$vdd / 2}] rise] 1.5e-9]
-    if {[llength $launches] < 3 || [llength $words] < 3} {
-        error "the dividers gave [llength $launches] launch and [llength $words] word edges"
+    if {[llength $launches] < 3} {
+        error "the transmit divider gave [llength $launches] launch edges"
     }
-    set vref [wave::at $times [dict get $data v(vref)] 2.5e-9]
-    set crossings [after_time [wave::crossings $times [dict get $data v(xlane.xrx.sin)] $vref both] 1.6e-9]
-    set launched [after_time [wave::crossings $times [dict get $data v(xlane.xtx.ser)] [expr {$vdd / 2}] both] 1.6e-9]
+    set from [expr {[lindex $launches 0] + 0.6e-9}]
+    set vref [wave::at $times [dict get $data v(vref)] [lindex $times end]]
+    set crossings [after_time [wave::crossings $times [dict get $data v(sin)] $vref both] $from]
+    set launched [after_time [wave::crossings $times [dict get $data v(xtx.ser)] [expr {$vdd / 2}] both] $from]
     if {[llength $crossings] < 6} {
         error "only [llength $crossings] data crossings reached the slicer input"
     }
@@ -233,27 +389,63 @@ proc data_path {} {
     # adds the lag at which the two crossing lists line up.
     set lag [timing::pair_lag $launched $crossings]
     set delay [expr {[timing::wrap [expr {[timing::circular_mean $launched $ui] - $reference}] $ui] + $lag}]
-    return [dict create launch [lindex $launches 0] word [lindex $words 0] \
+    return [dict create launch [lindex $launches 0] \
         phase [timing::circular_mean $crossings $ui] delay $delay vref $vref]
 }
 
+# DRIVER EDGE
+# 10-90 % rise and fall at the pad with only the pad cell as load, the input
+# driven like the bench clocks.
+proc driver_edge {} {
+    set body [join [list "v_supply vdd_drv 0 {vdd}" \
+        "v_d d_src 0 pulse(0 {vdd} 100p $::edge $::edge 200p 500p)\nr_d d_src d 50" \
+        "xdrv d pad vdd_drv 0 txdrv\nxpad pad vdd_drv 0 pad" ".tran 0.5p 600p uic" \
+        ".meas tran rise trig v(pad) val={0.1*vdd} td=50p rise=1 targ v(pad) val={0.9*vdd} td=50p rise=1" \
+        ".meas tran fall trig v(pad) val={0.9*vdd} td=250p fall=1 targ v(pad) val={0.1*vdd} td=250p fall=1" \
+        ".control\nrun\nrusage time\n.endc"] \n]
+    set log [spice::run driver_edge $body]
+    foreach name {rise fall} {
+        if {![regexp "(?m)^$name\\s*=\\s*(\\S+)" $log -> value($name)] || ![string is double -strict $value($name)] || $value($name) <= 0} {
+            error "no $name time in driver_edge.log"
+        }
+    }
+    return [list $value(rise) $value(fall)]
+}
+
 # CLOCK PATH AT EVERY CODE
-# The interpolator retimes its code on the rising word clock edge, so each
-# code moves half-way between edges, as the logic would move it. The word
-# clock follows the interpolator by about one step a code, so its edges are
-# predicted from the code-0 run; a change found near an edge fails the bench.
-# The pad sits 60 mV above vref, because a slicer whose input rests exactly
-# on its reference resolves slowly and costs the simulator many steps. Edge
-# times are set by the step control rather than by reltol, so the sweep runs
-# at a looser reltol to save time.
-set sweepStart 1.8e-9
+# The sweep decks hold only the clock path and its real loads: both clock
+# lanes, the interpolator with its bias, ckbuf, the four slicers with a quiet
+# input and the phase detectors and deserialiser, whose word clock retimes
+# the code. The interpolator takes each code on the rising word clock edge,
+# so each code moves half-way between edges, as the logic would move it. The
+# word clock follows the interpolator by about one step a code, so its edges
+# are predicted from the code-0 run; a change found near an edge fails the
+# bench. The slicers' input sits 60 mV above vref, because a slicer whose
+# input rests exactly on its reference resolves slowly and costs the
+# simulator many steps. Edge times are set by the step control rather than by
+# reltol, so the sweep runs at a looser reltol to save time.
 set sweepStep 500e-12
 set codeStep [expr {125e-12 / 64}]
+set sweepDecks 3
+set sweepVectors {v(ck2) v(clkd0) v(clke0) v(clkd1) v(clke1) v(xck.i)}
+
+proc clock_loads {} {
+    set lines [list "v_sin sin_src 0 {vdd/2+0.06}\nr_sin sin_src sin 50"]
+    foreach slicer {d0 e0 d1 e1} clock {clkd0 clke0 clkd1 clke1} {
+        set trims [lmap bit {5 4 3 2 1 0} { string cat trim_${slicer}_$bit }]
+        lappend lines "xs$slicer sin vref $clock [join $trims { }] $slicer ${slicer}b vdd_rx 0 slicer"
+    }
+    lappend lines "xpd0 d0 e0 d1 dclke0 late0 early0 vdd_rx 0 sepd"
+    lappend lines "xpd1 d1 e1 d0 dclke1 late1 early1 vdd_rx 0 sepd"
+    set outs {}
+    for {set n 0} {$n < 24} {incr n} { lappend outs out$n }
+    lappend lines "xdes d0 late0 early0 d1 late1 early1 dclkd0 dclkd1 rst_rx [join $outs { }] ck2 vdd_rx 0 deser4"
+    return [join $lines \n]
+}
 
 proc sweep_deck {codes firstWord} {
-    global sweepStart sweepStep codeStep
-    set base [expr {$firstWord + [lindex $codes 0] * $codeStep}]
-    set first [expr {$base + ceil(($sweepStart - $base) / $sweepStep) * $sweepStep - $sweepStep / 2}]
+    global sweepStep codeStep
+    set first [expr {$firstWord + [lindex $codes 0] * $codeStep - $sweepStep / 2}]
     set changes {}
     set values {}
     set index 0
@@ -272,90 +464,120 @@ proc sweep_deck {codes firstWord} {
         incr position
     }
     set ports [concat cki ckq $names sign0 sign1]
-    set rxports [concat {pad vref cal clkd0 clke0 clkd1 clke1 dclkd0 dclke0 dclkd1 dclke1 rst_rx} [trim_names]]
-    for {set n 0} {$n < 24} {incr n} { lappend rxports out$n }
     set stop [expr {[lindex $changes end] + $sweepStep + 300e-12}]
-    set body [join [list [supplies] \
+    set body [join [list [supplies {vdd_rx vdd_ckdrv vdd_ckrx vdd_pi vdd_ckbuf}] \
         [clock_source cki cki $::clockStart] [clock_source ckq ckq [expr {$::clockStart + $::period / 4}]] \
-        "v_vref vref_src 0 {vdd/2}\nr_vref vref_src vref 1k\nc_vref vref 0 {1p*cscale}" \
-        "v_pad pad_src 0 {vdd/2+0.06}\nr_pad pad_src pad 45" [static_line cal cal 0] \
-        "v_rstrx rst_rx_src 0 pwl(0 {vdd} 1.2n {vdd} 1.21n 0)\nr_rstrx rst_rx_src rst_rx 1k" \
-        [join $lines \n] \
+        [vref_source] \
+        [rx_reset] [join $lines \n] \
         [trim_sources {32 32 32 32}] \
         "xck [join $ports { }] ck2 clkd0 clke0 clkd1 clke1 dclkd0 dclke0 dclkd1 dclke1 vdd_ckdrv vdd_ckrx vdd_pi vdd_ckbuf 0 ckpath" \
-        "xrx [join $rxports { }] ck2 vdd_rx 0 rx" \
+        [clock_loads] \
         ".options reltol=3e-3" ".tran 2p [format %.4e $stop] uic"] \n]
     return [list $body [lrange $changes 1 end]]
 }
 
-proc clock_sweep {firstWord} {
+proc sweep_rows {name codes changes} {
     global folder vdd sweepStep
-    set names {}
-    set bodies {}
-    set moves {}
-    for {set chunk 0} {$chunk < 4} {incr chunk} {
-        set codes {}
-        for {set code [expr {16 * $chunk}]} {$code < 16 * $chunk + 16} {incr code} { lappend codes $code }
-        lassign [sweep_deck $codes $firstWord] body changes
-        append body \n[save_lines sweep$chunk.txt {v(ck2) v(clkd0) v(clke0) v(clkd1) v(clke1) v(xck.i)}]
-        lappend names sweep$chunk
-        lappend bodies $body
-        lappend moves $changes
-    }
-    spice::run_many $names $bodies
-
-    set table {}
-    foreach name $names changes $moves chunk {0 1 2 3} {
-        set data [wave::read [file join $folder $name.txt]]
-        set times [dict get $data time]
-        set words [wave::crossings $times [dict get $data v(ck2)] [expr {$vdd / 2}] rise]
-        foreach change $changes {
-            foreach word $words {
-                if {abs($word - $change) < 60e-12} {
-                    error "$name: a code change at [format %.1f [expr {$change * 1e12}]] ps falls within 60 ps of a word clock edge"
-                }
+    set data [wave::read [file join $folder $name.txt]]
+    set times [dict get $data time]
+    set words [wave::crossings $times [dict get $data v(ck2)] [expr {$vdd / 2}] rise]
+    foreach change $changes {
+        foreach word $words {
+            if {abs($word - $change) < 60e-12} {
+                return [list {} [lindex [after_time $words $::rxReset] 0] \
+                    "$name: a code change at [format %.1f [expr {$change * 1e12}]] ps falls within 60 ps of a word clock edge"]
             }
         }
-        set edges {}
+    }
+    set edges {}
+    foreach clock {clkd0 clke0 clkd1 clke1} {
+        dict set edges $clock [wave::crossings $times [dict get $data v($clock)] [expr {$vdd / 2}] rise]
+    }
+    set inputs [wave::crossings $times [dict get $data v(xck.i)] [expr {$vdd / 2}] rise]
+    # the first code holds from the start; it is read before the first change
+    set rows {}
+    foreach code $codes change [concat [expr {[lindex $changes 0] - $sweepStep}] $changes] {
+        set from [lindex [after_time $words $change] 0]
+        if {$from eq ""} {
+            error "$name: no word clock edge after the change to code $code"
+        }
+        set to [expr {min($from + $sweepStep - 20e-12, [lindex $times end])}]
+        set row [list $code]
         foreach clock {clkd0 clke0 clkd1 clke1} {
-            dict set edges $clock [wave::crossings $times [dict get $data v($clock)] [expr {$vdd / 2}] rise]
-        }
-        set inputs [wave::crossings $times [dict get $data v(xck.i)] [expr {$vdd / 2}] rise]
-        # the first code holds from the start; it is read before the first change
-        set starts [concat [expr {[lindex $changes 0] - 500e-12}] $changes]
-        set index 0
-        foreach change $starts next [concat $changes [expr {[lindex $changes end] + 500e-12}]] {
-            set code [expr {16 * $chunk + $index}]
-            set from [lindex [after_time $words $change] 0]
-            if {$from eq ""} {
-                error "$name: no word clock edge after the change to code $code"
+            set inside [lmap time [dict get $edges $clock] { expr {$time > $from + 200e-12 && $time < $to ? $time : [continue]} }]
+            if {[llength $inside] == 0} {
+                error "$name: no $clock edge for code $code"
             }
-            set to [expr {min($from + $sweepStep - 20e-12, [lindex $times end])}]
-            set row [list $code]
-            foreach clock {clkd0 clke0 clkd1 clke1} {
-                set inside [lmap time [dict get $edges $clock] { expr {$time > $from + 200e-12 && $time < $to ? $time : [continue]} }]
-                if {[llength $inside] == 0} {
-                    error "$name: no $clock edge for code $code"
-                }
-                lappend row [timing::circular_mean $inside $::period]
-            }
-            lappend row [timing::circular_mean [lmap time $inputs { expr {$time > $from && $time < $to ? $time : [continue]} }] $::period]
-            lappend table $row
-            incr index
+            lappend row [timing::circular_mean $inside $::period]
         }
+        lappend row [timing::circular_mean [lmap time $inputs { expr {$time > $from && $time < $to ? $time : [continue]} }] $::period]
+        lappend rows $row
     }
-    return $table
+    return [list $rows [lindex [after_time $words $::rxReset] 0] {}]
+}
+
+# The first word clock edge comes from an estimate per corner. A deck whose
+# code changes fall near its word clock edges is run once more with the edge
+# it measured.
+proc clock_sweep {firstWord} {
+    global sweepDecks sweepVectors codeStep
+    set chunks {}
+    for {set chunk 0} {$chunk < $sweepDecks} {incr chunk} {
+        set from [expr {64 * $chunk / $sweepDecks}]
+        set to [expr {64 * ($chunk + 1) / $sweepDecks}]
+        set codes {}
+        for {set code $from} {$code < $to} {incr code} { lappend codes $code }
+        lappend chunks $codes
+    }
+    set estimates [lrepeat $sweepDecks $firstWord]
+    set pending [lsearch -all $chunks *]
+    array set found {}
+    array set first {}
+    for {set attempt 0} {$attempt < 2 && [llength $pending] > 0} {incr attempt} {
+        set names {}
+        set bodies {}
+        set moves {}
+        foreach chunk $pending {
+            lassign [sweep_deck [lindex $chunks $chunk] [lindex $estimates $chunk]] body changes
+            set name sweep$chunk[expr {$attempt ? "_again" : ""}]
+            lappend names $name
+            lappend bodies $body\n[save_lines $name.txt $sweepVectors]
+            lappend moves $changes
+        }
+        spice::run_many $names $bodies
+        set again {}
+        foreach chunk $pending name $names changes $moves {
+            lassign [sweep_rows $name [lindex $chunks $chunk] $changes] rows word message
+            if {$message eq ""} {
+                set found($chunk) $rows
+                set first($chunk) [expr {$word - [lindex $chunks $chunk 0] * $codeStep}]
+                continue
+            }
+            if {$attempt > 0 || $word eq ""} {
+                error $message
+            }
+            puts stderr "lane: $message; running it again"
+            lset estimates $chunk [expr {$word - [lindex $chunks $chunk 0] * $codeStep}]
+            lappend again $chunk
+        }
+        set pending $again
+    }
+    set table {}
+    for {set chunk 0} {$chunk < $sweepDecks} {incr chunk} {
+        lappend table {*}$found($chunk)
+    }
+    return [list $table $first(0)]
 }
 
 # THE WHOLE LANE
-# Words are read from one nanosecond after the first word clock edge, by
-# when the deserialiser holds only bits that crossed the channel.
+# Words are read from the word clock edge one nanosecond after the first,
+# the first whose bits were all sampled after bit 0 reached the slicers.
 set skipTime 1.0e-9
 set compareWords 17
 
 proc whole_lane {code trims launch firstWord} {
     global folder vdd ui skipTime compareWords
-    set stop [expr {$firstWord + $skipTime + ($compareWords + 1) * 500e-12 + 400e-12}]
+    set stop [expr {$firstWord + $code * $::codeStep + $skipTime + ($compareWords - 1) * 500e-12 + 400e-12}]
     set count [expr {int(ceil(($stop - $launch) / 500e-12)) + 1}]
     set bits [prbs::sequence 7 [expr {8 * $count}]]
     set words {}
@@ -367,34 +589,36 @@ proc whole_lane {code trims launch firstWord} {
         lappend words [lrange $bits [expr {8 * $word}] [expr {8 * $word + 7}]]
         lappend changes [expr {$launch - 250e-12 + $word * 500e-12}]
     }
-    set vectors [concat [outputs] {v(ck2) v(xlane.xrx.sin) v(vref)} \
+    set aggressorBits [expr {int($stop / $ui) + 4}]
+    set vectors [concat [outputs] {v(ck2) v(xlane.xrx.sin) v(vref) v(xlane.xtx.ser) v(aggr1) v(aggr3) v(xlane.clkd0) v(xlane.clkd1)} \
         [lmap group $::groups { string cat "i(v_" $group ")" }]]
     set body [join [list [common_sources] [code_sources $code] [trim_sources $trims] \
         [word_sources $words $changes] \
-        [aggressor_sources [expr {$launch + 20e-12}] [expr {int($stop / $ui) + 4}]] \
-        [static_line cal cal 0] \
-        "v_rstrx rst_rx_src 0 pwl(0 {vdd} 1.2n {vdd} 1.21n 0)\nr_rstrx rst_rx_src rst_rx 1k" \
+        [aggressor_sources [expr {$launch + 20e-12}] $aggressorBits] \
+        [static_line cal cal 0] [rx_reset] \
         [lane_instance] ".tran 2p [format %.4e $stop] uic" \
         [save_lines lane.txt $vectors]] \n]
-    set log [spice::run lane $body]
-    if {[regexp {Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
-        report cpu_s_per_bit [expr {$seconds / ($stop / $ui)}]
-    }
-    return [list $bits [wave::read [file join $folder lane.txt]]]
+    set before $spice::cpu
+    spice::run lane $body
+    set seconds [expr {$spice::cpu - $before}]
+    return [dict create bits $bits aggr1 [prbs::sequence 9 $aggressorBits] aggr3 [prbs::sequence 11 $aggressorBits] \
+        data [wave::read [file join $folder lane.txt]] cpu $seconds simulated [expr {$stop / $ui}]]
 }
 
 # RECEIVED WORDS
 # Each word clock edge presents four D0 bits and four D1 bits, oldest first;
 # D0 samples ahead of D1, so they interleave D0, D1, D0, ...
-proc received {data from} {
+proc received {data from count} {
     global vdd
     set times [dict get $data time]
-    set edges [after_time [wave::crossings $times [dict get $data v(ck2)] [expr {$vdd / 2}] rise] $from]
+    set edges [lrange [after_time [wave::crossings $times [dict get $data v(ck2)] [expr {$vdd / 2}] rise] $from] 0 [expr {$count - 1}]]
+    if {[llength $edges] < $count || [lindex $edges end] + 260e-12 > [lindex $times end]} {
+        error "the lane deck holds [llength $edges] of the $count words wanted"
+    }
     set stream {}
     set late 0
     set early 0
-    set spans {}
-    foreach edge [lrange $edges 0 end-1] {
+    foreach edge $edges {
         set at [expr {$edge + 250e-12}]
         set word {}
         for {set n 0} {$n < 24} {incr n} {
@@ -405,22 +629,40 @@ proc received {data from} {
         }
         incr late [expr {[tcl::mathop::+ {*}[lrange $word 8 11]] + [tcl::mathop::+ {*}[lrange $word 16 19]]}]
         incr early [expr {[tcl::mathop::+ {*}[lrange $word 12 15]] + [tcl::mathop::+ {*}[lrange $word 20 23]]}]
-        lappend spans $edge
     }
-    return [dict create stream $stream late $late early $early edges $spans]
+    return [dict create stream $stream late $late early $early edges $edges]
 }
 
-proc main {} {
-    global vdd ui folder groups compareWords rate
+# CHARACTERISATION
+# Everything the model reads, measured at this corner, into the run folder.
+proc characterise {} {
+    global folder vdd env thresholdCodes wordEstimates ui
+    set before $spice::cpu
 
     lassign [driver_impedance] up down
     report txdrv_rout_up_ohm $up
     report txdrv_rout_down_ohm $down
+    lassign [driver_edge] rise fall
+    report txdrv_rise_ps [expr {$rise * 1e12}]
+    report txdrv_fall_ps [expr {$fall * 1e12}]
 
     set path [data_path]
     report data_delay_ps [expr {[dict get $path delay] * 1e12}]
 
-    set table [clock_sweep [dict get $path word]]
+    set aperture [sampling_offset]
+    report sampling_offset_ps [expr {$aperture * 1e12}]
+
+    lassign [slicer_thresholds $thresholdCodes] thresholds below
+    dict for {code level} $thresholds {
+        report slicer_threshold_code${code}_mv $level
+    }
+
+    set corner $env(SIGNOFF_CORNER)
+    if {![dict exists $wordEstimates $corner]} {
+        error "no word clock estimate for corner '$corner'"
+    }
+    lassign [clock_sweep [dict get $wordEstimates $corner]] table firstWord
+    report first_word_ps [expr {$firstWord * 1e12}]
     set delays [timing::absolute_delays $table $::reference $::period]
     set handle [open [file join $folder clock_delays.csv] w]
     puts $handle "code,d0_ps,e0_ps,d1_ps,e1_ps"
@@ -431,49 +673,225 @@ proc main {} {
     report clock_delay_code0_ps [expr {[lindex $delays 0 1] * 1e12}]
     report clock_delay_code63_ps [expr {[lindex $delays end 1] * 1e12}]
 
-    set aperture [sampling_offset]
-    report sampling_offset_ps [expr {$aperture * 1e12}]
+    json::write [file join $folder characterisation.json] [list \
+        corner string $corner process string $env(SIGNOFF_PROCESS) \
+        vdd number $vdd temp number $env(SIGNOFF_TEMP) \
+        rscale number $env(SIGNOFF_RSCALE) cscale number $env(SIGNOFF_CSCALE) cwire number $env(SIGNOFF_CWIRE) \
+        ui_ps number [expr {$ui * 1e12}] \
+        data_delay_ps number [expr {[dict get $path delay] * 1e12}] \
+        sampling_offset_ps number [expr {$aperture * 1e12}] \
+        driver_rout_up_ohm number $up driver_rout_down_ohm number $down \
+        driver_edge_ps number [expr {($rise + $fall) / 2 * 1e12}] \
+        vref_v number [dict get $path vref] \
+        slicer_threshold_mv table $thresholds \
+        slicer_threshold_below_mv table $below \
+        slicer_noise_mv number $::slicerNoise \
+        slicer_noise_note string $::slicerNoiseNote]
 
-    # A slicer samples its aperture's worth after its clock edge, so the edge
-    # aims that much ahead of the eye centre.
-    lassign [timing::place_code $table [expr {[dict get $path phase] - $aperture}] $ui] code miss
-    report code $code %d
-    report placement_error_ps [expr {$miss * 1e12}]
+    report characterisation_cpu_min [expr {($spice::cpu - $before) / 60}]
+    return [dict create path $path table $table aperture $aperture word $firstWord]
+}
 
-    lassign [whole_lane $code {32 32 32 32} [dict get $path launch] [dict get $path word]] bits data
-    set words [received $data [expr {[dict get $path word] + $::skipTime}]]
-    set stream [dict get $words stream]
-    set wanted [expr {8 * $compareWords}]
-    if {[llength $stream] < $wanted} {
-        error "only [llength $stream] bits came out of the deserialiser, not $wanted"
+# The slicer's input-referred noise is not simulated, so the model takes a
+# stated estimate.
+set slicerNoise 1.0
+set slicerNoiseNote "estimate, not simulated: 1 mV rms input-referred for the StrongARM slicer with a 16-fin slvt pair"
+
+# LANE RUN AND ITS FIGURES
+proc lane_run {code trims characterised} {
+    set run [whole_lane $code $trims [dict get $characterised path launch] [dict get $characterised word]]
+    report cpu_s_per_bit [expr {[dict get $run cpu] / [dict get $run simulated]}]
+    lane_figures $code $trims $characterised $run
+}
+
+proc lane_figures {code trims characterised run} {
+    global vdd ui folder groups compareWords rate skipTime
+    set path [dict get $characterised path]
+    set table [dict get $characterised table]
+    set aperture [dict get $characterised aperture]
+    set data [dict get $run data]
+    set bits [dict get $run bits]
+    set times [dict get $data time]
+
+    set words [after_time [wave::crossings $times [dict get $data v(ck2)] [expr {$vdd / 2}] rise] $::rxReset]
+    if {[llength $words] == 0} {
+        error "the receive word clock never ran in the lane deck"
     }
-    set stream [lrange $stream 0 [expr {$wanted - 1}]]
+    set received [received $data [expr {[lindex $words 0] + $skipTime - 250e-12}] $compareWords]
+    set stream [dict get $received stream]
+    set wanted [llength $stream]
     set result [measure::compare_bits $bits $stream]
+    set first [dict get $result offset]
     report errors [dict get $result errors] %d
     report bits [dict get $result bits] %d
-    report vote_balance [expr {[dict get $words late] - [dict get $words early]}] %d
+    report vote_balance [expr {[dict get $received late] - [dict get $received early]}] %d
 
-    set times [dict get $data time]
-    set from [lindex [dict get $words edges] 0]
-    set to [expr {$from + $compareWords * 500e-12}]
-    set inside [lmap time $times value [dict get $data v(xlane.xrx.sin)] { expr {$time >= $from - 200e-12 && $time <= $to ? [list $time $value] : [continue]} }]
-    set eye [measure::eye [lmap pair $inside { lindex $pair 0 }] [lmap pair $inside { lindex $pair 1 }] \
-        $ui [wave::at $times [dict get $data v(vref)] $from] $bits]
+    # EYE OVER THE COMPARED BITS
+    # Bit 0 is found at the slicer input and at each driver input, so the eye
+    # covers exactly the bits compared, whatever the receive latency. The
+    # records start 0.6 ns after the launch edge, by when bit 0 has reached
+    # the slicer input.
+    set from [expr {[dict get $path launch] + 0.6e-9}]
+    set vref [wave::at $times [dict get $data v(vref)] [lindex $words 0]]
+    set sin [window $data v(xlane.xrx.sin) $from]
+    set sinStart [measure::first_bit_time {*}$sin $vref $ui $bits]
+    set victimStart [measure::first_bit_time {*}[window $data v(xlane.xtx.ser) $from] [expr {$vdd / 2}] $ui $bits]
+    set aggressorStart [measure::first_bit_time {*}[window $data v(aggr1) $from] [expr {$vdd / 2}] $ui [dict get $run aggr1]]
+    set otherStart [measure::first_bit_time {*}[window $data v(aggr3) $from] [expr {$vdd / 2}] $ui [dict get $run aggr3]]
+    if {abs($otherStart - $aggressorStart) > 2e-12} {
+        error "the neighbours start [format %.1f [expr {($otherStart - $aggressorStart) * 1e12}]] ps apart"
+    }
+    set compared [lrange $bits $first [expr {$first + $wanted - 1}]]
+    set eye [measure::eye_at {*}$sin $ui $vref $compared [expr {$sinStart + $first * $ui}]]
     report eye_height_mv [expr {[dict get $eye height] * 1000}]
     report eye_width_ui [dict get $eye width]
 
+    # SAMPLING PLACEMENT
+    set spanFrom [expr {$sinStart + $first * $ui}]
+    set spanTo [expr {$spanFrom + $wanted * $ui}]
+    set offsets {}
+    foreach clock {clkd0 clkd1} name {d0 d1} {
+        set edges [wave::crossings $times [dict get $data v(xlane.$clock)] [expr {$vdd / 2}] rise]
+        set instants [lmap time $edges { expr {$time + $aperture >= $spanFrom && $time + $aperture < $spanTo ? $time + $aperture : [continue]} }]
+        set offset [measure::sample_offset $instants [dict get $eye centre] $ui]
+        report sample_offset_${name}_ui $offset
+        lappend offsets $offset
+    }
+    report sample_offset_ui [measure::worst {*}$offsets]
+    lassign [timing::place_code $table [expr {[dict get $path phase] - $aperture}] $ui] placed
+    report code $code %d
+    foreach slicer {d0 e0 d1 e1} trim $trims {
+        report trim_$slicer $trim %d
+    }
+    report code_offset [measure::code_offset $code $placed] %d
+
     set energy 0.0
+    set energyFrom [lindex [dict get $received edges] 0]
+    set energyTo [lindex [dict get $received edges] end]
     foreach group {vdd_ser vdd_drv vdd_rx vdd_pi vdd_ckbuf vdd_ckdrv vdd_ckrx} {
         set share [expr {$group in {vdd_ckdrv vdd_ckrx} ? 1.0 / 16 : 1.0}]
-        set part [measure::energy_pj_bit $times [dict get $data i(v_$group)] $vdd $from $to $rate]
+        set part [measure::energy_pj_bit $times [dict get $data i(v_$group)] $vdd $energyFrom $energyTo $rate]
         report energy_${group}_pj_bit [expr {$part * $share}]
         set energy [expr {$energy + $part * $share}]
     }
     report energy_pj_bit $energy
+
+    json::write [file join $folder lane_run.json] [list \
+        victim_bits integers $bits aggr1_bits integers [dict get $run aggr1] aggr3_bits integers [dict get $run aggr3] \
+        victim_first_bit_ps number [expr {$victimStart * 1e12}] \
+        aggr_first_bit_ps number [expr {$aggressorStart * 1e12}] \
+        sin_first_bit_ps number [expr {$sinStart * 1e12}] \
+        compared_first_bit integer $first compared_bits integer $wanted \
+        eye_height_mv number [expr {[dict get $eye height] * 1000}] eye_width_ui number [dict get $eye width] \
+        code integer $code trims integers $trims]
+}
+
+# Times and values of one vector from a given time on.
+proc window {data vector from} {
+    set times [dict get $data time]
+    set index [lsearch -sorted -real -bisect $times $from]
+    incr index
+    return [list [lrange $times $index end] [lrange [dict get $data $vector] $index end]]
+}
+
+# PYTHON STEPS
+# Each runs from the project root; a non-zero exit fails the bench with the
+# step's own last line.
+proc python {args} {
+    if {[catch {exec python3 {*}$args 2>@1} output]} {
+        set lines [lmap line [split [string trim $output] \n] {
+            expr {$line eq "child process exited abnormally" ? [continue] : $line}
+        }]
+        error "python3 [join $args { }] failed: [lindex $lines end]"
+    }
+    return $output
+}
+
+# Prints every name = number line of a step's output as the bench's own;
+# each of the names given must be among them.
+proc pass_figures {output names} {
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
+            puts "$name = $value"
+            dict set found $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "no $name in the model's output"
+        }
+    }
+}
+
+proc trained {folder} {
+    set text [python -c {import json, sys
+data = json.load(open(sys.argv[1]))
+print(data["code"], *data["trims"], data["state"])} [file join $folder trained.json]]
+    set fields [split [string trim $text]]
+    if {[llength $fields] != 6} {
+        error "trained.json holds '$text', not a code, four trims and a state"
+    }
+    lassign $fields code d0 e0 d1 e1 state
+    code::lines $code
+    set trims [list $d0 $e0 $d1 $e1]
+    trim_sources $trims
+    return [list $code $trims $state]
+}
+
+# MODES
+# model: characterise and run the link model on it.
+# lane: the same, then train the RTL on the model, run the transistor lane at
+# the code and trims it found and compare the model's eye with it.
+# placed: characterise, run the transistor lane at the code placed from the
+# measured delays with every trim at 32 and compare the model's eye with it.
+proc main {mode} {
+    global folder ui
+    if {$mode ni {model lane placed}} {
+        error "usage: tclsh benches/lane.tcl model|lane|placed"
+    }
+    set characterised [characterise]
+    set aperture [dict get $characterised aperture]
+    set path [dict get $characterised path]
+
+    # A slicer samples its aperture's worth after its clock edge, so the edge
+    # aims that much ahead of the eye centre.
+    lassign [timing::place_code [dict get $characterised table] [expr {[dict get $path phase] - $aperture}] $ui] code miss
+    report code_placed $code %d
+    report placement_error_ps [expr {$miss * 1e12}]
+    python -m model.build $folder
+    if {$mode eq "placed"} {
+        lane_run $code {32 32 32 32} $characterised
+        pass_figures [python -m model.eye $folder] {model_eye_height_mv model_eye_err_pct}
+        return
+    }
+    if {$mode eq "model"} {
+        pass_figures [python -m model.report $folder] {timing_margin_ui lock_cycles dither_ratio}
+        return
+    }
+    # cocotb's log goes to the run folder; only the trainer's summary is shown
+    if {[catch {python benches/logic/train.py $folder} output]} {
+        set trained [file join $folder trained.json]
+        if {[file exists $trained]} {
+            append output "; trained.json lists: " [python -c {import json, sys
+print("; ".join(json.load(open(sys.argv[1])).get("problems", [])))} $trained]
+        }
+        error $output
+    }
+    set handle [open [file join $folder train.log] w]
+    puts $handle $output
+    close $handle
+    puts [lindex [split [string trim $output] \n] end]
+    lassign [trained $folder] code trims state
+    if {$state ne "READY"} {
+        error "the trained lane ended in $state, not READY"
+    }
+    lane_run $code $trims $characterised
+    pass_figures [python -m model.eye $folder] {model_eye_height_mv model_eye_err_pct}
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch main message]} {
+    if {[catch {main [lindex $argv 0]} message]} {
         fail $message
     }
 }

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases
 through it and recomputing its budgets. Each finding below was checked against
 the plan, which now carries its fix. A second reading of the plan found five
-more cases (R1 to R5). No limit was eased for any of them.
+more cases (R1 to R5), and a review after the first transistor lane found
+eight more (L1 to L8; L9 waits for the interpolator fault it concerns). No
+limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +34,7 @@ more cases (R1 to R5). No limit was eased for any of them.
        RC-dominated (r at least the reactance of l to 8 GHz).
      - ``lane`` bench prints txdrv_rout_up_ohm and txdrv_rout_down_ohm at every
        corner; eye_height and eye_width at ss; ``tests/test_channel.py``.
-       timing_margin: not yet built, listed in signoff/pending.
+       ``model`` bench, timing_margin at every corner.
    * - 3
      - The edge slicers are seen only through votes, which need D0 and D1 to
        differ, so a plain trim search runs to the end of its range and flags a
@@ -40,8 +42,9 @@ more cases (R1 to R5). No limit was eased for any of them.
      - critical
      - The logic parks the D0 and D1 trims at the ends that force D0 to 0 and
        D1 to 1 while the edge slicers are searched.
-     - Not yet built (logic). The slicer's trim port is built; logic_bench and
-       logic_cal_fail are listed in signoff/pending.
+     - ``logic`` bench: offsets on all four slicers of every lane, one lane
+       beyond the trim range (rows logic_bench, logic_cal_fail); ``lane`` bench,
+       whose transistor run uses the trims the RTL found.
    * - 4
      - With only relative phases known, 31 ps of unmodelled clock delay puts
        the data slicers on the crossings and half the transitions read wrong.
@@ -56,8 +59,9 @@ more cases (R1 to R5). No limit was eased for any of them.
      - critical
      - Agreement figures come from superposition over exactly the transistor
        run's bits, alignment and window.
-     - Not yet built (model, IBIS, AMI); model_agreement, ibis_agreement and
-       ami_agreement are listed in signoff/pending.
+     - ``lane`` bench, model_agreement at every corner (superposition over the
+       transistor run's bits in ``model/eye.py``). IBIS and AMI are not built
+       yet; ibis_agreement and ami_agreement are listed in signoff/pending.
    * - 6
      - A binary code reaches the mixers unretimed; at 31 to 32 all six bits
        toggle and a momentary code 63 or 0 reverses the output and costs the
@@ -75,22 +79,24 @@ more cases (R1 to R5). No limit was eased for any of them.
      - major
      - One divide-by-four in deser4 frames both paths, with its reset retimed
        on CLKD.
-     - ``benches/blocks/rxdig.tcl`` releases reset at several instants; the
-       ``lane`` bench. The Icarus reset test is not yet built.
+     - ``rxdig`` bench releases reset at several instants against ckd; the
+       ``reset`` bench (row reset_unknowns); the ``lane`` bench.
    * - 8
      - With seven words of loop latency and a proportional step of one code a
        word, the loop dithers by about 0.5 UI and never locks.
      - major
      - Proportional gain at most 1/16 code a vote, integral gain at most 1/256
        of it; dither budgeted as two largest steps.
-     - Not yet built (logic, model); lock_model, lock_logic, timing_margin and
-       dither are listed in signoff/pending.
+     - ``model`` bench (lock_model, timing_margin, dither), ``logic`` bench
+       (lock_logic), ``tests/test_rtl_loop.py`` (RTL and model loops give the
+       same code trace).
    * - 9
      - The Alexander rule as first written voted early on every non-transition,
        so the reference loop locked on the late tail.
      - major
      - Both Alexander votes need d(n) to differ from d(n+1).
-     - Not yet built (model); dither is listed in signoff/pending.
+     - ``tests/test_model_loop.py`` (both rules on hand-made bit sequences);
+       ``model`` bench, dither row.
    * - R1
      - With vref slightly low, a two-code window opens in which neither the
        late nor the early term of the single-edge rule can be true, so the loop
@@ -100,8 +106,9 @@ more cases (R1 to R5). No limit was eased for any of them.
      - The acquisition step moves the code by a quarter turn when no votes
        arrive within a set number of words, and lock is measured against the
        known eye centre modulo one UI, with a low-vref case.
-     - Not yet built (logic, model); lock_model and lock_logic are listed in
-       signoff/pending.
+     - ``logic`` bench, vref-low case and lock judged against the model's
+       eye centre modulo 32 codes (lock_logic); ``model`` bench (lock_model);
+       ``tests/rtl_mirror.py`` (the mirror detector at its limits).
    * - R2
      - PRBS7 over 16-bit words cannot reveal the word boundary, because 128
        bits is one bit past the 127-bit period, so a ready lane can deliver
@@ -110,7 +117,8 @@ more cases (R1 to R5). No limit was eased for any of them.
      - An alignment step before ready, in which the transmitter repeats a
        marker word whose 16 rotations differ and the receiver slips until it
        matches, with a time-out; the logic bench tries all 16 offsets.
-     - Not yet built (logic); logic_bench is listed in signoff/pending.
+     - ``logic`` bench, all 16 word offsets (logic_bench);
+       ``tests/test_rtl_marker.py`` (the marker's rotations and runs).
    * - R3
      - The timing margin taken from the full bathtub width ignores where the
        loop samples; a data sample 0.15 UI off centre leaves a real margin of
@@ -119,7 +127,8 @@ more cases (R1 to R5). No limit was eased for any of them.
      - The margin is twice the smaller distance from the locked D0 and D1
        sampling instants to the bathtub walls, less INL and dither, for the
        worse slicer.
-     - Not yet built (model); timing_margin is listed in signoff/pending.
+     - ``model`` bench, timing_margin at every corner;
+       ``tests/test_model_report.py``.
    * - R4
      - One pair of clock receivers feeds sixteen lanes, but the plan loads each
        with one interpolator, so the clock edges and energy are judged on a
@@ -137,3 +146,78 @@ more cases (R1 to R5). No limit was eased for any of them.
      - major
      - The AMI eye height is taken at the phase its own loop settles on.
      - Not yet built (AMI); ami_agreement is listed in signoff/pending.
+   * - L1
+     - At ss the worst-code mixer swing is about 90 mV, and ckbuf (one
+       mirror-loaded pair with its tail gate at vdd) also drove the
+       deserialiser's clocks, so clkd0 lost an edge in four from code 11 and
+       the receive word clock slipped.
+     - critical
+     - ckbuf has a bias of its own, two resistor-loaded CML stages and
+       self-biased inverters, and the phase detector and deserialiser clocks
+       (dclk*) have drivers apart from the slicer clocks.
+     - ``interp`` bench, project row ckbuf_margin at every corner; ``lane``
+       bench at ss (prbs_errors, eye_height, eye_width).
+   * - L2
+     - 80 kit flip-flops with about 790 extracted R and C each made the lane
+       deck cost 8.6 to 12 CPU s a bit and the clock sweep 87 CPU minutes, so
+       CI had no room for the model, the logic or the slow corner.
+     - major
+     - Own flop, latch and gate cells replace every kit cell of the lane; the
+       clock sweep carries only the clock path and its loads.
+     - ``lane`` bench prints cpu_s_per_bit and characterisation_cpu_min at
+       every corner. Both still miss their targets (3 CPU s a bit, 10 CPU
+       minutes a corner) and are listed in signoff/pending.
+   * - L3
+     - The transistor lane ran at trims tied to 32 and at a code placed by the
+       bench, so no logic had found them.
+     - major
+     - The ``lane`` bench characterises, builds the model, trains one RTL lane
+       on it in Icarus and runs the transistor lane at the code and trims the
+       RTL reached.
+     - ``lane`` bench (code, trims, code_offset, sample_offset_ui) at every
+       corner.
+   * - L4
+     - The eye was taken from the first compared word clock edge without the
+       receive latency, so its window and the compared bits differed.
+     - minor
+     - Bit 0 is located at the slicer input from its crossings and the sent
+       bits, and the eye covers exactly the compared bits.
+     - ``lane`` bench (eye_height_mv, eye_width_ui, lane_run.json);
+       ``tests/measure.test``.
+   * - L5
+     - A quarter turn on 64 words without votes throws a locked lane half a
+       UI in READY on idle data, and a repeated marker can leave the
+       detector silent during ALIGN.
+     - critical
+     - The quarter turn is made in ACQUIRE only, on errors in more than 32 of
+       64 words with the code still or on 64 silent words; the marker 0x4F1A
+       has rising and falling transitions after short and long runs.
+     - ``logic`` bench cases of 100 idle words and of the marker in READY with
+       12 mV on the edge slicers (no quarter turn, same boundary).
+   * - L6
+     - At the mirror phase the crossings of an RC channel fall in two groups,
+       late and early votes balance over about three codes and the loop has
+       no restoring force, which uncorrelated aggressors hide.
+     - critical
+     - The error-triggered quarter turn of L5; lock measured from the mirror
+       phase and two codes either side with the neighbours on the victim's
+       PRBS7 in step and 0.4 ps rms jitter.
+     - ``logic`` bench mirror case (lock_logic); ``model`` bench starts at the
+       mirror phase (lock_model).
+   * - L7
+     - sepd launched its votes on edge T and deser4 sampled them at T + 156 ps,
+       31 ps after the next launch, a hold race at tt and ff.
+     - critical
+     - The votes are retimed by a flop of their own before deser4, which
+       samples each vote 93.75 ps after its launch.
+     - ``rxdig`` bench, project rows vote_setup and vote_hold at every corner.
+   * - L8
+     - The model, the RTL's code and the placed code come from the same
+       characterised delays, so a wrong delay moves them together and 127
+       right bits do not show a sample 0.1 UI off centre.
+     - major
+     - Each data slicer's sampling instant is measured in the transistor run
+       against the centre of the transistor eye at vref; the code offset is
+       taken modulo 32 codes.
+     - ``lane`` bench, project row sample_offset at every corner; code_offset
+       printed.

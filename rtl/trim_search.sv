@@ -30,6 +30,10 @@ module trim_search #(
     logic [5:0] decided;
     logic       keep;
     logic       busy;
+    logic       refining;          // one more trial at the code above the result
+    logic [9:0] kept_ones;         // count of the last trial that was kept
+    logic [5:0] nearest;
+    logic [9:0] below_distance, above_distance;
 
     // SAMPLES OF THE SLICER UNDER SEARCH
     // The edge slicers are read through the votes, so D0 and D1 are parked
@@ -62,6 +66,13 @@ module trim_search #(
 
         keep    = ones > 10'(HALF);
         decided = keep ? trial : trial & ~(6'd1 << bit_index);
+
+        // The approximation ends on the highest code that reads mostly ones.
+        // The code above it is tried once more, and the one whose count lies
+        // nearer half is kept, so the residual is at most half a step.
+        below_distance = kept_ones - 10'(HALF);
+        above_distance = ones > 10'(HALF) ? ones - 10'(HALF) : 10'(HALF) - ones;
+        nearest        = above_distance < below_distance ? trial : trial - 6'd1;
     end
 
     always_ff @(posedge clk or negedge reset_n) begin
@@ -79,6 +90,8 @@ module trim_search #(
             busy       <= 1'b0;
             done       <= 1'b0;
             flags      <= '0;
+            refining   <= 1'b0;
+            kept_ones  <= '0;
         end else if (start) begin
             trial      <= 6'd32;
             slicer     <= '0;
@@ -89,6 +102,8 @@ module trim_search #(
             busy       <= 1'b1;
             done       <= 1'b0;
             flags      <= '0;
+            refining   <= 1'b0;
+            kept_ones  <= '0;
         end else if (busy && valid) begin
             if (!counting) begin
                 word_count <= word_count + 8'd1;
@@ -103,17 +118,23 @@ module trim_search #(
             end else begin
                 counting   <= 1'b0;
                 word_count <= '0;
-                if (bit_index != 3'd0) begin
+                if (keep && !refining)
+                    kept_ones <= ones;
+                if (!refining && bit_index != 3'd0) begin
                     bit_index <= bit_index - 3'd1;
                     trial     <= decided | (6'd1 << (bit_index - 3'd1));
+                end else if (!refining && decided != 6'd0 && decided != 6'd63) begin
+                    refining <= 1'b1;
+                    trial    <= decided + 6'd1;
                 end else begin
+                    refining <= 1'b0;
                     case (slicer)
-                        2'd0: found_d0 <= decided;
-                        2'd1: found_d1 <= decided;
-                        2'd2: found_e0 <= decided;
-                        default: found_e1 <= decided;
+                        2'd0: found_d0 <= refining ? nearest : decided;
+                        2'd1: found_d1 <= refining ? nearest : decided;
+                        2'd2: found_e0 <= refining ? nearest : decided;
+                        default: found_e1 <= refining ? nearest : decided;
                     endcase
-                    if (decided == 6'd0 || decided == 6'd63)
+                    if (!refining)
                         case (slicer)
                             2'd0: flags[0] <= 1'b1;
                             2'd1: flags[2] <= 1'b1;

@@ -1,6 +1,7 @@
-"""Draws the slicer-input eye of a lane bench run from the waveform it wrote."""
+"""Draws the slicer-input eye of a lane bench run over exactly the bits it compared."""
 
 import argparse
+import json
 from pathlib import Path
 
 import matplotlib
@@ -21,31 +22,40 @@ def read(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def compared_span(path):
+    run = json.loads(Path(path).read_text())
+    for key in ("sin_first_bit_ps", "compared_first_bit", "compared_bits"):
+        if not isinstance(run.get(key), (int, float)):
+            raise SystemExit(f"{path}: no number under '{key}'")
+    start = run["sin_first_bit_ps"] * 1e-12 + run["compared_first_bit"] * UI
+    return start, start + run["compared_bits"] * UI
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("wave", help="lane.txt from a lane bench run folder")
+    parser.add_argument("folder", help="a lane bench run folder holding lane.txt and lane_run.json")
     parser.add_argument("output")
-    parser.add_argument("--start", type=float, required=True, help="first time shown, s")
-    parser.add_argument("--phase", type=float, default=0.0, help="crossing phase modulo one UI, s")
     parser.add_argument("--title", default="slicer input, transistor lane")
     args = parser.parse_args()
 
-    wave = read(args.wave)
+    folder = Path(args.folder)
+    wave = read(folder / "lane.txt")
+    start, stop = compared_span(folder / "lane_run.json")
     time, value = wave["time"], wave["v(xlane.xrx.sin)"]
-    keep = time >= args.start
-    time, value = time[keep], value[keep]
-    grid = np.arange(time[0], time[-1], 0.25e-12)
-    value = np.interp(grid, time, value)
-    folded = (grid - args.phase) % (2 * UI)
+    if time[0] > start - UI / 2 or time[-1] < stop + UI / 2:
+        raise SystemExit(f"{folder / 'lane.txt'} does not cover the compared bits")
+    # half a UI either side of every compared bit, bit starts at UI/2
+    grid = np.arange(start - UI / 2, stop + UI / 2, 0.25e-12)
+    level = np.interp(grid, time, value)
+    folded = (grid - start + UI / 2) % (2 * UI)
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
-    order = np.argsort(grid)
-    breaks = np.where(np.diff(folded[order]) < 0)[0] + 1
-    for piece_time, piece_value in zip(np.split(folded[order], breaks), np.split(value[order], breaks)):
+    breaks = np.where(np.diff(folded) < 0)[0] + 1
+    for piece_time, piece_value in zip(np.split(folded, breaks), np.split(level, breaks)):
         axes.plot(piece_time * 1e12, piece_value, color="tab:blue", linewidth=0.4, alpha=0.5)
     axes.axhline(np.median(wave["v(vref)"]), color="k", linewidth=0.6, linestyle="--")
     axes.set_xlim(0, 2 * UI * 1e12)
-    axes.set_xlabel("time modulo 2 UI (ps)")
+    axes.set_xlabel("time modulo 2 UI from half a UI before a bit (ps)")
     axes.set_ylabel("slicer input (V)")
     axes.set_title(args.title, fontsize=10)
     axes.grid(True, alpha=0.3)

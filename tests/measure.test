@@ -4,6 +4,7 @@ set lib [file join [file dirname [file normalize [info script]]] .. benches lib]
 source [file join $lib wave.tcl]
 source [file join $lib prbs.tcl]
 source [file join $lib measure.tcl]
+source [file join $lib timing.tcl]
 
 # NRZ WITH LINEAR EDGES
 # Each bit starts at n*ui + shift(n), where shift alternates +jitter and
@@ -179,5 +180,124 @@ test energy-2 {a ramp averages to its middle} {
 test energy-3 {a window outside the record fails} -body {
     measure::energy_pj_bit {0 1e-9} {0 0} 0.7 0 2e-9 16e9
 } -returnCodes error -match glob -result {*outside the record*}
+
+test first-1 {bit 0 starts at its crossing, found from a later record} {
+    lassign [nrz [lrange $pattern 0 119] $ui 10e-12 0.1 0.6 0 0.5e-12] times values
+    set from [lsearch -sorted -real -bisect $times 1e-9]
+    format %.2f [expr {[measure::first_bit_time [lrange $times $from end] [lrange $values $from end] 0.35 $ui $pattern] * 1e12}]
+} 5.00
+
+test first-2 {a record shifted by 100 ps moves bit 0 by 100 ps} {
+    lassign [nrz [lrange $pattern 0 119] $ui 10e-12 0.1 0.6 0 0.5e-12] times values
+    set times [lmap time $times { expr {$time + 100e-12} }]
+    format %.2f [expr {[measure::first_bit_time $times $values 0.35 $ui $pattern] * 1e12}]
+} 105.00
+
+test first-3 {inverted data has no alignment} -body {
+    lassign [nrz [lmap bit [lrange $pattern 0 119] { expr {1 - $bit} }] $ui 10e-12 0.1 0.6 0 0.5e-12] times values
+    measure::first_bit_time $times $values 0.35 $ui $pattern
+} -returnCodes error -match glob -result {*no alignment*}
+
+test first-4 {a flat record fails} -body {
+    measure::first_bit_time {0 1e-9 2e-9} {0.1 0.1 0.1} 0.35 $ui $pattern
+} -returnCodes error -match glob -result {*only 0 crossings*}
+
+test eyeat-1 {clean NRZ: full height, width and centre half a UI after the crossing} {
+    lassign [nrz [lrange $pattern 0 79] $ui 10e-12 0.1 0.6 0 0.5e-12] times values
+    set eye [measure::eye_at $times $values $ui 0.35 [lrange $pattern 10 69] [expr {10 * $ui + 5e-12}]]
+    list [format %.3f [dict get $eye height]] [format %.4f [dict get $eye width]] [format %.2f [expr {[dict get $eye centre] * 1e12}]]
+} {0.500 0.9844 661.25}
+
+test eyeat-2 {5 ps of alternating jitter closes 10 ps of width} {
+    lassign [nrz [lrange $pattern 0 79] $ui 10e-12 0.1 0.6 5e-12 0.5e-12] times values
+    set width [dict get [measure::eye_at $times $values $ui 0.35 [lrange $pattern 10 69] [expr {10 * $ui + 5e-12}]] width]
+    expr {abs($width - 52.5 / 62.5) <= 1.5 / 64}
+} 1
+
+test eyeat-3 {a start half a UI late still finds the same centre} {
+    lassign [nrz [lrange $pattern 0 79] $ui 10e-12 0.1 0.6 0 0.5e-12] times values
+    set eye [measure::eye_at $times $values $ui 0.35 [lrange $pattern 10 69] [expr {10.5 * $ui + 5e-12}]]
+    format %.2f [expr {[dict get $eye centre] * 1e12}]
+} 661.25
+
+test eyeat-4 {only the given bits count: a bent bit outside them is not seen, one inside is} {
+    set bits [lrange $pattern 0 79]
+    lassign [nrz $bits $ui 10e-12 0.1 0.6 0 0.5e-12] times values
+    set one [lsearch -exact -start 5 $bits 1]
+    set bent [bend $times $values $ui $one 0.5]
+    set outside [dict get [measure::eye_at $times $bent $ui 0.35 [lrange $bits [expr {$one + 1}] 69] [expr {($one + 1) * $ui + 5e-12}]] height]
+    set inside [dict get [measure::eye_at $times $bent $ui 0.35 [lrange $bits $one 69] [expr {$one * $ui + 5e-12}]] height]
+    list [format %.3f $outside] [format %.3f $inside]
+} {0.500 0.400}
+
+test eyeat-5 {bits beyond the record fail} -body {
+    lassign [nrz [lrange $pattern 0 79] $ui 10e-12 0.1 0.6 0 0.5e-12] times values
+    measure::eye_at $times $values $ui 0.35 [lrange $pattern 10 79] [expr {10 * $ui + 5e-12}]
+} -returnCodes error -match glob -result {*outside the record*}
+
+test eyeat-6 {a closed eye reads as closed} {
+    set times {}
+    set values {}
+    for {set k 0} {$k < 4000} {incr k} {
+        lappend times [expr {$k * 0.5e-12}]
+        lappend values [expr {0.35 + 0.2 * sin($k * 0.0123)}]
+    }
+    dict get [measure::eye_at $times $values $ui 0.35 [lrange $pattern 0 19] 100e-12] open
+} 0
+
+test offset-1 {instants 10 ps after the centre read +0.16 UI, before it -0.16 UI} {
+    set late [lmap k {0 1 2 3} { expr {700e-12 + 10e-12 + $k * 125e-12} }]
+    set early [lmap k {0 1 2 3} { expr {700e-12 - 10e-12 + $k * 125e-12} }]
+    list [format %.3f [measure::sample_offset $late 700e-12 $ui]] [format %.3f [measure::sample_offset $early 700e-12 $ui]]
+} {0.160 -0.160}
+
+test offset-2 {the centre of any bit serves} {
+    format %.3f [measure::sample_offset {710e-12 835e-12} [expr {700e-12 - 7 * $ui}] $ui]
+} 0.160
+
+test offset-3 {no instants fail} -body {
+    measure::sample_offset {} 700e-12 $ui
+} -returnCodes error -match glob -result {*no sampling instants*}
+
+test offset-4 {no eye centre fails} -body {
+    measure::sample_offset {710e-12} {} $ui
+} -returnCodes error -match glob -result {*no eye centre*}
+
+test worst-1 {the larger magnitude wins in either order, with its sign} {
+    list [measure::worst 0.05 -0.1] [measure::worst -0.1 0.05] [measure::worst 0.02 0.03]
+} {-0.1 -0.1 0.03}
+
+test worst-2 {a missing offset fails} -body {
+    measure::worst 0.05 {}
+} -returnCodes error -match glob -result {*not a number*}
+
+test code-1 {code offsets wrap modulo 32 codes into -16 to 15} {
+    list [measure::code_offset 34 30] [measure::code_offset 30 34] [measure::code_offset 40 8] \
+        [measure::code_offset 0 63] [measure::code_offset 5 21] [measure::code_offset 21 5]
+} {4 -4 0 1 -16 -16}
+
+test code-2 {a code out of range fails} -body {
+    measure::code_offset 64 3
+} -returnCodes error -match glob -result {*not a code*}
+
+test ladder-1 {the threshold lies between the last 0 and the first 1} {
+    lmap value [measure::ladder_window -0.35 0.25 13 6] { format %.3f $value }
+} {-0.100 -0.050}
+
+test ladder-2 {one 0 or all but one} {
+    list [lmap value [measure::ladder_window 0 0.01 11 1] { format %.4f $value }] [lmap value [measure::ladder_window 0 0.01 11 10] { format %.4f $value }]
+} {{0.0000 0.0010} {0.0090 0.0100}}
+
+test ladder-3 {all ones or all zeros say which side} {
+    list [measure::ladder_window 0 1 11 0] [measure::ladder_window 0 1 11 11]
+} {below above}
+
+test ladder-4 {more zeros than levels fail} -body {
+    measure::ladder_window 0 1 11 12
+} -returnCodes error -match glob -result {*'12' zeros from 11 levels*}
+
+test ladder-5 {a missing count fails} -body {
+    measure::ladder_window 0 1 11 {}
+} -returnCodes error -match glob -result {*zeros from 11 levels*}
 
 cleanupTests

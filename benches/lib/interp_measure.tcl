@@ -189,3 +189,128 @@ proc interp::square_tau {amplitude swing period} {
     set ratio [expr {double($amplitude) / $swing}]
     return [expr {$period / (2 * log((1 + $ratio) / (1 - $ratio)))}]
 }
+
+# CLOCK BUFFER THRESHOLD
+
+# Half the peak-to-peak of plus - minus over the samples inside [start, end).
+proc interp::amplitude {times plus minus start end} {
+    check_waveform $times $plus
+    check_waveform $times $minus
+    set difference {}
+    foreach t $times p $plus m $minus {
+        if {$t >= $start && $t < $end} {
+            lappend difference [expr {$p - $m}]
+        }
+    }
+    if {[llength $difference] < 2} {
+        error "fewer than two samples between $start and $end"
+    }
+    return [expr {([largest $difference] - [smallest $difference]) / 2.0}]
+}
+
+# Cycles, of the given count from start, in which the waveform rises through the middle of
+# low and high exactly once and swings below low and above high. Each cycle is the period
+# centred on where the clock's own rising edge is due, taken from its first rising edge at or
+# after start, so an edge that sits on a fixed boundary is never counted twice or missed.
+proc interp::full_toggles {times values period start cycles low high} {
+    check_waveform $times $values
+    if {$low >= $high} {
+        error "low level $low is not below high level $high"
+    }
+    if {$cycles < 1 || $period <= 0} {
+        error "need at least one cycle of positive period"
+    }
+    set end [expr {$start + ($cycles + 1) * $period}]
+    if {$start < [lindex $times 0] || $end > [lindex $times end]} {
+        error "window $start to $end lies outside the waveform"
+    }
+    set middle [expr {($low + $high) / 2.0}]
+    set rises [crossings $times $values $middle rise]
+    set anchor {}
+    foreach edge $rises {
+        if {$edge >= $start} {
+            set anchor $edge
+            break
+        }
+    }
+    if {$anchor eq {}} {
+        return 0
+    }
+    set skipped [expr {int(($anchor - $start) / $period)}]
+    set good 0
+    for {set n 0} {$n < $cycles} {incr n} {
+        set centre [expr {$anchor + ($n - $skipped) * $period}]
+        set from [expr {$centre - $period / 2.0}]
+        set to [expr {$centre + $period / 2.0}]
+        set minimum Inf
+        set maximum -Inf
+        foreach t $times v $values {
+            if {$t >= $from && $t < $to} {
+                set minimum [expr {min($minimum, $v)}]
+                set maximum [expr {max($maximum, $v)}]
+            }
+        }
+        set count 0
+        foreach edge $rises {
+            if {$edge >= $from && $edge < $to} {
+                incr count
+            }
+        }
+        if {$minimum < $low && $maximum > $high && $count == 1} {
+            incr good
+        }
+    }
+    return $good
+}
+
+# Smallest passing value after a fixed number of halvings of [lower, upper]. The test is a
+# command prefix that takes the value and returns 1 for a pass. lower is taken to fail and
+# upper to pass, and neither is tried.
+proc interp::bisect {lower upper steps test} {
+    foreach value [list $lower $upper] {
+        if {![string is double -strict $value]} {
+            error "bound is not a number: '$value'"
+        }
+    }
+    if {$lower >= $upper} {
+        error "lower bound $lower is not below upper bound $upper"
+    }
+    if {![string is integer -strict $steps] || $steps < 1} {
+        error "step count must be a positive integer, got '$steps'"
+    }
+    for {set n 0} {$n < $steps} {incr n} {
+        set middle [expr {($lower + $upper) / 2.0}]
+        set pass [{*}$test $middle]
+        if {$pass ni {0 1}} {
+            error "test returned '$pass' at $middle, not 0 or 1"
+        }
+        if {$pass} {
+            set upper $middle
+        } else {
+            set lower $middle
+        }
+    }
+    return $upper
+}
+
+# DUTY
+
+# Mean fraction of the period spent above level, over the whole cycles that start with a
+# rising crossing inside [start, end) and end with the next one.
+proc interp::duty {times values level start end} {
+    set rises [crossings $times $values $level rise]
+    set falls [crossings $times $values $level fall]
+    set rises [lmap edge $rises {expr {$edge >= $start && $edge < $end ? $edge : [continue]}}]
+    set fractions {}
+    foreach rise [lrange $rises 0 end-1] next [lrange $rises 1 end] {
+        set fall [lsearch -inline -real -sorted -bisect $falls $next]
+        if {$fall eq {} || $fall <= $rise} {
+            error "no falling edge between the rising edges at $rise and $next"
+        }
+        lappend fractions [expr {($fall - $rise) / ($next - $rise)}]
+    }
+    if {[llength $fractions] == 0} {
+        error "no whole cycle between $start and $end"
+    }
+    return [expr {[tcl::mathop::+ {*}$fractions] / [llength $fractions]}]
+}

@@ -170,3 +170,147 @@ proc measure::energy_pj_bit {times current volts from to rate} {
     set power [expr {-$volts * [average $times $current $from $to]}]
     return [expr {$power / $rate * 1e12}]
 }
+
+# START OF BIT 0 AT A NODE
+# times/values hold a node carrying bits from some point on; the record must
+# start less than one PRBS period after bit 0 arrives. The crossings at level
+# set the bit boundaries, a decision in each bit's middle aligns the record
+# with the sent bits, and bit 0 starts that many UI before the first whole
+# bit in the record. Uses timing::circular_mean.
+proc measure::first_bit_time {times values level ui bits} {
+    check_bits bits $bits
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "measure: first bit needs equal time and value lists"
+    }
+    set crossings [wave::crossings $times $values $level both]
+    if {[llength $crossings] < 4} {
+        error "measure: only [llength $crossings] crossings of [format %.3f $level] V"
+    }
+    set phase [timing::circular_mean $crossings $ui]
+    set start [lindex $times 0]
+    set first [expr {$phase + ceil(($start - $phase) / $ui) * $ui}]
+    set decisions {}
+    for {set time $first} {$time + $ui <= [lindex $times end]} {set time [expr {$time + $ui}]} {
+        lappend decisions [expr {[wave::at $times $values [expr {$time + $ui / 2}]] > $level}]
+    }
+    if {[llength $decisions] < 16} {
+        error "measure: the record holds only [llength $decisions] whole bits"
+    }
+    set result [compare_bits $bits $decisions]
+    if {[dict get $result errors] > [llength $decisions] / 50} {
+        error "measure: no alignment with the sent bits ([dict get $result errors] of [llength $decisions] differ)"
+    }
+    return [expr {$first - [dict get $result offset] * $ui}]
+}
+
+# EYE OVER GIVEN BITS
+# As measure::eye, with the alignment known: bit n of bits occupies start +
+# n UI to start + (n + 1) UI at the node. Phases are scanned from half a UI
+# before each bit to half a UI after it; the centre is the middle of the
+# longest run of phases open at vref, and the height is the largest opening
+# within half a UI of it. Returns height, width, centre (a time of the centre
+# of bit 0) and open.
+proc measure::eye_at {times values ui vref bits start {bins 64}} {
+    check_bits bits $bits
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "measure: eye needs equal time and value lists"
+    }
+    if {$ui <= 0 || $bins < 8} {
+        error "measure: bad UI $ui or bin count $bins"
+    }
+    set count [llength $bits]
+    if {$count < 8} {
+        error "measure: fewer than 8 bits for the eye"
+    }
+    if {$start - $ui / 2 < [lindex $times 0] || $start + ($count + 0.5) * $ui > [lindex $times end]} {
+        error "measure: the bits run outside the record"
+    }
+    set heights {}
+    set open {}
+    for {set bin [expr {-$bins / 2}]} {$bin < $bins + $bins / 2} {incr bin} {
+        set phase [expr {double($bin) / $bins}]
+        set lowestOne Inf
+        set highestZero -Inf
+        set index 0
+        foreach bit $bits {
+            set value [wave::at $times $values [expr {$start + ($index + $phase) * $ui}]]
+            if {$bit} {
+                set lowestOne [expr {min($lowestOne, $value)}]
+            } else {
+                set highestZero [expr {max($highestZero, $value)}]
+            }
+            incr index
+        }
+        lappend heights [expr {$lowestOne - $highestZero}]
+        lappend open [expr {$lowestOne > $vref && $highestZero < $vref}]
+    }
+    lassign [longest_run $open 0] first length
+    if {$length == 0} {
+        return [dict create height 0.0 width 0.0 centre {} open 0]
+    }
+    set middle [expr {$first + ($length - 1) / 2.0}]
+    set from [expr {max(0, int(ceil($middle - $bins / 2.0)))}]
+    set to [expr {min([llength $heights] - 1, int(floor($middle + $bins / 2.0)))}]
+    set height [tcl::mathfunc::max {*}[lrange $heights $from $to]]
+    set centre [expr {$start + (double($middle) - $bins / 2) / $bins * $ui}]
+    return [dict create height $height width [expr {double($length) / $bins}] centre $centre open 1]
+}
+
+# SAMPLING INSTANT AGAINST THE EYE CENTRE
+# instants are one slicer's sampling instants; centre is the time of the
+# centre of any bit. Returns their circular mean offset from the centre,
+# in UI, between -0.5 and 0.5.
+proc measure::sample_offset {instants centre ui} {
+    if {[llength $instants] == 0} {
+        error "measure: no sampling instants"
+    }
+    if {$centre eq ""} {
+        error "measure: no eye centre"
+    }
+    set mean [timing::circular_mean [lmap time $instants { expr {$time - $centre} }] $ui]
+    set offset [expr {$mean / $ui}]
+    return [expr {$offset >= 0.5 ? $offset - 1 : $offset}]
+}
+
+# THE LARGER OF TWO OFFSETS
+# Keeps the sign of the one with the larger magnitude.
+proc measure::worst {first second} {
+    foreach value [list $first $second] {
+        if {![string is double -strict $value]} {
+            error "measure: '$value' is not a number"
+        }
+    }
+    return [expr {abs($second) > abs($first) ? $second : $first}]
+}
+
+# CODE OFFSET MODULO ONE UI
+# The difference of two interpolator codes taken modulo 32 codes (one UI)
+# into -16 to 15, so a lane locked one UI away reads as placed.
+proc measure::code_offset {code placed} {
+    foreach value [list $code $placed] {
+        if {![string is integer -strict $value] || $value < 0 || $value > 63} {
+            error "measure: '$value' is not a code from 0 to 63"
+        }
+    }
+    return [expr {($code - $placed + 16) % 32 - 16}]
+}
+
+# NARROWING A THRESHOLD WINDOW
+# levels evenly spaced from low to top, rising, gave zeros decisions of 0.
+# Returns the window between the last level read as 0 and the first read as
+# 1, or "below" or "above" when every level read alike.
+proc measure::ladder_window {low top levels zeros} {
+    if {![string is integer -strict $levels] || $levels < 2} {
+        error "measure: a ladder needs two levels or more, not '$levels'"
+    }
+    if {![string is integer -strict $zeros] || $zeros < 0 || $zeros > $levels} {
+        error "measure: '$zeros' zeros from $levels levels"
+    }
+    if {$top <= $low} {
+        error "measure: empty window $low to $top"
+    }
+    if {$zeros == 0} { return below }
+    if {$zeros == $levels} { return above }
+    set step [expr {($top - $low) / ($levels - 1.0)}]
+    return [list [expr {$low + ($zeros - 1) * $step}] [expr {$low + $zeros * $step}]]
+}

@@ -1,19 +1,46 @@
 namespace eval spice {
     variable folder ""
     variable includes {}
+    variable cpu 0.0
+    variable limit 3
 }
 
 # RUN ONE DECK
 # Writes NAME.sp in the run folder, runs ngspice in batch and returns the
 # log. Any sign of a failed run is an error, since ngspice can abort with
-# exit code 0.
+# exit code 0. The CPU time of every run adds up in spice::cpu.
 proc spice::run {name body} {
     variable folder
     write_deck $name $body
-    if {[catch {exec ngspice -b [file join $folder $name.sp] > [file join $folder $name.log] 2>@1} message]} {
-        error "ngspice failed on $name.sp: [lindex [split $message \n] 0]"
-    }
+    run_decks [list $name]
     return [check_log $name]
+}
+
+# CPU OF CHILD PROCESSES
+# The shell's times builtin prints its own user and system time, then its
+# children's, from getrusage.
+proc spice::child_cpu {text} {
+    set lines [lmap line [split [string trim $text] \n] { expr {[string trim $line] eq "" ? [continue] : $line} }]
+    set last [lindex $lines end]
+    if {![regexp {^\s*(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s\s*$} $last -> userMinutes user systemMinutes system]} {
+        error "spice: no CPU times in '$last'"
+    }
+    return [expr {60 * $userMinutes + $user + 60 * $systemMinutes + $system}]
+}
+
+proc spice::run_decks {names} {
+    variable folder
+    variable cpu
+    set commands {}
+    foreach name $names {
+        lappend commands "ngspice -b [file join $folder $name.sp] > [file join $folder $name.log] 2>&1 & started=\"\$started \$!\";"
+    }
+    set script "started=; [join $commands { }] status=0; for job in \$started; do wait \$job || status=1; done; times; exit \$status"
+    if {[catch {exec sh -c $script} output]} {
+        set first [lindex [split $output \n] 0]
+        error "ngspice failed on [join $names {, }]: $first"
+    }
+    set cpu [expr {$cpu + [child_cpu $output]}]
 }
 
 proc spice::write_deck {name body} {
@@ -88,19 +115,15 @@ proc spice::pwl_steps {times values edge} {
     return "pwl([join $points { }])"
 }
 
-# RUN SEVERAL DECKS AT ONCE
-# One ngspice process, one thread each.
+# RUN SEVERAL DECKS
+# One ngspice process and one thread each, at most limit at once.
 proc spice::run_many {names bodies} {
-    variable folder
-    set commands {}
-    foreach name $names {
-        lappend commands "ngspice -b [file join $folder $name.sp] > [file join $folder $name.log] 2>&1 &"
-    }
+    variable limit
     foreach name $names body $bodies {
         write_deck $name $body
     }
-    if {[catch {exec sh -c "[join $commands { }] wait"} message]} {
-        error "ngspice failed: $message"
+    for {set first 0} {$first < [llength $names]} {incr first $limit} {
+        run_decks [lrange $names $first [expr {$first + $limit - 1}]]
     }
     foreach name $names {
         check_log $name

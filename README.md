@@ -96,6 +96,70 @@ Rows not met yet, and every part of the specification not built yet, are in
 `signoff/pending`, with the reason for each.
 
 
+## Logic
+
+The logic in `rtl/` serves sixteen lanes from one 1 GHz core clock. Each lane
+receives its deserialiser words on its own 2 GHz receive clock, pairs them and
+passes them through a four-deep Gray-pointer FIFO into the core clock, where
+the data bits, the late and early vote counts and the bit slip are taken. The
+loop filter, the mirror detector, the trim search, the word alignment and the
+PRBS7 checker run on the core clock. The transmit gearbox sends PRBS7, the
+alignment marker or core data to the serialiser at 2 GHz, and the far end
+chooses its pattern from the receiving lane's request, as a sideband would
+carry it. The marker is 0x4F1A (sent from bit 0). Its 16 rotations all differ,
+and its rising and falling transitions each follow runs of one bit and of
+three bits or more.
+
+### Lane sequencer
+
+Every lane is brought up by its own sequencer once its enable bit is set.
+Time-outs count core words (1 GHz cycles) from the entry into the state, and
+clearing the enable bit returns the lane to RESET from any state.
+
+| state | code | what the lane does | far end sends | ends when | time-out (words) | fail code |
+|---|---|---|---|---|---|---|
+| RESET | 0 | holds the code at the start code | PRBS7 | 16 words have come through the FIFO | 64 | 1 |
+| TRIM | 1 | sets `cal` and searches D0, D1, E0 and E1 in turn (D0 parked at 63 and D1 at 0 for the edge slicers) | PRBS7 | the search is done, or at once with the trim override | 1024 | 2, or 3 for a trim ending at 0 or 63 |
+| ACQUIRE | 2 | runs the loop and the mirror detector | PRBS7 | 128 words running with no PRBS7 error | 4096 | 4 |
+| ALIGN | 3 | slips one bit after each word that is not the marker | marker | the marker is read twice running | 512 | 5 |
+| CHECK | 4 | runs the loop | PRBS7 | 128 words running with no PRBS7 error | 1024 | 6 |
+| READY | 5 | runs the loop and counts PRBS7 error bits | core data | the lane is disabled | none | |
+| FAIL | 6 | holds the code and the trims | core data | the lane is disabled | none | |
+
+The trim search is a successive approximation over the 6-bit code. Each trial
+waits 10 words for the trim to reach the slicer and the samples to come back,
+then counts the ones of the slicer over 8 words (64 samples), and keeps the
+bit when more than half are ones. The quarter turn is made only in ACQUIRE,
+and in no other state does the code step by more than one code a word.
+
+### Registers
+
+The register block is an APB slave with 32-bit registers, no wait states and
+`pslverr` on an unmapped address. Lane n has its registers at 0x100 + 0x20 n.
+
+| address | register | access | contents | reset |
+|---|---|---|---|---|
+| 0x000 | IDENTITY | RO | 0x4E560001 | |
+| 0x004 | ENABLE | RW | bit n enables lane n | 0 |
+| 0x008 | READY | RO | bit n is set while lane n is in READY | |
+| 0x00C | FAIL | RO | bit n is set while lane n is in FAIL | |
+| lane + 0x00 | CONTROL | RW | [3:0] kp, [7:4] ki, [13:8] start code, [17:16] pattern (0 far request, 1 core data, 2 PRBS7, 3 marker), [18] trim override | kp 4, ki 8, others 0 |
+| lane + 0x04 | TRIM_OVERRIDE | RW | [5:0] D0, [13:8] E0, [21:16] D1, [29:24] E1, used in place of the search while the override is set | 32 each |
+| lane + 0x08 | STATUS | RO | [2:0] state, [6:4] fail code, [13:8] code, [19:16] slip, [23:20] trim flags (D0, E0, D1, E1 from bit 20), [31:24] quarter turns | |
+| lane + 0x0C | TRIMS | RO | the trims in force, packed as TRIM_OVERRIDE | |
+| lane + 0x10 | LOCK | RO | [15:0] words spent in ACQUIRE | |
+| lane + 0x14 | ERRORS | RO, a write clears | PRBS7 error bits counted in READY, saturating | 0 |
+
+Gains are clamped when CONTROL is written: kp to 4..12 and ki to 8..12, and
+where kp + ki exceeds 16, ki is taken down first (not below 8) and then kp.
+The pattern field sets what this lane's transmitter sends. At 0 it follows
+the far lane's request.
+
+`make logic` runs the logic bench (sixteen lanes around the model, then its
+cases) and `make reset` the reset test, both through `signoff sim`.
+`python3 benches/logic/train.py FOLDER` trains one lane on FOLDER/params.json
+from the mirror phase and writes FOLDER/trained.json.
+
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on the design
@@ -120,6 +184,7 @@ specification not built yet.
 |---|---|
 | `xschem/` | one leaf schematic per block, with the reason for each size beside the device |
 | `spice/` | the hand-written levels above the leaf cells: `tx`, `rx`, `ckpath`, `lane` |
+| `rtl/` | the sixteen-lane logic in SystemVerilog, one module a file |
 | `scripts/channel.tcl` | writes the coupled RLGC ladder of the 3 mm trace |
 | `benches/` | the lane and interpolator benches (Tcl) and the block benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

@@ -10,7 +10,7 @@ The 18 code lines are retimed inside `pi` on the rising edge of ck2 by C2MOS mas
 
 `pibias` is a 4 kohm resistor into an 8-fin diode (about 55 uA at tt) with 50 fF on vbn. The unit tail is half the diode, so the fully switched swing is a resistor ratio times (vdd - Vgs) and does not follow rscale.
 
-`ckbuf` has one nmos-input amplifier with a pmos mirror per slicer clock, followed by two inverters (4 and 12 fins). Each output rises when its plus input crosses above its minus input: clkd0 on ckd over ckdb, clkd1 on ckdb over ckd, and the same for E. The amplifier tail is a 4-fin rvt device with its gate at vdd, because the cell has no bias port.
+`ckbuf` amplifies each mixer output in two resistor-loaded CML stages biased from a reference inside the cell, then converts each of its four phases to CMOS through an AC-coupled, self-biased inverter chain with separate output inverters for the slicer clocks and for the phase detector and deserialiser clocks. Each output rises when its plus input crosses above its minus input: clkd0 on ckd over ckdb, clkd1 on ckdb over ckd, and the same for E. The first cut, a mirror-loaded pair per output with its tail gate at vdd, is described with the reason for the change in the note on ckbuf's defined bias.
 
 ## Ports
 
@@ -18,13 +18,13 @@ The 18 code lines are retimed inside `pi` on the rising edge of ck2 by C2MOS mas
 |---|---|
 | pi | i ib q qb therm0 ... therm15 sign0 sign1 ck2 vbn ckd ckdb cke ckeb vdd vss |
 | pibias | vbn vdd vss |
-| ckbuf | ckd ckdb cke ckeb clkd0 clke0 clkd1 clke1 vdd vss |
+| ckbuf | ckd ckdb cke ckeb clkd0 clke0 clkd1 clke1 dclkd0 dclke0 dclkd1 dclke1 vdd vss |
 
 Internal nets of the vectored instances carry brackets (for example `tail_d[3]`). ngspice reads brackets in `v()` as an index, so those nets cannot be probed by name. The summing nodes (`sum_d`, `sum_db`, `sum_e`, `sum_eb`) have plain names.
 
 ## Testbench
 
-`benches/interp.tcl` drives I, Q, Ib and Qb from 8 ps pulse sources behind 100 ohm, and the 18 code lines from PWL sources with 10 ps edges behind 1 kohm. ck2 comes from two kit toggle flops dividing clkd0 by four. Every clock output carries 4 fF for its slicer, and clkd0 and clkd1 also carry flop clock pins (one real flop and a MOS gate load on clkd0, MOS gate loads on clkd1). A 1.6 ns probe run finds where ck2 settles, and the main run then steps the code through all 64 codes and back to 0, one step per ck2 cycle, with the clocks running. Each code's phase is the mean of the clkd0 rising edges in the last 270 ps of its cycle, against the ideal I source.
+`benches/interp.tcl` drives I, Q, Ib and Qb from 8 ps pulse sources behind 100 ohm, and the 18 code lines from PWL sources with 10 ps edges behind 1 kohm. ck2 comes from two kit toggle flops dividing dclkd0 by four. Every slicer clock carries 4 fF for its slicer, and the phase detector and deserialiser clocks carry inverter loads that stand in for their flop clock pins (see the note on ckbuf's defined bias). A 1.6 ns probe run finds where ck2 settles, and the main run then steps the code through all 64 codes and back to 0, one step per ck2 cycle, with the clocks running. Each code's phase is the mean of the clkd0 rising edges in the last 270 ps of its cycle, against the ideal I source.
 
 A glitch is a clkd0 edge that is missing, extra, or more than one nominal step (1.95 ps) outside the span between the static phases of the two codes, counted over every cycle of the steps 15-16, 31-32, 47-48 and 63-0.
 
@@ -32,7 +32,7 @@ The extra figures are the worst-code differential amplitude of ckd - ckdb and ck
 
 ## Results
 
-Schematic figures from `signoff sim build/dev/pi/dev.toml interp`, one run per corner with the final cells.
+Schematic figures from `signoff sim build/dev/pi/dev.toml interp`, one run per corner with the cells of that time and the first-cut ckbuf. The figures with the present ckbuf are in the note on ckbuf's defined bias.
 
 | figure | ff | tt | ss |
 |---|---|---|---|
