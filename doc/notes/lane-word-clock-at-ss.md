@@ -14,8 +14,14 @@ summing node is only about 90 mV. The likely cause is that ckbuf no longer
 switches on every cycle with that load at ss; this was not yet confirmed by
 probing ckbuf inside the lane.
 
-Not fixed yet. The fix is to give ckbuf a stage sized for the deserialiser's
-clock load (or to lighten that load with the project's own flops, which
-also speeds the lane decks up) and to rerun the lane at ss. The rows that
-the ss lane run measures (prbs_errors, prbs_bits, eye_height, eye_width)
-stay in signoff/pending until then.
+## Fix
+
+ckbuf was redesigned with a bias of its own, two resistor-loaded CML stages
+and self-biased inverters, and the phase detectors and the deserialiser now
+take their clocks (dclkd0, dclke0, dclkd1, dclke1) from drivers of their own,
+so their load stays off the slicer clocks (see the ckbuf note). The
+deserialiser also lost its kit flops, which cut the load on dclkd1. The interp
+bench at ss now reads a ckbuf margin of 6.7, and the lane bench at ss
+(`signoff sim signoff/lane.toml lane --corner ss`, schematic, chain mode with
+the code and trims the RTL found on the model) ran its clock sweep through
+all 64 codes and compared 136 bits with no error, eye 439.8 mV by 0.70 UI.
