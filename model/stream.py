@@ -157,7 +157,12 @@ class LaneStream:
     step() returns the word sampled `latency` words earlier, with the code, trims
     and cal that were in force then. The vote lines run vote_lag_cycles 8 GHz
     cycles behind the data lines. A positive drift_ps_per_word makes the data
-    arrive that much later every word, so the loop must move the code up."""
+    arrive that much later every word, so the loop must move the code up.
+
+    The interpolator phase is continuous through the code wrap (code 0 is code
+    64 one clock period later), so the stream counts whole turns of the code
+    and a step from 63 to 0 moves the samples on by one step, not back by a
+    clock period less one step."""
 
     def __init__(self, params, *, start_code, offsets_mv=(0, 0, 0, 0), seed, neighbours="independent",
                  jitter_ps_rms=0.4, vref_shift_mv=0.0, drift_ps_per_word=0.0, rule="single_edge"):
@@ -206,6 +211,8 @@ class LaneStream:
         self.sources = (PatternSource(9, 5), PatternSource(11, 9))
         self.settings = []
         self.start_code = start_code
+        self.sampled_code = None    # code of the last sampled block, and its whole turns
+        self.turns = 0
         self.decisions = {name: [0] * self.lag for name in SLICERS}
         self.words_out = 0
         self._eye_centre = None
@@ -215,8 +222,16 @@ class LaneStream:
     def threshold_mv(self, trim):
         return np.interp(trim, self.trim_codes, self.trim_mv)
 
+    def _unwrap(self, code):
+        """Whole turns of the code, counting each change as the shorter way round."""
+        if self.sampled_code is not None:
+            step = (code - self.sampled_code + CODES // 2) % CODES - CODES // 2
+            self.turns += (self.sampled_code + step) // CODES
+        self.sampled_code = code
+        return self.turns
+
     def _sample_block(self, block, code, trims, cal):
-        cycles = CYCLES_PER_WORD * block + np.arange(CYCLES_PER_WORD)
+        cycles = CYCLES_PER_WORD * block + np.arange(CYCLES_PER_WORD) + self._unwrap(code)
         drift = self.drift * block
         times = self.sample_table[code][:, None] + cycles * self.clock.period
         times = times - drift
@@ -225,7 +240,7 @@ class LaneStream:
 
         index, position = self.channel._grid(times - self.launch_ps)
         if np.any(index >= self.sent) or np.any(index + self.pad < 1):
-            raise RuntimeError("stream: a sample falls outside the bits held")
+            raise RuntimeError(f"stream: a sample falls outside the bits held ({self.turns} turns of the code)")
         victim, aggr1, aggr3 = self.bits
         if self.neighbours == "in_step":
             aggr1 = aggr3 = victim

@@ -8,7 +8,8 @@ module lane_sequencer #(
     parameter int TRIM_TIMEOUT    = 1024,
     parameter int ACQUIRE_TIMEOUT = 4096,
     parameter int ALIGN_TIMEOUT   = 512,
-    parameter int CHECK_TIMEOUT   = 1024
+    parameter int CHECK_TIMEOUT   = 1024,
+    parameter int SETTLE_WORDS    = 10     // cal release to clean votes at the loop, as in trim_search
 ) (
     input  logic       clk,
     input  logic       reset_n,
@@ -51,6 +52,7 @@ module lane_sequencer #(
     logic [12:0] words;                 // core cycles in this state
     logic [7:0]  clean;
     logic [4:0]  valid_words;
+    logic        settling;              // cal words still in the receive pipeline
 
     // NEXT STATE
     always_comb begin
@@ -148,11 +150,15 @@ module lane_sequencer #(
     end
 
     // OUTPUTS
+    // The receive pipeline still carries words sampled under cal when ACQUIRE
+    // starts, and their votes would charge the integral, so the loop is held
+    // loaded and the mirror detector idle until those words have passed.
     always_comb begin
+        settling  = state == ACQUIRE && words < 13'(SETTLE_WORDS);
         cal       = state == TRIM;
-        loop_load = state == RESET || state == TRIM;
+        loop_load = state == RESET || state == TRIM || settling;
         loop_run  = state == ACQUIRE || state == ALIGN || state == CHECK || state == READY;
-        acquiring = state == ACQUIRE;
+        acquiring = state == ACQUIRE && !settling;
         case (state)
             ALIGN:        request = 2'd2;
             READY, FAIL:  request = 2'd0;

@@ -227,6 +227,31 @@ def test_drift_of_one_step_a_word_equals_stepping_the_code_down(quiet):
     assert run(still, bits, 40)[first:] != run(drifting, bits, 40)[first:]
 
 
+@pytest.mark.parametrize("start, direction", [(5, -1), (58, 1)])
+def test_stepping_through_the_code_wrap_equals_drift(quiet, start, direction):
+    bits = prbs7_sequence(8 * 30)
+    drifting = LaneStream(quiet, start_code=start, seed=5, jitter_ps_rms=0.0, drift_ps_per_word=-1.95 * direction)
+    stepping = LaneStream(quiet, start_code=start, seed=5, jitter_ps_rms=0.0)
+    first = drifting.latency + 1
+    assert run(drifting, bits, start)[first:] == run(stepping, bits, lambda word: (start + direction * word) % 64)[first:]
+    assert stepping.turns == direction
+
+
+def test_dither_across_the_code_wrap_reads_no_errors(quiet):
+    stream = LaneStream(quiet, start_code=0, seed=7, jitter_ps_rms=0.0)
+    centre = int(round(stream.eye_centre_code()))
+    shift = 64 - centre
+    params = copy.deepcopy(quiet)
+    for slicer, delays in params["clock_delays_ps"].items():
+        params["clock_delays_ps"][slicer] = [delays[(code - shift) % 64] + 125.0 * ((code - shift) // 64 + 1) - 125.0
+                                             for code in range(64)]
+    bits = prbs7_sequence(8 * 60)
+    wrapped = LaneStream(params, start_code=0, seed=7, jitter_ps_rms=0.0)
+    assert round(wrapped.eye_centre_code()) % 64 == 0
+    got = received(run(wrapped, bits, lambda word: (0, 63)[word // 3 % 2]))
+    assert Prbs7Checker().errors(got[8 * wrapped.latency + 16:]) == 0
+
+
 # BAD ARGUMENTS
 
 def test_bad_arguments_fail(quiet):

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from cocotb.triggers import FallingEdge, Timer
 
-from model.loop import prbs7_sequence
+from model.loop import Prbs7Checker, prbs7_sequence
 from model.stream import LaneStream
 
 LANES = 16
@@ -57,6 +57,40 @@ def decode_code(therm, sign):
     if step == 16:
         raise ValueError(f"lines {therm:016b} and sign {sign:02b} are no code")
     return 16 * quadrant + step
+
+
+def mirror_code(parameters, **stream):
+    centre = LaneStream(parameters, start_code=0, seed=0, **stream).eye_centre_code()
+    return int(round(centre + 16)) % 64
+
+
+def open_loop(parameters, code, words, seed, **stream):
+    """Votes and PRBS7 errors of a lane held at one code with zero-offset trims, one 2 GHz word a step."""
+    lane = LaneStream(parameters, start_code=code, seed=seed, **stream)
+    trim = min(range(64), key=lambda value: abs(float(lane.threshold_mv(value))))
+    bits = prbs7_sequence(127)
+    received, votes = [], 0
+    for word in range(words):
+        out = lane.step([bits[(8 * word + n) % 127] for n in range(8)], code, (trim,) * 4, False)
+        votes += sum(out[8:])
+        if word > lane.latency:
+            received += [bit for pair in zip(out[:4], out[4:8]) for bit in pair]
+    return votes, Prbs7Checker().errors(received)
+
+
+def silent_vref_shift(parameters, shifts, seeds, words=256, **stream):
+    """First vref shift at which the mirror code and one code either side hear no vote while
+    the eye centre still reads PRBS7 clean, with the shift and mirror code, or (None, None)."""
+    for shift in shifts:
+        settings = {**stream, "vref_shift_mv": shift}
+        mirror = mirror_code(parameters, **settings)
+        centre = (mirror + 16) % 64
+        if open_loop(parameters, centre, words, seeds[0], **settings)[1]:
+            continue
+        if all(open_loop(parameters, (mirror + offset) % 64, words, seed, **settings)[0] == 0
+               for offset in (-1, 0, 1) for seed in seeds):
+            return shift, mirror
+    return None, None
 
 
 def band_distance(code, centre):

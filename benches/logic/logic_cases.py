@@ -6,14 +6,14 @@ from pathlib import Path
 import cocotb
 
 from lanes import (LANES, PATTERN_DATA, PATTERN_MARKER, TRIMS, Bench, LaneSetup, aligned_marker, configure,
-                   expect_ready, expect_trim_fail, lane_address, quiet_in_ready, track_drift)
+                   expect_ready, expect_trim_fail, lane_address, mirror_code, quiet_in_ready, silent_vref_shift,
+                   track_drift)
 from model.params import load
-from model.stream import LaneStream
 
 MAX_WORDS = 6000          # beyond the sequencer's own time-outs, which must end every lane first
 BAD_LANE = 5
 JITTER_PS = 0.4
-VREF_LOW_MV = -100.0      # no vote at all at the mirror phase on the typical set
+VREF_SHIFTS_MV = [-50.0 - 10.0 * step for step in range(21)]   # tried in turn for a silent mirror
 EDGE_OFFSET_MV = 12.0
 DRIFT_PS_PER_WORD = 0.02  # per 2 GHz word, 24 ps (about 12 codes) over the tracked words
 DRIFT_WORDS = 600
@@ -34,6 +34,12 @@ def save(name, bench, outcomes):
                        "trace": "".join(f"{state}{code:02d} " for state, code in bench.traces[lane])}
     (folder / f"{name}.json").write_text(json.dumps({"run": name, "words": bench.words, "lanes": lanes},
                                                     indent=1, default=str))
+
+
+def write_unrun(name, lanes):
+    folder = Path(os.environ.get("LOGIC_RESULTS", "build/logic"))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.json").write_text(json.dumps({"run": name, "words": 0, "lanes": lanes}, indent=1))
 
 
 async def bring_up(bench, scripts, max_words):
@@ -87,11 +93,6 @@ async def sixteen_lanes(dut):
     save("sixteen_lanes", bench, {lane: bench.results.get(lane, {"problems": ["no result"]}) for lane in range(LANES)})
 
 
-def mirror_code(parameters, **stream):
-    centre = LaneStream(parameters, start_code=0, seed=0, **stream).eye_centre_code()
-    return int(round(centre + 16)) % 64
-
-
 async def case_run(dut, name, setups, script_for, check=None):
     parameters = params()
     bench = Bench(dut, parameters, setups + [None] * (LANES - len(setups)))
@@ -107,15 +108,24 @@ async def case_run(dut, name, setups, script_for, check=None):
 @cocotb.test()
 async def vref_low(dut):
     """vref low enough that the single-edge detector hears no vote at the mirror phase."""
-    stream = {"vref_shift_mv": VREF_LOW_MV, "jitter_ps_rms": JITTER_PS}
-    mirror = mirror_code(params(), **stream)
     shifts = (-1, 0, 1, 8)
-    setups = [LaneSetup(case="vref_low", start_code=(mirror + shift) % 64, stream={**stream, "seed": 200 + n})
-              for n, shift in enumerate(shifts)]
+    seeds = [200 + n for n in range(len(shifts))]
+
+    # The shift is found on the model stream, because how low vref must go depends on the edges.
+    vref_shift, mirror = silent_vref_shift(params(), VREF_SHIFTS_MV, seeds[:3], jitter_ps_rms=JITTER_PS)
+    if vref_shift is None:
+        write_unrun("vref_low", {lane: {"case": "vref_low", "problems": [
+            f"no vref shift from {VREF_SHIFTS_MV[0]:.0f} to {VREF_SHIFTS_MV[-1]:.0f} mV silences the detector "
+            "at the mirror code with the eye centre still clean"]} for lane in range(len(shifts))})
+        return
+    stream = {"vref_shift_mv": vref_shift, "jitter_ps_rms": JITTER_PS}
+    setups = [LaneSetup(case="vref_low", start_code=(mirror + shift) % 64, stream={**stream, "seed": seed})
+              for seed, shift in zip(seeds, shifts)]
 
     # A lane started at the mirror hears no vote, so only a quarter turn can bring it in.
     def check_turns(bench, outcomes):
         for lane, shift in enumerate(shifts):
+            outcomes[lane]["vref_shift_mv"] = vref_shift
             turns = outcomes[lane].get("status", {}).get("quarter_turns", 0)
             if abs(shift) <= 1 and not turns:
                 outcomes[lane]["problems"].append("no quarter turn, so the case never met a silent detector")

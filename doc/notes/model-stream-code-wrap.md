@@ -18,5 +18,5 @@ follows it.
 The stream now counts whole turns of the code, taking each change the shorter
 way round, and adds one clock period a turn to the sampling times. Dither over
 63 and 0 then reads no error, and the mirror lanes that lock at codes 63 and 1
-reach READY. The held bits cover two turns above the start at the present
+reach READY. On the typical set the held bits cover two turns above the start at its
 latency, and a lane that goes further stops the stream with an error.
