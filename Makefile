@@ -92,4 +92,4 @@ clean:
 # Redraws doc/eye_tt.png from the typical lane run that `make lane` leaves.
 eye: deps
 	$(PYTHON) scripts/plot_eye.py build/signoff/lane.sim.lane/spec/lane/tt doc/eye_tt.png \
-		--title "slicer input at tt, transistor lane, PRBS7 with PRBS9/11 neighbours"
+		--title "slicer input at tt, 136 compared bits (schematic)"

@@ -25,61 +25,107 @@ schematic simulated in ngspice, and nothing analog is drawn.
 
 ## Results
 
-Every figure below is a schematic (transistor) figure from ngspice 45 on the
-ASAP7 models; no model figure exists yet, because the Python link model is not
-built. All come from the `signoff run signoff/lane.toml` that `.ci/run` made
-on a clean clone of commit 0c5b45f: the lane table from the `lane` bench, the
-interpolator table from the `interp` bench, each at the corner of its column.
-Later commits changed no circuit or bench figure. The lane compares 136 bits,
-so zero errors says nothing about a low error rate.
+Every figure below comes from the `signoff run signoff/lane.toml` that
+`.ci/run` made on a clean clone of commit 5270f56 with an empty HOME, which
+ended in SIGNOFF OPEN (everything that failed is on `signoff/pending`). The
+lane, interpolator and phase-detector figures are schematic (transistor)
+figures from ngspice 45 on the ASAP7 models. The model figures come from the
+Python link model built inside the `model` bench from that corner's transistor
+characterisation, and the logic figures from the RTL in Icarus around the
+model. The lane compares 136 bits, so zero errors says nothing about a low
+error rate, and every model rate is an estimate with the noise and jitter
+named beside it.
 
-### The lane
+### The lane (bench `lane`, schematic)
 
-| figure | tt | ff | limit |
-|---|---|---|---|
-| PRBS7 errors, neighbours on PRBS9 and PRBS11 | 0 | 0 | 0 |
-| bits compared | 136 | 136 | 127 or more |
-| eye height at the slicer input (mV) | 583 | 708 | 120 at ss |
-| eye width at the slicer input (UI) | 0.83 | 0.92 | 0.55 at ss |
-| energy, clock lanes shared over 16 (pJ/bit) | 0.23 | 0.27 | 0.8 at tt |
-| late minus early votes over the compared bits | -23 | -29 | |
-| interpolator code placed from the measured delays | 34 | 10 | |
-| data path, bench 8 GHz edge to slicer-input crossing (ps) | 67.6 | 56.2 | |
-| clock path, CKI edge to D0 clock edge, code 0 / 63 (ps) | 150.4 / 274.0 | 122.0 / 245.8 | |
-| slicer sampling instant after its clock edge (ps) | 4.8 | 3.6 | |
-
-At ss the driver measures 44.4 / 43.9 ohm, but the lane bench does not reach
-the whole-lane run: in its clock sweep the receive word clock slips from
-about code 11 (see `doc/notes/lane-word-clock-at-ss.md`), so the slow corner
-has no errors, bits or eye yet.
-
-Energy by supply at tt (pJ/bit): driver 0.090, receiver (rxfe, slicers,
-phase detectors, deserialiser) 0.043, interpolator and bias 0.039, clock
-buffers 0.020, serialiser and divider 0.004, forwarded-clock drivers and
-receivers over 16 lanes 0.036. The launch flops that stand in for the logic
-and the neighbours' drivers are not counted.
-
-The whole transistor lane deck (about 3,000 transistors, with the kit
-flip-flops' extracted parasitics) costs about 12 CPU seconds a simulated bit
-at tt (about 39 CPU minutes for 12 ns), far above the plan's one second; see
-`doc/notes/lane-simulation-cost.md`. The negative vote balance says that the
-edge slicers sit slightly ahead of the crossings at the placed code.
-
-`doc/eye_tt.png` shows the slicer-input eye over the compared bits at tt
-(schematic, from a development run of the same bench and circuits, which gave
-the same figures as the sign-off run; `make eye` redraws it from `make lane`).
-
-### Interpolator (bench `interp`, all 64 codes at 8 GHz)
+The transistor lane runs at the interpolator code and slicer trims that one
+lane of the RTL reached when it was trained on that corner's model from the
+mirror phase. The neighbours carry PRBS9 and PRBS11 through their own
+drivers.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| largest step (ps) | 2.21 | 2.33 | 2.91 | 4.5 |
-| smallest step (ps) | 1.74 | 1.43 | 1.43 | 0 or more |
+| PRBS7 errors | 0 | 0 | 0 | 0 |
+| bits compared | 136 | 136 | 136 | 127 or more |
+| eye height at the slicer input (mV) | 595.6 | 439.5 | 720.9 | 120 at ss |
+| eye width at the slicer input (UI) | 0.875 | 0.703 | 0.953 | 0.55 at ss |
+| energy, clock lanes shared over 16 (pJ/bit) | 0.213 | 0.179 | 0.260 | 0.8 at tt |
+| model eye height against the transistor eye (%) | 0.11 | 0.87 | 0.20 | 20 |
+| data slicer sampling instant against the eye centre, worse slicer (UI) | -0.066 | -0.040 | -0.048 | within 0.094 (project) |
+| code the RTL reached / trims D0, E0, D1, E1 | 0 / 31 31 31 31 | 20 / 31 31 31 31 | 8 / 31 31 31 31 | |
+| code offset from the code placed by the delays (codes, modulo 32) | -1 | 0 | -1 | |
+| late minus early votes over the compared bits | -18 | -8 | -32 | |
+| CPU seconds a simulated bit, whole lane deck | 3.96 | 3.96 | 3.92 | 3 (target) |
+| characterisation, CPU minutes | 31.8 | 30.8 | 33.0 | 10 (target) |
+
+Energy by supply at tt (pJ/bit): driver 0.091, receiver (rxfe, slicers,
+phase detectors, deserialiser) 0.017, interpolator and bias 0.037, clock
+buffers 0.030, serialiser and divider 0.002, forwarded-clock drivers and
+receivers over 16 lanes 0.036. The launch flops that stand in for the logic
+and the neighbours' drivers are not counted.
+
+`doc/eye_tt.png` and `doc/eye_ss.png` show the slicer-input eye over exactly
+the compared bits in that run (`make eye` redraws the tt one from `make
+lane`). The negative sample offsets say the data slicers sample 2 to 4 ps
+ahead of the transistor eye centre.
+
+### The link model (bench `model`)
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| timing margin at an estimated 1e-15, 0.4 ps rms random jitter (UI) | 0.604 | 0.453 | 0.608 | 0.25 or more |
+| lock, worst of 26 starts (word clocks) | 61 | 1947 | 100 | 2000 |
+| locked dither, single-edge over Alexander rule | 0.51 | 0.84 | 0.50 | 0.70 (stretch) |
+| peak-distortion eye height (mV) | 612 | 428 | 727 | |
+| interpolator INL, peak to peak, D0 / D1 (ps) | 1.9 / 2.2 | 4.0 / 5.5 | 3.5 / 3.4 | |
+
+The lock starts are every fourth code round the circle and five codes about
+each of the two mirror codes, with the neighbours on the victim's PRBS7 in
+step and 0.4 ps rms jitter, 2,500 words each. At ss one start took 1,947
+words, close to the limit, and the dither ratio misses its stretch row there
+(listed in `signoff/pending`). Transmit jitter (3.1 ps) and slicer noise
+(1 mV rms) are estimates the model states in its parameters, not simulated.
+
+### The logic (benches `logic` and `reset`)
+
+| figure | value | limit |
+|---|---|---|
+| failed lanes and cases | 0 | 0 |
+| lock, worst lane, judged against the model's eye centre (word clocks) | 107 | 2000 |
+| lanes flagged for a trim beyond range | 1 | 1 or more |
+| outputs X or Z after reset | 0 of 1186 | 0 |
+| planted loop sign slip (`tests/faults/loop_sign.patch`) | caught by logic_bench | |
+
+The logic bench brings up sixteen lanes from sixteen codes round the circle
+with offsets on all four slicers, one of them beyond the trim range, on the
+typical parameters in `model/params/typical.json` (made by `make
+model-params` from the tt `model` bench run). It then runs its cases: vref low
+enough that the detector is silent at the mirror phase, starts at the mirror
+phase with the neighbours in step, 100 idle words and the marker in READY
+with 12 mV on the edge slicers, all 16 word offsets, and a slow drift.
+
+### Interpolator (bench `interp`, schematic, all 64 codes at 8 GHz)
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| largest step (ps) | 2.23 | 2.06 | 2.66 | 4.5 |
+| smallest step (ps) | 1.71 | 1.67 | 1.46 | 0 or more |
 | codes measured | 64 | 64 | 64 | 64 |
 | glitch edges across 15-16, 31-32, 47-48, 63-0 | 0 | 0 | 0 | 0 |
-| largest step, wire loads doubled (ps) | 2.16 | 2.35 | 2.68 | 4.5 (stretch) |
-| mixer output time constant (ps) | 48.1 | 62.1 | 36.9 | 23 at ff |
-| pi, pibias and ckbuf energy (pJ/bit) | 0.058 | 0.043 | 0.079 | |
+| largest step, wire loads doubled (ps) | 2.20 | 2.12 | 2.66 | 4.5 (stretch) |
+| ckbuf margin, worst-code swing over toggle threshold | 32.0 | 6.74 | 64.2 | 2 or more (project) |
+| worst-code mixer swing (mV) | 140 | 91 | 212 | |
+| mixer output time constant (ps) | 47.4 | 62.0 | 36.5 | 23 at ff |
+| slicer clock duty over every code (%) | 48.3 to 49.0 | 49.0 to 50.1 | 48.6 to 49.0 | |
+| pi, pibias and ckbuf energy (pJ/bit) | 0.075 | 0.056 | 0.101 | |
+
+### Phase detectors and deserialiser (bench `rxdig`, schematic)
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| wrong outputs over the run | 0 | 0 | 0 | |
+| vote setup slack at deser4's sampling edge (ps) | 53.7 | 38.0 | 62.6 | 0 or more (project) |
+| vote hold slack at deser4's sampling edge (ps) | 52.2 | 58.2 | 46.5 | 0 or more (project) |
 
 ### Driver (from the lane bench's characterisation)
 
@@ -92,9 +138,18 @@ The channel is our own coupled RLGC model (12 sections of 0.25 mm) fitted to
 crosstalk, and `tests/test_channel.py` holds its transient pulse against an
 inverse FFT of its ngspice S21.
 
+### Run cost
+
+The whole `.ci/run` of commit 5270f56 took 45 minutes 46 seconds of wall
+time on 8 cores (291 CPU minutes), of which the sign-off was 39 minutes. The
+lane and model benches each characterise their corner again, because benches
+share no results, and the characterisation still costs about three times its
+10-minute target, mostly in the clock sweep (`doc/notes/lane-bench.md`). The
+whole lane deck is about 4 CPU seconds a bit against a target of 3. The logic
+bench took 153 s of wall time in that run, and the planted fault's rerun 232 s.
+
 Rows not met yet, and every part of the specification not built yet, are in
 `signoff/pending`, with the reason for each.
-
 
 ## Logic
 
@@ -164,17 +219,20 @@ from the mirror phase and writes FOLDER/trained.json.
 
 The project needs `signoff`, the sign-off command installed on the design
 machines; only a run whose last line is `SIGNOFF PASS` is signed off. It also
-needs ngspice 45, xschem, tclsh and the ASAP7 kit under `$PDK_ROOT`. Each of
+needs ngspice 45, xschem, tclsh, Icarus Verilog, Verilator, Yosys and the
+ASAP7 kit under `$PDK_ROOT`. Each of
 the two commands below does its own set-up on a fresh machine (netlists from
 the schematics, the channel model and the Python packages).
 
 | command | what it does |
 |---|---|
-| `make lane` | the whole transistor lane at the typical corner (`CORNER=ss` or `ff` for the others) |
-| `make test` | the tests of the measurement code, the code mapping and the channel model |
+| `make lane` | the lane bench at the typical corner (`CORNER=ss` or `ff` for the others): characterisation, model, RTL training and the whole transistor lane |
+| `make test` | the tests of the measurement code, the channel, the model and the RTL, with Verilator lint and Yosys synthesis |
 
-`make interp` runs the interpolator bench, `make signoff` the whole sign-off
-(every bench at every corner), and `make plots` redraws `doc/channel.png`.
+`make interp` runs the interpolator bench, `make logic` and `make reset` the
+logic benches, `make signoff` the whole sign-off (every bench at every
+corner), `make model-params` regenerates `model/params/typical.json` from a
+typical `model` bench run, and `make plots` redraws `doc/channel.png`.
 `signoff/pending` lists every row not met yet and every part of the
 specification not built yet.
 
@@ -183,10 +241,11 @@ specification not built yet.
 | folder | contents |
 |---|---|
 | `xschem/` | one leaf schematic per block, with the reason for each size beside the device |
-| `spice/` | the hand-written levels above the leaf cells: `tx`, `rx`, `ckpath`, `lane` |
+| `spice/` | the hand-written levels above the leaf cells: `tx`, `rx`, `sepd`, `deser4`, `ckpath`, `lane` |
 | `rtl/` | the sixteen-lane logic in SystemVerilog, one module a file |
 | `scripts/channel.tcl` | writes the coupled RLGC ladder of the 3 mm trace |
-| `benches/` | the lane and interpolator benches (Tcl) and the block benches |
+| `model/` | the Python link model and its typical parameter set |
+| `benches/` | the lane and interpolator benches (Tcl), the block benches, and the logic and reset benches (cocotb) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code and the channel |
+| `tests/` | tests of the measurement code, the channel, the model and the RTL; `tests/faults/` holds the planted faults |
 | `doc/` | design review, notes on design failures, plots |
