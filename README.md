@@ -184,7 +184,10 @@ clearing the enable bit returns the lane to RESET from any state.
 The trim search is a successive approximation over the 6-bit code. Each trial
 waits 10 words for the trim to reach the slicer and the samples to come back,
 then counts the ones of the slicer over 8 words (64 samples), and keeps the
-bit when more than half are ones. The quarter turn is made only in ACQUIRE,
+bit when more than half are ones. One more trial at the code above the result
+follows, and the code whose count lies nearer half is kept. ACQUIRE holds the
+loop for its first 10 words, until the words sampled under `cal` have left the
+receive pipeline. The quarter turn is made only in ACQUIRE,
 and in no other state does the code step by more than one code a word.
 
 ### Registers
