@@ -7,7 +7,7 @@ CORNER ?= tt
 
 .PHONY: all deps netlists channel lane interp signoff test plots eye clean model-params
 
-all: netlists channel
+all: netlists channel ami ibis
 
 deps: build/.deps
 
@@ -30,6 +30,13 @@ channel: $(CHANNEL)
 $(CHANNEL): scripts/channel.tcl
 	tclsh scripts/channel.tcl $@
 
+# IBIS VIEW
+# Writes build/ibis/norvane.ibs from the driver's sweeps. The committed copy
+# is ibis/norvane.ibs, and a rebuild must give the same bytes.
+.PHONY: ibis
+ibis: $(NETLIST)/txdrv.spice $(NETLIST)/pad.spice
+	tclsh scripts/ibis.tcl build/ibis/norvane.ibs
+
 # BENCHES
 lane: all
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
@@ -39,6 +46,22 @@ interp: all
 
 signoff: all
 	signoff run signoff/lane.toml
+
+# AMI RECEIVER MODEL
+AMI_SOURCE ?= ami
+AMI_BUILD ?= build/ami
+AMI_CXXFLAGS := -O2 -fPIC -shared -std=c++17 -Wall -Wextra -Werror
+
+.PHONY: ami
+ami: $(AMI_BUILD)/norvane_rx.so $(AMI_BUILD)/norvane_rx.ami
+
+$(AMI_BUILD)/norvane_rx.so: $(AMI_SOURCE)/norvane_rx.cpp
+	@mkdir -p $(AMI_BUILD)
+	g++ $(AMI_CXXFLAGS) -o $@ $<
+
+$(AMI_BUILD)/norvane_rx.ami: $(AMI_SOURCE)/norvane_rx.ami
+	@mkdir -p $(AMI_BUILD)
+	cp $< $@
 
 # MODEL PARAMETERS
 # The build runs in a copy of the characterisation, so the bench's run folder is left as it was.
@@ -77,6 +100,23 @@ logic: deps
 
 reset:
 	signoff sim signoff/lane.toml reset
+
+# FLOW
+# The logic through the platform's stock OpenROAD flow, run by the bench
+# script in FLOW_DIR, and a picture of the routed block from a run folder of
+# it (FLOW_RUN). It is not a sign-off bench yet (see signoff/pending).
+FLOW_DIR ?= build/flow
+FLOW_RUN ?= $(FLOW_DIR)/orfs
+PYTHON_EXE ?= $(PYTHON)
+
+.PHONY: flow flow-plot
+flow:
+	rm -rf $(FLOW_DIR)
+	mkdir -p $(FLOW_DIR)
+	SIGNOFF_DIR=$(abspath $(FLOW_DIR)) FLOW_HOME=$(FLOW_HOME) tclsh benches/flow.tcl
+
+flow-plot:
+	$(PYTHON_EXE) scripts/plot_layout.py $(FLOW_RUN) doc/flow_routed.png
 
 # TESTS
 test: all deps rtl-lint rtl-synth
@@ -120,3 +160,22 @@ SLICER_RUN ?= build/signoff/lane.sim.slicer/spec/slicer/tt
 .PHONY: slicer-plot
 slicer-plot: deps
 	$(PYTHON) scripts/slicer_plot.py $(SLICER_RUN)/slicer_offsets.csv doc/slicer_offsets.png
+
+# DATASHEET
+# Tables and plots of doc/datasheet.md from one whole sign-off run. The
+# training plot takes the logic bench of the same run unless DATASHEET_LOGIC
+# names another run folder.
+DATASHEET_RUN ?= build/signoff/lane
+DATASHEET_RUN_NAME ?= signoff run in $(DATASHEET_RUN)
+DATASHEET_LOGIC ?= $(DATASHEET_RUN)/spec/logic/tt
+DATASHEET_LOGIC_NAME ?= $(DATASHEET_RUN_NAME)
+
+.PHONY: datasheet
+datasheet: deps
+	$(PYTHON) scripts/datasheet.py $(DATASHEET_RUN) --run-name "$(DATASHEET_RUN_NAME)"
+	$(PYTHON) scripts/plot_eye.py $(DATASHEET_RUN)/spec/lane/ss doc/datasheet_eye_ss.png \
+		--title "$$(printf 'slicer input at ss, compared bits (schematic)\n%s' '$(DATASHEET_RUN_NAME)')"
+	$(PYTHON) scripts/plot_bathtub.py $(DATASHEET_RUN)/spec/model doc/datasheet_bathtub.png \
+		--run-name "$(DATASHEET_RUN_NAME)"
+	$(PYTHON) scripts/plot_training.py $(DATASHEET_LOGIC)/sixteen_lanes.json doc/datasheet_training.png \
+		--run-name "$(DATASHEET_LOGIC_NAME)"

@@ -27,6 +27,8 @@ set spice::includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
     [file join $root spice tx.sp] [file join $root spice rx.sp] \
     [file join $root spice sepd.sp] [file join $root spice deser4.sp] \
     [file join $root spice ckpath.sp] [file join $root spice lane.sp]]
+# The lane and model benches share their characterisation runs at a corner.
+set spice::store [file join $root build simcache]
 
 proc fail {message} {
     puts stderr "lane: $message"
@@ -638,7 +640,7 @@ proc clock_sweep {firstWord} {
             if {$attempt > 0 || $word eq ""} {
                 error $message
             }
-            puts stderr "lane: $message; running it again"
+            puts "lane: $message; running it again"
             lset estimates $chunk [expr {$word - [lindex $chunks $chunk 0] * $codeStep}]
             lappend again $chunk
         }
@@ -720,6 +722,7 @@ proc received {data from count} {
 proc characterise {} {
     global folder vdd env thresholdCodes wordEstimates ui
     set before $spice::cpu
+    set reusedBefore $spice::reused
 
     lassign [driver_impedance] up down
     report txdrv_rout_up_ohm $up
@@ -773,6 +776,7 @@ proc characterise {} {
         slicer_noise_note string $::slicerNoiseNote]
 
     report characterisation_cpu_min [expr {($spice::cpu - $before) / 60}]
+    report characterisation_reused_cpu_min [expr {($spice::reused - $reusedBefore) / 60}]
     return [dict create path $path table $table aperture $aperture word $firstWord]
 }
 
@@ -972,6 +976,8 @@ print("; ".join(json.load(open(sys.argv[1])).get("problems", [])))} $trained]
     }
     lane_run $code $trims $characterised
     pass_figures [python -m model.eye $folder] {model_eye_height_mv model_eye_err_pct}
+    pass_figures [python -m model.ibis_eye $folder] {ibis_eye_height_mv ibis_eye_err_pct}
+    pass_figures [python -m model.ami_eye $folder] {ami_eye_height_mv ami_eye_err_pct}
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

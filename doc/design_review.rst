@@ -59,9 +59,10 @@ limit was eased for any of them.
      - critical
      - Agreement figures come from superposition over exactly the transistor
        run's bits, alignment and window.
-     - ``lane`` bench, model_agreement at every corner (superposition over the
-       transistor run's bits in ``model/eye.py``). IBIS and AMI are not built
-       yet; ibis_agreement and ami_agreement are listed in signoff/pending.
+     - ``lane`` bench, model_agreement and ibis_agreement at every corner
+       (superposition over the transistor run's bits in ``model/eye.py`` and
+       ``model/ibis_eye.py``); ``tests/test_model_eye.py``,
+       ``tests/test_ibis_eye.py``.
    * - 6
      - A binary code reaches the mixers unretimed; at 31 to 32 all six bits
        toggle and a momentary code 63 or 0 reverses the output and costs the
@@ -150,7 +151,11 @@ limit was eased for any of them.
        with a sign slip that settles on the transitions would still agree.
      - major
      - The AMI eye height is taken at the phase its own loop settles on.
-     - Not yet built (AMI); ami_agreement is listed in signoff/pending.
+     - ``lane`` bench, ami_agreement at every corner (``model/ami_eye.py``
+       runs the C++ model through pyibis-ami on the transistor slicer input
+       and measures that waveform's eye at the phase where the AMI loop
+       settles); ``tests/test_ami.py`` builds a copy with the planted sign
+       slip (``tests/faults/ami_sign.patch``), whose figure must fail the row.
    * - L1
      - At ss the worst-code mixer swing is about 90 mV, and ckbuf (one
        mirror-loaded pair with its tail gate at vdd) also drove the

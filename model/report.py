@@ -1,3 +1,4 @@
+import copy
 import math
 import sys
 import time
@@ -5,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .loop import AcquireLoop, Prbs7, Prbs7Checker
+from .loop import CODES, AcquireLoop, Prbs7, Prbs7Checker
 from .params import ParamsError, load
 from .stream import LaneStream
 
@@ -21,6 +22,15 @@ MIRROR_SPAN = 2
 DITHER_SETTLE_WORDS = 600
 DITHER_WORDS = 2400
 SEED = 7
+
+# Drift rates are in ps a 2 GHz word, the stream's unit.
+DRIFT_SLOW_PS = 0.02  # as the logic bench's drift case
+DRIFT_FAST_PS = 0.25  # about a quarter code a core word, near the slew limit
+DRIFT_SETTLE_WORDS = 300  # beyond the worst start's lock word
+DRIFT_WORDS = 600
+DRIFT_SEARCH_STEPS = 6
+DRIFT_SEARCH_WORDS = 400
+LOST_UI = 0.5
 
 
 # PEAK DISTORTION
@@ -126,16 +136,22 @@ def run_loop(params, start_code, words, *, rule="single_edge", neighbours="in_st
     for _ in range(words):
         code = pending.pop(0)
         in_force.append(code)
-        late = early = 0
-        bits = []
-        for _half in range(2):
-            out = stream.step(generator.bits(8), code, trims, False)
-            for m in range(4):
-                bits += (out[m], out[4 + m])
-            late += sum(out[8:12]) + sum(out[16:20])
-            early += sum(out[12:16]) + sum(out[20:24])
+        bits, late, early = core_word(stream, generator, code, trims)
         pending.append(loop.word(late, early, checker.errors(bits)))
     return np.array(in_force), stream, loop.turns
+
+
+def core_word(stream, generator, code, trims):
+    """Two 2 GHz words of PRBS7 at one code: the 16 data bits in order, late votes, early votes."""
+    late = early = 0
+    bits = []
+    for _half in range(2):
+        out = stream.step(generator.bits(8), code, trims, False)
+        for m in range(4):
+            bits += (out[m], out[4 + m])
+        late += sum(out[8:12]) + sum(out[16:20])
+        early += sum(out[12:16]) + sum(out[20:24])
+    return bits, late, early
 
 
 def locked_instants(clock, slicer, codes):
@@ -172,6 +188,155 @@ def lock_starts(centre_code):
 
 def phase_table(stream):
     return np.array([stream.phase_error_ui(code) for code in range(64)])
+
+
+# DRIFT TRACKING
+
+def code_step(previous, code):
+    """Signed code change taken the shorter way round the circle, as the stream counts it."""
+    return (code - previous + CODES // 2) % CODES - CODES // 2
+
+
+def unwrapped_time(clock, slicer, position):
+    """Sampling instant at an unwrapped code position, one clock period on for every whole turn."""
+    turns, code = divmod(position, CODES)
+    return float(clock.sample_time(slicer, code)) + turns * clock.period
+
+
+def worst_offset(offsets):
+    """The offset of largest magnitude, sign kept; the first of equal magnitudes."""
+    offsets = list(offsets)
+    if not offsets:
+        raise ValueError("drift: no offsets to take the worst of")
+    return max(offsets, key=abs)
+
+
+def worst_start(starts, found, words):
+    """Index of the slowest start; a start that never locked counts as the whole run."""
+    if not starts or len(starts) != len(found):
+        raise ValueError(f"drift: {len(starts)} starts and {len(found)} lock words")
+    slowest = [words if word is None else word for word in found]
+    return slowest.index(max(slowest))
+
+
+def step_limit_ps(ui):
+    """Drift that the loop follows moving one mean code step (2 UI over 64 codes) every core word, in ps a 2 GHz word."""
+    return ui / CODES
+
+
+def slew_limit(holds, high, steps):
+    """Largest rate found held by `steps` halvings of [0, high], where a rate below a held one
+    is taken as held; 0 when none holds."""
+    low = 0.0
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if holds(middle):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+class DriftRun:
+    """A lane that has run settle_words in ACQUIRE from start_code on PRBS7.
+
+    track() runs a copy of it as READY does, with no quarter turn, while the data
+    phase moves at a fixed rate. Every rate therefore starts from the same locked
+    state with the same noise draws."""
+
+    def __init__(self, params, start_code, settle_words, *, seed=SEED, neighbours="independent",
+                 jitter_ps_rms=RJ_PS_RMS, kp=4, ki=8):
+        self.stream = LaneStream(params, start_code=start_code, seed=seed, neighbours=neighbours,
+                                 jitter_ps_rms=jitter_ps_rms)
+        self.loop = AcquireLoop(kp=kp, ki=ki, code=start_code)
+        self.generator = Prbs7()
+        self.checker = Prbs7Checker()
+        self.pending = [start_code] * CODE_DELAY_WORDS
+        self.trims = (trimmed_code(self.stream),) * 4
+        for _ in range(settle_words):
+            self._word(self.loop.word)
+
+    def _word(self, update):
+        code = self.pending.pop(0)
+        bits, late, early = core_word(self.stream, self.generator, code, self.trims)
+        errors = self.checker.errors(bits)
+        self.pending.append(update(late, early, errors))
+        return errors
+
+    def track(self, rate_ps, words):
+        """Worst offset of D0 and D1 from the drifting eye centre (UI, signed), PRBS7 error bits,
+        and core words run, which stop early once an offset reaches LOST_UI.
+        rate_ps is in ps a 2 GHz word, positive for data arriving later."""
+        if isinstance(rate_ps, bool) or not isinstance(rate_ps, (int, float)) or not math.isfinite(rate_ps):
+            raise ValueError(f"drift: rate {rate_ps!r} is not a finite number")
+        if isinstance(words, bool) or not isinstance(words, int) or words < 1:
+            raise ValueError(f"drift: {words!r} is not a positive count of words")
+        shared = {id(self.stream.channel): self.stream.channel, id(self.stream.clock): self.stream.clock}
+        return copy.deepcopy(self, shared)._track(float(rate_ps), words)
+
+    def _track(self, rate, words):
+        stream, ui = self.stream, self.stream.ui
+        loop_filter = self.loop.filter
+        slicers = ("d0", "d1")
+
+        # The stream counts drift from block 0, so the table is moved by the drift of the
+        # first tracked block to keep the data phase continuous.
+        first = len(stream.settings) - stream.latency
+        stream.sample_table = stream.sample_table + rate * first
+        stream.drift = rate
+
+        code = stream.settings[first][0]
+        position = code
+        start = {s: stream.phase_error_ui(code, s) for s in slicers}
+        origin = {s: unwrapped_time(stream.clock, s, position) for s in slicers}
+        worst = worst_offset(start.values())
+        block = first
+        errors = 0
+        for word in range(1, words + 1):
+            errors += self._word(lambda late, early, _errors: loop_filter.update(late, early))
+
+            # blocks sampled by this word
+            for block in range(block + 1, len(stream.settings) - stream.latency):
+                position += code_step(code, stream.settings[block][0])
+                code = stream.settings[block][0]
+                moved = rate * (block - first)
+                for s in slicers:
+                    offset = start[s] + (unwrapped_time(stream.clock, s, position) - origin[s] - moved) / ui
+                    worst = worst_offset([worst, offset])
+
+            # Stop a lost loop before its samples run past the bits the stream holds.
+            if abs(worst) >= LOST_UI:
+                break
+        return worst, errors, word
+
+
+def drift_figures(params, start_code, settle_words):
+    """Tracking at the slow and fast rates each way, and the slew limit, neighbours independent."""
+    run = DriftRun(params, start_code, settle_words)
+    figures = {"drift_start_code": start_code, "drift_rate_slow_ps_per_word": DRIFT_SLOW_PS,
+               "drift_rate_fast_ps_per_word": DRIFT_FAST_PS, "drift_words": DRIFT_WORDS}
+    errors = lost = 0
+    for name, rate in (("slow", DRIFT_SLOW_PS), ("fast", DRIFT_FAST_PS)):
+        offsets = []
+        for sign in (1, -1):
+            offset, count, words = run.track(sign * rate, DRIFT_WORDS)
+            offsets.append(offset)
+            errors += count
+            lost += words < DRIFT_WORDS
+        figures[f"drift_offset_ui_{name}"] = abs(worst_offset(offsets))
+    figures["drift_offset_ui"] = max(figures["drift_offset_ui_slow"], figures["drift_offset_ui_fast"])
+    figures["drift_errors"] = errors
+    figures["drift_lost"] = lost
+
+    def holds(rate):
+        offset, count, _ = run.track(rate, DRIFT_SEARCH_WORDS)
+        return count == 0 and abs(offset) < LOST_UI
+
+    top = step_limit_ps(params["ui_ps"])
+    figures["drift_step_limit_ps_per_word"] = top
+    figures["drift_slew_limit_ps_per_word"] = min(slew_limit(lambda rate: holds(sign * rate), top, DRIFT_SEARCH_STEPS)
+                                                  for sign in (1, -1))
+    return figures
 
 
 # REPORT
@@ -238,6 +403,12 @@ def report(params):
     figures["eye_height_pd_mv"] = height * 1e3
     figures["eye_height_pd_noise_mv"] = (height - 2 * Q_1E15 * noise) * 1e3
     figures["eye_width_pd_ui"] = width
+
+    # Drift tracking after lock from the worst start
+    starts = around + near_mirror
+    slowest = worst_start(starts, found, LOCK_WORDS)
+    lock = LOCK_WORDS if found[slowest] is None else found[slowest]
+    figures.update(drift_figures(params, starts[slowest], lock + DRIFT_SETTLE_WORDS))
     return figures
 
 
@@ -257,6 +428,9 @@ def main(argv):
     print(f"report_cpu_s = {time.process_time() - started:.1f}")
     print(f"starts every {START_STRIDE}th code and {2 * (2 * MIRROR_SPAN + 1)} about the two mirror codes; "
           f"{LOCK_WORDS} core words a start, {DITHER_WORDS} locked words for the dither", file=sys.stderr)
+    print(f"drift in ps a 2 GHz word each way, {DRIFT_WORDS} core words a rate after {DRIFT_SETTLE_WORDS} beyond the "
+          f"worst lock; slew limit from {DRIFT_SEARCH_STEPS} halvings of {DRIFT_SEARCH_WORDS} core words each way",
+          file=sys.stderr)
     return 0
 
 

@@ -49,7 +49,7 @@ module lane_sequencer #(
 
     logic [2:0]  next_state;
     logic [2:0]  next_fail;
-    logic [12:0] words;                 // core cycles in this state
+    logic [12:0] words;                 // enabled core cycles in this state
     logic [7:0]  clean;
     logic [4:0]  valid_words;
     logic        settling;              // cal words still in the receive pipeline
@@ -127,7 +127,9 @@ module lane_sequencer #(
             trim_start  <= next_state == TRIM && state != TRIM && !trim_override;
             align_start <= next_state == ALIGN && state != ALIGN;
 
-            if (next_state != state) begin
+            // Words are held at zero while the lane is disabled, so that the RESET
+            // time-out runs from the enable and not from the entry into RESET.
+            if (next_state != state || !enable) begin
                 words <= '0;
                 clean <= '0;
             end else begin

@@ -114,4 +114,117 @@ test pins-3 {a level with no flop fails} -body {
     spice::clock_pins [file join $cases merge_cells.sp]
 } -returnCodes error -match glob -result {*no dff or dlat*}
 
+# SHARED RESULTS
+proc store_deck {folder value} {
+    return "v1 a 0 $value\nr1 a b 1k\nr2 b 0 3k\n.tran 1n 10n\n.control\nrun\nwrdata [file join $folder divider.txt] v(b)\nrusage time\n.endc"
+}
+
+proc store_setup {} {
+    set base [scratch store]
+    file mkdir [file join $base one] [file join $base two]
+    set spice::store [file join $base store]
+    set spice::includes {}
+    set spice::reused 0.0
+    return $base
+}
+
+test store-1 {a second run folder reads the first one's results back} -setup {
+    set base [store_setup]
+} -body {
+    set spice::folder [file join $base one]
+    spice::run divider [store_deck $spice::folder 1]
+    set first [spice::read_file [file join $base one divider.txt]]
+    set entry [glob -directory $spice::store -type d *]
+    set handle [open [file join $entry divider.txt] a]; puts $handle "from the store"; close $handle
+    set spice::folder [file join $base two]
+    spice::run divider [store_deck $spice::folder 1]
+    list [regexp {7\.5\d*e-01} $first] [string equal "${first}from the store\n" [spice::read_file [file join $base two divider.txt]]] \
+        [llength $entry]
+} -cleanup {
+    set spice::store ""
+    file delete -force $base
+} -result {1 1 1}
+
+test store-2 {a changed source value is run again} -setup {
+    set base [store_setup]
+} -body {
+    set spice::folder [file join $base one]
+    spice::run divider [store_deck $spice::folder 1]
+    set spice::folder [file join $base two]
+    spice::run divider [store_deck $spice::folder 2]
+    list [expr {$spice::reused == 0.0}] [regexp {1\.5\d*e\+00} [spice::read_file [file join $base two divider.txt]]] \
+        [llength [glob -directory $spice::store *]]
+} -cleanup {
+    set spice::store ""
+    file delete -force $base
+} -result {1 1 2}
+
+test store-3 {a changed included file changes the key, the run folder does not} -setup {
+    set base [store_setup]
+    set include [file join $base part.sp]
+    set handle [open $include w]; puts $handle "r3 b 0 1meg"; close $handle
+} -body {
+    set keys {}
+    foreach folder {one two} {
+        set spice::folder [file join $base $folder]
+        spice::write_deck divider ".include \"$include\"\n[store_deck $spice::folder 1]"
+        lappend keys [spice::deck_key divider]
+    }
+    set handle [open $include w]; puts $handle "r3 b 0 2meg"; close $handle
+    lappend keys [spice::deck_key divider]
+    list [string equal [lindex $keys 0] [lindex $keys 1]] [string equal [lindex $keys 1] [lindex $keys 2]]
+} -cleanup {
+    set spice::store ""
+    file delete -force $base
+} -result {1 0}
+
+test store-4 {a failed deck leaves nothing to reuse} -setup {
+    set base [store_setup]
+} -body {
+    set spice::folder [file join $base one]
+    catch {spice::run bad "v1 a 0 1\nr1 a b\n.tran 1n 10n"}
+    list [llength [glob -nocomplain -directory $spice::store *]]
+} -cleanup {
+    set spice::store ""
+    file delete -force $base
+} -result 0
+
+test store-5 {data written outside the run folder fails} -setup {
+    set base [store_setup]
+} -body {
+    set spice::folder [file join $base one]
+    spice::run divider [store_deck $base 1]
+} -cleanup {
+    set spice::store ""
+    file delete -force $base
+} -returnCodes error -match glob -result {*outside its run folder*}
+
+test store-6 {an include that cannot be read fails} -setup {
+    set base [store_setup]
+} -body {
+    set spice::folder [file join $base one]
+    spice::write_deck divider ".include \"[file join $base missing.sp]\"\n[store_deck $spice::folder 1]"
+    spice::deck_key divider
+} -cleanup {
+    set spice::store ""
+    file delete -force $base
+} -returnCodes error -match glob -result {*cannot be read*}
+
+test store-7 {comment lines in an included file do not change the key} -setup {
+    set base [store_setup]
+    set include [file join $base part.sp]
+} -body {
+    set keys {}
+    foreach title {{* The cells of bench lane} {* The cells of bench model}} {
+        set handle [open $include w]; puts $handle "$title\nr3 b 0 1meg"; close $handle
+        set spice::folder [file join $base one]
+        spice::write_deck divider ".include \"$include\"\n[store_deck $spice::folder 1]"
+        lappend keys [spice::deck_key divider]
+    }
+    string equal [lindex $keys 0] [lindex $keys 1]
+} -cleanup {
+    set spice::store ""
+    file delete -force $base
+} -result 1
+
 cleanupTests

@@ -17,6 +17,11 @@ proc simulate {name body stop vectors} {
     file delete -force $data
     set f [open $deck w]
     puts $f "$name\n.include $header\n.include $netlist"
+    # The models carry no junction leakage, so at the trim ends the stack node
+    # between two off pmos of a trim NOR floats and the operating point fails
+    # at ss 0 C and ff with high R and C. 1 Gohm on every node stands in for
+    # that leakage; it moves no figure of the bench.
+    puts $f ".option rshunt=1e9"
     puts $f $body
     puts $f ".tran 0.5p $stop"
     puts $f ".control\nset num_threads=1\nset wr_singlescale\nrun\nwrdata $data $vectors\n.endc\n.end"

@@ -3,6 +3,8 @@ namespace eval spice {
     variable includes {}
     variable cpu 0.0
     variable limit 3
+    variable store ""
+    variable reused 0.0
 }
 
 # RUN ONE DECK
@@ -29,6 +31,47 @@ proc spice::child_cpu {text} {
 }
 
 proc spice::run_decks {names} {
+    variable store
+    if {$store eq ""} {
+        return [launch $names]
+    }
+    set todo {}
+    set waiting {}
+    foreach name $names {
+        set key [deck_key $name]
+        if {[fetch $name $key]} continue
+        if {[claim $key]} {
+            lappend todo $name $key
+        } else {
+            lappend waiting $name $key
+        }
+    }
+    try {
+        if {[llength $todo] > 0} {
+            set seconds [launch [dict keys $todo]]
+            dict for {name key} $todo {
+                if {![catch {check_log $name}]} {
+                    publish $name $key [expr {$seconds / [dict size $todo]}]
+                }
+            }
+        }
+    } finally {
+        dict for {name key} $todo {
+            file delete -force [file join $store $key.lock]
+        }
+    }
+    dict for {name key} $waiting {
+        while {![fetch $name $key]} {
+            if {![holder_alive $key]} {
+                launch [list $name]
+                break
+            }
+            after 2000
+        }
+    }
+}
+
+proc spice::launch {names} {
     variable folder
     variable cpu
     set commands {}
@@ -40,7 +83,145 @@ proc spice::run_decks {names} {
         set first [lindex [split $output \n] 0]
         error "ngspice failed on [join $names {, }]: $first"
     }
-    set cpu [expr {$cpu + [child_cpu $output]}]
+    set seconds [child_cpu $output]
+    set cpu [expr {$cpu + $seconds}]
+    return $seconds
+}
+
+# SHARED RESULTS
+# The lane and model benches run the same characterisation decks at a corner.
+# With a store folder set, a deck's log and data files are kept under a key
+# made of its text (run folder left out), every file it includes, read
+# recursively, and ngspice's start-up file, so a second bench reads them
+# back instead of running the deck again. A deck that another bench is
+# running is waited for. The CPU of a reused run still counts in cpu, and
+# also in reused.
+proc spice::deck_key {name} {
+    variable folder
+    global env
+    set deck [file join $folder $name.sp]
+    set text [string map [list [file normalize $folder] @RUN@] [read_file $deck]]
+    set parts [list $text]
+    foreach path [included $deck] {
+        lappend parts [file_digest $path]
+    }
+    if {[info exists env(SPICE_USERINIT_DIR)]} {
+        set init [file join $env(SPICE_USERINIT_DIR) .spiceinit]
+        if {[file exists $init]} {
+            lappend parts [file_digest $init]
+        }
+    }
+    lappend parts [exec ngspice -v]
+    return [text_digest [join $parts \n]]
+}
+
+proc spice::read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Every file a deck includes, its own includes after it, each once.
+proc spice::included {path {seen {}}} {
+    foreach line [split [read_file $path] \n] {
+        if {![regexp -nocase {^\s*\.(include|inc|lib)\s+("[^"]+"|'[^']+'|\S+)} $line -> kind target]} continue
+        set target [string trim $target {"'}]
+        if {[file pathtype $target] ne "absolute"} {
+            set target [file join [file dirname $path] $target]
+        }
+        set target [file normalize $target]
+        if {$target in $seen} continue
+        if {![file readable $target]} {
+            error "spice: $path includes $target, which cannot be read"
+        }
+        lappend seen $target
+        set seen [included $target $seen]
+    }
+    return $seen
+}
+
+# Comment lines are left out, since signoff heads each bench's copy of the
+# cells with the bench's name.
+proc spice::file_digest {path} {
+    set lines [lmap line [split [read_file $path] \n] { expr {[string match {\**} [string trimleft $line]] ? [continue] : $line} }]
+    return [text_digest [join $lines \n]]
+}
+
+proc spice::text_digest {text} {
+    return [lindex [exec sha256sum << $text] 0]
+}
+
+# Files a deck writes with wrdata, by name in the run folder.
+proc spice::written {name} {
+    variable folder
+    set files {}
+    foreach line [split [read_file [file join $folder $name.sp]] \n] {
+        if {[regexp {^\s*wrdata\s+(\S+)} $line -> path]} {
+            if {[file normalize [file dirname $path]] ne [file normalize $folder]} {
+                error "spice: $name.sp writes $path outside its run folder"
+            }
+            lappend files [file tail $path]
+        }
+    }
+    return $files
+}
+
+proc spice::claim {key} {
+    variable store
+    file mkdir $store
+    if {[catch {open [file join $store $key.lock] {WRONLY CREAT EXCL}} handle]} {
+        return 0
+    }
+    puts $handle [pid]
+    close $handle
+    return 1
+}
+
+proc spice::holder_alive {key} {
+    variable store
+    if {[catch {read_file [file join $store $key.lock]} text]} {
+        return 0
+    }
+    set holder [string trim $text]
+    return [expr {[string is integer -strict $holder] && [file exists /proc/$holder]}]
+}
+
+proc spice::publish {name key seconds} {
+    variable folder
+    variable store
+    set part [file join $store $key.part[pid]]
+    file delete -force $part
+    file mkdir $part
+    file copy [file join $folder $name.log] [file join $part deck.log]
+    foreach file [written $name] {
+        file copy [file join $folder $file] [file join $part $file]
+    }
+    set handle [open [file join $part cpu] w]
+    puts $handle $seconds
+    close $handle
+    if {[catch {file rename $part [file join $store $key]}]} {
+        file delete -force $part
+    }
+}
+
+proc spice::fetch {name key} {
+    variable folder
+    variable store
+    variable cpu
+    variable reused
+    set entry [file join $store $key]
+    if {![file isdirectory $entry]} {
+        return 0
+    }
+    set seconds [string trim [read_file [file join $entry cpu]]]
+    file copy -force [file join $entry deck.log] [file join $folder $name.log]
+    foreach file [written $name] {
+        file copy -force [file join $entry $file] [file join $folder $file]
+    }
+    set cpu [expr {$cpu + $seconds}]
+    set reused [expr {$reused + $seconds}]
+    return 1
 }
 
 proc spice::write_deck {name body} {

@@ -1,0 +1,82 @@
+import ctypes
+import importlib.util
+import random
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from model import ami_eye
+from model.loop import LoopFilter
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "ami"
+LIMIT_PCT = 20
+
+spec = importlib.util.spec_from_file_location("lane_case", CASES / "lane_case.py")
+lane_case = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(lane_case)
+
+
+def build(source, target):
+    """Builds through the Makefile's own rule and flags, from a copy of ami/."""
+    result = subprocess.run(["make", "-C", str(ROOT), "ami", f"AMI_SOURCE={source}", f"AMI_BUILD={target}"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout, target / "norvane_rx.so"
+
+
+@pytest.fixture(scope="module")
+def libraries(tmp_path_factory):
+    work = tmp_path_factory.mktemp("ami_fault")
+    clean = work / "clean"
+    slipped = work / "slipped"
+    for copy in (clean, slipped):
+        shutil.copytree(ROOT / "ami", copy / "ami")
+    patch = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "ami_sign.patch")],
+                           cwd=slipped, capture_output=True, text=True)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+    return {name: build(copy / "ami", copy / "build") for name, copy in (("clean", clean), ("slipped", slipped))}
+
+
+def test_builds_with_makefile_flags(libraries):
+    log, library = libraries["clean"]
+    command = next(line for line in log.splitlines() if line.startswith("g++"))
+    for flag in ("-O2", "-fPIC", "-shared"):
+        assert flag in command.split()
+    assert "-march=native" not in command
+    handle = ctypes.CDLL(str(library))
+    for name in ("AMI_Init", "AMI_GetWave", "AMI_Close"):
+        assert hasattr(handle, name)
+
+
+def test_sign_slip_is_caught(tmp_path, libraries):
+    folder = lane_case.write_case(tmp_path, rise_ps=3.0, fall_ps=3.0, code=16)
+    figures = {name: ami_eye.measure(folder, library=library, periods=64)["ami_eye_err_pct"]
+               for name, (_, library) in libraries.items()}
+    assert figures["clean"] <= LIMIT_PCT
+    assert figures["slipped"] > LIMIT_PCT
+
+
+def test_loop_filter_matches_model(tmp_path):
+    binary = tmp_path / "loop_trace"
+    subprocess.run(["g++", "-O2", "-std=c++17", "-I", str(ROOT / "ami"), "-o", str(binary),
+                    str(CASES / "loop_trace.cpp")], check=True)
+    rng = random.Random(11)
+    segments = [(4, 8, 0, 1500, 0.0), (6, 10, 63, 1000, -0.2), (8, 8, 12, 1000, 0.3), (4, 12, 50, 800, 0.05),
+                (3, 14, 30, 600, 0.1)]
+    for kp, ki, start, words, bias in segments:
+        votes = []
+        for _ in range(words):
+            total = rng.randint(0, 16)
+            late = sum(rng.random() < 0.5 - bias for _ in range(total))
+            votes.append((late, total - late))
+        # the integral saturates and the step clamps
+        votes += [(0, 16)] * 34000 if bias >= 0 else [(16, 0)] * 34000
+        text = f"{kp} {ki} {start}\n" + "".join(f"{late} {early}\n" for late, early in votes)
+        result = subprocess.run([str(binary)], input=text, capture_output=True, text=True, check=True)
+        codes = [int(line) for line in result.stdout.split()]
+        model = LoopFilter(kp, ki, start)
+        expected = [model.update(late, early) for late, early in votes]
+        assert codes == expected, f"kp {kp} ki {ki} start {start}"

@@ -10,6 +10,8 @@ early votes only from falling ones, which halves the detector's activity and
 the dither it causes. The design is pre-layout: every block is an xschem
 schematic simulated in ngspice, and nothing analog is drawn.
 
+The datasheet, with ports, registers and every row of the specification, is [doc/datasheet.md](doc/datasheet.md).
+
 ## Block diagram
 
 ```

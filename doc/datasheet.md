@@ -1,8 +1,223 @@
 # norvane lane datasheet
 
-norvane is a 16 Gb/s single-ended die-to-die lane in ASAP7 at 0.7 V. Data cross a 3 mm interposer trace from a source-series-terminated driver to an unterminated receiver, and a forwarded 8 GHz quadrature clock is distributed to sixteen lanes, each with a 64-code interpolator and a single-edge bang-bang phase loop in its logic. The README holds the block diagram, the figures of the last sign-off run, the sequencer and the registers.
+norvane is a 16 Gb/s single-ended die-to-die lane in ASAP7 at 0.7 V. Data cross a 3 mm interposer trace from a source-series-terminated driver to an unterminated receiver. A forwarded 8 GHz quadrature clock pair is distributed to sixteen lanes, and each lane places its own half-rate sampling clocks with a 64-code interpolator steered by a bang-bang loop in its logic. The phase detector takes late votes only from rising data transitions and early votes only from falling ones.
 
-Every figure below says whether it comes from the schematic (transistor benches in ngspice) or from the link model, and names the run that made it. No analog block is drawn, so there are no extracted figures.
+The design is pre-layout. Every analog block is an xschem schematic simulated in ngspice 45, so no figure here comes from an extracted layout. Each figure is marked as one of:
+
+- schematic (a transistor bench in ngspice on the ASAP7 models)
+- model (the Python link model, built inside the bench from that corner's transistor characterisation)
+- RTL (the logic in Icarus, closed around the model)
+- flow (the logic taken through the kit's OpenROAD flow)
+
+The tables between the `made by` markers are written by `make datasheet` from one sign-off run folder, and each names the run that made it. Edit the generator, not the tables.
+
+## Function
+
+The [block diagram](../README.md#block-diagram) is in the README. Each lane is made of four groups of blocks.
+
+- The transmitter has two 4:1 serialisers (`ser4`) and a 2:1 mux at 8 GHz (`ser2`), clocked by the divider `txdiv`, then the driver `txdrv` and the bump `pad`.
+- The receiver has the calibration switch `rxfe`, four StrongARM slicers with 6-bit offset trim (D0, E0, D1 and E1), two single-edge phase detectors (`sepd`) and the 1:4 deserialiser `deser4`, which also divides the data clock down to the 2 GHz word clock.
+- The clock path has the forwarded-clock receivers `ckrx` and the sixteen-lane distribution `ckdist`, both shared by the link, then the interpolator `pi` with its bias `pibias`, and `ckbuf`, which drives the slicer clocks and, separately, the deserialiser clocks.
+- The logic holds the transmit and receive gearboxes, the loop filter and mirror detector, the trim search, the word alignment, the PRBS7 generator and checker, the sequencer and the APB registers, for sixteen lanes on one 1 GHz core clock.
+
+The UI is 62.5 ps. The interpolator code has 6 bits in four quadrants of 16 steps, 1.95 ps a step nominally. The logic sends it as 16 thermometer lines and two sign lines, so one step toggles exactly one line, and `pi` retimes them on the receive word clock.
+
+## Ports
+
+### Logic (`norvane_top`)
+
+Lane fields are packed from lane 0 at bit 0, so lane n of `rx_word` is `rx_word[24n+23:24n]`.
+
+| port | direction | width | clock domain | meaning |
+|---|---|---|---|---|
+| `clk_core` | in | 1 | | 1 GHz core clock, `clk_tx` divided by two |
+| `clk_tx` | in | 1 | | 2 GHz transmit word clock from the serialiser's divider (`ck2tx`) |
+| `reset_n` | in | 1 | asynchronous | reset, active low, released separately in each clock domain |
+| `psel`, `penable`, `pwrite` | in | 1 each | `clk_core` | APB control |
+| `paddr` | in | 12 | `clk_core` | APB byte address |
+| `pwdata` | in | 32 | `clk_core` | APB write data |
+| `prdata` | out | 32 | `clk_core` | APB read data |
+| `pready` | out | 1 | | tied high, no wait states |
+| `pslverr` | out | 1 | `clk_core` | set for an access to an unmapped address |
+| `rx_clk` | in | 16 | | each lane's 2 GHz receive word clock (`ck2` of its `deser4`) |
+| `rx_word` | in | 16 x 24 | `rx_clk` of the lane | deserialiser word (`out0` to `out23` of the lane) |
+| `tx_data` | in | 16 x 16 | `clk_core` | core data, sent while the lane's pattern is core data |
+| `far_request` | in | 16 x 2 | `clk_core` | pattern asked for by the far lane's `request` (0 core data, 1 PRBS7, 2 marker, 3 idle) |
+| `tx_word` | out | 16 x 8 | `clk_tx` | word to the serialiser, bit 0 sent first |
+| `rx_data` | out | 16 x 16 | `clk_core` | received word, aligned, bit 0 oldest |
+| `rx_valid` | out | 16 | `clk_core` | `rx_data` holds a new word |
+| `request` | out | 16 x 2 | `clk_core` | pattern this lane needs from the far transmitter, coded as `far_request` |
+| `therm` | out | 16 x 16 | `clk_core` | interpolator thermometer lines |
+| `sign` | out | 16 x 2 | `clk_core` | interpolator sign lines |
+| `trims` | out | 16 x 24 | `clk_core` | slicer trim codes, D0, E0, D1 and E1 from bit 0, 6 bits each |
+| `cal` | out | 16 | `clk_core` | ties the slicer input to vref during the trim search |
+| `ready` | out | 16 | `clk_core` | lane in READY |
+| `fail` | out | 16 | `clk_core` | lane in FAIL |
+
+### Analog lane
+
+These are the ports of one lane as the lane testbench connects it (`spice/lane.sp`, over `tx`, `rx` and `ckpath`). The testbench's neighbour drivers (`aggr1`, `aggr3`, `vdd_aggr`) are not part of the lane. Signals from and to the logic are CMOS levels on the lane's supplies.
+
+| port | direction | width | clock domain | meaning |
+|---|---|---|---|---|
+| `ck8`, `ck8b` | in | 1 each | | 8 GHz transmit clock pair |
+| `rst_tx` | in | 1 | | resets `txdiv` to a known phase |
+| `wb0` to `wb7` | in | 8 | `ck2tx` | transmit word (`tx_word` of the logic) into the launch flops that stand in for the logic's output register. The flops drive the serialiser from their inverted output, so the testbench applies each bit inverted |
+| `ck2tx` | out | 1 | | 2 GHz transmit word clock to the logic (`clk_tx`) |
+| `cki`, `ckq` | in | 1 each | | forwarded 8 GHz clocks, I and Q, at the clock lanes' drivers (their traces and receivers are inside `ckpath`) |
+| `vref` | in | analog | | slicer reference |
+| `cal` | in | 1 | `clk_core` | `rxfe` isolates the pad and ties the slicer input to `vref` |
+| `rst_rx` | in | 1 | | resets the `deser4` divider, retimed on the data clock |
+| `therm0` to `therm15`, `sign0`, `sign1` | in | 18 | retimed on `ck2` | interpolator code lines |
+| `trim_d0_5` to `trim_e1_0` | in | 4 x 6 | `clk_core` | offset trim of D0, E0, D1 and E1, most significant bit first |
+| `out0` to `out23` | out | 24 | `ck2` | oldest bit first: D0 data (`out0` to `out3`), D1 data (4 to 7), late0 (8 to 11), early0 (12 to 15), late1 (16 to 19), early1 (20 to 23) |
+| `ck2` | out | 1 | | 2 GHz receive word clock, the data clock divided by four (`rx_clk`) |
+| `vdd_logic` | supply | | | launch flops |
+| `vdd_ser`, `vdd_drv` | supply | | | serialiser and divider, driver |
+| `vdd_rx` | supply | | | `rxfe`, slicers, phase detectors and deserialiser |
+| `vdd_ckdrv`, `vdd_ckrx` | supply | | | forwarded-clock drivers, clock receivers and `ckdist`, shared by sixteen lanes |
+| `vdd_pi`, `vdd_ckbuf` | supply | | | interpolator and bias, clock buffers |
+| `vss` | ground | | | |
+
+The supplies are separate so that the benches can charge energy to each block.
+
+## Registers
+
+The register block is an APB slave on `clk_core` with 32-bit registers. `pready` is always high. Read data and `pslverr` are registered in the setup phase and are valid in the access phase. An access to an unmapped address (lane offsets 0x18 and 0x1C, or anything outside 0x000 to 0x00C and 0x100 to 0x2FF) sets `pslverr`, and a write to a read-only register is ignored with no error. The global registers are decoded at their exact addresses, while in the lane space `paddr[1:0]` is ignored.
+
+Lane n has its registers at 0x100 + 0x20 n, so lanes 8 to 15 sit at 0x200 to 0x2E0. Bits not listed read 0.
+
+| offset | register | field | bits | access | reset | meaning |
+|---|---|---|---|---|---|---|
+| 0x000 | IDENTITY | | [31:0] | RO | 0x4E560001 | identity |
+| 0x004 | ENABLE | enable | [15:0] | RW | 0 | bit n enables lane n |
+| 0x008 | READY | ready | [15:0] | RO | 0 | bit n is set while lane n is in READY |
+| 0x00C | FAIL | fail | [15:0] | RO | 0 | bit n is set while lane n is in FAIL |
+| lane + 0x00 | CONTROL | kp | [3:0] | RW | 4 | proportional gain, 2^-kp codes a vote |
+| | | ki | [7:4] | RW | 8 | integral gain, 2^-ki of the proportional step |
+| | | start code | [13:8] | RW | 0 | code loaded in RESET and TRIM |
+| | | pattern | [17:16] | RW | 0 | what this lane sends: 0 the far lane's request, 1 core data, 2 PRBS7, 3 marker |
+| | | trim override | [18] | RW | 0 | skip the search and use TRIM_OVERRIDE |
+| lane + 0x04 | TRIM_OVERRIDE | D0 | [5:0] | RW | 32 | trim code used while the override is set |
+| | | E0 | [13:8] | RW | 32 | |
+| | | D1 | [21:16] | RW | 32 | |
+| | | E1 | [29:24] | RW | 32 | |
+| lane + 0x08 | STATUS | state | [2:0] | RO | 0 | sequencer state (see below) |
+| | | fail code | [6:4] | RO | 0 | step that failed |
+| | | code | [13:8] | RO | 0 | interpolator code |
+| | | slip | [19:16] | RO | 0 | bit slip of the word alignment |
+| | | trim flags | [23:20] | RO | 0 | search ended at 0 or 63, D0 at bit 20, then E0, D1, E1 |
+| | | quarter turns | [31:24] | RO | 0 | quarter turns made by the mirror detector since reset |
+| lane + 0x0C | TRIMS | D0, E0, D1, E1 | as TRIM_OVERRIDE | RO | 32 each | trims in force |
+| lane + 0x10 | LOCK | lock words | [15:0] | RO | 0 | words spent in ACQUIRE, saturating, cleared in RESET |
+| lane + 0x14 | ERRORS | error bits | [31:0] | RO, a write clears | 0 | PRBS7 error bits counted in READY, held once above 0xFFFFFFE0 |
+
+The gains are clamped when CONTROL is written. kp is held to 4 to 12 and ki to 8 to 12. Where kp + ki would exceed 16, ki is taken down first, not below 8, and then kp. For example, kp = 12 and ki = 12 are stored as kp = 8 and ki = 8.
+
+## Bring-up sequencer
+
+Each lane has its own sequencer, started by its ENABLE bit. Time-outs count core words (1 GHz cycles) from the entry into the state, and clearing the enable bit returns the lane to RESET, with the fail code cleared, from any state.
+
+| state | code | the lane | far end sends | next state when | time-out (words) | fail code |
+|---|---|---|---|---|---|---|
+| RESET | 0 | holds the loop at the start code | PRBS7 | enabled and 16 valid words have come through the FIFO | 64, only while enabled | 1 |
+| TRIM | 1 | sets `cal` and searches D0, D1, E0 and E1 in turn | PRBS7 | the search is done, or at once with the trim override | 1024 | 2, or 3 when a search ends at 0 or 63 |
+| ACQUIRE | 2 | holds the loop for 10 words, then runs it with the mirror detector | PRBS7 | 128 words running with no PRBS7 error | 4096 | 4 |
+| ALIGN | 3 | slips one bit after each word that is not the marker | marker | the marker is read twice running | 512 | 5 |
+| CHECK | 4 | runs the loop | PRBS7 | 128 words running with no PRBS7 error | 1024 | 6 |
+| READY | 5 | runs the loop and counts PRBS7 error bits | core data | the lane is disabled | none | |
+| FAIL | 6 | holds the code and the trims | core data | the lane is disabled | none | |
+
+The RESET time-out counts only the words in which the lane is enabled, so a lane enabled long after it entered RESET, or enabled again after a disable, fails with code 1 when its 16 valid words have not come within 64 words of the enable.
+
+The trim search is a successive approximation over the 6-bit code. Each trial waits 10 words for the trim to reach the slicer and the samples to return, counts the slicer's ones over 8 words (64 samples) and keeps the bit when more than 32 are ones. One more trial is made at the code above the result, and the code whose count lies nearer 32 is kept. The edge slicers are seen only through the votes, so while E0 and E1 are searched D0 is parked at 63 and D1 at 0.
+
+In ACQUIRE the loop is held for its first 10 words, until the words sampled under `cal` have left the receive pipeline. The mirror detector then watches windows of 64 words. When more than 32 words of a window carry PRBS7 errors while the code stays within 2 codes, or when no vote arrives in the whole window, it turns the code by a quarter (16 codes, one a word). This happens only in ACQUIRE, and in no other state does the code move by more than one code a word.
+
+The marker is 0x4F1A, sent from bit 0. Its 16 rotations all differ, and its rising and falling transitions each follow runs of one bit and of three bits or more, so it keeps late and early votes at the PRBS7 lock point.
+
+![Bring-up of sixteen RTL lanes](datasheet_training.png)
+
+The plot shows the sixteen lanes of the logic bench, started from sixteen codes round the circle with offsets on all four slicers. Lane 5 has an E0 offset beyond the trim range, and it ends in FAIL with fail code 3. The dotted lines are the model's eye centre and the code 32 away, both valid lock points. The other lanes lock within a few codes of one of them during ACQUIRE and go on through ALIGN and CHECK to READY.
+
+## Specification
+
+The table holds every row of the specification's locked limits and the project's own rows, each with its limit and its figure at tt, ss and ff. A blank cell is a corner at which the row is not stated. A cell reading "not run" has no figure in the run, and such a row is never counted as met. The status is the sign-off's own verdict on the row. The logic, reset and flow benches run once with no corner, and their rows are listed apart.
+
+<!-- specification: made by scripts/datasheet.py (make datasheet), do not edit -->
+Run: signoff run of commit 3828a55 in .ci/run on a clean clone.
+
+| row | bench | kind | limit | unit | tt | ss | ff | status |
+|---|---|---|---|---|---|---|---|---|
+| `prbs_errors_tt` PRBS7 at 16 Gb/s through serialiser, driver, channel, slicers and deserialiser, in transistors, typical corner | lane | schematic | at most 0 | errors | 0 |  |  | met |
+| `prbs_errors` PRBS7 at 16 Gb/s through the transistor lane with both neighbours switching, every corner | lane | schematic | at most 0 | errors | 0 | 0 | 0 | met |
+| `prbs_bits` bits compared with those sent in the transistor lane run | lane | schematic | at least 127 | bits | 136 | 136 | 136 | met |
+| `eye_height` eye height at the slicer input, aggressors switching (transistors) | lane | schematic | at least 120 | mV |  | 438.8 |  | met |
+| `eye_width` eye width at the slicer input, aggressors switching (transistors) | lane | schematic | at least 0.55 | UI |  | 0.7031 |  | met |
+| `slicer_offset` residual input offset after trim, worst slicer of the fixed-seed mismatch run (transistors) | slicer | schematic | at most 12 | mV | 3.25 | 3.75 | 2.25 | met |
+| `interp_step` largest phase step between adjacent codes, the wrap from 63 to 0 included (transistors) | interp | schematic | at most 4.5 | ps | 2.195 | 2.287 | 2.611 | met |
+| `interp_monotonic` smallest phase step between adjacent codes, the wrap included: monotonic over 360 degrees (transistors) | interp | schematic | at least 0 | ps | 1.745 | 1.595 | 1.522 | met |
+| `interp_codes` codes measured around the full circle (transistors) | interp | schematic | at least 64 | codes | 64 | 64 | 64 | met |
+| `interp_glitch` data-clock edges missing, extra or moved by more than one step while the code steps across each quadrant boundary and the wrap, clocks running (transistors) | interp | schematic | at most 0 | edges | 0 | 0 | 0 | met |
+| `interp_step_wire2x` largest interpolator step with every local wire load doubled (transistors), at cwire = 3e-16 | interp | schematic | at most 4.5 | ps | 2.181 | 2.746 | 2.557 | met (stretch) |
+| `energy` serialiser, driver, receiver, interpolator and clock buffers, forwarded-clock lanes shared over 16 (transistors) | lane | schematic | at most 0.8 | pJ/bit | 0.2258 |  |  | met |
+| `lock_model` lock from the worst initial phase (model) | model | model | at most 2000 | word clocks | 81 | 99 | 89 | met |
+| `timing_margin` timing margin at an estimated 1e-15 rate with 0.4 ps rms random jitter, crosstalk, interpolator INL and dither (model) | model | model | at least 0.25 | UI | 0.5794 | 0.3441 | 0.6006 | met |
+| `dither` locked dither under the single-edge rule over that under the Alexander rule, PRBS7 (model) | model | model | at most 0.7 | ratio | 1.007 | 1.319 | 0.5374 | missed (stretch) |
+| `model_agreement` model eye height against the transistor eye height at the same corner | lane | model against schematic | at most 20 | % | 1.258 | 2.951 | 0.02297 | met |
+| `ibis_agreement` eye height from the IBIS driver model and the channel against the transistor eye height | lane | IBIS against schematic | at most 20 | % | not run | not run | not run | not run |
+| `ami_agreement` eye height at the sampling phase found by the AMI receiver model against the transistor eye height | lane | AMI against schematic | at most 20 | % | not run | not run | not run | not run |
+| `ckbuf_margin` worst-code mixer amplitude over the smallest that still toggles every clock output in every cycle with its loads (transistors) | interp | schematic | at least 2 | ratio | 32.03 | 6.738 | 64.24 | met |
+| `vote_setup` smallest setup slack of the votes at deser4's sampling edge, less the sampling flop's own setup time (transistors) | rxdig | schematic | at least 0 | ps | 53.7 | 38 | 62.6 | met |
+| `vote_hold` smallest hold slack of the votes at deser4's sampling edge, less the sampling flop's own hold time (transistors) | rxdig | schematic | at least 0 | ps | 52.2 | 58.2 | 46.5 | met |
+| `sample_offset` data slicer sampling instant against the centre of the transistor eye at vref over the compared bits, worse of D0 and D1 (transistors, code and trims from the RTL trained on the model) | lane | schematic | -0.094 to 0.094 | UI | -0.03427 | -0.05626 | -0.05314 | met |
+
+Rows of benches that run once, with no corner:
+
+| row | bench | kind | limit | unit | value | status |
+|---|---|---|---|---|---|---|
+| `logic_bench` self-checking logic bench closed around the model, sixteen lanes | logic | RTL | at most 0 | failures | 0 | met |
+| `lock_logic` lock from the worst initial phase, RTL loop closed around the model | logic | RTL | at most 2000 | word clocks | 107 | met |
+| `logic_cal_fail` a lane whose slicer offset is beyond the trim range ends flagged as failed while the others come up | logic | RTL | at least 1 | lanes | 1 | met |
+| `reset_unknowns` outputs that are X or Z after reset in Icarus | reset | RTL | at most 0 | outputs | 0 | met |
+| `flow_route` detailed-route violations in the routed logic | flow | flow | at most 0 | violations | not run | not run |
+| `flow_derate` on-chip-variation derate applied in the flow's timing | flow | flow | at least 5 | % | not run | not run |
+| `flow_setup_slow` worst setup slack at the slow corner | flow | flow | at least 0 | ps | not run | not run |
+| `flow_hold_slow` worst hold slack at the slow corner | flow | flow | at least 0 | ps | not run | not run |
+| `flow_setup_fast` worst setup slack at the fast corner | flow | flow | at least 0 | ps | not run | not run |
+| `flow_hold_fast` worst hold slack at the fast corner | flow | flow | at least 0 | ps | not run | not run |
+
+Rows not met or not run, with the reason on the pending list:
+
+- `dither`, missed (stretch): the stretch row dither misses at tt and ss: 1.01 and 1.32 (ff 0.54) against 0.70 in the sign-off run of commit 3828a55 (0.51, 0.84 and 0.50 before the model took the driver's rise and fall skew); inside a band as wide as the skew (3.6 ps at tt, 8.0 ps at ss) the single-edge detector's late and early votes balance, so its locked dither is set by the band and not by the votes; not looked into further
+- `ibis_agreement`, not run: the IBIS view of the driver is not built yet
+- `ami_agreement`, not run: the AMI receiver model is not built yet
+- `flow_route`, not run: the logic has not been taken through the kit's OpenROAD flow yet
+- `flow_derate`, not run: the logic has not been taken through the kit's OpenROAD flow yet
+- `flow_setup_slow`, not run: the logic has not been taken through the kit's OpenROAD flow yet
+- `flow_hold_slow`, not run: the logic has not been taken through the kit's OpenROAD flow yet
+- `flow_setup_fast`, not run: the logic has not been taken through the kit's OpenROAD flow yet
+- `flow_hold_fast`, not run: the logic has not been taken through the kit's OpenROAD flow yet
+<!-- end of specification -->
+
+Some limits of these figures are worth keeping in mind:
+
+- The transistor lane compares a short run of bits at each corner (the `prbs_bits` row). Zero errors over so short a run says nothing about a low error rate, and ngspice's devices add no noise in a transient.
+- The timing margin and the bathtub below are model estimates at 1e-15 with 0.4 ps rms random jitter. The model's transmit jitter (3.1 ps peak to peak) and slicer noise (1 mV rms) are estimates stated in its parameters, not simulated.
+- The channel is our own coupled RLGC model of the 3 mm trace, fitted to 2.5 dB of |S21| at 8 GHz at tt. No compliance with a standard is claimed.
+- The transistor lane runs open loop at the interpolator code and slicer trims that one lane of the RTL reached on that corner's model.
+
+![Slicer input eye at ss](datasheet_eye_ss.png)
+
+The eye at ss is drawn over exactly the bits the lane compared, at the slicer input, with both neighbours switching. The dashed line is vref.
+
+![Timing bathtub at each corner](datasheet_bathtub.png)
+
+The bathtub is the model's peak-distortion opening at vref, with transmit jitter and the driver's rise and fall skew taken off each wall and random jitter added as a Gaussian tail. With 0.4 ps rms random jitter, a wall moves by about 2 ps between 1e-3 and 1e-16, so the walls stand nearly upright. The timing margin in the table is smaller than the width shown, because it is taken from the loop's locked sampling instants less INL and dither.
+
+![Loss and crosstalk of the 3 mm trace](channel.png)
+
+The channel plot is drawn by `make plots` from the channel model at tt with 50 ohm ports, not from a sign-off run.
 
 ## Wire-load study
 
@@ -77,3 +292,27 @@ At tt and ff every margin holds with the wires doubled: the eye loses 15 to 23 m
 - The clock sweep of the `lane` and `model` benches loses clkd0 edges at code 32 and stops, so neither has a figure at ss. In the `interp` bench, whose distribution is driven from the bench's pulse sources, the smallest step falls to 0.95 ps, ckbuf's margin to 5.1 and one glitch edge is counted.
 
 These failures are listed in `signoff/pending` (wire_study_ss). The lane's own rows at normal wires are not affected.
+
+## Logic through the OpenROAD flow
+
+The sixteen-lane logic (`norvane_top`) is taken through the kit's stock OpenROAD flow by one script, and it is the only part of the design with a layout. The routed logic must have no route violation and no negative setup or hold slack at the slow and fast corners, with a derate of at least 5 %. The rows of the specification (route violations, derate and slack) come from the run's values, and the area, cell count and power from the flow bench's own log. A figure the run did not make is written as not run.
+
+<!-- flow: made by scripts/datasheet.py (make datasheet), do not edit -->
+Run: signoff run of commit 3828a55 in .ci/run on a clean clone.
+
+| figure | value | unit | limit | status |
+|---|---|---|---|---|
+| worst setup slack, slow corner | not run | ps | at least 0 | not run |
+| worst hold slack, slow corner | not run | ps | at least 0 | not run |
+| worst setup slack, fast corner | not run | ps | at least 0 | not run |
+| worst hold slack, fast corner | not run | ps | at least 0 | not run |
+| detailed-route violations | not run | violations | at most 0 | not run |
+| timing derate | not run | % | at least 5 | not run |
+| standard-cell area | not run | um2 |  | not in the flow bench log |
+| standard cells | not run | cells |  | not in the flow bench log |
+| total power | not run | mW |  | not in the flow bench log |
+<!-- end of flow -->
+
+![Routed logic](flow_routed.png)
+
+The plot of the routed logic (`flow_routed.png`) is made with the flow, not by `make datasheet`.

@@ -93,7 +93,7 @@ The slicer works at ff_hot_low and ss_rc_low. At ff_rc_high the trim range shrin
 
 ### Operating point fails at the trim ends (ss_cold, ff_rc_high)
 
-At ss_cold the threshold search at code 0, and at ff_rc_high the one at code 63, stopped with "Transient op failed, timestep too small" after gmin and source stepping had failed. The bench exits non-zero, so the slicer bench does not pass at these two crossings.
+At ss_cold the threshold search at code 0, and at ff_rc_high the one at code 63, stopped with "Transient op failed, timestep too small" after gmin and source stepping had failed. The bench exited non-zero, so the slicer bench did not pass at these two crossings until the fix below.
 
 Each leg switch is driven by a NOR gate with two pmos in series. At code 0 both inputs of the five raise-side NOR gates are high (trim_k_bar and trim5_bar), so the five nodes raise_stack0 .. raise_stack4 sit between two off pmos. At code 63 the same holds for lower_stack0 .. lower_stack4. Such a node is held only by the subthreshold leakage of two off channels, because the ASAP7 model cards carry no junction section, and that leakage is smallest at 0 C. This is the floating-node case of the trim's first cut (`slicer-trim-floating-node.md`), now inside the NOR gates. Code 33 leaves one such node and converged.
 
@@ -103,6 +103,8 @@ We reran the failing decide decks alone under build/dev/crossed/diag and diag_ff
 - ff_rc_high, code 63: fails as in the bench and converges with 1 Gohm on the five lower_stack nodes. The same deck with rscale = cscale = 0.85 (the locked ff corner) converges, so at ff the failure is marginal. This is likely the failure met at the locked ff corner in `slicer-operating-point.md`, where starting sin at vref was enough. That workaround is in place here and is not enough at ff_rc_high.
 
 The node would be held by junction leakage in silicon, so we take the slicer itself to work at both crossings, as the diagnostic columns show. The cell and bench still need a fix that gives every NOR stack node a defined operating point at both end codes, such as a gate form with no series node left floating at those codes, or an initial condition on the trim nets with `uic` as the lane decks use. The lane decks start with `uic` and skip the operating point, so they should not meet this, but no lane was run at the crossings.
+
+Fix, in the bench: every deck of benches/blocks/slicer.tcl now carries `.option rshunt=1e9`, 1 Gohm from every node to ground, in place of the junction leakage the models lack. A first try with `rshunt=1e12` still failed, at ss_cold in the timing deck and at ff_rc_high in the decide deck. With 1e9 the bench as committed runs whole at both crossings (305 and 301 CPU s), and every figure it prints there equals the diagnostic copy's above to the printed digits, apart from 4.93 against 4.92 fJ at ff_rc_high. The cell is unchanged.
 
 ## Not run
 
