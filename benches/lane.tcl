@@ -450,8 +450,8 @@ set sweepVectors [concat {v(ck2) v(clkd0) v(clke0) v(clkd1) v(clke1)} $sweepChai
 # and held value: deser4's d0 capture, vote captures, data shift, vote shift,
 # each detector's hold latch and five flops, and deser4's output register.
 set sweepLoads {
-    dclkd0 dff 1 1
-    dclkd0 dff 2 0
+    dclkd1 dlat 1 1
+    dclkd1 dlat 2 0
     dclkd1 dff 8 1
     dclkd1 dff 16 0
     dclke0 dlat 1 1

@@ -7,6 +7,9 @@ export DESIGN_NICKNAME  = norvane
 export VERILOG_FILES      = $(sort $(wildcard $(FLOW_SOURCE)/../rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_SOURCE)/norvane_top.sdc
+# The platform reads the period from the SDC with a pattern that misses a
+# variable, so ABC would get none.
+export ABC_CLOCK_PERIOD_IN_PS = 1000
 
 # The platform's adder map turns every adder into a ripple chain of full
 # adders, which put the loop filter 3.6 ns over its 1 ns cycle at the slow

@@ -14,40 +14,88 @@ module loop_filter (
     input  logic [3:0] ki,            // 8..12, kp + ki <= 16
     output logic [5:0] code
 );
-    localparam logic signed [31:0] I_MAX     = 32'sd8388607;
-    localparam logic signed [31:0] I_MIN     = -32'sd8388608;
-    localparam logic signed [31:0] STEP_MAX  = 32'sd65536;
-    localparam logic signed [31:0] STEP_MIN  = -32'sd65536;
+    localparam logic [21:0] ONE_CODE   = 22'h010000;
+    localparam logic [23:0] I_MAX      = 24'h7fffff;
+    localparam logic [23:0] I_MIN      = 24'h800000;
+    localparam logic [24:0] ABOVE_BIAS = 25'h1feffff;  // -65537
+    localparam logic [24:0] BELOW_BIAS = 25'h0010000;  // 65536
 
     logic [21:0]        phase;         // 6 integer and 16 fractional code bits
     logic signed [23:0] integral;      // 2^-16 code
-    logic signed [31:0] vote;
-    logic signed [31:0] integral_sum;
-    logic signed [31:0] integral_next;
-    logic signed [31:0] delta;
-    logic [4:0]         integral_shift;
-    logic [4:0]         proportional_shift;
+    logic signed [5:0]  vote;
+    logic [4:0]         gain_sum;
+    logic signed [47:0] vote_near;     // vote * 2^16
+    logic signed [63:0] vote_far;      // vote * 2^48
+    logic [31:0]        near_step, far_step;
+    logic [31:0]        integral_step;
+    logic [24:0]        proportional_step;
+    logic [31:0]        integral_sum;
+    logic               integral_high;
+    logic               integral_low;
+    logic [23:0]        integral_next;
+    logic [24:0]        total_sum, total_carry;
+    logic [24:0]        above_sum, above_carry;
+    logic [24:0]        below_sum, below_carry;
+    logic               step_above;
+    logic               step_below;
+    logic [21:0]        free_sum, free_carry;
+    logic [21:0]        phase_free, phase_up, phase_down, phase_step;
 
-    // ARITHMETIC
-    always_comb begin
-        vote               = 32'(signed'({1'b0, early})) - 32'(signed'({1'b0, late}));
-        integral_shift     = 5'd16 - {1'b0, kp} - {1'b0, ki};
-        proportional_shift = 5'd16 - {1'b0, kp};
+    function automatic logic top_bit(logic [24:0] a, logic [24:0] b);
+        return 1'((a + b) >> 24);
+    endfunction
 
-        integral_sum = 32'(integral) + (vote <<< integral_shift);
-        if (integral_sum > I_MAX)
-            integral_next = I_MAX;
-        else if (integral_sum < I_MIN)
-            integral_next = I_MIN;
-        else
-            integral_next = integral_sum;
+    function automatic logic [24:0] majority(logic [24:0] a, logic [24:0] b, logic [24:0] c);
+        return a & b | a & c | b & c;
+    endfunction
 
-        delta = (vote <<< proportional_shift) + integral_next;
-        if (delta > STEP_MAX)
-            delta = STEP_MAX;
-        else if (delta < STEP_MIN)
-            delta = STEP_MIN;
-    end
+    // VOTES AND SHIFTS
+    assign vote               = {1'b0, early} - {1'b0, late};
+    assign gain_sum           = {1'b0, kp} + {1'b0, ki};
+    assign vote_near          = {{26{vote[5]}}, vote, 16'd0};
+    assign vote_far           = {{10{vote[5]}}, vote, 48'd0};
+
+    // A left shift by 16 - kp - ki (modulo 32) is taken as a right shift by
+    // kp + ki, so the shifters start from the gain bits without a subtraction.
+    // A gain sum above 16 wraps the shift to 48 - kp - ki.
+    assign near_step          = 32'(vote_near >>> gain_sum);
+    assign far_step           = 32'(vote_far >>> gain_sum);
+    assign integral_step      = gain_sum > 5'd16 ? far_step : near_step;
+    assign proportional_step  = 25'(vote_near >>> kp);
+
+    // INTEGRAL
+    // The 32-bit sum is out of the 24-bit range when its bits 31..23 differ.
+    assign integral_sum  = 32'(integral) + integral_step;
+    assign integral_high = !integral_sum[31] && (integral_sum[30:23] != '0);
+    assign integral_low  = integral_sum[31] && (integral_sum[30:23] != '1);
+    assign integral_next = integral_high ? I_MAX : integral_low ? I_MIN : integral_sum[23:0];
+
+    // STEP LIMITS
+    // The unsaturated step, integral plus both vote terms, fits 25 bits while
+    // the integral is in range, and it is only used then. A saturated integral
+    // clamps the step the same way, because the proportional term stays below
+    // 2^21. Both limits are tested on the carry-save form of the step.
+    assign total_sum   = 25'(integral) ^ integral_step[24:0] ^ proportional_step;
+    assign total_carry = majority(25'(integral), integral_step[24:0], proportional_step) << 1;
+
+    assign above_sum   = total_sum ^ total_carry ^ ABOVE_BIAS;
+    assign above_carry = majority(total_sum, total_carry, ABOVE_BIAS) << 1;
+    assign step_above  = !top_bit(above_sum, above_carry);
+
+    assign below_sum   = total_sum ^ total_carry ^ BELOW_BIAS;
+    assign below_carry = majority(total_sum, total_carry, BELOW_BIAS) << 1;
+    assign step_below  = top_bit(below_sum, below_carry);
+
+    // PHASE CANDIDATES
+    assign free_sum    = phase ^ total_sum[21:0] ^ total_carry[21:0];
+    assign free_carry  = 22'(majority(25'(phase), total_sum, total_carry) << 1);
+    assign phase_free  = free_sum + free_carry;
+    assign phase_up    = phase + ONE_CODE;
+    assign phase_down  = phase - ONE_CODE;
+
+    assign phase_step = integral_high || (!integral_low && step_above) ? phase_up
+                      : integral_low || step_below                     ? phase_down
+                      :                                                  phase_free;
 
     // STATE
     always_ff @(posedge clk or negedge reset_n) begin
@@ -58,11 +106,11 @@ module loop_filter (
             phase    <= {start_code, 16'd0};
             integral <= '0;
         end else if (quarter_step) begin
-            phase    <= phase + 22'h10000;
+            phase    <= phase_up;
             integral <= '0;
         end else if (update) begin
-            phase    <= phase + delta[21:0];
-            integral <= integral_next[23:0];
+            phase    <= phase_step;
+            integral <= integral_next;
         end
     end
 

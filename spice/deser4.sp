@@ -18,13 +18,15 @@ xcount_a count_a_next ckd count_a count_a_n vdd vss dff
 xcount_b count_a ckd count_b count_b_n vdd vss dff
 xck2 count_b_n ck2 vdd vss ck2drv
 
-* CAPTURE ON CKD
-* d0 is taken on the ckd edge after its slicer launched it, and the path 0
-* votes, which sepd0 launches on clke0, three quarters of a cycle after
-* their launch. Both then reach the ckdb shift half a cycle later.
-xd0_capture d0 ckd d0_caught d0_caught_n vdd vss dff
-xl0_capture l0 ckd l0_caught l0_caught_n vdd vss dff
-xe0_capture e0 ckd e0_caught e0_caught_n vdd vss dff
+* PATH 0 CAPTURE
+* Latches open while ckdb is high close on the ckd rising edge after the
+* slicer launched d0, and three quarters of a cycle after sepd0 launched its
+* votes on clke0. Flops on ckd left the ckdb shift half a cycle less their
+* clock-to-q, which failed at ss with doubled wire loads. A latch reopens on
+* the ckdb edge that shifts it, so that hold rests on its clock-to-q.
+xd0_capture d0 ckdb d0_caught vdd vss dlat
+xl0_capture l0 ckdb l0_caught vdd vss dlat
+xe0_capture e0 ckdb e0_caught vdd vss dlat
 
 * SHIFT ON CKDB
 * d1 and the path 1 votes enter directly, the votes three quarters of a

@@ -23,6 +23,9 @@ def segments(rng):
     yield 6, 10, 63, random_votes(rng, 1000, -0.2)
     yield 8, 8, 12, random_votes(rng, 1000, 0.3)
     yield 4, 12, 50, random_votes(rng, 1000, -0.05)
+    # the unclamped step reaches exactly 65535 and -65535 one code short of each limit
+    yield 4, 12, 20, ((0, 15) for _ in range(274))
+    yield 4, 12, 20, ((15, 0) for _ in range(274))
     # the integral saturates at both ends, the step clamps and the code wraps
     yield 4, 8, 5, ((0, 16) for _ in range(SATURATE_WORDS))
     yield 4, 8, 60, ((16, 0) for _ in range(SATURATE_WORDS))
@@ -60,8 +63,8 @@ async def loop_matches_model(dut):
             dut.late.value = late
             dut.early.value = early
             await FallingEdge(dut.clk)
-            expected = model.update(late, early)
-            actual = int(dut.code.value)
+            expected = (model.update(late, early), model.phase, model.integral)
+            actual = (int(dut.code.value), int(dut.phase.value), dut.integral.value.to_signed())
             words += 1
             integrals.add(model.integral)
             if actual != expected and len(mismatches) < 10:
@@ -69,4 +72,4 @@ async def loop_matches_model(dut):
         dut.update.value = 0
     dut._log.info("compared %d words", words)
     assert I_MAX in integrals and I_MIN in integrals, "the integral never saturated"
-    assert not mismatches, f"code differs (word, kp, ki, late, early, model, rtl): {mismatches}"
+    assert not mismatches, f"code, phase or integral differs (word, kp, ki, late, early, model, rtl): {mismatches}"

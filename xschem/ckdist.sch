@@ -44,7 +44,7 @@ T {LINK GEOMETRY AND WIRE} 900 -2400 0 0 0.3 0.3 {}
 T {Eighteen lanes at a 50 um pitch, with the CKI and CKQ lanes side by side in the middle of the link and eight data lanes on each side.} 900 -2350 0 0 0.2 0.2 {}
 T {Each clock receiver feeds its distribution 25 um away at the centre, where one root inverter drives two spines, one to each side, each through a launch repeater halfway to its first lane.} 900 -2320 0 0 0.2 0.2 {}
 T {A spine reaches its first lane at 75 um and its eighth at 425 um, so the farthest tap is 450 um of wire from the receiver instead of 875 um with one spine from one end.} 900 -2290 0 0 0.2 0.2 {}
-T {Each spine repeats at every lane, and every lane takes its clock from the spine through its own tap buffer, so the spine sees the same load whatever the lane's interpolator does.} 900 -2260 0 0 0.2 0.2 {}
+T {Each spine repeats twice a lane pitch, and every lane takes its clock from the spine through its own tap buffer, so the spine sees the same load whatever the lane's interpolator does.} 900 -2260 0 0 0.2 0.2 {}
 T {Taps are numbered in pairs at equal distance: even taps on the left spine, odd taps on the right, taps 14 and 15 farthest.} 900 -2230 0 0 0.2 0.2 {}
 T {Wire on M6, minimum width, from the OpenROAD flow scripts, ASAP7 platform RC settings (setRC.tcl), set_layer_rc -layer M6:} 900 -2200 0 0 0.2 0.2 {}
 T {resistance 1.18619E-02 kohm/um and capacitance 1.76146E-01 fF/um (units of the kit's Liberty files: kohm, fF, length in um),} 900 -2170 0 0 0.2 0.2 {}
@@ -113,31 +113,31 @@ C {devices/lab_pin.sym} 1120 -1930 0 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 1120 -1870 0 0 {name=l37 lab=a_left_drive[6],a_left_drive[5],a_left_drive[4],a_left_drive[3],a_left_drive[2],a_left_drive[1],a_left_drive[0]}
 C {devices/lab_pin.sym} 1120 -1900 0 0 {name=l38 lab=vdd}
 C {devices/nmos4.sym} 1100 -1800 0 0 {name=N6[6:0] model=nmos_lvt w=0 l=20n m=1 extra="nfin=32"}
-T {repeater, 9 ps edges at ss into one lane pitch and the next lane, and still full swing with the wire doubled} 1140 -1780 0 0 0.2 0.2 {}
+T {repeater into half a lane pitch, because with whole pitches a 48 percent input stopped the far taps at ss with the wire doubled} 1140 -1780 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1080 -1800 0 0 {name=l39 lab=a_left[6],a_left[5],a_left[4],a_left[3],a_left[2],a_left[1],a_left[0]}
 C {devices/lab_pin.sym} 1120 -1830 0 0 {name=l40 lab=a_left_drive[6],a_left_drive[5],a_left_drive[4],a_left_drive[3],a_left_drive[2],a_left_drive[1],a_left_drive[0]}
 C {devices/lab_pin.sym} 1120 -1770 0 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 1120 -1800 0 0 {name=l42 lab=vss}
-C {devices/res.sym} 1400 -1850 0 0 {name=R4[6:0] value=\{11.8619*50*rscale*cwire/0.15f\} m=1}
-T {one lane pitch} 1420 -1870 0 0 0.2 0.2 {}
+C {devices/res.sym} 1400 -1850 0 0 {name=R4[6:0] value=\{11.8619*25*rscale*cwire/0.15f\} m=1}
+T {first half of a lane pitch} 1420 -1870 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 -1880 0 0 {name=l43 lab=a_left_drive[6],a_left_drive[5],a_left_drive[4],a_left_drive[3],a_left_drive[2],a_left_drive[1],a_left_drive[0]}
-C {devices/lab_pin.sym} 1400 -1820 0 0 {name=l44 lab=a_left[7],a_left[6],a_left[5],a_left[4],a_left[3],a_left[2],a_left[1]}
-C {devices/capa.sym} 1500 -1850 0 0 {name=C7[6:0] value=\{0.176146f*50/2*cscale*cwire/0.15f\} m=1}
+C {devices/lab_pin.sym} 1400 -1820 0 0 {name=l44 lab=a_left_half[6],a_left_half[5],a_left_half[4],a_left_half[3],a_left_half[2],a_left_half[1],a_left_half[0]}
+C {devices/capa.sym} 1500 -1850 0 0 {name=C7[6:0] value=\{0.176146f*25/2*cscale*cwire/0.15f\} m=1}
 C {devices/lab_pin.sym} 1500 -1880 0 0 {name=l45 lab=a_left_drive[6],a_left_drive[5],a_left_drive[4],a_left_drive[3],a_left_drive[2],a_left_drive[1],a_left_drive[0]}
 C {devices/lab_pin.sym} 1500 -1820 0 0 {name=l46 lab=vss}
-C {devices/capa.sym} 1600 -1850 0 0 {name=C8[6:0] value=\{0.176146f*50/2*cscale*cwire/0.15f\} m=1}
-C {devices/lab_pin.sym} 1600 -1880 0 0 {name=l47 lab=a_left[7],a_left[6],a_left[5],a_left[4],a_left[3],a_left[2],a_left[1]}
+C {devices/capa.sym} 1600 -1850 0 0 {name=C8[6:0] value=\{0.176146f*25/2*cscale*cwire/0.15f\} m=1}
+C {devices/lab_pin.sym} 1600 -1880 0 0 {name=l47 lab=a_left_half[6],a_left_half[5],a_left_half[4],a_left_half[3],a_left_half[2],a_left_half[1],a_left_half[0]}
 C {devices/lab_pin.sym} 1600 -1820 0 0 {name=l48 lab=vss}
 C {devices/pmos4.sym} 1900 -1900 0 0 {name=N7[7:0] model=pmos_lvt w=0 l=20n m=1 extra="nfin=8"}
 T {balances rise and fall into the pair gates} 1940 -1920 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1880 -1900 0 0 {name=l49 lab=a_left[7],a_left[6],a_left[5],a_left[4],a_left[3],a_left[2],a_left[1],a_left[0]}
 C {devices/lab_pin.sym} 1920 -1930 0 0 {name=l50 lab=vdd}
-C {devices/lab_pin.sym} 1920 -1870 0 0 {name=l51 lab=tap14,tap12b,tap10,tap8b,tap6,tap4b,tap2,tap0b}
+C {devices/lab_pin.sym} 1920 -1870 0 0 {name=l51 lab=tap14b,tap12b,tap10b,tap8b,tap6b,tap4b,tap2b,tap0b}
 C {devices/lab_pin.sym} 1920 -1900 0 0 {name=l52 lab=vdd}
 C {devices/nmos4.sym} 1900 -1800 0 0 {name=N8[7:0] model=nmos_lvt w=0 l=20n m=1 extra="nfin=6"}
 T {tap buffer, about 3 fF of interpolator input, keeps the pi load off the spine} 1940 -1780 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1880 -1800 0 0 {name=l53 lab=a_left[7],a_left[6],a_left[5],a_left[4],a_left[3],a_left[2],a_left[1],a_left[0]}
-C {devices/lab_pin.sym} 1920 -1830 0 0 {name=l54 lab=tap14,tap12b,tap10,tap8b,tap6,tap4b,tap2,tap0b}
+C {devices/lab_pin.sym} 1920 -1830 0 0 {name=l54 lab=tap14b,tap12b,tap10b,tap8b,tap6b,tap4b,tap2b,tap0b}
 C {devices/lab_pin.sym} 1920 -1770 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1920 -1800 0 0 {name=l56 lab=vss}
 C {devices/pmos4.sym} 2200 -1900 0 0 {name=N9[7:0] model=pmos_lvt w=0 l=20n m=1 extra="nfin=1"}
@@ -194,25 +194,25 @@ C {devices/lab_pin.sym} 2880 -1800 0 0 {name=l89 lab=a_right[6],a_right[5],a_rig
 C {devices/lab_pin.sym} 2920 -1830 0 0 {name=l90 lab=a_right_drive[6],a_right_drive[5],a_right_drive[4],a_right_drive[3],a_right_drive[2],a_right_drive[1],a_right_drive[0]}
 C {devices/lab_pin.sym} 2920 -1770 0 0 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 2920 -1800 0 0 {name=l92 lab=vss}
-C {devices/res.sym} 3200 -1850 0 0 {name=R7[6:0] value=\{11.8619*50*rscale*cwire/0.15f\} m=1}
+C {devices/res.sym} 3200 -1850 0 0 {name=R7[6:0] value=\{11.8619*25*rscale*cwire/0.15f\} m=1}
 C {devices/lab_pin.sym} 3200 -1880 0 0 {name=l93 lab=a_right_drive[6],a_right_drive[5],a_right_drive[4],a_right_drive[3],a_right_drive[2],a_right_drive[1],a_right_drive[0]}
-C {devices/lab_pin.sym} 3200 -1820 0 0 {name=l94 lab=a_right[7],a_right[6],a_right[5],a_right[4],a_right[3],a_right[2],a_right[1]}
-C {devices/capa.sym} 3300 -1850 0 0 {name=C13[6:0] value=\{0.176146f*50/2*cscale*cwire/0.15f\} m=1}
+C {devices/lab_pin.sym} 3200 -1820 0 0 {name=l94 lab=a_right_half[6],a_right_half[5],a_right_half[4],a_right_half[3],a_right_half[2],a_right_half[1],a_right_half[0]}
+C {devices/capa.sym} 3300 -1850 0 0 {name=C13[6:0] value=\{0.176146f*25/2*cscale*cwire/0.15f\} m=1}
 C {devices/lab_pin.sym} 3300 -1880 0 0 {name=l95 lab=a_right_drive[6],a_right_drive[5],a_right_drive[4],a_right_drive[3],a_right_drive[2],a_right_drive[1],a_right_drive[0]}
 C {devices/lab_pin.sym} 3300 -1820 0 0 {name=l96 lab=vss}
-C {devices/capa.sym} 3400 -1850 0 0 {name=C14[6:0] value=\{0.176146f*50/2*cscale*cwire/0.15f\} m=1}
-C {devices/lab_pin.sym} 3400 -1880 0 0 {name=l97 lab=a_right[7],a_right[6],a_right[5],a_right[4],a_right[3],a_right[2],a_right[1]}
+C {devices/capa.sym} 3400 -1850 0 0 {name=C14[6:0] value=\{0.176146f*25/2*cscale*cwire/0.15f\} m=1}
+C {devices/lab_pin.sym} 3400 -1880 0 0 {name=l97 lab=a_right_half[6],a_right_half[5],a_right_half[4],a_right_half[3],a_right_half[2],a_right_half[1],a_right_half[0]}
 C {devices/lab_pin.sym} 3400 -1820 0 0 {name=l98 lab=vss}
 C {devices/pmos4.sym} 3700 -1900 0 0 {name=N15[7:0] model=pmos_lvt w=0 l=20n m=1 extra="nfin=8"}
 T {as the first spine} 3740 -1920 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3680 -1900 0 0 {name=l99 lab=a_right[7],a_right[6],a_right[5],a_right[4],a_right[3],a_right[2],a_right[1],a_right[0]}
 C {devices/lab_pin.sym} 3720 -1930 0 0 {name=l100 lab=vdd}
-C {devices/lab_pin.sym} 3720 -1870 0 0 {name=l101 lab=tap15,tap13b,tap11,tap9b,tap7,tap5b,tap3,tap1b}
+C {devices/lab_pin.sym} 3720 -1870 0 0 {name=l101 lab=tap15b,tap13b,tap11b,tap9b,tap7b,tap5b,tap3b,tap1b}
 C {devices/lab_pin.sym} 3720 -1900 0 0 {name=l102 lab=vdd}
 C {devices/nmos4.sym} 3700 -1800 0 0 {name=N16[7:0] model=nmos_lvt w=0 l=20n m=1 extra="nfin=6"}
 T {as the first spine} 3740 -1780 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3680 -1800 0 0 {name=l103 lab=a_right[7],a_right[6],a_right[5],a_right[4],a_right[3],a_right[2],a_right[1],a_right[0]}
-C {devices/lab_pin.sym} 3720 -1830 0 0 {name=l104 lab=tap15,tap13b,tap11,tap9b,tap7,tap5b,tap3,tap1b}
+C {devices/lab_pin.sym} 3720 -1830 0 0 {name=l104 lab=tap15b,tap13b,tap11b,tap9b,tap7b,tap5b,tap3b,tap1b}
 C {devices/lab_pin.sym} 3720 -1770 0 0 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 3720 -1800 0 0 {name=l106 lab=vss}
 C {devices/pmos4.sym} 4000 -1900 0 0 {name=N17[7:0] model=pmos_lvt w=0 l=20n m=1 extra="nfin=1"}
@@ -291,25 +291,25 @@ C {devices/lab_pin.sym} 1080 -800 0 0 {name=l153 lab=b_left[6],b_left[5],b_left[
 C {devices/lab_pin.sym} 1120 -830 0 0 {name=l154 lab=b_left_drive[6],b_left_drive[5],b_left_drive[4],b_left_drive[3],b_left_drive[2],b_left_drive[1],b_left_drive[0]}
 C {devices/lab_pin.sym} 1120 -770 0 0 {name=l155 lab=vss}
 C {devices/lab_pin.sym} 1120 -800 0 0 {name=l156 lab=vss}
-C {devices/res.sym} 1400 -850 0 0 {name=R11[6:0] value=\{11.8619*50*rscale*cwire/0.15f\} m=1}
+C {devices/res.sym} 1400 -850 0 0 {name=R11[6:0] value=\{11.8619*25*rscale*cwire/0.15f\} m=1}
 C {devices/lab_pin.sym} 1400 -880 0 0 {name=l157 lab=b_left_drive[6],b_left_drive[5],b_left_drive[4],b_left_drive[3],b_left_drive[2],b_left_drive[1],b_left_drive[0]}
-C {devices/lab_pin.sym} 1400 -820 0 0 {name=l158 lab=b_left[7],b_left[6],b_left[5],b_left[4],b_left[3],b_left[2],b_left[1]}
-C {devices/capa.sym} 1500 -850 0 0 {name=C21[6:0] value=\{0.176146f*50/2*cscale*cwire/0.15f\} m=1}
+C {devices/lab_pin.sym} 1400 -820 0 0 {name=l158 lab=b_left_half[6],b_left_half[5],b_left_half[4],b_left_half[3],b_left_half[2],b_left_half[1],b_left_half[0]}
+C {devices/capa.sym} 1500 -850 0 0 {name=C21[6:0] value=\{0.176146f*25/2*cscale*cwire/0.15f\} m=1}
 C {devices/lab_pin.sym} 1500 -880 0 0 {name=l159 lab=b_left_drive[6],b_left_drive[5],b_left_drive[4],b_left_drive[3],b_left_drive[2],b_left_drive[1],b_left_drive[0]}
 C {devices/lab_pin.sym} 1500 -820 0 0 {name=l160 lab=vss}
-C {devices/capa.sym} 1600 -850 0 0 {name=C22[6:0] value=\{0.176146f*50/2*cscale*cwire/0.15f\} m=1}
-C {devices/lab_pin.sym} 1600 -880 0 0 {name=l161 lab=b_left[7],b_left[6],b_left[5],b_left[4],b_left[3],b_left[2],b_left[1]}
+C {devices/capa.sym} 1600 -850 0 0 {name=C22[6:0] value=\{0.176146f*25/2*cscale*cwire/0.15f\} m=1}
+C {devices/lab_pin.sym} 1600 -880 0 0 {name=l161 lab=b_left_half[6],b_left_half[5],b_left_half[4],b_left_half[3],b_left_half[2],b_left_half[1],b_left_half[0]}
 C {devices/lab_pin.sym} 1600 -820 0 0 {name=l162 lab=vss}
 C {devices/pmos4.sym} 1900 -900 0 0 {name=N25[7:0] model=pmos_lvt w=0 l=20n m=1 extra="nfin=8"}
 T {as the first spine} 1940 -920 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1880 -900 0 0 {name=l163 lab=b_left[7],b_left[6],b_left[5],b_left[4],b_left[3],b_left[2],b_left[1],b_left[0]}
 C {devices/lab_pin.sym} 1920 -930 0 0 {name=l164 lab=vdd}
-C {devices/lab_pin.sym} 1920 -870 0 0 {name=l165 lab=tap14b,tap12,tap10b,tap8,tap6b,tap4,tap2b,tap0}
+C {devices/lab_pin.sym} 1920 -870 0 0 {name=l165 lab=tap14,tap12,tap10,tap8,tap6,tap4,tap2,tap0}
 C {devices/lab_pin.sym} 1920 -900 0 0 {name=l166 lab=vdd}
 C {devices/nmos4.sym} 1900 -800 0 0 {name=N26[7:0] model=nmos_lvt w=0 l=20n m=1 extra="nfin=6"}
 T {as the first spine} 1940 -780 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1880 -800 0 0 {name=l167 lab=b_left[7],b_left[6],b_left[5],b_left[4],b_left[3],b_left[2],b_left[1],b_left[0]}
-C {devices/lab_pin.sym} 1920 -830 0 0 {name=l168 lab=tap14b,tap12,tap10b,tap8,tap6b,tap4,tap2b,tap0}
+C {devices/lab_pin.sym} 1920 -830 0 0 {name=l168 lab=tap14,tap12,tap10,tap8,tap6,tap4,tap2,tap0}
 C {devices/lab_pin.sym} 1920 -770 0 0 {name=l169 lab=vss}
 C {devices/lab_pin.sym} 1920 -800 0 0 {name=l170 lab=vss}
 C {devices/pmos4.sym} 2200 -900 0 0 {name=N27[7:0] model=pmos_lvt w=0 l=20n m=1 extra="nfin=1"}
@@ -366,25 +366,25 @@ C {devices/lab_pin.sym} 2880 -800 0 0 {name=l203 lab=b_right[6],b_right[5],b_rig
 C {devices/lab_pin.sym} 2920 -830 0 0 {name=l204 lab=b_right_drive[6],b_right_drive[5],b_right_drive[4],b_right_drive[3],b_right_drive[2],b_right_drive[1],b_right_drive[0]}
 C {devices/lab_pin.sym} 2920 -770 0 0 {name=l205 lab=vss}
 C {devices/lab_pin.sym} 2920 -800 0 0 {name=l206 lab=vss}
-C {devices/res.sym} 3200 -850 0 0 {name=R14[6:0] value=\{11.8619*50*rscale*cwire/0.15f\} m=1}
+C {devices/res.sym} 3200 -850 0 0 {name=R14[6:0] value=\{11.8619*25*rscale*cwire/0.15f\} m=1}
 C {devices/lab_pin.sym} 3200 -880 0 0 {name=l207 lab=b_right_drive[6],b_right_drive[5],b_right_drive[4],b_right_drive[3],b_right_drive[2],b_right_drive[1],b_right_drive[0]}
-C {devices/lab_pin.sym} 3200 -820 0 0 {name=l208 lab=b_right[7],b_right[6],b_right[5],b_right[4],b_right[3],b_right[2],b_right[1]}
-C {devices/capa.sym} 3300 -850 0 0 {name=C27[6:0] value=\{0.176146f*50/2*cscale*cwire/0.15f\} m=1}
+C {devices/lab_pin.sym} 3200 -820 0 0 {name=l208 lab=b_right_half[6],b_right_half[5],b_right_half[4],b_right_half[3],b_right_half[2],b_right_half[1],b_right_half[0]}
+C {devices/capa.sym} 3300 -850 0 0 {name=C27[6:0] value=\{0.176146f*25/2*cscale*cwire/0.15f\} m=1}
 C {devices/lab_pin.sym} 3300 -880 0 0 {name=l209 lab=b_right_drive[6],b_right_drive[5],b_right_drive[4],b_right_drive[3],b_right_drive[2],b_right_drive[1],b_right_drive[0]}
 C {devices/lab_pin.sym} 3300 -820 0 0 {name=l210 lab=vss}
-C {devices/capa.sym} 3400 -850 0 0 {name=C28[6:0] value=\{0.176146f*50/2*cscale*cwire/0.15f\} m=1}
-C {devices/lab_pin.sym} 3400 -880 0 0 {name=l211 lab=b_right[7],b_right[6],b_right[5],b_right[4],b_right[3],b_right[2],b_right[1]}
+C {devices/capa.sym} 3400 -850 0 0 {name=C28[6:0] value=\{0.176146f*25/2*cscale*cwire/0.15f\} m=1}
+C {devices/lab_pin.sym} 3400 -880 0 0 {name=l211 lab=b_right_half[6],b_right_half[5],b_right_half[4],b_right_half[3],b_right_half[2],b_right_half[1],b_right_half[0]}
 C {devices/lab_pin.sym} 3400 -820 0 0 {name=l212 lab=vss}
 C {devices/pmos4.sym} 3700 -900 0 0 {name=N33[7:0] model=pmos_lvt w=0 l=20n m=1 extra="nfin=8"}
 T {as the first spine} 3740 -920 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3680 -900 0 0 {name=l213 lab=b_right[7],b_right[6],b_right[5],b_right[4],b_right[3],b_right[2],b_right[1],b_right[0]}
 C {devices/lab_pin.sym} 3720 -930 0 0 {name=l214 lab=vdd}
-C {devices/lab_pin.sym} 3720 -870 0 0 {name=l215 lab=tap15b,tap13,tap11b,tap9,tap7b,tap5,tap3b,tap1}
+C {devices/lab_pin.sym} 3720 -870 0 0 {name=l215 lab=tap15,tap13,tap11,tap9,tap7,tap5,tap3,tap1}
 C {devices/lab_pin.sym} 3720 -900 0 0 {name=l216 lab=vdd}
 C {devices/nmos4.sym} 3700 -800 0 0 {name=N34[7:0] model=nmos_lvt w=0 l=20n m=1 extra="nfin=6"}
 T {as the first spine} 3740 -780 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3680 -800 0 0 {name=l217 lab=b_right[7],b_right[6],b_right[5],b_right[4],b_right[3],b_right[2],b_right[1],b_right[0]}
-C {devices/lab_pin.sym} 3720 -830 0 0 {name=l218 lab=tap15b,tap13,tap11b,tap9,tap7b,tap5,tap3b,tap1}
+C {devices/lab_pin.sym} 3720 -830 0 0 {name=l218 lab=tap15,tap13,tap11,tap9,tap7,tap5,tap3,tap1}
 C {devices/lab_pin.sym} 3720 -770 0 0 {name=l219 lab=vss}
 C {devices/lab_pin.sym} 3720 -800 0 0 {name=l220 lab=vss}
 C {devices/pmos4.sym} 4000 -900 0 0 {name=N35[7:0] model=pmos_lvt w=0 l=20n m=1 extra="nfin=1"}
@@ -463,3 +463,116 @@ C {devices/lab_pin.sym} 1900 230 0 0 {name=l268 lab=vss}
 C {devices/capa.sym} 2000 200 0 0 {name=C49[31:0] value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 2000 170 0 0 {name=l269 lab=tap0,tap0b,tap1,tap1b,tap2,tap2b,tap3,tap3b,tap4,tap4b,tap5,tap5b,tap6,tap6b,tap7,tap7b,tap8,tap8b,tap9,tap9b,tap10,tap10b,tap11,tap11b,tap12,tap12b,tap13,tap13b,tap14,tap14b,tap15,tap15b}
 C {devices/lab_pin.sym} 2000 230 0 0 {name=l270 lab=vss}
+T {HALF-PITCH REPEATERS} 0 330 0 0 0.3 0.3 {}
+C {devices/pmos4.sym} 100 450 0 0 {name=N37[6:0] model=pmos_lvt w=0 l=20n m=1 extra="nfin=42"}
+T {same as the spine repeater it follows} 140 430 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 80 450 0 0 {name=l271 lab=a_left_half[6],a_left_half[5],a_left_half[4],a_left_half[3],a_left_half[2],a_left_half[1],a_left_half[0]}
+C {devices/lab_pin.sym} 120 420 0 0 {name=l272 lab=vdd}
+C {devices/lab_pin.sym} 120 480 0 0 {name=l273 lab=a_left_half_drive[6],a_left_half_drive[5],a_left_half_drive[4],a_left_half_drive[3],a_left_half_drive[2],a_left_half_drive[1],a_left_half_drive[0]}
+C {devices/lab_pin.sym} 120 450 0 0 {name=l274 lab=vdd}
+C {devices/nmos4.sym} 400 450 0 0 {name=N38[6:0] model=nmos_lvt w=0 l=20n m=1 extra="nfin=32"}
+T {as the spine repeater} 440 430 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 380 450 0 0 {name=l275 lab=a_left_half[6],a_left_half[5],a_left_half[4],a_left_half[3],a_left_half[2],a_left_half[1],a_left_half[0]}
+C {devices/lab_pin.sym} 420 420 0 0 {name=l276 lab=a_left_half_drive[6],a_left_half_drive[5],a_left_half_drive[4],a_left_half_drive[3],a_left_half_drive[2],a_left_half_drive[1],a_left_half_drive[0]}
+C {devices/lab_pin.sym} 420 480 0 0 {name=l277 lab=vss}
+C {devices/lab_pin.sym} 420 450 0 0 {name=l278 lab=vss}
+C {devices/res.sym} 700 450 0 0 {name=R15[6:0] value=\{11.8619*25*rscale*cwire/0.15f\} m=1}
+T {second half of the lane pitch} 720 430 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 700 420 0 0 {name=l279 lab=a_left_half_drive[6],a_left_half_drive[5],a_left_half_drive[4],a_left_half_drive[3],a_left_half_drive[2],a_left_half_drive[1],a_left_half_drive[0]}
+C {devices/lab_pin.sym} 700 480 0 0 {name=l280 lab=a_left[7],a_left[6],a_left[5],a_left[4],a_left[3],a_left[2],a_left[1]}
+C {devices/capa.sym} 800 450 0 0 {name=C50[6:0] value=\{0.176146f*25/2*cscale*cwire/0.15f\} m=1}
+C {devices/lab_pin.sym} 800 420 0 0 {name=l281 lab=a_left_half_drive[6],a_left_half_drive[5],a_left_half_drive[4],a_left_half_drive[3],a_left_half_drive[2],a_left_half_drive[1],a_left_half_drive[0]}
+C {devices/lab_pin.sym} 800 480 0 0 {name=l282 lab=vss}
+C {devices/capa.sym} 900 450 0 0 {name=C51[6:0] value=\{0.176146f*25/2*cscale*cwire/0.15f\} m=1}
+C {devices/lab_pin.sym} 900 420 0 0 {name=l283 lab=a_left[7],a_left[6],a_left[5],a_left[4],a_left[3],a_left[2],a_left[1]}
+C {devices/lab_pin.sym} 900 480 0 0 {name=l284 lab=vss}
+C {devices/capa.sym} 1000 450 0 0 {name=C52[6:0] value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 1000 420 0 0 {name=l285 lab=a_left_half[6],a_left_half[5],a_left_half[4],a_left_half[3],a_left_half[2],a_left_half[1],a_left_half[0]}
+C {devices/lab_pin.sym} 1000 480 0 0 {name=l286 lab=vss}
+C {devices/capa.sym} 1100 450 0 0 {name=C53[6:0] value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 1100 420 0 0 {name=l287 lab=a_left_half_drive[6],a_left_half_drive[5],a_left_half_drive[4],a_left_half_drive[3],a_left_half_drive[2],a_left_half_drive[1],a_left_half_drive[0]}
+C {devices/lab_pin.sym} 1100 480 0 0 {name=l288 lab=vss}
+C {devices/pmos4.sym} 100 750 0 0 {name=N39[6:0] model=pmos_lvt w=0 l=20n m=1 extra="nfin=42"}
+T {as the first spine} 140 730 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 80 750 0 0 {name=l289 lab=a_right_half[6],a_right_half[5],a_right_half[4],a_right_half[3],a_right_half[2],a_right_half[1],a_right_half[0]}
+C {devices/lab_pin.sym} 120 720 0 0 {name=l290 lab=vdd}
+C {devices/lab_pin.sym} 120 780 0 0 {name=l291 lab=a_right_half_drive[6],a_right_half_drive[5],a_right_half_drive[4],a_right_half_drive[3],a_right_half_drive[2],a_right_half_drive[1],a_right_half_drive[0]}
+C {devices/lab_pin.sym} 120 750 0 0 {name=l292 lab=vdd}
+C {devices/nmos4.sym} 400 750 0 0 {name=N40[6:0] model=nmos_lvt w=0 l=20n m=1 extra="nfin=32"}
+T {as the first spine} 440 730 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 380 750 0 0 {name=l293 lab=a_right_half[6],a_right_half[5],a_right_half[4],a_right_half[3],a_right_half[2],a_right_half[1],a_right_half[0]}
+C {devices/lab_pin.sym} 420 720 0 0 {name=l294 lab=a_right_half_drive[6],a_right_half_drive[5],a_right_half_drive[4],a_right_half_drive[3],a_right_half_drive[2],a_right_half_drive[1],a_right_half_drive[0]}
+C {devices/lab_pin.sym} 420 780 0 0 {name=l295 lab=vss}
+C {devices/lab_pin.sym} 420 750 0 0 {name=l296 lab=vss}
+C {devices/res.sym} 700 750 0 0 {name=R16[6:0] value=\{11.8619*25*rscale*cwire/0.15f\} m=1}
+T {second half of the lane pitch} 720 730 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 700 720 0 0 {name=l297 lab=a_right_half_drive[6],a_right_half_drive[5],a_right_half_drive[4],a_right_half_drive[3],a_right_half_drive[2],a_right_half_drive[1],a_right_half_drive[0]}
+C {devices/lab_pin.sym} 700 780 0 0 {name=l298 lab=a_right[7],a_right[6],a_right[5],a_right[4],a_right[3],a_right[2],a_right[1]}
+C {devices/capa.sym} 800 750 0 0 {name=C54[6:0] value=\{0.176146f*25/2*cscale*cwire/0.15f\} m=1}
+C {devices/lab_pin.sym} 800 720 0 0 {name=l299 lab=a_right_half_drive[6],a_right_half_drive[5],a_right_half_drive[4],a_right_half_drive[3],a_right_half_drive[2],a_right_half_drive[1],a_right_half_drive[0]}
+C {devices/lab_pin.sym} 800 780 0 0 {name=l300 lab=vss}
+C {devices/capa.sym} 900 750 0 0 {name=C55[6:0] value=\{0.176146f*25/2*cscale*cwire/0.15f\} m=1}
+C {devices/lab_pin.sym} 900 720 0 0 {name=l301 lab=a_right[7],a_right[6],a_right[5],a_right[4],a_right[3],a_right[2],a_right[1]}
+C {devices/lab_pin.sym} 900 780 0 0 {name=l302 lab=vss}
+C {devices/capa.sym} 1000 750 0 0 {name=C56[6:0] value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 1000 720 0 0 {name=l303 lab=a_right_half[6],a_right_half[5],a_right_half[4],a_right_half[3],a_right_half[2],a_right_half[1],a_right_half[0]}
+C {devices/lab_pin.sym} 1000 780 0 0 {name=l304 lab=vss}
+C {devices/capa.sym} 1100 750 0 0 {name=C57[6:0] value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 1100 720 0 0 {name=l305 lab=a_right_half_drive[6],a_right_half_drive[5],a_right_half_drive[4],a_right_half_drive[3],a_right_half_drive[2],a_right_half_drive[1],a_right_half_drive[0]}
+C {devices/lab_pin.sym} 1100 780 0 0 {name=l306 lab=vss}
+C {devices/pmos4.sym} 100 1050 0 0 {name=N41[6:0] model=pmos_lvt w=0 l=20n m=1 extra="nfin=42"}
+T {as the first spine} 140 1030 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 80 1050 0 0 {name=l307 lab=b_left_half[6],b_left_half[5],b_left_half[4],b_left_half[3],b_left_half[2],b_left_half[1],b_left_half[0]}
+C {devices/lab_pin.sym} 120 1020 0 0 {name=l308 lab=vdd}
+C {devices/lab_pin.sym} 120 1080 0 0 {name=l309 lab=b_left_half_drive[6],b_left_half_drive[5],b_left_half_drive[4],b_left_half_drive[3],b_left_half_drive[2],b_left_half_drive[1],b_left_half_drive[0]}
+C {devices/lab_pin.sym} 120 1050 0 0 {name=l310 lab=vdd}
+C {devices/nmos4.sym} 400 1050 0 0 {name=N42[6:0] model=nmos_lvt w=0 l=20n m=1 extra="nfin=32"}
+T {as the first spine} 440 1030 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 380 1050 0 0 {name=l311 lab=b_left_half[6],b_left_half[5],b_left_half[4],b_left_half[3],b_left_half[2],b_left_half[1],b_left_half[0]}
+C {devices/lab_pin.sym} 420 1020 0 0 {name=l312 lab=b_left_half_drive[6],b_left_half_drive[5],b_left_half_drive[4],b_left_half_drive[3],b_left_half_drive[2],b_left_half_drive[1],b_left_half_drive[0]}
+C {devices/lab_pin.sym} 420 1080 0 0 {name=l313 lab=vss}
+C {devices/lab_pin.sym} 420 1050 0 0 {name=l314 lab=vss}
+C {devices/res.sym} 700 1050 0 0 {name=R17[6:0] value=\{11.8619*25*rscale*cwire/0.15f\} m=1}
+T {second half of the lane pitch} 720 1030 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 700 1020 0 0 {name=l315 lab=b_left_half_drive[6],b_left_half_drive[5],b_left_half_drive[4],b_left_half_drive[3],b_left_half_drive[2],b_left_half_drive[1],b_left_half_drive[0]}
+C {devices/lab_pin.sym} 700 1080 0 0 {name=l316 lab=b_left[7],b_left[6],b_left[5],b_left[4],b_left[3],b_left[2],b_left[1]}
+C {devices/capa.sym} 800 1050 0 0 {name=C58[6:0] value=\{0.176146f*25/2*cscale*cwire/0.15f\} m=1}
+C {devices/lab_pin.sym} 800 1020 0 0 {name=l317 lab=b_left_half_drive[6],b_left_half_drive[5],b_left_half_drive[4],b_left_half_drive[3],b_left_half_drive[2],b_left_half_drive[1],b_left_half_drive[0]}
+C {devices/lab_pin.sym} 800 1080 0 0 {name=l318 lab=vss}
+C {devices/capa.sym} 900 1050 0 0 {name=C59[6:0] value=\{0.176146f*25/2*cscale*cwire/0.15f\} m=1}
+C {devices/lab_pin.sym} 900 1020 0 0 {name=l319 lab=b_left[7],b_left[6],b_left[5],b_left[4],b_left[3],b_left[2],b_left[1]}
+C {devices/lab_pin.sym} 900 1080 0 0 {name=l320 lab=vss}
+C {devices/capa.sym} 1000 1050 0 0 {name=C60[6:0] value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 1000 1020 0 0 {name=l321 lab=b_left_half[6],b_left_half[5],b_left_half[4],b_left_half[3],b_left_half[2],b_left_half[1],b_left_half[0]}
+C {devices/lab_pin.sym} 1000 1080 0 0 {name=l322 lab=vss}
+C {devices/capa.sym} 1100 1050 0 0 {name=C61[6:0] value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 1100 1020 0 0 {name=l323 lab=b_left_half_drive[6],b_left_half_drive[5],b_left_half_drive[4],b_left_half_drive[3],b_left_half_drive[2],b_left_half_drive[1],b_left_half_drive[0]}
+C {devices/lab_pin.sym} 1100 1080 0 0 {name=l324 lab=vss}
+C {devices/pmos4.sym} 100 1350 0 0 {name=N43[6:0] model=pmos_lvt w=0 l=20n m=1 extra="nfin=42"}
+T {as the first spine} 140 1330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 80 1350 0 0 {name=l325 lab=b_right_half[6],b_right_half[5],b_right_half[4],b_right_half[3],b_right_half[2],b_right_half[1],b_right_half[0]}
+C {devices/lab_pin.sym} 120 1320 0 0 {name=l326 lab=vdd}
+C {devices/lab_pin.sym} 120 1380 0 0 {name=l327 lab=b_right_half_drive[6],b_right_half_drive[5],b_right_half_drive[4],b_right_half_drive[3],b_right_half_drive[2],b_right_half_drive[1],b_right_half_drive[0]}
+C {devices/lab_pin.sym} 120 1350 0 0 {name=l328 lab=vdd}
+C {devices/nmos4.sym} 400 1350 0 0 {name=N44[6:0] model=nmos_lvt w=0 l=20n m=1 extra="nfin=32"}
+T {as the first spine} 440 1330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 380 1350 0 0 {name=l329 lab=b_right_half[6],b_right_half[5],b_right_half[4],b_right_half[3],b_right_half[2],b_right_half[1],b_right_half[0]}
+C {devices/lab_pin.sym} 420 1320 0 0 {name=l330 lab=b_right_half_drive[6],b_right_half_drive[5],b_right_half_drive[4],b_right_half_drive[3],b_right_half_drive[2],b_right_half_drive[1],b_right_half_drive[0]}
+C {devices/lab_pin.sym} 420 1380 0 0 {name=l331 lab=vss}
+C {devices/lab_pin.sym} 420 1350 0 0 {name=l332 lab=vss}
+C {devices/res.sym} 700 1350 0 0 {name=R18[6:0] value=\{11.8619*25*rscale*cwire/0.15f\} m=1}
+T {second half of the lane pitch} 720 1330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 700 1320 0 0 {name=l333 lab=b_right_half_drive[6],b_right_half_drive[5],b_right_half_drive[4],b_right_half_drive[3],b_right_half_drive[2],b_right_half_drive[1],b_right_half_drive[0]}
+C {devices/lab_pin.sym} 700 1380 0 0 {name=l334 lab=b_right[7],b_right[6],b_right[5],b_right[4],b_right[3],b_right[2],b_right[1]}
+C {devices/capa.sym} 800 1350 0 0 {name=C62[6:0] value=\{0.176146f*25/2*cscale*cwire/0.15f\} m=1}
+C {devices/lab_pin.sym} 800 1320 0 0 {name=l335 lab=b_right_half_drive[6],b_right_half_drive[5],b_right_half_drive[4],b_right_half_drive[3],b_right_half_drive[2],b_right_half_drive[1],b_right_half_drive[0]}
+C {devices/lab_pin.sym} 800 1380 0 0 {name=l336 lab=vss}
+C {devices/capa.sym} 900 1350 0 0 {name=C63[6:0] value=\{0.176146f*25/2*cscale*cwire/0.15f\} m=1}
+C {devices/lab_pin.sym} 900 1320 0 0 {name=l337 lab=b_right[7],b_right[6],b_right[5],b_right[4],b_right[3],b_right[2],b_right[1]}
+C {devices/lab_pin.sym} 900 1380 0 0 {name=l338 lab=vss}
+C {devices/capa.sym} 1000 1350 0 0 {name=C64[6:0] value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 1000 1320 0 0 {name=l339 lab=b_right_half[6],b_right_half[5],b_right_half[4],b_right_half[3],b_right_half[2],b_right_half[1],b_right_half[0]}
+C {devices/lab_pin.sym} 1000 1380 0 0 {name=l340 lab=vss}
+C {devices/capa.sym} 1100 1350 0 0 {name=C65[6:0] value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 1100 1320 0 0 {name=l341 lab=b_right_half_drive[6],b_right_half_drive[5],b_right_half_drive[4],b_right_half_drive[3],b_right_half_drive[2],b_right_half_drive[1],b_right_half_drive[0]}
+C {devices/lab_pin.sym} 1100 1380 0 0 {name=l342 lab=vss}

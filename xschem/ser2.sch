@@ -196,62 +196,62 @@ C {devices/lab_pin.sym} 2880 800 0 0 {name=l30g lab=b_held}
 C {devices/lab_pin.sym} 2920 770 0 0 {name=l30d lab=late_keep_down}
 C {devices/lab_pin.sym} 2920 830 0 0 {name=l30s lab=vss}
 C {devices/lab_pin.sym} 2920 800 0 0 {name=l30b lab=vss}
-C {devices/pmos4.sym} 200 1100 0 0 {name=N31 model=pmos_rvt w=0 l=20n m=1 extra="nfin=4"}
-T {sets the q edge, sized for the output gate} 120 1140 0 0 0.15 0.15 {}
+C {devices/pmos4.sym} 200 1100 0 0 {name=N31 model=pmos_slvt w=0 l=20n m=1 extra="nfin=3"}
+T {slvt and 3 fins, so falling q keeps up with rising q at ss} 120 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 180 1100 0 0 {name=l31g lab=a_held}
 C {devices/lab_pin.sym} 220 1130 0 0 {name=l31d lab=pick_a_up}
 C {devices/lab_pin.sym} 220 1070 0 0 {name=l31s lab=vdd}
 C {devices/lab_pin.sym} 220 1100 0 0 {name=l31b lab=vdd}
-C {devices/pmos4.sym} 500 1100 0 0 {name=N32 model=pmos_rvt w=0 l=20n m=1 extra="nfin=4"}
-T {sets the q edge, sized for the output gate} 420 1140 0 0 0.15 0.15 {}
+C {devices/pmos4.sym} 500 1100 0 0 {name=N32 model=pmos_slvt w=0 l=20n m=1 extra="nfin=3"}
+T {same as N31} 420 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 480 1100 0 0 {name=l32g lab=ck8b}
 C {devices/lab_pin.sym} 520 1130 0 0 {name=l32d lab=line}
 C {devices/lab_pin.sym} 520 1070 0 0 {name=l32s lab=pick_a_up}
 C {devices/lab_pin.sym} 520 1100 0 0 {name=l32b lab=vdd}
-C {devices/nmos4.sym} 800 1100 0 0 {name=N33 model=nmos_rvt w=0 l=20n m=1 extra="nfin=4"}
-T {sets the q edge, sized for the output gate} 720 1140 0 0 0.15 0.15 {}
+C {devices/nmos4.sym} 800 1100 0 0 {name=N33 model=nmos_sram w=0 l=20n m=1 extra="nfin=6"}
+T {sram vt and 6 fins, so rising q slows with falling q at ss} 720 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 780 1100 0 0 {name=l33g lab=ck8}
 C {devices/lab_pin.sym} 820 1070 0 0 {name=l33d lab=line}
 C {devices/lab_pin.sym} 820 1130 0 0 {name=l33s lab=pick_a_down}
 C {devices/lab_pin.sym} 820 1100 0 0 {name=l33b lab=vss}
-C {devices/nmos4.sym} 1100 1100 0 0 {name=N34 model=nmos_rvt w=0 l=20n m=1 extra="nfin=4"}
-T {sets the q edge, sized for the output gate} 1020 1140 0 0 0.15 0.15 {}
+C {devices/nmos4.sym} 1100 1100 0 0 {name=N34 model=nmos_sram w=0 l=20n m=1 extra="nfin=6"}
+T {same as N33} 1020 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1080 1100 0 0 {name=l34g lab=a_held}
 C {devices/lab_pin.sym} 1120 1070 0 0 {name=l34d lab=pick_a_down}
 C {devices/lab_pin.sym} 1120 1130 0 0 {name=l34s lab=vss}
 C {devices/lab_pin.sym} 1120 1100 0 0 {name=l34b lab=vss}
-C {devices/pmos4.sym} 1400 1100 0 0 {name=N35 model=pmos_rvt w=0 l=20n m=1 extra="nfin=4"}
+C {devices/pmos4.sym} 1400 1100 0 0 {name=N35 model=pmos_slvt w=0 l=20n m=1 extra="nfin=3"}
 T {mirror of the a side for equal bit widths} 1320 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1380 1100 0 0 {name=l35g lab=b_held}
 C {devices/lab_pin.sym} 1420 1130 0 0 {name=l35d lab=pick_b_up}
 C {devices/lab_pin.sym} 1420 1070 0 0 {name=l35s lab=vdd}
 C {devices/lab_pin.sym} 1420 1100 0 0 {name=l35b lab=vdd}
-C {devices/pmos4.sym} 1700 1100 0 0 {name=N36 model=pmos_rvt w=0 l=20n m=1 extra="nfin=4"}
+C {devices/pmos4.sym} 1700 1100 0 0 {name=N36 model=pmos_slvt w=0 l=20n m=1 extra="nfin=3"}
 T {mirror of the a side for equal bit widths} 1620 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1680 1100 0 0 {name=l36g lab=ck8}
 C {devices/lab_pin.sym} 1720 1130 0 0 {name=l36d lab=line}
 C {devices/lab_pin.sym} 1720 1070 0 0 {name=l36s lab=pick_b_up}
 C {devices/lab_pin.sym} 1720 1100 0 0 {name=l36b lab=vdd}
-C {devices/nmos4.sym} 2000 1100 0 0 {name=N37 model=nmos_rvt w=0 l=20n m=1 extra="nfin=4"}
+C {devices/nmos4.sym} 2000 1100 0 0 {name=N37 model=nmos_sram w=0 l=20n m=1 extra="nfin=6"}
 T {mirror of the a side for equal bit widths} 1920 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1980 1100 0 0 {name=l37g lab=ck8b}
 C {devices/lab_pin.sym} 2020 1070 0 0 {name=l37d lab=line}
 C {devices/lab_pin.sym} 2020 1130 0 0 {name=l37s lab=pick_b_down}
 C {devices/lab_pin.sym} 2020 1100 0 0 {name=l37b lab=vss}
-C {devices/nmos4.sym} 2300 1100 0 0 {name=N38 model=nmos_rvt w=0 l=20n m=1 extra="nfin=4"}
+C {devices/nmos4.sym} 2300 1100 0 0 {name=N38 model=nmos_sram w=0 l=20n m=1 extra="nfin=6"}
 T {mirror of the a side for equal bit widths} 2220 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2280 1100 0 0 {name=l38g lab=b_held}
 C {devices/lab_pin.sym} 2320 1070 0 0 {name=l38d lab=pick_b_down}
 C {devices/lab_pin.sym} 2320 1130 0 0 {name=l38s lab=vss}
 C {devices/lab_pin.sym} 2320 1100 0 0 {name=l38b lab=vss}
-C {devices/pmos4.sym} 2600 1100 0 0 {name=N39 model=pmos_rvt w=0 l=20n m=1 extra="nfin=12"}
-T {a fifth more than the nmos for equal edges} 2520 1140 0 0 0.15 0.15 {}
+C {devices/pmos4.sym} 2600 1100 0 0 {name=N39 model=pmos_sram w=0 l=20n m=1 extra="nfin=16"}
+T {sram vt like the nmos stacks, 16 fins balance the q crossings at tt} 2520 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2580 1100 0 0 {name=l39g lab=line}
 C {devices/lab_pin.sym} 2620 1130 0 0 {name=l39d lab=q}
 C {devices/lab_pin.sym} 2620 1070 0 0 {name=l39s lab=vdd}
 C {devices/lab_pin.sym} 2620 1100 0 0 {name=l39b lab=vdd}
-C {devices/nmos4.sym} 2900 1100 0 0 {name=N40 model=nmos_rvt w=0 l=20n m=1 extra="nfin=10"}
-T {20 ps edges at ss into 4 fF of driver input} 2820 1140 0 0 0.15 0.15 {}
+C {devices/nmos4.sym} 2900 1100 0 0 {name=N40 model=nmos_slvt w=0 l=20n m=1 extra="nfin=6"}
+T {slvt like the pmos stacks, 6 fins, q falls within 1 ps of its rise at every corner} 2820 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2880 1100 0 0 {name=l40g lab=line}
 C {devices/lab_pin.sym} 2920 1070 0 0 {name=l40d lab=q}
 C {devices/lab_pin.sym} 2920 1130 0 0 {name=l40s lab=vss}

@@ -45,9 +45,12 @@ proc pwl {times values} {
 # source and fed through 100 ohm and a two-fin inverter, like a flop output.
 # Setup cases move a data edge towards the second clock edge; hold cases
 # hold the new value from well before that edge and take it away after it.
+# The setup sweep runs on to 58 ps because the flop needs about 34 ps at ss
+# with doubled wire loads, and a requirement past the last step reads as the
+# next offset up.
 set setupOffsets {}
-for {set offset -4} {$offset <= 34} {incr offset 2} { lappend setupOffsets $offset }
-lappend setupOffsets 60
+for {set offset -4} {$offset <= 58} {incr offset 2} { lappend setupOffsets $offset }
+lappend setupOffsets 80
 set holdOffsets {}
 for {set offset -16} {$offset <= 14} {incr offset 2} { lappend holdOffsets $offset }
 lappend holdOffsets 40

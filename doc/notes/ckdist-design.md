@@ -33,6 +33,7 @@ Each rail of each spine repeats at every lane. A lane takes its clock from the s
 |---|---|---|---|
 | root | 40 / 52 | two 37.5 um segments and two launch repeaters | more pmos fins to match rise and fall at ss |
 | launch repeater and repeater | 32 / 42 | half the first segment, or one lane pitch, and the next stage with its tap buffer | full swing at ss with the wire doubled (see the note on the doubled wire at ss) |
+| half-pitch repeater | 32 / 42 | half a lane pitch | added after the wire-load study: with whole-pitch segments and doubled wire at ss, a 48 % duty from ckrx fell to 23.5 % at tap 15 (see `wire-study-ss.md`); taps 2, 3, 6, 7, 10, 11, 14 and 15 take the other rail since the extra stage inverts |
 | tap buffer | 6 / 8 | one interpolator input, about 3 fF | edges of 5 to 9 ps into the pair gates |
 | cross-coupling | 1 / 1 | the other rail's node | pulls the rails' crossings together (see the far-tap duty note) |
 

@@ -17,11 +17,11 @@ deser4 turns the six 8 GHz streams of the two half-rate paths (data, late and ea
 
 - Every stream passes a four-flop shift register on ckdb, and the 24 taps are loaded into the output register on the rising edge of ck2.
 - d1 and the path 1 votes enter the ckdb shift register directly. The path 1 votes, launched by sepd1 on dclke1, are taken 93.75 ps after their launch.
-- d0 and the path 0 votes settle too late for the ckdb edge, so each is first caught by a flop on ckd and reaches the shift register half a cycle later. The path 0 votes are taken 93.75 ps after sepd0 launched them on dclke0.
+- d0 and the path 0 votes settle too late for the ckdb edge, so each is first caught by a latch that is open while ckdb is high and closes on the ckd rising edge, and reaches the shift register half a cycle later. A flop on ckd did this first, and with every wire load doubled at ss its clock-to-q left the ckdb shift flops too little setup (see `wire-study-ss.md`).
 - rst passes two ckd flops. The retimed reset clears the first flop of a Johnson pair on ckd through a NOR2, and the second flop follows a cycle later, so the divider leaves reset from a fixed state.
 - ck2 is the second Johnson flop through three lvt inverters. It rises 41 to 71 ps after ckd (ff to ss), while the ckdb shift register moves 62.5 ps plus a clock-to-q of 17 to 34 ps after ckd. The output register therefore takes the taps about 20 ps (ss) to 40 ps (ff) before the next shift and about 100 ps after the last one. These margins are estimated from the measured ck2 delay and the sepd flops' clock-to-q, because the bench does not record the taps.
 
-Every flop-to-flop path is a whole cycle on one clock, except the hand-off from the ckd capture flops to the ckdb shift register, which has half a cycle (62.5 ps) for a clock-to-q of at most about 35 ps and a setup of 20 ps at ss.
+Every flop-to-flop path is a whole cycle on one clock, except the hand-off from the path 0 capture latches to the ckdb shift register, which has half a cycle (62.5 ps). With flops there it left a clock-to-q of at most about 35 ps and a setup of 20 ps at ss, which doubled wires broke. The latches hold from the ckd edge and reopen on the ckdb edge that shifts them, so that hold rests on their clock-to-q.
 
 ## Word map
 

@@ -91,4 +91,4 @@ A fix must not overshoot. With a positive skew the rising crossings come after t
 
 ## Status
 
-The row stays unmet and listed. Attempts 1 and 2 do not meet it at tt and ss. Attempt 3 meets it in the model, but it needs a transistor change in the serialiser that has not been designed. Note that at tt and ss the single-edge dither itself is 0.32 and 0.16 ps rms with the sign-off seed, well under its zero-skew value (1.40 ps at tt), and that the row's figure there depends on the seed.
+Attempts 1 and 2 do not meet the row at tt and ss. Attempt 3 meets it in the model once the skew is removed at its source, and that transistor change was then made in `ser2` (see `ser2-skew.md`): mixed threshold flavours in the mux bring the skew at the slicer input to -0.88, -1.71 and -0.90 ps at tt, ss and ff, and the model bench in a copy of the tree read a dither ratio of 0.449, 0.400 and 0.548. The skew stays negative at every corner, for the reason above. Note that before the fix the single-edge dither itself was 0.32 and 0.16 ps rms at tt and ss with the sign-off seed, well under its zero-skew value (1.40 ps at tt), and that the row's figure there depended on the seed.

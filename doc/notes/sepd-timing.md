@@ -21,7 +21,7 @@ sepd forms the votes of one half-rate path: late = not dn and en and dn1, early 
 
 The specification describes the detector as two flops, an AND gate and two latches. At half rate the three samples of one vote come from three slicers a quarter cycle apart, so they are first brought to one edge (one latch and three flops, shared by both votes), and the AND of each vote is a NAND3 whose output is turned back by the vote flop. Both votes use the same three retimed samples, so the rule holds exactly for every bit.
 
-The vote flops are the retiming stage that the deserialiser needs. In the first cut the gate outputs went straight to deser4, which sampled them 156 ps after T, 31 ps after the next launch, so the read was right only while the gates were slower than 31 ps plus a hold time. Now the votes change only a clock-to-q after their own ck edge, and deser4 samples path 0 on dclkd0 and path 1 on dclkd1, each 93.75 ps after that edge. The setup is 93.75 ps less the vote delay, and the hold is 31.25 ps plus the vote delay.
+The vote flops are the retiming stage that the deserialiser needs. In the first cut the gate outputs went straight to deser4, which sampled them 156 ps after T, 31 ps after the next launch, so the read was right only while the gates were slower than 31 ps plus a hold time. Now the votes change only a clock-to-q after their own ck edge, and deser4 samples path 1 on dclkd1, 93.75 ps after that edge, and path 0 in a latch that dclkd1 closes (it was a flop on dclkd0 until the wire-load study, see `wire-study-ss.md`). The setup is 93.75 ps less the vote delay, and the hold is 31.25 ps plus the vote delay.
 
 ## Input timing
 
