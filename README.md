@@ -28,7 +28,7 @@ The datasheet, with ports, registers and every row of the specification, is [doc
 ## Results
 
 Every figure below comes from the `signoff run signoff/lane.toml` that
-`.ci/run` made on a clean clone of commit 3828a55 with an empty HOME, which
+`.ci/run` made on a clean clone of commit 235af29 with an empty HOME, which
 ended in SIGNOFF OPEN (everything that failed is on `signoff/pending`). The
 lane, interpolator and phase-detector figures are schematic (transistor)
 figures from ngspice 45 on the ASAP7 models. The model figures come from the
@@ -49,50 +49,56 @@ drivers.
 |---|---|---|---|---|
 | PRBS7 errors | 0 | 0 | 0 | 0 |
 | bits compared | 136 | 136 | 136 | 127 or more |
-| eye height at the slicer input (mV) | 595.5 | 438.8 | 720.9 | 120 at ss |
-| eye width at the slicer input (UI) | 0.875 | 0.703 | 0.953 | 0.55 at ss |
-| energy, clock lanes shared over 16 (pJ/bit) | 0.226 | 0.189 | 0.272 | 0.8 at tt |
-| model eye height against the transistor eye (%) | 1.26 | 2.95 | 0.02 | 20 |
-| data slicer sampling instant against the eye centre, worse slicer (UI) | -0.034 | -0.056 | -0.053 | within 0.094 (project) |
-| code the RTL reached / trims D0, E0, D1, E1 | 16 / 31 31 31 31 | 18 / 31 31 31 31 | 35 / 31 31 31 31 | |
-| code offset from the code placed by the delays (codes, modulo 32) | 0 | 0 | -1 | |
-| late minus early votes over the compared bits | -10 | -15 | -31 | |
-| rise and fall skew of the data at the slicer input (ps) | -3.6 | -8.0 | -2.0 | |
-| CPU seconds a simulated bit, whole lane deck | 4.75 | 4.47 | 4.74 | 3 (target) |
-| characterisation, CPU minutes | 20.9 | 20.2 | 21.4 | 10 (target) |
+| eye height at the slicer input (mV) | 599.5 | 456.6 | 718.3 | 120 at ss |
+| eye width at the slicer input (UI) | 0.922 | 0.797 | 0.953 | 0.55 at ss |
+| energy, clock lanes shared over 16 (pJ/bit) | 0.234 | 0.195 | 0.279 | 0.8 at tt |
+| model eye height against the transistor eye (%) | 1.52 | 2.76 | 0.22 | 20 |
+| IBIS eye height against the transistor eye (%) | 1.69 | 3.87 | 0.31 | 20 |
+| AMI eye height at its own settled phase against the transistor eye (%) | 11.7 | 9.71 | 7.01 | 20 |
+| data slicer sampling instant against the eye centre, worse slicer (UI) | 0.009 | -0.075 | -0.066 | within 0.094 (project) |
+| code the RTL reached / trims D0, E0, D1, E1 | 11 / 31 31 31 31 | 10 / 31 31 31 31 | 29 / 31 31 31 31 | |
+| code offset from the code placed by the delays (codes, modulo 32) | 1 | -1 | -2 | |
+| late minus early votes over the compared bits | 13 | -8 | -32 | |
+| rise and fall skew of the data at the slicer input (ps) | -0.88 | -1.71 | -0.90 | |
+| CPU seconds a simulated bit, whole lane deck | 4.91 | 4.76 | 4.93 | 3 (target) |
+| characterisation, CPU minutes | 27.5 | 26.6 | 28.9 | 10 (target) |
 
 Energy by supply at tt (pJ/bit): driver 0.091, receiver (rxfe, slicers,
-phase detectors, deserialiser) 0.017, interpolator and bias 0.038, clock
-buffers 0.030, serialiser and divider 0.002, forwarded-clock drivers 0.021
-and clock receivers with their sixteen-lane distribution 0.026, both over 16
+phase detectors, deserialiser) 0.017, interpolator and bias 0.041, clock
+buffers 0.029, serialiser and divider 0.002, forwarded-clock drivers 0.021
+and clock receivers with their sixteen-lane distribution 0.032, both over 16
 lanes. The launch flops that stand in for the logic
 and the neighbours' drivers are not counted.
 
-`doc/eye_tt.png` and `doc/eye_ss.png` show the slicer-input eye over exactly
-the compared bits in that run (`make eye` redraws the tt one from `make
-lane`). The negative sample offsets say the data slicers sample 2 to 4 ps
-ahead of the transistor eye centre. The eye plots are from the run of
-5270f56, before the clock distribution; its eye figures differ from the
-present ones by less than 1 mV.
+`doc/datasheet_eye_ss.png` shows the slicer-input eye at ss over exactly the
+compared bits of that run (`make eye` redraws a tt one from `make lane`). At
+ss and ff the data slicers sample 4 to 5 ps ahead of the transistor eye
+centre. The older plots `doc/eye_tt.png` and `doc/eye_ss.png` are from the
+run of 5270f56, before the clock distribution and the serialiser change.
 
 ### The link model (bench `model`)
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| timing margin at an estimated 1e-15, 0.4 ps rms random jitter (UI) | 0.579 | 0.344 | 0.601 | 0.25 or more |
-| lock, worst of 26 starts (word clocks) | 81 | 99 | 89 | 2000 |
-| locked dither, single-edge over Alexander rule | 1.01 | 1.32 | 0.54 | 0.70 (stretch) |
+| timing margin at an estimated 1e-15, 0.4 ps rms random jitter (UI) | 0.591 | 0.402 | 0.644 | 0.25 or more |
+| lock, worst of 26 starts (word clocks) | 84 | 64 | 73 | 2000 |
+| locked dither, single-edge over Alexander rule | 0.45 | 0.26 | 0.49 | 0.70 (stretch) |
+| drift tracking, 0.02 and 0.25 ps a word each way: errors / lost runs | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 (project) |
+| drift tracking, worst offset from the moving centre (UI) | 0.109 | 0.142 | 0.096 | |
+| largest drift the loop holds (ps a 2 GHz word) | 0.366 | 0.351 | 0.381 | |
 | peak-distortion eye height (mV) | 612 | 428 | 727 | |
-| interpolator INL, peak to peak, D0 / D1 (ps) | 2.0 / 2.2 | 4.4 / 5.9 | 3.3 / 3.4 | |
-| planted driver slice slip (`tests/faults/driver_slice.patch`), timing margin (UI) | 0.497 | 0.099 | 0.504 | caught at ss |
+| interpolator INL, peak to peak, D0 / D1 (ps) | 2.1 / 2.3 | 4.5 / 5.8 | 3.4 / 3.3 | |
+| planted driver slice slip (`tests/faults/driver_slice.patch`), timing margin (UI) | @DS_TT@ | @DS_SS@ | @DS_FF@ | caught at ss |
 
 The lock starts are every fourth code round the circle and five codes about
 each of the two mirror codes, with the neighbours on the victim's PRBS7 in
 step and 0.4 ps rms jitter, 2,500 words each. The model takes the rise and
 fall skew of the transistor data path from the characterisation: the bathtub
-loses half of it at each wall, and inside a band as wide as the skew the
-single-edge detector's late and early votes balance, which is why the dither
-ratio now misses its stretch row at tt and ss (listed in `signoff/pending`).
+loses half of it at each wall, and inside a band as wide as the skew both
+detector rules balance their votes and both loops stop. With the earlier
+serialiser the skew was -3.6 to -8.0 ps and the dither ratio missed its
+stretch row at tt and ss; the serialiser's mux now balances its edges with
+mixed threshold flavours (`doc/notes/ser2-skew.md`).
 Transmit jitter (3.1 ps) and slicer noise (1 mV rms) are estimates the model
 states in its parameters, not simulated.
 
@@ -101,7 +107,7 @@ states in its parameters, not simulated.
 | figure | value | limit |
 |---|---|---|
 | failed lanes and cases | 0 | 0 |
-| lock, worst lane, judged against the model's eye centre (word clocks) | 107 | 2000 |
+| lock, worst lane, judged against the model's eye centre (word clocks) | 91 | 2000 |
 | lanes flagged for a trim beyond range | 1 | 1 or more |
 | outputs X or Z after reset | 0 of 1186 | 0 |
 | planted loop sign slip (`tests/faults/loop_sign.patch`) | caught by logic_bench | |
@@ -118,17 +124,17 @@ with 12 mV on the edge slicers, all 16 word offsets, and a slow drift.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| largest step (ps) | 2.19 | 2.29 | 2.61 | 4.5 |
-| smallest step (ps) | 1.75 | 1.59 | 1.52 | 0 or more |
+| largest step (ps) | 2.22 | 2.22 | 2.61 | 4.5 |
+| smallest step (ps) | 1.73 | 1.66 | 1.42 | 0 or more |
 | codes measured | 64 | 64 | 64 | 64 |
 | glitch edges across 15-16, 31-32, 47-48, 63-0 | 0 | 0 | 0 | 0 |
-| largest step, wire loads doubled (ps) | 2.18 | 2.75 | 2.56 | 4.5 (stretch) |
+| largest step, wire loads doubled (ps) | 2.12 | 2.51 | 2.60 | 4.5 (stretch) |
 | ckbuf margin, worst-code swing over toggle threshold | 32.0 | 6.74 | 64.2 | 2 or more (project) |
-| worst-code mixer swing (mV) | 140 | 91 | 212 | |
-| mixer output time constant (ps) | 47.5 | 62.2 | 36.4 | 23 at ff |
-| slicer clock duty over every code (%) | 48.3 to 49.0 | 48.8 to 50.2 | 48.5 to 49.0 | |
-| pi, pibias and ckbuf energy (pJ/bit) | 0.074 | 0.055 | 0.101 | |
-| planted unit on the complement of its line (`tests/faults/interp_therm.patch`), smallest step (ps) | -2.29 | -2.03 | -2.43 | caught |
+| worst-code mixer swing (mV) | 140 | 91 | 211 | |
+| mixer output time constant (ps) | 47.3 | 61.8 | 36.2 | 23 at ff |
+| slicer clock duty over every code (%) | 48.3 to 49.0 | 48.9 to 50.2 | 48.4 to 49.1 | |
+| pi, pibias and ckbuf energy (pJ/bit) | 0.075 | 0.055 | 0.101 | |
+| planted unit on the complement of its line (`tests/faults/interp_therm.patch`), smallest step (ps) | @IT_TT@ | @IT_SS@ | @IT_FF@ | caught |
 
 The bench drives the two clock distributions (`ckdist`) from its sources,
 with pi on the farthest taps and the equivalent inputs of the other fifteen
@@ -139,7 +145,7 @@ lanes on the rest, as the lane does.
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | wrong outputs over the run | 0 | 0 | 0 | |
-| vote setup slack at deser4's sampling edge (ps) | 53.7 | 38.0 | 62.6 | 0 or more (project) |
+| vote setup slack at deser4's sampling edge (ps) | 53.6 | 37.8 | 62.5 | 0 or more (project) |
 | vote hold slack at deser4's sampling edge (ps) | 52.2 | 58.2 | 46.5 | 0 or more (project) |
 
 ### Slicer offset after trim (bench `slicer`, schematic)
@@ -156,7 +162,7 @@ transient has no noise. `doc/slicer_offsets.png` shows the tt run.
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | worst residual offset after trim (mV) | 3.25 | 3.75 | 2.25 | 12 |
-| CPU seconds a seed | 17.1 | 16.2 | 17.2 | 20 (target) |
+| CPU seconds a seed | 19.9 | 18.2 | 19.3 | 20 (target) |
 
 The note on the mismatch bench gives the offsets before trim and the trim
 range.
@@ -194,6 +200,48 @@ vote retiming before the deserialiser misses setup by 7.3 ps and the clock
 sweep of the lane and model benches loses clkd0 edges, so the lane has no ss
 figure with doubled wires (listed in `signoff/pending`).
 
+### IBIS and AMI views (bench `lane`)
+
+`ibis/norvane.ibs` is the IBIS 5.0 model of the driver, written by `make
+ibis` (`scripts/ibis.tcl`) from ngspice V-I sweeps (pull-up, pull-down and
+the pad's clamps) and V-t sweeps into a 50 ohm fixture of `txdrv` and `pad`
+at tt, ss and ff, its typ, min and max columns. The sign-off checks that the
+committed file equals a fresh build, and `make test` reads it with
+pyibis-ami's parser. The lane bench drives the run's own channel with the
+IBIS driver alone, for the victim and both neighbours, and superposes over
+exactly the transistor run's bits (`model/ibis_eye.py`).
+
+`ami/norvane_rx.cpp` and `ami/norvane_rx.ami` are the AMI model of the
+receiver's sampling and phase loop, with the RTL's vote counts, loop filter
+arithmetic and mirror detector, built by `make ami` with `g++ -O2` into
+`build/ami/`. `model/ami_eye.py` loads it through pyibis-ami (Init and
+GetWave), feeds it the transistor slicer-input waveform (one PRBS7 period of
+the compared span, repeated), starts the loop at the mirror phase, 16 codes
+(half a UI) from the RTL's code, and takes the eye height of the transistor
+waveform at the phase where the AMI loop settles, never at the best phase.
+The AMI loop settled within 0 to 2 codes of the code the RTL reached, modulo
+one UI. `tests/test_ami.py` builds a
+copy with a planted sign slip (`tests/faults/ami_sign.patch`), whose figure
+must fail the row. The figures are in the lane table above.
+
+### The logic through the OpenROAD flow (not met)
+
+`make flow` takes the sixteen-lane logic through the kit's stock OpenROAD
+flow for ASAP7 (`flow/config.mk`, `flow/norvane_top.sdc` in ps with a 5 %
+derate, slow and fast corners) and `benches/flow.tcl` reads its route
+violations, derate and slack with one corner's Liberty at a time. It is not a
+sign-off bench yet. The logic synthesises to about 89,000 cells and 13,000
+tie cells (12,313 um2), and the development runs reached global route after
+about 27 minutes on four cores, too long for CI. After the clock tree, setup
+missed by 1649 ps at the slow corner and 463 ps at the fast one, from the
+APB trim registers behind 13,334 hold buffers on the core ports and from the
+loop filter; hold held (+43 and +14 ps). A resumed run's global route did not
+converge. The loop filter has since been rewritten bit for bit, which takes its
+own path from -1044 to -359 ps at the slow corner with ideal wires; the port
+budgets and a pipelined loop update are still to be done. The six flow rows
+and the planted flow slip (`tests/faults/flow_derate_swap.patch`) are on
+`signoff/pending`, and the notes `doc/notes/flow-*.md` hold the attempts.
+
 Rows not met yet, and every part of the specification not built yet, are in
 `signoff/pending`, with the reason for each.
 
@@ -214,8 +262,9 @@ three bits or more.
 ### Lane sequencer
 
 Every lane is brought up by its own sequencer once its enable bit is set.
-Time-outs count core words (1 GHz cycles) from the entry into the state, and
-clearing the enable bit returns the lane to RESET from any state.
+Time-outs count core words (1 GHz cycles) from the entry into the state
+(RESET's only while the lane is enabled), and clearing the enable bit returns
+the lane to RESET from any state.
 
 | state | code | what the lane does | far end sends | ends when | time-out (words) | fail code |
 |---|---|---|---|---|---|---|
@@ -268,15 +317,16 @@ from the mirror phase and writes FOLDER/trained.json.
 
 The project needs `signoff`, the sign-off command installed on the design
 machines; only a run whose last line is `SIGNOFF PASS` is signed off. It also
-needs ngspice 45, xschem, tclsh, Icarus Verilog, Verilator, Yosys and the
-ASAP7 kit under `$PDK_ROOT`. Each of
+needs ngspice 45, xschem, tclsh, Icarus Verilog, Verilator, Yosys, g++,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` and the ASAP7 kit under
+`$PDK_ROOT`. Each of
 the two commands below does its own set-up on a fresh machine (netlists from
 the schematics, the channel model and the Python packages).
 
 | command | what it does |
 |---|---|
 | `make lane` | the lane bench at the typical corner (`CORNER=ss` or `ff` for the others): characterisation, model, RTL training and the whole transistor lane |
-| `make test` | the tests of the measurement code, the channel, the model and the RTL, with Verilator lint and Yosys synthesis |
+| `make test` | the tests of the measurement code, the channel, the model, the IBIS and AMI views and the RTL, with Verilator lint and Yosys synthesis |
 
 `make interp` runs the interpolator bench, `make logic` and `make reset` the
 logic benches, `make signoff` the whole sign-off (every bench at every
@@ -286,6 +336,13 @@ typical `model` bench run, and `make plots` redraws `doc/channel.png`.
 loads doubled and writes its table into `doc/datasheet.md` and
 `doc/wire_study.png` (`WIRE_NORMAL` names the sign-off run that gives the
 normal column), and `make slicer-plot` redraws `doc/slicer_offsets.png`.
+`make ibis` writes the IBIS file from the driver's sweeps into
+`build/ibis/` (the committed copy is `ibis/norvane.ibs`, and the sign-off
+checks that the two are equal), `make ami` builds the AMI receiver model into
+`build/ami/`, `make flow` takes the logic through the kit's OpenROAD flow in
+`build/flow/` (long: see the flow section), and `make datasheet
+DATASHEET_RUN=... DATASHEET_RUN_NAME=...` writes the tables and plots of
+`doc/datasheet.md` from a sign-off run folder.
 `signoff/pending` lists every row not met yet and every part of the
 specification not built yet.
 
@@ -297,8 +354,11 @@ specification not built yet.
 | `spice/` | the hand-written levels above the leaf cells: `tx`, `rx`, `sepd`, `deser4`, `ckpath` (with the equivalent interpolator input `pieq`), `lane` |
 | `rtl/` | the sixteen-lane logic in SystemVerilog, one module a file |
 | `scripts/channel.tcl` | writes the coupled RLGC ladder of the 3 mm trace |
-| `model/` | the Python link model and its typical parameter set |
+| `model/` | the Python link model and its typical parameter set, and the IBIS and AMI eye figures (`ibis_eye.py`, `ami_eye.py`) |
+| `ibis/` | the IBIS file of the driver, generated by `scripts/ibis.tcl` |
+| `ami/` | the C++ AMI model of the receiver's sampling and phase loop and its `.ami` file |
+| `flow/` | the OpenROAD flow configuration and SDC of the logic |
 | `benches/` | the lane, interpolator and slicer mismatch benches (Tcl), the block benches, and the logic and reset benches (cocotb) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, the channel, the model and the RTL; `tests/faults/` holds the planted faults |
-| `doc/` | the datasheet (so far its wire-load study), design review, notes on design failures, plots |
+| `doc/` | the datasheet, design review, notes on design failures, plots |

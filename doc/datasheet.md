@@ -295,7 +295,21 @@ These failures are listed in `signoff/pending` (wire_study_ss). The lane's own r
 
 ## Logic through the OpenROAD flow
 
-The sixteen-lane logic (`norvane_top`) is taken through the kit's stock OpenROAD flow by one script, and it is the only part of the design with a layout. The routed logic must have no route violation and no negative setup or hold slack at the slow and fast corners, with a derate of at least 5 %. The rows of the specification (route violations, derate and slack) come from the run's values, and the area, cell count and power from the flow bench's own log. A figure the run did not make is written as not run.
+The sixteen-lane logic (`norvane_top`) is taken through the kit's stock OpenROAD flow by one script (`benches/flow.tcl`, `make flow`), with the slow and fast corners, a 5 % derate and the SDC in ps (`flow/`). It is the only part of the design with a layout. The routed logic must have no route violation and no negative setup or hold slack at the slow and fast corners, with a derate of at least 5 %.
+
+The flow is not met and is not yet a sign-off bench, so the table below, written from the sign-off run, reads not run. What the development runs reached, with the attempts, is in the flow notes and on the pending list:
+
+| figure | value | from |
+|---|---|---|
+| cells after synthesis | about 89,000, and some 13,000 tie cells | synthesis, slow-corner Liberty |
+| cell area after synthesis | 12,313 um2, 40 % in flops | synthesis |
+| worst setup slack, slow / fast corner | -1649 / -463 ps | after clock tree synthesis, placement parasitics, one corner a session |
+| worst hold slack, slow / fast corner | +43 / +14 ps | the same |
+| hold buffers inserted | 13,334 | clock tree repair, port budgets counted from the clock port |
+| global route | not converged (4,539 congested gcell edges after 15 extra iterations) | resumed run, stopped at 20 of 30 iterations |
+| run time to global route | about 27 minutes on four cores | |
+
+The loop filter's update has since been rewritten bit for bit, which takes its path alone from -1044 to -359 ps at the slow corner with ideal wires. The port budgets from the mean clock arrival and a pipelined loop update are still to be done. The flow's `make lvs` fails on this platform as installed and is not called. There is no plot of the routed logic yet.
 
 <!-- flow: made by scripts/datasheet.py (make datasheet), do not edit -->
 Run: signoff run of commit 3828a55 in .ci/run on a clean clone.
@@ -312,7 +326,3 @@ Run: signoff run of commit 3828a55 in .ci/run on a clean clone.
 | standard cells | not run | cells |  | not in the flow bench log |
 | total power | not run | mW |  | not in the flow bench log |
 <!-- end of flow -->
-
-![Routed logic](flow_routed.png)
-
-The plot of the routed logic (`flow_routed.png`) is made with the flow, not by `make datasheet`.

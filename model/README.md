@@ -86,6 +86,9 @@ each word's update.
 | `dither_ratio` | rms of the locked D0 instant under the single-edge rule over that under the Alexander rule, PRBS7, kp 4, ki 8 |
 | `timing_margin_ui` | twice the smaller of the D0 and D1 distances from the mean locked instant to the nearer wall of the 1e-15 bathtub, each less the slicer's peak-to-peak INL and its largest locked excursion |
 | `eye_height_pd_mv` | peak-distortion vertical opening at the best phase, ISI and both neighbours' crosstalk |
+| `drift_errors`, `drift_lost` | PRBS7 error bits, and runs with a sampling instant 0.5 UI or more from the moving eye centre, while the locked loop (READY, no quarter turn) tracks a phase drift of 0.02 and 0.25 ps a 2 GHz word each way for 600 core words, from the slowest lock start |
+| `drift_offset_ui` | worst distance of the D0 instant from the moving eye centre over those runs |
+| `drift_slew_limit_ps_per_word` | largest drift that the loop still holds with no error, from six halvings between zero and one code step a core word (the ceiling, `drift_step_limit_ps_per_word`) |
 
 The bathtub takes ISI and crosstalk as peak distortion at vref, moves each wall
 in by half the transmit jitter and by 7.94 times 0.4 ps of random jitter. The

@@ -108,3 +108,5 @@ builds the clean and the slipped library through the Makefile, requires the
 clean figure to meet 20 % and the slipped one to miss it on a generated case,
 and holds the C++ loop filter to the Python copy of the RTL arithmetic
 (`model.loop.LoopFilter`) word for word, through saturation.
+
+The loop latency of the AMI model (seven core words, `latency_words`) was taken from the plan, not measured from the RTL, and the link model's loop uses five core words. The settled phase of a bang-bang loop does not depend on its latency, but its dither does, so the AMI model's dither is not a figure of the lane.

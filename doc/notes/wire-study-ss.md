@@ -72,3 +72,14 @@ In a scratch deck of one distribution at tt with normal wire (pulse sources, 3.6
 - In the copy, the new ckdist in the lane and model benches at tt, ss and ff with normal wire; those figures come from the sign-off run that follows the change. The interp bench with it was not run at tt with doubled wire (that run was stopped to keep within the CPU share).
 - The lane bench at ss with doubled wire, and `make wire-study` as a whole after the fixes, so the wire-load table in the datasheet is still that of commit 3828a55.
 - Attempt 3 with normal wire.
+
+## After the fixes went in
+
+With both fixes, the new ser2 and the rewritten loop filter in the design (commit 235af29), we ran two benches once more at ss with doubled wires, outside CI:
+
+| bench at ss, cwire = 0.3 fF | figure |
+|---|---|
+| rxdig | vote setup 11.5 ps, vote hold 69.6 ps, no wrong output |
+| model | sweep complete over 64 codes; tx_skew_ps -8.41 (-1.71 with normal wires); timing margin 0.290 UI; lock 81 words; drift rows met; dither ratio missed (the Alexander loop stops in the skew band and its dither reads near zero) |
+
+The model build no longer stops, because the ser2 change took the skew at ss with doubled wires from -16.6 to -8.4 ps. The lane bench at ss with doubled wires and `make wire-study` as a whole were not run, so the wire-load table in the datasheet is still that of commit 3828a55.
