@@ -145,39 +145,41 @@ The plot shows the sixteen lanes of the logic bench, started from sixteen codes 
 The table holds every row of the specification's locked limits and the project's own rows, each with its limit and its figure at tt, ss and ff. A blank cell is a corner at which the row is not stated. A cell reading "not run" has no figure in the run, and such a row is never counted as met. The status is the sign-off's own verdict on the row. The logic, reset and flow benches run once with no corner, and their rows are listed apart.
 
 <!-- specification: made by scripts/datasheet.py (make datasheet), do not edit -->
-Run: signoff run of commit 3828a55 in .ci/run on a clean clone.
+Run: signoff run of commit b1af3d2 in .ci/run on a clean clone.
 
 | row | bench | kind | limit | unit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|---|---|
 | `prbs_errors_tt` PRBS7 at 16 Gb/s through serialiser, driver, channel, slicers and deserialiser, in transistors, typical corner | lane | schematic | at most 0 | errors | 0 |  |  | met |
 | `prbs_errors` PRBS7 at 16 Gb/s through the transistor lane with both neighbours switching, every corner | lane | schematic | at most 0 | errors | 0 | 0 | 0 | met |
 | `prbs_bits` bits compared with those sent in the transistor lane run | lane | schematic | at least 127 | bits | 136 | 136 | 136 | met |
-| `eye_height` eye height at the slicer input, aggressors switching (transistors) | lane | schematic | at least 120 | mV |  | 438.8 |  | met |
-| `eye_width` eye width at the slicer input, aggressors switching (transistors) | lane | schematic | at least 0.55 | UI |  | 0.7031 |  | met |
+| `eye_height` eye height at the slicer input, aggressors switching (transistors) | lane | schematic | at least 120 | mV |  | 456.6 |  | met |
+| `eye_width` eye width at the slicer input, aggressors switching (transistors) | lane | schematic | at least 0.55 | UI |  | 0.7969 |  | met |
 | `slicer_offset` residual input offset after trim, worst slicer of the fixed-seed mismatch run (transistors) | slicer | schematic | at most 12 | mV | 3.25 | 3.75 | 2.25 | met |
-| `interp_step` largest phase step between adjacent codes, the wrap from 63 to 0 included (transistors) | interp | schematic | at most 4.5 | ps | 2.195 | 2.287 | 2.611 | met |
-| `interp_monotonic` smallest phase step between adjacent codes, the wrap included: monotonic over 360 degrees (transistors) | interp | schematic | at least 0 | ps | 1.745 | 1.595 | 1.522 | met |
+| `interp_step` largest phase step between adjacent codes, the wrap from 63 to 0 included (transistors) | interp | schematic | at most 4.5 | ps | 2.216 | 2.217 | 2.613 | met |
+| `interp_monotonic` smallest phase step between adjacent codes, the wrap included: monotonic over 360 degrees (transistors) | interp | schematic | at least 0 | ps | 1.73 | 1.655 | 1.423 | met |
 | `interp_codes` codes measured around the full circle (transistors) | interp | schematic | at least 64 | codes | 64 | 64 | 64 | met |
 | `interp_glitch` data-clock edges missing, extra or moved by more than one step while the code steps across each quadrant boundary and the wrap, clocks running (transistors) | interp | schematic | at most 0 | edges | 0 | 0 | 0 | met |
-| `interp_step_wire2x` largest interpolator step with every local wire load doubled (transistors), at cwire = 3e-16 | interp | schematic | at most 4.5 | ps | 2.181 | 2.746 | 2.557 | met (stretch) |
-| `energy` serialiser, driver, receiver, interpolator and clock buffers, forwarded-clock lanes shared over 16 (transistors) | lane | schematic | at most 0.8 | pJ/bit | 0.2258 |  |  | met |
-| `lock_model` lock from the worst initial phase (model) | model | model | at most 2000 | word clocks | 81 | 99 | 89 | met |
-| `timing_margin` timing margin at an estimated 1e-15 rate with 0.4 ps rms random jitter, crosstalk, interpolator INL and dither (model) | model | model | at least 0.25 | UI | 0.5794 | 0.3441 | 0.6006 | met |
-| `dither` locked dither under the single-edge rule over that under the Alexander rule, PRBS7 (model) | model | model | at most 0.7 | ratio | 1.007 | 1.319 | 0.5374 | missed (stretch) |
-| `model_agreement` model eye height against the transistor eye height at the same corner | lane | model against schematic | at most 20 | % | 1.258 | 2.951 | 0.02297 | met |
-| `ibis_agreement` eye height from the IBIS driver model and the channel against the transistor eye height | lane | IBIS against schematic | at most 20 | % | not run | not run | not run | not run |
-| `ami_agreement` eye height at the sampling phase found by the AMI receiver model against the transistor eye height | lane | AMI against schematic | at most 20 | % | not run | not run | not run | not run |
-| `ckbuf_margin` worst-code mixer amplitude over the smallest that still toggles every clock output in every cycle with its loads (transistors) | interp | schematic | at least 2 | ratio | 32.03 | 6.738 | 64.24 | met |
-| `vote_setup` smallest setup slack of the votes at deser4's sampling edge, less the sampling flop's own setup time (transistors) | rxdig | schematic | at least 0 | ps | 53.7 | 38 | 62.6 | met |
+| `interp_step_wire2x` largest interpolator step with every local wire load doubled (transistors), at cwire = 3e-16 | interp | schematic | at most 4.5 | ps | 2.118 | 2.513 | 2.601 | met (stretch) |
+| `energy` serialiser, driver, receiver, interpolator and clock buffers, forwarded-clock lanes shared over 16 (transistors) | lane | schematic | at most 0.8 | pJ/bit | 0.2338 |  |  | met |
+| `lock_model` lock from the worst initial phase (model) | model | model | at most 2000 | word clocks | 84 | 64 | 73 | met |
+| `timing_margin` timing margin at an estimated 1e-15 rate with 0.4 ps rms random jitter, crosstalk, interpolator INL and dither (model) | model | model | at least 0.25 | UI | 0.5908 | 0.4018 | 0.6439 | met |
+| `dither` locked dither under the single-edge rule over that under the Alexander rule, PRBS7 (model) | model | model | at most 0.7 | ratio | 0.4479 | 0.2589 | 0.4859 | met (stretch) |
+| `model_agreement` model eye height against the transistor eye height at the same corner | lane | model against schematic | at most 20 | % | 1.521 | 2.758 | 0.2224 | met |
+| `ibis_agreement` eye height from the IBIS driver model and the channel against the transistor eye height | lane | IBIS against schematic | at most 20 | % | 1.686 | 3.872 | 0.3085 | met |
+| `ami_agreement` eye height at the sampling phase found by the AMI receiver model against the transistor eye height | lane | AMI against schematic | at most 20 | % | 11.73 | 9.707 | 7.005 | met |
+| `ckbuf_margin` worst-code mixer amplitude over the smallest that still toggles every clock output in every cycle with its loads (transistors) | interp | schematic | at least 2 | ratio | 32.03 | 6.738 | 64.25 | met |
+| `vote_setup` smallest setup slack of the votes at deser4's sampling edge, less the sampling flop's own setup time (transistors) | rxdig | schematic | at least 0 | ps | 53.6 | 37.8 | 62.5 | met |
 | `vote_hold` smallest hold slack of the votes at deser4's sampling edge, less the sampling flop's own hold time (transistors) | rxdig | schematic | at least 0 | ps | 52.2 | 58.2 | 46.5 | met |
-| `sample_offset` data slicer sampling instant against the centre of the transistor eye at vref over the compared bits, worse of D0 and D1 (transistors, code and trims from the RTL trained on the model) | lane | schematic | -0.094 to 0.094 | UI | -0.03427 | -0.05626 | -0.05314 | met |
+| `sample_offset` data slicer sampling instant against the centre of the transistor eye at vref over the compared bits, worse of D0 and D1 (transistors, code and trims from the RTL trained on the model) | lane | schematic | -0.094 to 0.094 | UI | 0.00877 | -0.07506 | -0.06646 | met |
+| `drift_errors` PRBS7 error bits while the locked loop tracks a phase drift of 0.02 and 0.25 ps a word each way, 600 core words a run (model) | model | model | at most 0 | errors | 0 | 0 | 0 | met |
+| `drift_lost` drift runs in which the loop lost the eye, a sampling instant 0.5 UI or more from the moving centre (model) | model | model | at most 0 | runs | 0 | 0 | 0 | met |
 
 Rows of benches that run once, with no corner:
 
 | row | bench | kind | limit | unit | value | status |
 |---|---|---|---|---|---|---|
 | `logic_bench` self-checking logic bench closed around the model, sixteen lanes | logic | RTL | at most 0 | failures | 0 | met |
-| `lock_logic` lock from the worst initial phase, RTL loop closed around the model | logic | RTL | at most 2000 | word clocks | 107 | met |
+| `lock_logic` lock from the worst initial phase, RTL loop closed around the model | logic | RTL | at most 2000 | word clocks | 91 | met |
 | `logic_cal_fail` a lane whose slicer offset is beyond the trim range ends flagged as failed while the others come up | logic | RTL | at least 1 | lanes | 1 | met |
 | `reset_unknowns` outputs that are X or Z after reset in Icarus | reset | RTL | at most 0 | outputs | 0 | met |
 | `flow_route` detailed-route violations in the routed logic | flow | flow | at most 0 | violations | not run | not run |
@@ -189,15 +191,12 @@ Rows of benches that run once, with no corner:
 
 Rows not met or not run, with the reason on the pending list:
 
-- `dither`, missed (stretch): the stretch row dither misses at tt and ss: 1.01 and 1.32 (ff 0.54) against 0.70 in the sign-off run of commit 3828a55 (0.51, 0.84 and 0.50 before the model took the driver's rise and fall skew); inside a band as wide as the skew (3.6 ps at tt, 8.0 ps at ss) the single-edge detector's late and early votes balance, so its locked dither is set by the band and not by the votes; not looked into further
-- `ibis_agreement`, not run: the IBIS view of the driver is not built yet
-- `ami_agreement`, not run: the AMI receiver model is not built yet
-- `flow_route`, not run: the logic has not been taken through the kit's OpenROAD flow yet
-- `flow_derate`, not run: the logic has not been taken through the kit's OpenROAD flow yet
-- `flow_setup_slow`, not run: the logic has not been taken through the kit's OpenROAD flow yet
-- `flow_hold_slow`, not run: the logic has not been taken through the kit's OpenROAD flow yet
-- `flow_setup_fast`, not run: the logic has not been taken through the kit's OpenROAD flow yet
-- `flow_hold_fast`, not run: the logic has not been taken through the kit's OpenROAD flow yet
+- `flow_route`, not run: no flow run has reached detailed route: the logic's stock OpenROAD flow (make flow, benches/flow.tcl) is not a sign-off bench yet, because it is too slow for CI (about 89,000 cells; 27 minutes to global route on four cores) and its global route did not converge (4,539 congested gcell edges after 15 extra iterations, stopped at 20 of 30); see flow-run-time.md
+- `flow_derate`, not run: the 5 % derate is in flow/norvane_top.sdc and the flow's own SDC after the clock tree reads 5.00 %, but no flow run has been judged (see flow_route)
+- `flow_setup_slow`, not run: -1649 ps after clock tree synthesis (placement parasitics, slow corner alone, 5 % derate), from the APB trim registers and the loop filter; three attempts: the platform's adder map (-3630 ps after placement), Yosys's own adders with setup repair held off (-1649 ps after the clock tree), and the loop filter rewritten bit for bit (alone, ideal wires: -1044 to -359 ps, not yet through the flow); the port budgets and a pipelined loop update are still to do; see flow-loop-filter-timing.md and flow-port-hold-buffers.md
+- `flow_hold_slow`, not run: +43 ps after clock tree synthesis (placement parasitics), not from a routed run; see flow_route
+- `flow_setup_fast`, not run: -463 ps after clock tree synthesis (placement parasitics, fast corner alone); see flow_setup_slow
+- `flow_hold_fast`, not run: +14 ps after clock tree synthesis (placement parasitics), not from a routed run; see flow_route
 <!-- end of specification -->
 
 Some limits of these figures are worth keeping in mind:
@@ -312,7 +311,7 @@ The flow is not met and is not yet a sign-off bench, so the table below, written
 The loop filter's update has since been rewritten bit for bit, which takes its path alone from -1044 to -359 ps at the slow corner with ideal wires. The port budgets from the mean clock arrival and a pipelined loop update are still to be done. The flow's `make lvs` fails on this platform as installed and is not called. There is no plot of the routed logic yet.
 
 <!-- flow: made by scripts/datasheet.py (make datasheet), do not edit -->
-Run: signoff run of commit 3828a55 in .ci/run on a clean clone.
+Run: signoff run of commit b1af3d2 in .ci/run on a clean clone.
 
 | figure | value | unit | limit | status |
 |---|---|---|---|---|
