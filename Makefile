@@ -65,13 +65,22 @@ $(AMI_BUILD)/norvane_rx.ami: $(AMI_SOURCE)/norvane_rx.ami
 
 # MODEL PARAMETERS
 # The build runs in a copy of the characterisation, so the bench's run folder is left as it was.
+# MODEL_PARAMS names the set, for example
+# make model-params MODEL_PARAMS=slow MODEL_CHARACTERISATION=build/signoff/lane.sim.model/spec/model/ss
 MODEL_CHARACTERISATION ?= build/signoff/lane.sim.model/spec/model/tt
+MODEL_PARAMS ?= typical
 
 model-params: channel deps
-	rm -rf build/model/typical
-	mkdir -p build/model/typical
-	cp $(MODEL_CHARACTERISATION)/characterisation.json $(MODEL_CHARACTERISATION)/clock_delays.csv build/model/typical/
-	$(PYTHON) -m model.build build/model/typical --publish model/params/typical.json --source $(MODEL_CHARACTERISATION)
+	rm -rf build/model/$(MODEL_PARAMS)
+	mkdir -p build/model/$(MODEL_PARAMS)
+	cp $(MODEL_CHARACTERISATION)/characterisation.json $(MODEL_CHARACTERISATION)/clock_delays.csv build/model/$(MODEL_PARAMS)/
+	$(PYTHON) -m model.build build/model/$(MODEL_PARAMS) --publish model/params/$(MODEL_PARAMS).json --source $(MODEL_CHARACTERISATION)
+
+# The slow set behind a 48 ps first-order channel, for the logic bench's mirror
+# case. It fails when the set leaves no neutral band wider than the loop's dither.
+.PHONY: rc-params
+rc-params:
+	$(PYTHON) -m model.rc_params model/params/slow.json model/params/rc48.json --tau-ps 48
 
 # LOGIC
 .PHONY: rtl-lint rtl-synth logic reset
@@ -117,6 +126,17 @@ flow:
 
 flow-plot:
 	$(PYTHON_EXE) scripts/plot_layout.py $(FLOW_RUN) doc/flow_routed.png
+
+# SYNTHESIS TIMING
+# The flow's own synthesis of the sixteen lanes, timed in OpenSTA at the slow
+# corner with ideal clocks against flow/norvane_top.sdc. Prints cells and
+# flops by module and the slack of every path group.
+FLOW_SYNTH_DIR ?= build/flow-synth
+
+.PHONY: flow-synth
+flow-synth:
+	rm -rf $(FLOW_SYNTH_DIR)
+	$(PYTHON) flow/synth_timing.py $(FLOW_SYNTH_DIR) $(if $(FLOW_HOME),--flow-home $(FLOW_HOME))
 
 # TESTS
 test: all deps rtl-lint rtl-synth

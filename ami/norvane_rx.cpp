@@ -32,7 +32,7 @@ struct Settings {
     int ki = 8;
     double vref = 0.35;
     double code0_ps = 0.0;
-    int latency_words = 7;
+    int latency_words = 10;
     bool mirror = true;
 };
 
@@ -174,7 +174,7 @@ bool read_settings(const std::string &text, Settings &settings, std::string &err
         else if (name == "code0_ps")
             ok = read_real(value, settings.code0_ps) && settings.code0_ps >= 0.0;
         else if (name == "latency_words")
-            ok = read_integer(value, 1, 64, settings.latency_words);
+            ok = read_integer(value, 2, 64, settings.latency_words);
         else if (name == "mirror") {
             ok = value == "True" || value == "False";
             settings.mirror = value == "True";
@@ -193,7 +193,10 @@ bool read_settings(const std::string &text, Settings &settings, std::string &err
 
 // LOOP FILTER
 // The RTL's arithmetic: a 22-bit phase of 6 integer and 16 fractional code
-// bits, a saturating 24-bit integral and a step of at most one code.
+// bits, a saturating 24-bit integral and a step of at most one code. A word's
+// steps are held and applied at the next update, as the RTL's step register
+// does, and a word with no vote holds no step. load and quarter_step drop a
+// held step.
 
 class LoopFilter {
 public:
@@ -205,29 +208,42 @@ public:
     void load(int code) {
         phase_ = static_cast<std::uint32_t>(code) << kFractionBits;
         integral_ = 0;
+        pending_ = false;
     }
 
     void update(int late, int early) {
+        if (pending_) {
+            std::int32_t sum = integral_ + integral_step_;
+            integral_ = sum > kIntegralMax ? kIntegralMax : (sum < kIntegralMin ? kIntegralMin : sum);
+            std::int32_t delta = proportional_step_ + integral_;
+            delta = delta > kOneCode ? kOneCode : (delta < -kOneCode ? -kOneCode : delta);
+            phase_ = (phase_ + static_cast<std::uint32_t>(delta)) & kPhaseMask;
+        }
+
         std::int32_t vote = early - late;
-        std::int32_t sum = integral_ + vote * (1 << (16 - kp_ - ki_));
-        integral_ = sum > kIntegralMax ? kIntegralMax : (sum < kIntegralMin ? kIntegralMin : sum);
-        std::int32_t delta = vote * (1 << (16 - kp_)) + integral_;
-        delta = delta > kOneCode ? kOneCode : (delta < -kOneCode ? -kOneCode : delta);
-        phase_ = (phase_ + static_cast<std::uint32_t>(delta)) & kPhaseMask;
+        pending_ = late != 0 || early != 0;
+        proportional_step_ = vote * (1 << (16 - kp_));
+        integral_step_ = vote * (1 << (16 - kp_ - ki_));
     }
 
     void quarter_step() {
         phase_ = (phase_ + kOneCode) & kPhaseMask;
         integral_ = 0;
+        pending_ = false;
     }
 
     int code() const { return static_cast<int>(phase_ >> kFractionBits); }
+    std::uint32_t phase() const { return phase_; }
+    std::int32_t integral() const { return integral_; }
 
 private:
     int kp_ = 4;
     int ki_ = 8;
     std::uint32_t phase_ = 0;
     std::int32_t integral_ = 0;
+    bool pending_ = false;
+    std::int32_t proportional_step_ = 0;
+    std::int32_t integral_step_ = 0;
 };
 
 // MIRROR DETECTOR
@@ -321,7 +337,8 @@ public:
         loop_.setup(settings_.kp, settings_.ki);
         loop_.load(settings_.start_code);
         mirror_.idle(settings_.start_code);
-        applied_.assign(settings_.latency_words, settings_.start_code);
+        // The filter holds every word's step for one word, so the queue is one word shorter.
+        applied_.assign(settings_.latency_words - 1, settings_.start_code);
         sampled_code_ = settings_.start_code;
         sampled_unwrapped_ = settings_.start_code;
         char text[200];

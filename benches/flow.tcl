@@ -95,10 +95,13 @@ proc library_files {corner} {
 
 # Power is the flow's vectorless estimate. Cells count every instance but
 # the well taps, fillers and decaps.
+# The SDC counts the core ports from the tree's mean arrival, which it
+# reads only with the parasitics in and clock_tree_built set.
 set session {
 read_db @ODB@
-read_sdc @SDC@
 read_spef @SPEF@
+set ::clock_tree_built 1
+read_sdc @SDC@
 set_propagated_clock [all_clocks]
 set_cmd_units -time ps
 report_worst_slack -max -digits 2

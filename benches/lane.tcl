@@ -14,7 +14,7 @@ set reference [expr {$clockStart + $edge / 2}]
 set rate 16e9
 
 set spice::folder $folder
-# LANE_NGSPICE caps the ngspice runs started at once (three by default).
+# LANE_NGSPICE caps the ngspice runs started at once (one by default).
 if {[info exists env(LANE_NGSPICE)]} {
     if {![string is integer -strict $env(LANE_NGSPICE)] || $env(LANE_NGSPICE) < 1} {
         puts stderr "lane: LANE_NGSPICE must be a count of 1 or more, not '$env(LANE_NGSPICE)'"
@@ -27,8 +27,6 @@ set spice::includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
     [file join $root spice tx.sp] [file join $root spice rx.sp] \
     [file join $root spice sepd.sp] [file join $root spice deser4.sp] \
     [file join $root spice ckpath.sp] [file join $root spice lane.sp]]
-# The lane and model benches share their characterisation runs at a corner.
-set spice::store [file join $root build simcache]
 
 proc fail {message} {
     puts stderr "lane: $message"
@@ -54,6 +52,20 @@ proc supplies {{groups ""}} {
 proc clock_source {name node start} {
     set high [expr {$::period / 2 - $::edge}]
     return "v_$name ${node}_src 0 pulse(0 {vdd} [format %.4e $start] $::edge $::edge [format %.4e $high] $::period)\nr_$name ${node}_src $node 50"
+}
+
+# The same clock as a behavioural source. A pulse source sets a breakpoint
+# at each of its corners, four a period, and ngspice restarts its step after
+# every one; this source sets none.
+proc clock_wave {name node start} {
+    global period edge
+    set high [expr {$period / 2 - $edge}]
+    set at [format %.4e $start]
+    set phase "(time-$at-$period*floor((time-$at)/$period))"
+    set rise [format %.4e $edge]
+    set top [format %.4e [expr {$edge + $high}]]
+    set fall [format %.4e [expr {2 * $edge + $high}]]
+    return "b_$name ${node}_src 0 v={vdd}*(time<$at ? 0 : ($phase<$rise ? $phase/$rise : ($phase<$top ? 1 : ($phase<$fall ? 1-($phase-$top)/$rise : 0))))\nr_$name ${node}_src $node 50"
 }
 
 proc clock_source_inverted {name node start} {
@@ -279,7 +291,9 @@ proc threshold_deck {codes windows levels} {
             "c_q$code q$code 0 {3f*cscale}\nc_qb$code qb$code 0 {3f*cscale}" \
             ".ic v(vref$code)=[expr {$vdd / 2}] v(pad$code)=[expr {$vdd / 2 + $low}] v(sin$code)=[expr {$vdd / 2 + $low}]"
     }
-    lappend lines ".tran 2p [format %.4e [expr {($levels + 1) * $period + 20e-12}]] uic"
+    # reltol 1e-2 left every decision of a second run as it was, while a 5 ps
+    # step changed four of its twelve
+    lappend lines ".options reltol=1e-2" ".tran 2p [format %.4e [expr {($levels + 1) * $period + 20e-12}]] uic"
     return [join $lines \n]
 }
 
@@ -366,11 +380,9 @@ proc data_path {} {
         "xpa1 near1 vdd_aggr 0 pad\nxpa3 near3 vdd_aggr 0 pad" \
         "xtrace near1 near2 near3 far1 far2 far3 0 trace3" \
         "xpf1 far1 vdd_aggr 0 pad\nxpf3 far3 vdd_aggr 0 pad" \
-        "xpad far2 vdd_rx 0 pad\nxfe far2 vref cal sin vdd_rx 0 rxfe"]
-    foreach slicer {d0 e0 d1 e1} {
-        lappend lines "xs$slicer sin vref 0 [join $trims { }] $slicer ${slicer}b vdd_rx 0 slicer"
-    }
-    lappend lines ".tran 2p 2.6n uic" [save_lines datapath.txt {v(ck2tx) v(xtx.ser) v(sin) v(vref)}]
+        "xpad far2 vdd_rx 0 pad\nxfe far2 vref cal sin vdd_rx 0 rxfe" \
+        [slicer_group sin {0 0 0 0} $trims]]
+    lappend lines ".options reltol=1e-2" ".tran 2p 2.6n uic" [save_lines datapath.txt {v(ck2tx) v(xtx.ser) v(sin) v(vref)}]
     spice::run datapath [join $lines \n]
     set data [wave::read [file join $folder datapath.txt]]
     set times [dict get $data time]
@@ -421,7 +433,7 @@ proc driver_edge {} {
 }
 
 # CLOCK PATH AT EVERY CODE
-# The sweep decks hold only the clock path and its real loads: both clock
+# The sweep deck holds only the clock path and its real loads: both clock
 # lanes, the interpolator with its bias, ckbuf, the four slicers with a quiet
 # input, and every flop and latch that dclkd0, dclkd1, dclke0, dclke1 and the
 # word clock drive in the phase detectors and the deserialiser. The word
@@ -432,11 +444,22 @@ proc driver_edge {} {
 # code, so its edges are predicted from the code-0 run; a change found near
 # an edge fails the bench. The slicers' input sits 60 mV above vref,
 # because a slicer whose input rests exactly on its reference resolves slowly
-# and costs the simulator many steps. Edge times are set by the step control
-# rather than by reltol, so the sweep runs at a looser reltol to save time.
+# and costs the simulator many steps.
+#
+# The deck runs at the 2 ps step cap nearly throughout, so its cost follows
+# its length and its transistor count. Edge times are set by the step cap
+# rather than by reltol, so it runs at a looser reltol. The bench clocks are
+# behavioural sources: the breakpoints of pulse sources took 28 % of the
+# steps at ss and made the slicer clock edges 0.16 to 0.32 ps earlier than
+# without them at ss and tt, which the model tolerates. A 2.5 ps cap would
+# move them by 0.45 ps, and 4 ps by 2 ps.
 set sweepStep 500e-12
+set sweepTrim 32
 set codeStep [expr {125e-12 / 64}]
-set sweepDecks 3
+# All 64 codes run in one deck. Each deck spends about 1.5 ns on reset
+# before its first code, and the first 4 ns of a deck read the clock receiver
+# up to 1 ps early while its input coupling settles, so a split repeats both.
+set sweepDecks 1
 # The clock receiver's output and taps 1, 7, 13 and 15 of its distribution
 # (the right-hand spine), so that each hop is shorter than a period.
 set sweepChain {v(xck.ckri) v(xck.i1) v(xck.i7) v(xck.i13) v(xck.i)}
@@ -501,14 +524,33 @@ proc check_sweep_loads {} {
     }
 }
 
+# FOUR SLICERS ON ONE TRIM
+# Slicers that hold the same trim share one copy of the trim decoder, four
+# times as strong, which drives the legs of all four; the slicers themselves
+# are whole. The clock edges moved by less than 0.01 ps at ss with the shared
+# copy in the clock sweep.
+proc slicer_group {input clocks trims} {
+    global env
+    set decoded {raise0 raise1 raise2 raise3 raise4 lower0 lower1 lower2 lower3 lower4 trim5_bar}
+    lassign [spice::shared_part $env(SIGNOFF_NETLIST) slicer $decoded {vdd vss} 4] core shared
+    set nets [lmap net $decoded { string cat trim_$net }]
+    set lines [list $core $shared]
+    lappend lines "xtrim $input vref [lindex $clocks 0] [join $trims { }] d0 d0b vdd_rx 0 [join $nets { }] slicer_shared_x4"
+    foreach slicer {d0 e0 d1 e1} clock $clocks {
+        lappend lines "xs$slicer $input vref $clock [join $trims { }] $slicer ${slicer}b vdd_rx 0 [join $nets { }] slicer_core"
+    }
+    return [join $lines \n]
+}
+
 proc clock_loads {} {
     global env sweepLoads
     check_sweep_loads
     set lines [list "v_sin sin_src 0 {vdd/2+0.06}\nr_sin sin_src sin 50"]
-    foreach slicer {d0 e0 d1 e1} clock {clkd0 clke0 clkd1 clke1} {
-        set trims [lmap bit {5 4 3 2 1 0} { string cat trim_${slicer}_$bit }]
-        lappend lines "xs$slicer sin vref $clock [join $trims { }] $slicer ${slicer}b vdd_rx 0 slicer"
+
+    foreach bit {5 4 3 2 1 0} {
+        lappend lines [static_line trim_$bit trim_$bit [expr {($::sweepTrim >> $bit) & 1}]]
     }
+    lappend lines [slicer_group sin {clkd0 clke0 clkd1 clke1} [lmap bit {5 4 3 2 1 0} { string cat trim_$bit }]]
     lappend lines [word_clock_divider]
     set cells {}
     set index 0
@@ -523,6 +565,18 @@ proc clock_loads {} {
         incr index
     }
     return [join $lines \n]
+}
+
+# The clock path with each distribution trimmed to what drives the farthest
+# taps and the probed ones, and two stages of load beyond: the far spine
+# whole, and of the near spine its launch repeater and first stage. The
+# other side's loads reach the root no further, and the clock edges moved by
+# less than 0.01 ps without them at ss. The pieq loads of the dropped taps
+# are left on undriven nets.
+proc sweep_path {} {
+    global env root
+    return [join [list [spice::trimmed_cell $env(SIGNOFF_NETLIST) ckdist {tap15 tap15b tap1 tap7 tap13} {vdd vss} 2] \
+        [spice::level_copy [file join $root spice ckpath.sp] ckpath ckpath_sweep {ckdist ckdist_trimmed}]] \n]
 }
 
 proc sweep_deck {codes firstWord} {
@@ -548,13 +602,13 @@ proc sweep_deck {codes firstWord} {
     set ports [concat cki ckq $names sign0 sign1]
     set stop [expr {[lindex $changes end] + $sweepStep + 300e-12}]
     set body [join [list [supplies {vdd_rx vdd_ckdrv vdd_ckrx vdd_pi vdd_ckbuf}] \
-        [clock_source cki cki $::clockStart] [clock_source ckq ckq [expr {$::clockStart + $::period / 4}]] \
+        [clock_wave cki cki $::clockStart] [clock_wave ckq ckq [expr {$::clockStart + $::period / 4}]] \
         [vref_source] \
         [rx_reset] [join $lines \n] \
-        [trim_sources {32 32 32 32}] \
-        "xck [join $ports { }] ck2 clkd0 clke0 clkd1 clke1 dclkd0 dclke0 dclkd1 dclke1 vdd_ckdrv vdd_ckrx vdd_pi vdd_ckbuf 0 ckpath" \
+        [sweep_path] \
+        "xck [join $ports { }] ck2 clkd0 clke0 clkd1 clke1 dclkd0 dclke0 dclkd1 dclke1 vdd_ckdrv vdd_ckrx vdd_pi vdd_ckbuf 0 ckpath_sweep" \
         [clock_loads] \
-        ".options reltol=3e-3" ".tran 2p [format %.4e $stop] uic"] \n]
+        ".options reltol=1e-2" ".tran 2p [format %.4e $stop] uic"] \n]
     return [list $body [lrange $changes 1 end]]
 }
 
@@ -722,7 +776,6 @@ proc received {data from count} {
 proc characterise {} {
     global folder vdd env thresholdCodes wordEstimates ui
     set before $spice::cpu
-    set reusedBefore $spice::reused
 
     lassign [driver_impedance] up down
     report txdrv_rout_up_ohm $up
@@ -776,8 +829,29 @@ proc characterise {} {
         slicer_noise_note string $::slicerNoiseNote]
 
     report characterisation_cpu_min [expr {($spice::cpu - $before) / 60}]
-    report characterisation_reused_cpu_min [expr {($spice::reused - $reusedBefore) / 60}]
+    write_cpu [file join $folder characterisation_cpu.csv]
     return [dict create path $path table $table aperture $aperture word $firstWord]
+}
+
+# CPU BY DECK
+# Seconds of each deck's own ngspice runs, summed over its reruns, with the
+# group the deck belongs to.
+set cpuGroups {driver_* driver datapath* {data path} aperture* aperture threshold* thresholds sweep* sweep}
+
+proc write_cpu {path} {
+    set handle [open $path w]
+    puts $handle "deck,group,cpu_s"
+    dict for {name seconds} $spice::decks {
+        set group other
+        foreach {pattern label} $::cpuGroups {
+            if {[string match $pattern $name]} {
+                set group $label
+                break
+            }
+        }
+        puts $handle "$name,$group,[format %.2f $seconds]"
+    }
+    close $handle
 }
 
 # The slicer's input-referred noise is not simulated, so the model takes a

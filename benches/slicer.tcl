@@ -37,6 +37,14 @@ set fine_step 0.5e-3
 set coarse_step 4e-3
 set coarse_levels 17
 set parallel 2
+# SLICER_NGSPICE caps the ngspice sessions open at once (two by default).
+if {[info exists env(SLICER_NGSPICE)]} {
+    if {![string is integer -strict $env(SLICER_NGSPICE)] || $env(SLICER_NGSPICE) < 1} {
+        puts stderr "slicer: SLICER_NGSPICE must be a count of 1 or more, not '$env(SLICER_NGSPICE)'"
+        exit 1
+    }
+    set parallel $env(SLICER_NGSPICE)
+}
 set pad_limit [expr {$vdd / 2}] ;# the pad source spans ground to vdd
 
 # The lane's 2 ps step limit. A transient that still stops is run again at

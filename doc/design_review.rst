@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases
 through it and recomputing its budgets. Each finding below was checked against
 the plan, which now carries its fix. A second reading of the plan found five
-more cases (R1 to R5), and a review after the first transistor lane found
-nine more (L1 to L9). No
-limit was eased for any of them.
+more cases (R1 to R5), a review after the first transistor lane found nine
+more (L1 to L9), and a review after the logic, the model and the views found
+eleven (V1 to V11). No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -244,3 +244,103 @@ limit was eased for any of them.
        should be added.
      - ``[[fault]] interp_therm`` against interp_monotonic at every corner
        (smallest step about -2 ps at tt, ss and ff).
+   * - V1
+     - The ``lane`` and ``model`` benches shared their decks' results through
+       a store in the build folder, keyed by each deck's text. A rerun on an
+       uncleaned build read back old figures without simulating, the CPU
+       figures counted the store's runs as spent, and the key left out the
+       header's comment lines.
+     - critical
+     - No store. Each bench runs its own decks from an empty run folder, and
+       the characterisation is made cheaper in the decks themselves.
+     - ``lane`` and ``model`` benches at every corner in CI, each printing
+       characterisation_cpu_min from its own ngspice runs;
+       ``tests/spice.test``. The 10 CPU minute target is listed in
+       signoff/pending (cpu_characterisation) while it is missed.
+   * - V2
+     - With no votes the loop filter still added the integral to the phase
+       every word, so 1,000 to 2,000 idle words in READY walked a locked code
+       by a whole UI and every later word came one bit late, with no flag.
+     - critical
+     - A word with no late and no early vote updates neither the phase nor
+       the integral, in the RTL, the link model and the AMI model.
+     - ``logic`` bench idle case (5,000 constant words on all sixteen lanes;
+       project rows idle_shifted_words, idle_quarter_turns,
+       idle_prbs_errors); READY traffic with idle runs in every case;
+       ``tests/test_rtl_loop.py`` and ``tests/test_ami.py`` (RTL, model and
+       AMI model word for word over words with and without votes).
+   * - V3
+     - The sixteen lanes synthesised to some 90,000 cells with 13,000
+       asynchronous flops, and the loop filter's update missed a 1 ns cycle by
+       1,002 ps at the slow corner, so the flow did not route.
+     - critical
+     - The loop update is pipelined (the step registered one word ahead and
+       applied one word later) in the RTL, the link model and the AMI model;
+       only control state has a reset; the lanes and the register block are
+       kept as modules in synthesis; the core ports are budgeted from the
+       mean clock arrival after the tree.
+     - ``make flow-synth`` (flow-synthesis-timing.md): positive setup slack
+       in every path group at the slow corner with ideal clocks; the loop
+       latency test in ``tests/test_rtl_loop.py``. The routed flow and its
+       six rows wait in signoff/pending.
+   * - V4
+     - The forwarded clocks cross no switching neighbour, while the link puts
+       CKI and CKQ side by side with data lanes outside them.
+     - major
+     - Not built yet: both clock lanes on one coupled trace with a switching
+       data lane outside each, and the clock jitter in the model's budget.
+     - signoff/pending row review_clock_crosstalk.
+   * - V5
+     - Nothing measures the D to E and D0 to D1 spacing under mismatch,
+       while the loop centres E and so moves D by any spacing error.
+     - major
+     - Not built yet: a fixed-seed mismatch bench of the last tap, pi and
+       ckbuf, and a project row on the spacing error.
+     - signoff/pending row review_interp_spacing.
+   * - V6
+     - The vote race is timed from one ideal clock, while clke0 and dclke0
+       come from different ckbuf drivers.
+     - major
+     - Not built yet: rxdig driven through ckbuf's own drivers, or the slack
+       measured in the lane run.
+     - signoff/pending row review_vote_race_clocks.
+   * - V7
+     - The slicer bench trims on a reference network the lane does not have,
+       and no transistor deck runs with ``cal`` set.
+     - minor
+     - Not built yet: the lane's vref network in the slicer bench and the kept
+       code checked once with ``cal`` set.
+     - signoff/pending row review_slicer_reference.
+   * - V8
+     - The aperture deck's load and the equivalent interpolator input do not
+       follow the corner.
+     - minor
+     - Not built yet: ``{3f*cscale}`` in the aperture deck and the equivalent
+       input from each corner's own measurement.
+     - signoff/pending row review_corner_spread.
+   * - V9
+     - The typical parameter set has no neutral band at the mirror phase, so
+       the mirror starts pass without the mirror detector acting.
+     - major
+     - The mirror case runs on the typical set, on the slow set and on a set
+       whose channel has the band, and prints the quarter turns made on each.
+     - ``logic`` bench mirror case (logic_bench, lock_logic;
+       mirror_quarter_turns_* printed); logic-mirror-slow-set.md.
+   * - V10
+     - At the code the RTL reached, the transistor phase detectors voted -32
+       over some 34 falling transitions at ff, and nothing says where they
+       would balance.
+     - minor
+     - Not built yet: the lane run prints the code at which its edge clocks
+       sit on the median crossing.
+     - signoff/pending row review_edge_offset.
+   * - V11
+     - CI gave signoff -j of 1.5 times the cores while each lane bench started
+       three ngspice runs, and under other load the interp and slicer benches
+       timed out.
+     - major
+     - Every bench runs one ngspice at a time in CI and -j is the core count
+       over that; each bench's time-out is at least twice its wall time in a
+       whole run.
+     - A whole ``.ci/run`` with four other CPU-bound processes on the
+       machine, recorded in the README with its wall time and CPU minutes.

@@ -16,6 +16,16 @@ export ABC_CLOCK_PERIOD_IN_PS = 1000
 # corner. Without it Yosys keeps its parallel-prefix adders for ABC.
 export ADDER_MAP_FILE :=
 
+# HIERARCHY
+# Every lane is kept as one module, and so is the register block. Flat
+# synthesis of sixteen lanes cost some 600 ps on the loop filter, and keeping
+# every small module apart would stop ABC at their edges, so no other module
+# is kept. The slang frontend names each instance's module after its path.
+export SYNTH_HIERARCHICAL      = 1
+export SYNTH_MINIMUM_KEEP_SIZE = 1000000000
+export SYNTH_KEEP_MODULES      = $(foreach n,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,lane$$norvane_top.lanes[$(n)].one) \
+                                 apb_registers$$norvane_top.registers
+
 # CORNERS
 # The platform defaults to its fast corner, so synthesis is pointed at the slow one.
 export CORNER         = WC
@@ -29,19 +39,19 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
 
+# CLOCK TREE
+# Timing repair after the tree runs in post_cts.tcl, once the port budgets
+# have been moved to the tree's mean arrival.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_SOURCE)/post_cts.tcl
+export NORVANE_SDC            = $(FLOW_SOURCE)/norvane_top.sdc
+
 # REPAIR
 # Hold is repaired to 10 ps past zero, to leave room for the difference
 # between the flow's two-corner session and the bench's one-corner timing.
-export HOLD_SLACK_MARGIN = 10
-export SKIP_LAST_GASP    = 1
-
-# The loop filter misses setup at the slow corner by more than a nanosecond,
-# which no resizing closes. Setup repair after the clock tree, over all of
-# its 2,300 failing endpoints or over the worst 5 %, had not finished after
-# five minutes either way. Setup repair is therefore held off (a margin of
-# -2 ns) until the RTL is pipelined; set the margin back to 0 then. Hold
-# repair is not limited.
-export SETUP_SLACK_MARGIN = -2000
+export HOLD_SLACK_MARGIN  = 10
+export SETUP_SLACK_MARGIN = 0
+export SKIP_LAST_GASP     = 1
 
 # RUN TIME
 # With some 100,000 cells, each stage's metrics report took about four

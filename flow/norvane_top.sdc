@@ -25,6 +25,10 @@ set_clock_uncertainty -hold 10 [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
+# LOADS AND DRIVERS
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
+set_load 2 [all_outputs]
+
 # CLOCK-DOMAIN CROSSINGS
 # The receive words reach the core through the Gray-pointer FIFO, whose
 # pointer passes two synchroniser flops. Each crossing keeps a bound of one
@@ -55,9 +59,15 @@ for {set n 0} {$n < $lanes} {incr n} {
 
 # Core data, the far request sideband and APB come from core-clocked
 # registers elsewhere on the die, with 40 % of the cycle left for their route.
+# Their delays count from the mean arrival of clk_core at our registers once
+# the tree is built, because those registers hang on the same tree, and from
+# the port before it.
+source /opt/signoff/sdc.tcl
+set core_clock [at_mean_arrival clk_core]
+
 set core_inputs [get_ports {tx_data[*] far_request[*] psel penable pwrite paddr[*] pwdata[*]}]
-set_input_delay -clock clk_core -max 400 $core_inputs
-set_input_delay -clock clk_core -min 0 $core_inputs
+set_input_delay {*}$core_clock -max 400 $core_inputs
+set_input_delay {*}$core_clock -min 0 $core_inputs
 
 # OUTPUTS
 # The serialiser samples tx_word on the next rising clk_tx edge, with setup
@@ -70,13 +80,9 @@ set_output_delay -clock clk_tx -min -20 [get_ports {tx_word[*]}]
 # budgeted as core outputs all the same, so a code step settles within the
 # cycle that sent it.
 set analog_outputs [get_ports {therm[*] sign[*] trims[*] cal[*]}]
-set_output_delay -clock clk_core -max 400 $analog_outputs
-set_output_delay -clock clk_core -min 0 $analog_outputs
+set_output_delay {*}$core_clock -max 400 $analog_outputs
+set_output_delay {*}$core_clock -min 0 $analog_outputs
 
 set core_outputs [get_ports {rx_data[*] rx_valid[*] request[*] ready[*] fail[*] prdata[*] pready pslverr}]
-set_output_delay -clock clk_core -max 400 $core_outputs
-set_output_delay -clock clk_core -min 0 $core_outputs
-
-# LOADS AND DRIVERS
-set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
-set_load 2 [all_outputs]
+set_output_delay {*}$core_clock -max 400 $core_outputs
+set_output_delay {*}$core_clock -min 0 $core_outputs

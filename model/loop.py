@@ -30,29 +30,49 @@ def sat24(value):
 # LOOP FILTER
 
 class LoopFilter:
+    """The RTL loop filter one core word at a time.
+
+    A word's proportional and integral steps are held for one word and applied
+    at the next update, which is the RTL's step register. A word with no vote
+    holds nothing, so it moves neither the phase nor the integral. load() and
+    quarter_step() drop a held step."""
+
     def __init__(self, kp=4, ki=8, code=0):
         self.kp, self.ki = clamp_gains(kp, ki)
-        if not 0 <= code < CODES:
-            raise ValueError(f"loop: code {code} is outside 0..63")
-        self.phase = int(code) << FRACTION_BITS
-        self.integral = 0
+        self.load(code)
 
     @property
     def code(self):
         return self.phase >> FRACTION_BITS
 
+    def load(self, code):
+        if not 0 <= code < CODES:
+            raise ValueError(f"loop: code {code} is outside 0..63")
+        self.phase = int(code) << FRACTION_BITS
+        self.integral = 0
+        self.pending = None
+        return self.code
+
     def update(self, late, early):
         vote = int(early) - int(late)
         if not -16 <= vote <= 16 or late < 0 or early < 0:
             raise ValueError(f"loop: {late} late and {early} early votes in one word")
-        self.integral = sat24(self.integral + vote * (1 << (16 - self.kp - self.ki)))
-        delta = vote * (1 << (16 - self.kp)) + self.integral
-        delta = min(max(delta, -ONE_CODE), ONE_CODE)
-        self.phase = (self.phase + delta) % P_MODULUS
+
+        # held step first
+        if self.pending is not None:
+            proportional, integral = self.pending
+            self.integral = sat24(self.integral + integral)
+            delta = min(max(proportional + self.integral, -ONE_CODE), ONE_CODE)
+            self.phase = (self.phase + delta) % P_MODULUS
+
+        self.pending = None
+        if late or early:
+            self.pending = (vote * (1 << (16 - self.kp)), vote * (1 << (16 - self.kp - self.ki)))
         return self.code
 
     def quarter_step(self):
         self.integral = 0
+        self.pending = None
         self.phase = (self.phase + ONE_CODE) % P_MODULUS
         return self.code
 

@@ -13,7 +13,9 @@ from .stream import LaneStream
 Q_1E15 = 7.941  # Gaussian tail at an estimated 1e-15
 RJ_PS_RMS = 0.4
 LOCK_UI = 0.1
-CODE_DELAY_WORDS = 5  # FIFO, gearbox, filter register and pi retiming, in core words
+# rx_word to therm and sign in core words, the filter's step word aside, at the FIFO phase that
+# takes longest (tests/test_rtl_loop.py measures it on the RTL lane)
+CODE_DELAY_WORDS = 8
 
 LOCK_WORDS = 2500
 LOCK_CONFIRM_WORDS = 500

@@ -40,21 +40,30 @@ module apb_registers #(
     input  logic [32*LANES-1:0]  error_count
 );
     localparam logic [31:0] IDENTITY = 32'h4e56_0001;
+    localparam int          FIELDS   = 6;   // lane registers at offsets 0 to 5
 
-    logic        write;
-    logic        lane_space;
-    logic [3:0]  lane;
-    logic [2:0]  offset;
-    logic [3:0]  kp_in, ki_in, kp_new, ki_new;
-    logic [4:0]  ki_room;
-    logic [31:0] read_value;
-    logic        mapped;
+    logic             write;
+    logic             lane_space;
+    logic [3:0]       lane;
+    logic [2:0]       offset;
+    logic [LANES-1:0] lane_hit;
+    logic [3:0]       kp_in, ki_in, kp_new, ki_new;
+    logic [4:0]       ki_room;
+    logic [31:0]      lane_read [LANES][FIELDS];
+    logic [31:0]      read_value;
+    logic             mapped;
 
     assign write      = psel && penable && pwrite;
     assign lane_space = paddr[11:8] == 4'h1 || paddr[11:8] == 4'h2;
     assign lane       = {paddr[9], paddr[7:5]};
     assign offset     = paddr[4:2];
     assign pready     = 1'b1;
+
+    // The lane is decoded once to one line a lane, so that each register's
+    // write enable and read select is a single gate on that line.
+    always_comb
+        for (int n = 0; n < LANES; n++)
+            lane_hit[n] = lane_space && lane == 4'(n);
 
     // GAIN LIMITS
     // Gains out of range are clamped on write: kp 4..12, ki 8..12 and
@@ -72,57 +81,74 @@ module apb_registers #(
     end
 
     // WRITES
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            enable        <= '0;
-            kp            <= {LANES{4'd4}};
-            ki            <= {LANES{4'd8}};
-            start_code    <= '0;
-            pattern       <= '0;
-            trim_override <= '0;
-            trim_values   <= {4*LANES{6'd32}};
-            error_clear   <= '0;
-        end else begin
-            error_clear <= '0;
-            if (write && paddr == 12'h004)
-                enable <= pwdata[LANES-1:0];
-            if (write && lane_space)
-                case (offset)
-                    3'd0: begin
-                        kp[4*lane +: 4]         <= kp_new;
-                        ki[4*lane +: 4]         <= ki_new;
-                        start_code[6*lane +: 6] <= pwdata[13:8];
-                        pattern[2*lane +: 2]    <= pwdata[17:16];
-                        trim_override[lane]     <= pwdata[18];
-                    end
-                    3'd1:
-                        trim_values[24*lane +: 24] <= {pwdata[29:24], pwdata[21:16], pwdata[13:8], pwdata[5:0]};
-                    3'd5:
-                        error_clear[lane] <= 1'b1;
-                    default: ;
-                endcase
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)
+            enable <= '0;
+        else if (write && paddr == 12'h004)
+            enable <= pwdata[LANES-1:0];
+
+    for (genvar n = 0; n < LANES; n++) begin : lane_registers
+        logic [3:0]  lane_kp, lane_ki;
+        logic [5:0]  lane_start_code;
+        logic [1:0]  lane_pattern;
+        logic        lane_trim_override;
+        logic [23:0] lane_trim_values;
+        logic        lane_error_clear;
+
+        always_ff @(posedge clk or negedge reset_n) begin
+            if (!reset_n) begin
+                lane_kp            <= 4'd4;
+                lane_ki            <= 4'd8;
+                lane_start_code    <= '0;
+                lane_pattern       <= '0;
+                lane_trim_override <= 1'b0;
+                lane_trim_values   <= {4{6'd32}};
+                lane_error_clear   <= 1'b0;
+            end else begin
+                if (write && lane_hit[n] && offset == 3'd0) begin
+                    lane_kp            <= kp_new;
+                    lane_ki            <= ki_new;
+                    lane_start_code    <= pwdata[13:8];
+                    lane_pattern       <= pwdata[17:16];
+                    lane_trim_override <= pwdata[18];
+                end
+                if (write && lane_hit[n] && offset == 3'd1)
+                    lane_trim_values <= {pwdata[29:24], pwdata[21:16], pwdata[13:8], pwdata[5:0]};
+                lane_error_clear <= write && lane_hit[n] && offset == 3'd5;
+            end
         end
+
+        assign kp[4*n +: 4]            = lane_kp;
+        assign ki[4*n +: 4]            = lane_ki;
+        assign start_code[6*n +: 6]    = lane_start_code;
+        assign pattern[2*n +: 2]       = lane_pattern;
+        assign trim_override[n]        = lane_trim_override;
+        assign trim_values[24*n +: 24] = lane_trim_values;
+        assign error_clear[n]          = lane_error_clear;
+
+        assign lane_read[n][0] = {13'd0, lane_trim_override, lane_pattern, 2'd0, lane_start_code, lane_ki, lane_kp};
+        assign lane_read[n][1] = {2'd0, lane_trim_values[23:18], 2'd0, lane_trim_values[17:12],
+                                  2'd0, lane_trim_values[11:6], 2'd0, lane_trim_values[5:0]};
+        assign lane_read[n][2] = {quarter_turns[8*n +: 8], trim_flags[4*n +: 4], slip[4*n +: 4],
+                                  2'd0, code[6*n +: 6], 1'b0, fail_code[3*n +: 3], 1'b0, state[3*n +: 3]};
+        assign lane_read[n][3] = {2'd0, trims[24*n + 18 +: 6], 2'd0, trims[24*n + 12 +: 6],
+                                  2'd0, trims[24*n + 6 +: 6], 2'd0, trims[24*n +: 6]};
+        assign lane_read[n][4] = {16'd0, lock_words[16*n +: 16]};
+        assign lane_read[n][5] = error_count[32*n +: 32];
     end
 
     // READS
+    // Lane registers are read through an AND-OR of the one-hot lane and
+    // offset selects. Lanes above LANES read as zero.
     always_comb begin
         read_value = '0;
         mapped     = 1'b1;
-        if (lane_space)
-            case (offset)
-                3'd0: read_value = {13'd0, trim_override[lane], pattern[2*lane +: 2], 2'd0,
-                                    start_code[6*lane +: 6], ki[4*lane +: 4], kp[4*lane +: 4]};
-                3'd1: read_value = {2'd0, trim_values[24*lane + 18 +: 6], 2'd0, trim_values[24*lane + 12 +: 6],
-                                    2'd0, trim_values[24*lane + 6 +: 6], 2'd0, trim_values[24*lane +: 6]};
-                3'd2: read_value = {quarter_turns[8*lane +: 8], trim_flags[4*lane +: 4], slip[4*lane +: 4],
-                                    2'd0, code[6*lane +: 6], 1'b0, fail_code[3*lane +: 3], 1'b0, state[3*lane +: 3]};
-                3'd3: read_value = {2'd0, trims[24*lane + 18 +: 6], 2'd0, trims[24*lane + 12 +: 6],
-                                    2'd0, trims[24*lane + 6 +: 6], 2'd0, trims[24*lane +: 6]};
-                3'd4: read_value = {16'd0, lock_words[16*lane +: 16]};
-                3'd5: read_value = error_count[32*lane +: 32];
-                default: mapped = 1'b0;
-            endcase
-        else
+        if (lane_space) begin
+            for (int n = 0; n < LANES; n++)
+                for (int field = 0; field < FIELDS; field++)
+                    read_value = read_value | ({32{lane_hit[n] && offset == 3'(field)}} & lane_read[n][field]);
+            mapped = offset < 3'(FIELDS);
+        end else
             case (paddr)
                 12'h000: read_value = IDENTITY;
                 12'h004: read_value = {{(32-LANES){1'b0}}, enable};
@@ -132,13 +158,10 @@ module apb_registers #(
             endcase
     end
 
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            prdata  <= '0;
-            pslverr <= 1'b0;
-        end else begin
-            prdata  <= psel && !pwrite ? read_value : '0;
-            pslverr <= psel && !mapped;
-        end
+    // Read data has no reset. It is loaded on every edge, and the core reset
+    // is released two edges after reset_n, so it is defined by then.
+    always_ff @(posedge clk) begin
+        prdata  <= psel && !pwrite ? read_value : '0;
+        pslverr <= psel && !mapped;
     end
 endmodule

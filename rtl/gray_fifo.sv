@@ -25,18 +25,21 @@ module gray_fifo #(
     // Writes never wait for space. Both sides run at one word a core cycle
     // from the forwarded clock, and an entry is read at most three core
     // cycles after it is written, so the fourth entry is never overwritten.
+    // Only the pointers are reset. An entry is read only once the pointer
+    // that announces it has passed, so the storage needs no reset.
     always_ff @(posedge write_clk or negedge write_reset_n) begin
         if (!write_reset_n) begin
             write_binary <= '0;
             write_gray   <= '0;
-            for (int n = 0; n < 4; n++)
-                memory[n] <= '0;
         end else if (write_enable) begin
-            memory[write_binary[1:0]] <= write_data;
             write_binary <= write_binary + 3'd1;
             write_gray   <= (write_binary + 3'd1) ^ ((write_binary + 3'd1) >> 1);
         end
     end
+
+    always_ff @(posedge write_clk)
+        if (write_enable)
+            memory[write_binary[1:0]] <= write_data;
 
     // READ SIDE
     always_ff @(posedge read_clk or negedge read_reset_n) begin
@@ -61,13 +64,14 @@ module gray_fifo #(
         if (!read_reset_n) begin
             read_binary <= '0;
             read_valid  <= 1'b0;
-            read_data   <= '0;
         end else begin
             read_valid <= not_empty;
-            if (not_empty) begin
-                read_data   <= memory[read_binary[1:0]];
+            if (not_empty)
                 read_binary <= read_binary + 3'd1;
-            end
         end
     end
+
+    always_ff @(posedge read_clk)
+        if (not_empty)
+            read_data <= memory[read_binary[1:0]];
 endmodule

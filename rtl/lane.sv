@@ -102,7 +102,7 @@ module lane #(
         .early1_ones  (early1_ones)
     );
 
-    assign rx_data  = data;
+    assign rx_data  = valid ? data : '0;
     assign rx_valid = valid;
 
     prbs7_check prbs_check (
@@ -194,6 +194,30 @@ module lane #(
         .lock_words    (lock_words)
     );
 
+    // ERROR COUNT
+    // The count saturates, so it adds only up to ffff_ffe0. The upper 27 bits
+    // are three 9-bit blocks, each incremented on its own and taken when the
+    // low add carries into it, because a single 32-bit add was mapped as a
+    // ripple chain that missed the cycle at the slow corner.
+    logic [5:0]  error_low;
+    logic [26:0] error_high;
+    logic [2:0]  error_block_ones;
+    logic [2:0]  error_block_carry;
+    logic        error_saturated;
+
+    always_comb begin
+        error_low = {1'b0, error_count[4:0]} + {1'b0, error_bits};
+        for (int block = 0; block < 3; block++)
+            error_block_ones[block] = &error_count[5 + 9*block +: 9];
+        error_block_carry[0] = error_low[5];
+        error_block_carry[1] = error_low[5] && error_block_ones[0];
+        error_block_carry[2] = error_low[5] && error_block_ones[0] && error_block_ones[1];
+        for (int block = 0; block < 3; block++)
+            error_high[9*block +: 9] = error_block_carry[block] ? error_count[5 + 9*block +: 9] + 9'd1
+                                                                 : error_count[5 + 9*block +: 9];
+        error_saturated = &error_block_ones && error_count[4:0] != 5'd0;
+    end
+
     // OUTPUT REGISTERS
     always_ff @(posedge clk_core or negedge reset_n_core) begin
         if (!reset_n_core) begin
@@ -209,8 +233,8 @@ module lane #(
             cal   <= cal_next && !trim_override;
             if (error_clear)
                 error_count <= '0;
-            else if (state == 3'd5 && error_checked && error_count <= 32'hffff_ffe0)
-                error_count <= error_count + {27'd0, error_bits};
+            else if (state == 3'd5 && error_checked && !error_saturated)
+                error_count <= {error_high, error_low[4:0]};
         end
     end
 endmodule

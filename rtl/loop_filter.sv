@@ -1,13 +1,13 @@
-// Second-order bang-bang loop filter with a 22-bit phase accumulator and a saturating integral.
+// Second-order bang-bang loop filter with a 22-bit phase accumulator, a saturating integral and a one-word step pipeline.
 `timescale 1ps/1ps
 
 module loop_filter (
     input  logic       clk,
     input  logic       reset_n,
-    input  logic       load,          // P from start_code, I cleared
+    input  logic       load,          // P from start_code, I cleared, pending step dropped
     input  logic [5:0] start_code,
     input  logic       update,        // one core word of votes
-    input  logic       quarter_step,  // one code up, votes ignored, I cleared
+    input  logic       quarter_step,  // one code up, votes ignored, I cleared, pending step dropped
     input  logic [4:0] late,
     input  logic [4:0] early,
     input  logic [3:0] kp,            // 4..12
@@ -20,16 +20,22 @@ module loop_filter (
     localparam logic [24:0] ABOVE_BIAS = 25'h1feffff;  // -65537
     localparam logic [24:0] BELOW_BIAS = 25'h0010000;  // 65536
 
-    logic [21:0]        phase;         // 6 integer and 16 fractional code bits
-    logic signed [23:0] integral;      // 2^-16 code
+    logic [21:0]        phase;              // 6 integer and 16 fractional code bits
+    logic signed [23:0] integral;           // 2^-16 code
     logic signed [5:0]  vote;
+    logic signed [21:0] vote_scaled;        // vote * 2^16
     logic [4:0]         gain_sum;
-    logic signed [47:0] vote_near;     // vote * 2^16
-    logic signed [63:0] vote_far;      // vote * 2^48
-    logic [31:0]        near_step, far_step;
-    logic [31:0]        integral_step;
-    logic [24:0]        proportional_step;
-    logic [31:0]        integral_sum;
+    logic               voted;
+
+    logic signed [17:0] proportional_term;  // vote * 2^(16 - kp), at most 2^16
+    logic signed [9:0]  integral_term;      // vote * 2^(16 - kp - ki), at most 2^8
+
+    logic               step_pending;
+    logic signed [18:0] vote_step;          // both vote terms
+    logic signed [9:0]  integral_step;
+
+    logic [24:0]        integral_wide, integral_step_wide, vote_step_wide;
+    logic [24:0]        integral_sum;
     logic               integral_high;
     logic               integral_low;
     logic [23:0]        integral_next;
@@ -50,33 +56,51 @@ module loop_filter (
     endfunction
 
     // VOTES AND SHIFTS
-    assign vote               = {1'b0, early} - {1'b0, late};
-    assign gain_sum           = {1'b0, kp} + {1'b0, ki};
-    assign vote_near          = {{26{vote[5]}}, vote, 16'd0};
-    assign vote_far           = {{10{vote[5]}}, vote, 48'd0};
+    // Both shifts are right shifts of the vote times 2^16, by kp and by kp + ki,
+    // so the shifters start from the gain bits without a subtraction. The
+    // register block keeps kp + ki at 16 or less, so no shift ever wraps.
+    assign vote        = {1'b0, early} - {1'b0, late};
+    assign vote_scaled = {vote, 16'd0};
+    assign gain_sum    = {1'b0, kp} + {1'b0, ki};
+    assign voted       = late != 5'd0 || early != 5'd0;
 
-    // A left shift by 16 - kp - ki (modulo 32) is taken as a right shift by
-    // kp + ki, so the shifters start from the gain bits without a subtraction.
-    // A gain sum above 16 wraps the shift to 48 - kp - ki.
-    assign near_step          = 32'(vote_near >>> gain_sum);
-    assign far_step           = 32'(vote_far >>> gain_sum);
-    assign integral_step      = gain_sum > 5'd16 ? far_step : near_step;
-    assign proportional_step  = 25'(vote_near >>> kp);
+    assign proportional_term = 18'(vote_scaled >>> kp);
+    assign integral_term     = 10'(vote_scaled >>> gain_sum);
+
+    // STEP PIPELINE
+    // A word's steps are registered in its own cycle and applied in the next.
+    // The two vote terms are added here, which takes one adder level and the
+    // sign fan-out of two terms out of the update. The step registers hold
+    // data only, so they have no reset.
+    always_ff @(posedge clk) begin
+        vote_step     <= 19'(proportional_term) + 19'(integral_term);
+        integral_step <= integral_term;
+    end
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            step_pending <= 1'b0;
+        else
+            step_pending <= update && voted && !load && !quarter_step;
+    end
+
+    assign integral_wide          = {{1{integral[23]}}, integral};
+    assign integral_step_wide     = {{15{integral_step[9]}}, integral_step};
+    assign vote_step_wide         = {{6{vote_step[18]}}, vote_step};
 
     // INTEGRAL
-    // The 32-bit sum is out of the 24-bit range when its bits 31..23 differ.
-    assign integral_sum  = 32'(integral) + integral_step;
-    assign integral_high = !integral_sum[31] && (integral_sum[30:23] != '0);
-    assign integral_low  = integral_sum[31] && (integral_sum[30:23] != '1);
+    assign integral_sum  = integral_wide + integral_step_wide;
+    assign integral_high = integral_sum[24:23] == 2'b01;
+    assign integral_low  = integral_sum[24:23] == 2'b10;
     assign integral_next = integral_high ? I_MAX : integral_low ? I_MIN : integral_sum[23:0];
 
     // STEP LIMITS
     // The unsaturated step, integral plus both vote terms, fits 25 bits while
     // the integral is in range, and it is only used then. A saturated integral
-    // clamps the step the same way, because the proportional term stays below
-    // 2^21. Both limits are tested on the carry-save form of the step.
-    assign total_sum   = 25'(integral) ^ integral_step[24:0] ^ proportional_step;
-    assign total_carry = majority(25'(integral), integral_step[24:0], proportional_step) << 1;
+    // clamps the step the same way, because the proportional term is at most
+    // 2^16. Both limits are tested on the carry-save form of the step.
+    assign total_sum   = integral_wide ^ vote_step_wide;
+    assign total_carry = (integral_wide & vote_step_wide) << 1;
 
     assign above_sum   = total_sum ^ total_carry ^ ABOVE_BIAS;
     assign above_carry = majority(total_sum, total_carry, ABOVE_BIAS) << 1;
@@ -108,7 +132,7 @@ module loop_filter (
         end else if (quarter_step) begin
             phase    <= phase_up;
             integral <= '0;
-        end else if (update) begin
+        end else if (step_pending) begin
             phase    <= phase_step;
             integral <= integral_next;
         end

@@ -25,18 +25,30 @@ module mirror_detector #(
     logic [3:0] steps_left;
     logic       stepping;
     logic [5:0] offset;
+    logic [5:0] backward;
     logic [5:0] distance;
+    logic       further;
+    logic       still;
     logic       window_end;
     logic       turn;
 
     always_comb begin
+        // Both directions are subtracted and compared at once, and the sign
+        // of the offset picks one after, to shorten the path from the code.
+        // The code is still when it equals one of the codes within
+        // STILL_CODES of the window's, which needs no subtraction at all.
         offset       = code - window_code;
-        distance     = offset[5] ? 6'd0 - offset : offset;
+        backward     = window_code - code;
+        distance     = offset[5] ? backward : offset;
+        further      = offset[5] ? backward > farthest : offset > farthest;
+        still        = 1'b0;
+        for (int step = -STILL_CODES; step <= STILL_CODES; step++)
+            still = still || code == window_code + 6'(step);
         quarter_step = active && stepping && valid;
         window_end   = active && !stepping && valid && word_count == 7'(WINDOW_WORDS - 1);
         turn         = (error_words + 7'(error_checked && word_error) > 7'(ERROR_WORDS)
                         && farthest <= 6'(STILL_CODES)
-                        && distance <= 6'(STILL_CODES))
+                        && still)
                     || (vote_words == 0 && !voted);
     end
 
@@ -87,7 +99,7 @@ module mirror_detector #(
                 word_count <= word_count + 7'd1;
                 if (voted)
                     vote_words <= vote_words + 7'd1;
-                if (distance > farthest)
+                if (further)
                     farthest <= distance;
             end
         end

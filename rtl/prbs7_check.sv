@@ -26,17 +26,18 @@ module prbs7_check (
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            history    <= '0;
-            checked    <= 1'b0;
-            word_error <= 1'b0;
-            error_bits <= '0;
+            history <= '0;
+            checked <= 1'b0;
         end else begin
             checked <= valid;
-            if (valid) begin
-                history    <= word[15:9];
-                word_error <= |mismatch;
-                error_bits <= count;
-            end
+            if (valid)
+                history <= word[15:9];
         end
     end
+
+    always_ff @(posedge clk)
+        if (valid) begin
+            word_error <= |mismatch;
+            error_bits <= count;
+        end
 endmodule

@@ -18,37 +18,82 @@ module rx_gearbox (
     output logic [3:0]  late0_ones,
     output logic [3:0]  early1_ones
 );
-    logic [23:0] rx_held;
-    logic [23:0] first_word;
-    logic        second;
-    logic        write_enable;
-    logic [47:0] pair;
-    logic        read_valid;
-    logic [47:0] read_pair;
-    logic [15:0] bits_now;
-    logic [15:0] bits_before;
-    logic [31:0] window;
+    // A deserialiser word carries D0, D1, late0, early0, late1 and early1,
+    // four lines each from bit 0. The FIFO carries the sixteen data bits of
+    // a pair with the four vote groups already counted.
+    typedef struct packed {
+        logic [2:0] early1;
+        logic [2:0] late1;
+        logic [2:0] early0;
+        logic [2:0] late0;
+        logic [7:0] bits;             // D0(m), D1(m), D0(m+1), ...
+    } counted_word_t;
+
+    typedef struct packed {
+        logic [3:0]  early1;
+        logic [3:0]  late1;
+        logic [3:0]  early0;
+        logic [3:0]  late0;
+        logic [15:0] bits;
+    } counted_pair_t;
+
+    logic [23:0]   rx_held;
+    counted_word_t held_counted;
+    counted_word_t first_word;
+    logic          second;
+    logic          write_enable;
+    counted_pair_t pair;
+    logic          read_valid;
+    counted_pair_t read_pair;
+    logic          primed;
+    logic [15:0]   bits_before;
+    logic [31:0]   window;
+
+    function automatic logic [2:0] ones4(input logic [3:0] group);
+        return {2'd0, group[0]} + {2'd0, group[1]} + {2'd0, group[2]} + {2'd0, group[3]};
+    endfunction
+
+    function automatic logic [3:0] ones8(input logic [7:0] group);
+        return {1'b0, ones4(group[3:0])} + {1'b0, ones4(group[7:4])};
+    endfunction
+
+    function automatic logic [7:0] interleave(input logic [3:0] d0, input logic [3:0] d1);
+        logic [7:0] bits;
+        for (int n = 0; n < 4; n++)
+            bits[2*n +: 2] = {d1[n], d0[n]};
+        return bits;
+    endfunction
 
     // RECEIVE CLOCK SIDE
+    assign held_counted = {ones4(rx_held[23:20]), ones4(rx_held[19:16]), ones4(rx_held[15:12]),
+                           ones4(rx_held[11:8]), interleave(rx_held[3:0], rx_held[7:4])};
+
+    // The words carry no reset and are loaded on every edge. The FIFO takes
+    // the pair only on the edge after second, when it holds the last two
+    // words. The receive reset is released two rx_clk edges after reset_n,
+    // and rx_held is loaded from the port on each of them, so the first pair
+    // written is already defined.
+    always_ff @(posedge rx_clk) begin
+        rx_held     <= rx_word;
+        first_word  <= held_counted;
+        pair.bits   <= {held_counted.bits, first_word.bits};
+        pair.late0  <= {1'b0, held_counted.late0} + {1'b0, first_word.late0};
+        pair.early0 <= {1'b0, held_counted.early0} + {1'b0, first_word.early0};
+        pair.late1  <= {1'b0, held_counted.late1} + {1'b0, first_word.late1};
+        pair.early1 <= {1'b0, held_counted.early1} + {1'b0, first_word.early1};
+    end
+
     always_ff @(posedge rx_clk or negedge reset_n_rx) begin
         if (!reset_n_rx) begin
-            rx_held      <= '0;
-            first_word   <= '0;
             second       <= 1'b0;
             write_enable <= 1'b0;
-            pair         <= '0;
         end else begin
-            rx_held      <= rx_word;
             second       <= ~second;
             write_enable <= second;
-            if (second)
-                pair <= {rx_held, first_word};
-            else
-                first_word <= rx_held;
         end
     end
 
-    gray_fifo #(.WIDTH(48)) fifo (
+    gray_fifo #(.WIDTH($bits(counted_pair_t))) fifo (
         .write_clk     (rx_clk),
         .write_reset_n (reset_n_rx),
         .write_enable  (write_enable),
@@ -60,51 +105,35 @@ module rx_gearbox (
     );
 
     // CORE SIDE
-    // out0..3 are D0 bits m..m+3 and out4..7 D1 bits m..m+3, received as
-    // D0(m), D1(m), D0(m+1), ... so the two are interleaved.
-    always_comb begin
-        for (int half = 0; half < 2; half++)
-            for (int n = 0; n < 4; n++) begin
-                bits_now[8*half + 2*n]     = read_pair[24*half + n];
-                bits_now[8*half + 2*n + 1] = read_pair[24*half + 4 + n];
-            end
-    end
-
-    function automatic logic [3:0] ones8(input logic [3:0] a, input logic [3:0] b);
-        logic [3:0] sum;
-        sum = '0;
-        for (int n = 0; n < 4; n++)
-            sum = sum + {3'd0, a[n]} + {3'd0, b[n]};
-        return sum;
-    endfunction
-
-    assign window = {bits_now, bits_before};
+    // The first word after reset only fills bits_before, which has no reset,
+    // so every word marked valid is defined.
+    assign window = {read_pair.bits, bits_before};
 
     always_ff @(posedge clk_core or negedge reset_n_core) begin
         if (!reset_n_core) begin
-            bits_before <= '0;
-            valid       <= 1'b0;
-            data        <= '0;
-            late_count  <= '0;
-            early_count <= '0;
-            d0_ones     <= '0;
-            d1_ones     <= '0;
-            late0_ones  <= '0;
-            early1_ones <= '0;
+            primed <= 1'b0;
+            valid  <= 1'b0;
         end else begin
-            valid <= read_valid;
-            if (read_valid) begin
-                bits_before <= bits_now;
-                data        <= window[{1'b0, slip} +: 16];
-                late_count  <= {1'b0, ones8(read_pair[11:8], read_pair[35:32])}
-                             + {1'b0, ones8(read_pair[19:16], read_pair[43:40])};
-                early_count <= {1'b0, ones8(read_pair[15:12], read_pair[39:36])}
-                             + {1'b0, ones8(read_pair[23:20], read_pair[47:44])};
-                d0_ones     <= ones8(read_pair[3:0], read_pair[27:24]);
-                d1_ones     <= ones8(read_pair[7:4], read_pair[31:28]);
-                late0_ones  <= ones8(read_pair[11:8], read_pair[35:32]);
-                early1_ones <= ones8(read_pair[23:20], read_pair[47:44]);
-            end
+            primed <= primed || read_valid;
+            valid  <= primed && read_valid;
         end
+    end
+
+    // Only bits_before must hold through a cycle without a word. The other
+    // registers are read only with valid, so they are loaded on every edge.
+    always_ff @(posedge clk_core)
+        if (read_valid)
+            bits_before <= read_pair.bits;
+
+    always_ff @(posedge clk_core) begin
+        data        <= window[{1'b0, slip} +: 16];
+        late_count  <= {1'b0, read_pair.late0} + {1'b0, read_pair.late1};
+        early_count <= {1'b0, read_pair.early0} + {1'b0, read_pair.early1};
+        d0_ones     <= ones8({read_pair.bits[14], read_pair.bits[12], read_pair.bits[10], read_pair.bits[8],
+                              read_pair.bits[6], read_pair.bits[4], read_pair.bits[2], read_pair.bits[0]});
+        d1_ones     <= ones8({read_pair.bits[15], read_pair.bits[13], read_pair.bits[11], read_pair.bits[9],
+                              read_pair.bits[7], read_pair.bits[5], read_pair.bits[3], read_pair.bits[1]});
+        late0_ones  <= read_pair.late0;
+        early1_ones <= read_pair.early1;
     end
 endmodule

@@ -17,23 +17,26 @@ module trim_search #(
     output logic        done,
     output logic [3:0]  flags          // D0, E0, D1, E1: search ended at 0 or 63
 );
-    localparam int HALF = COUNT_WORDS * 8 / 2;
+    localparam int HALF       = COUNT_WORDS * 8 / 2;
+    localparam int COUNT_BITS = $clog2(COUNT_WORDS * 8 + 1);
+    localparam int WORD_BITS  = $clog2((SETTLE_WORDS > COUNT_WORDS ? SETTLE_WORDS : COUNT_WORDS) + 1);
 
     logic [5:0] found_d0, found_e0, found_d1, found_e1;
     logic [5:0] trial;
     logic [1:0] slicer;                // search order D0, D1, E0, E1
     logic [2:0] bit_index;
     logic       counting;
-    logic [7:0] word_count;
-    logic [9:0] ones;
+    logic [WORD_BITS-1:0]  word_count;
+    logic [COUNT_BITS-1:0] ones;
     logic [3:0] sample_ones;
     logic [5:0] decided;
     logic       keep;
     logic       busy;
     logic       refining;          // one more trial at the code above the result
-    logic [9:0] kept_ones;         // count of the last trial that was kept
+    logic [COUNT_BITS-1:0] kept_ones;   // count of the last trial that was kept
     logic [5:0] nearest;
-    logic [9:0] below_distance, above_distance;
+    logic [COUNT_BITS-1:0] below_distance;
+    logic       above_nearer, under_nearer;
 
     // SAMPLES OF THE SLICER UNDER SEARCH
     // The edge slicers are read through the votes, so D0 and D1 are parked
@@ -64,15 +67,18 @@ module trim_search #(
             endcase
         end
 
-        keep    = ones > 10'(HALF);
+        keep    = ones > COUNT_BITS'(HALF);
         decided = keep ? trial : trial & ~(6'd1 << bit_index);
 
         // The approximation ends on the highest code that reads mostly ones.
         // The code above it is tried once more, and the one whose count lies
         // nearer half is kept, so the residual is at most half a step.
-        below_distance = kept_ones - 10'(HALF);
-        above_distance = ones > 10'(HALF) ? ones - 10'(HALF) : 10'(HALF) - ones;
-        nearest        = above_distance < below_distance ? trial : trial - 6'd1;
+        // Both sides of the absolute value are compared at once and chosen
+        // after, to shorten the path from the count into the found trims.
+        below_distance = kept_ones - COUNT_BITS'(HALF);
+        above_nearer   = ones - COUNT_BITS'(HALF) < below_distance;
+        under_nearer   = COUNT_BITS'(HALF) - ones < below_distance;
+        nearest        = (ones > COUNT_BITS'(HALF) ? above_nearer : under_nearer) ? trial : trial - 6'd1;
     end
 
     always_ff @(posedge clk or negedge reset_n) begin
@@ -106,15 +112,15 @@ module trim_search #(
             kept_ones  <= '0;
         end else if (busy && valid) begin
             if (!counting) begin
-                word_count <= word_count + 8'd1;
-                if (word_count == 8'(SETTLE_WORDS - 1)) begin
+                word_count <= word_count + 1'b1;
+                if (word_count == WORD_BITS'(SETTLE_WORDS - 1)) begin
                     counting   <= 1'b1;
                     word_count <= '0;
                     ones       <= '0;
                 end
-            end else if (word_count != 8'(COUNT_WORDS)) begin
-                word_count <= word_count + 8'd1;
-                ones       <= ones + {6'd0, sample_ones};
+            end else if (word_count != WORD_BITS'(COUNT_WORDS)) begin
+                word_count <= word_count + 1'b1;
+                ones       <= ones + COUNT_BITS'(sample_ones);
             end else begin
                 counting   <= 1'b0;
                 word_count <= '0;

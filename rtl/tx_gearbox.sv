@@ -17,6 +17,7 @@ module tx_gearbox #(
     logic [15:0] core_word;
     logic        core_toggle;
     logic        toggle_seen;
+    logic        started;
     logic [7:0]  upper_half;
 
     // CORE SIDE
@@ -27,38 +28,42 @@ module tx_gearbox #(
         .word    (prbs_word)
     );
 
-    always_ff @(posedge clk_core or negedge reset_n_core) begin
-        if (!reset_n_core) begin
-            core_word   <= '0;
+    always_ff @(posedge clk_core or negedge reset_n_core)
+        if (!reset_n_core)
             core_toggle <= 1'b0;
-        end else begin
+        else
             core_toggle <= ~core_toggle;
-            case (pattern)
-                2'd0:    core_word <= data;
-                2'd1:    core_word <= prbs_word;
-                2'd2:    core_word <= MARKER;
-                default: core_word <= '0;
-            endcase
-        end
-    end
+
+    always_ff @(posedge clk_core)
+        case (pattern)
+            2'd0:    core_word <= data;
+            2'd1:    core_word <= prbs_word;
+            2'd2:    core_word <= MARKER;
+            default: core_word <= '0;
+        endcase
 
     // SERIALISER SIDE
     // The core clock is derived from clk_tx, so core_word is stable at the
     // clk_tx edge half a core cycle after it changed. That edge is found from
     // the core toggle, which the other clk_tx edge samples before it flips.
+    // The transmit reset can end before the core one, so the upper half is
+    // sent only once a core word has been taken, and tx_word is 0 until then.
     always_ff @(posedge clk_tx or negedge reset_n_tx) begin
         if (!reset_n_tx) begin
             toggle_seen <= 1'b0;
-            upper_half  <= '0;
+            started     <= 1'b0;
             tx_word     <= '0;
         end else begin
             toggle_seen <= core_toggle;
             if (core_toggle != toggle_seen) begin
-                tx_word    <= core_word[7:0];
-                upper_half <= core_word[15:8];
-            end else begin
-                tx_word    <= upper_half;
-            end
+                started <= 1'b1;
+                tx_word <= core_word[7:0];
+            end else if (started)
+                tx_word <= upper_half;
         end
     end
+
+    always_ff @(posedge clk_tx)
+        if (core_toggle != toggle_seen)
+            upper_half <= core_word[15:8];
 endmodule

@@ -2,74 +2,233 @@ import random
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge
+from cocotb.triggers import FallingEdge, Timer
 
-from model.loop import I_MAX, I_MIN, LoopFilter
+from model.loop import I_MAX, I_MIN, ONE_CODE, P_MODULUS, LoopFilter, clamp_gains, code_lines
 
 SATURATE_WORDS = 34000
+LEGAL_GAINS = [(kp, ki) for kp in range(4, 13) for ki in range(8, 13) if kp + ki <= 16]
+RANDOM_WORDS = 1200
+
+# (kind, late, early): kind is word, gap, load or quarter
+WORD, GAP, LOAD, QUARTER = "word", "gap", "load", "quarter"
 
 
-def random_votes(rng, words, bias):
-    for _ in range(words):
-        total = rng.randint(0, 16)
-        late = sum(rng.random() < 0.5 - bias for _ in range(total))
-        yield late, total - late
+# STIMULUS
+
+def random_votes(rng, bias):
+    total = rng.randint(0, 16)
+    late = sum(rng.random() < 0.5 - bias for _ in range(total))
+    return late, total - late
+
+
+def random_stream(rng, words):
+    """Random votes broken by idle runs, equal votes, gaps and quarter turns. Load, gap and
+    quarter cycles carry random votes on the ports, which the filter must ignore."""
+    bias = rng.choice((0.0, 0.15, -0.2, 0.3, -0.05))
+    sent = 0
+    while sent < words:
+        pick = rng.random()
+        if pick < 0.10:
+            run = [(WORD, 0, 0)] * rng.choice((1, 2, 5, 40, 200))
+        elif pick < 0.18:
+            count = rng.randint(1, 8)
+            run = [(WORD, count, count)]
+        elif pick < 0.22:
+            run = [(GAP, *random_votes(rng, 0.0))]
+        elif pick < 0.25:
+            run = [(QUARTER, *random_votes(rng, 0.0)) for _ in range(rng.choice((1, 16)))]
+        else:
+            run = [(WORD, *random_votes(rng, bias)) for _ in range(rng.randint(1, 30))]
+        yield from run
+        sent += len(run)
 
 
 def segments(rng):
-    # (kp, ki, start code, votes)
-    yield 4, 8, 0, random_votes(rng, 1500, 0.0)
-    yield 4, 8, 37, random_votes(rng, 1500, 0.15)
-    yield 6, 10, 63, random_votes(rng, 1000, -0.2)
-    yield 8, 8, 12, random_votes(rng, 1000, 0.3)
-    yield 4, 12, 50, random_votes(rng, 1000, -0.05)
-    # the unclamped step reaches exactly 65535 and -65535 one code short of each limit
-    yield 4, 12, 20, ((0, 15) for _ in range(274))
-    yield 4, 12, 20, ((15, 0) for _ in range(274))
-    # the integral saturates at both ends, the step clamps and the code wraps
-    yield 4, 8, 5, ((0, 16) for _ in range(SATURATE_WORDS))
-    yield 4, 8, 60, ((16, 0) for _ in range(SATURATE_WORDS))
+    # (kp, ki, start code, cycles)
+    for kp, ki in LEGAL_GAINS:
+        yield kp, ki, rng.randrange(64), random_stream(rng, RANDOM_WORDS)
 
+    # The unclamped step reaches 65535 and -65535 one code short of each limit, then clamps from 65550.
+    yield 4, 12, 20, [(WORD, 0, 15)] * 276
+    yield 4, 12, 20, [(WORD, 15, 0)] * 276
+
+    # the integral saturates at both ends, the step clamps and the code wraps
+    yield 4, 8, 5, [(WORD, 0, 16)] * SATURATE_WORDS
+    yield 4, 8, 60, [(WORD, 16, 0)] * SATURATE_WORDS
+
+    # the register block's clamp of out-of-range gains
+    yield 12, 12, 33, random_stream(rng, 300)
+
+
+def model_cycle(model, kind, late, early):
+    if kind == WORD:
+        model.update(late, early)
+    elif kind == GAP:
+        model.update(0, 0)
+    elif kind == QUARTER:
+        model.quarter_step()
+
+
+def signed_step(before, after):
+    step = (after - before) % P_MODULUS
+    return step - P_MODULUS if step >= P_MODULUS // 2 else step
+
+
+# FILTER AGAINST THE MODEL
 
 @cocotb.test()
 async def loop_matches_model(dut):
     rng = random.Random(7)
     cocotb.start_soon(Clock(dut.clk, 1000, unit="ps").start())
-    dut.reset_n.value = 0
-    dut.load.value = 0
-    dut.update.value = 0
-    dut.quarter_step.value = 0
-    dut.late.value = 0
-    dut.early.value = 0
-    dut.start_code.value = 0
+    for name in ("load", "update", "quarter_step", "late", "early", "start_code"):
+        getattr(dut, name).value = 0
     dut.kp.value = 4
     dut.ki.value = 8
+    dut.reset_n.value = 0
     await FallingEdge(dut.clk)
     dut.reset_n.value = 1
 
-    words = 0
+    cycles = 0
     mismatches = []
     integrals = set()
-    for kp, ki, start, votes in segments(rng):
+    steps = set()
+    kinds = {WORD: 0, GAP: 0, LOAD: 0, QUARTER: 0}
+    idle = equal = 0
+    for kp, ki, start, stream in segments(rng):
+        kp, ki = clamp_gains(kp, ki)
         model = LoopFilter(kp, ki, start)
         dut.kp.value = kp
         dut.ki.value = ki
         dut.start_code.value = start
         dut.load.value = 1
+        dut.update.value = 1
+        dut.late.value, dut.early.value = random_votes(rng, 0.0)
         await FallingEdge(dut.clk)
         dut.load.value = 0
-        dut.update.value = 1
-        for late, early in votes:
+        kinds[LOAD] += 1
+
+        for kind, late, early in stream:
+            dut.update.value = int(kind != GAP)
+            dut.quarter_step.value = int(kind == QUARTER)
             dut.late.value = late
             dut.early.value = early
+            before = model.phase
+            model_cycle(model, kind, late, early)
             await FallingEdge(dut.clk)
-            expected = (model.update(late, early), model.phase, model.integral)
-            actual = (int(dut.code.value), int(dut.phase.value), dut.integral.value.to_signed())
-            words += 1
+
+            cycles += 1
+            kinds[kind] += 1
+            idle += kind == WORD and late == early == 0
+            equal += kind == WORD and late == early > 0
             integrals.add(model.integral)
+            if kind != QUARTER:
+                steps.add(signed_step(before, model.phase))
+            expected = (model.code, model.phase, model.integral)
+            actual = (int(dut.code.value), int(dut.phase.value), dut.integral.value.to_signed())
             if actual != expected and len(mismatches) < 10:
-                mismatches.append((words, kp, ki, late, early, expected, actual))
+                mismatches.append((cycles, kp, ki, kind, late, early, expected, actual))
         dut.update.value = 0
-    dut._log.info("compared %d words", words)
+        dut.quarter_step.value = 0
+
+    dut._log.info("compared %d cycles: %s, %d idle words, %d with equal votes", cycles, kinds, idle, equal)
+    assert not mismatches, f"code, phase or integral differs (cycle, kp, ki, kind, late, early, model, rtl): {mismatches}"
     assert I_MAX in integrals and I_MIN in integrals, "the integral never saturated"
-    assert not mismatches, f"code, phase or integral differs (word, kp, ki, late, early, model, rtl): {mismatches}"
+    limits = {ONE_CODE - 1, -(ONE_CODE - 1), ONE_CODE, -ONE_CODE}
+    assert limits <= steps, f"steps {sorted(limits - steps)} never taken"
+    assert min(kinds.values()) > 0 and idle > 0 and equal > 0
+
+
+# LANE LATENCY
+
+VOTE_WORD = 0xF0F000       # eight early votes, no late vote, data low
+INJECTIONS = 12
+INJECTION_STEPS = (25, 26)  # one step apart, so the code changes follow votes in both halves of a core word
+SETTLE_STEPS = 80
+RX_OFFSETS_PS = range(7, 1000, 53)
+
+
+
+def packed_lines(code):
+    lines = code_lines(code)
+    return sum(bit << n for n, bit in enumerate(lines[:16])), lines[16] | lines[17] << 1
+
+
+CODE_OF_LINES = {packed_lines(code): code for code in range(64)}
+
+
+async def core_clocks(dut):
+    """clk_tx at 2 GHz and clk_core toggled on its rising edge, as in the logic bench."""
+    while True:
+        await Timer(250, unit="ps")
+        dut.clk_tx.value = 1
+        dut.clk_core.value = 1 - int(dut.clk_core.value)
+        await Timer(250, unit="ps")
+        dut.clk_tx.value = 0
+
+
+async def lane_delays(dut, offset_ps):
+    """Steps of 2 GHz from the word that carries eight early votes at rx_word to the first
+    word read with the new code on therm and sign, once per injection that moved the code.
+    rx_clk rises offset_ps after clk_core."""
+    dut.clk_core.value = 0
+    dut.clk_tx.value = 0
+    core = cocotb.start_soon(core_clocks(dut))
+    await Timer(250 + offset_ps, unit="ps")
+    receive = Clock(dut.rx_clk, 500, unit="ps")
+    receive.start()
+    dut.reset_n.value = 0
+    dut.reset_n_core.value = 0
+    dut.reset_n_tx.value = 0
+    dut.rx_word.value = 0
+    await Timer(4000, unit="ps")
+    for name in ("reset_n", "reset_n_core", "reset_n_tx"):
+        getattr(dut, name).value = 1
+
+    schedule = [SETTLE_STEPS + sum(INJECTION_STEPS[n % 2] for n in range(count)) for count in range(INJECTIONS)]
+    read = []
+    injected = []
+    for step in range(schedule[-1] + max(INJECTION_STEPS)):
+        await FallingEdge(dut.clk_tx)
+        read.append(CODE_OF_LINES[(int(dut.therm.value), int(dut.sign.value))])
+        inject = step in schedule
+        if inject:
+            assert int(dut.state.value) in (2, 3, 4), f"lane in state {int(dut.state.value)}, not running its loop"
+            injected.append(step)
+        dut.rx_word.value = VOTE_WORD if inject else 0
+    core.cancel()
+    receive.stop()
+
+    # Idle words hold the code, so at most one change, one code up, follows each word of votes.
+    delays = []
+    for first, step in enumerate(injected):
+        end = injected[first + 1] if first + 1 < len(injected) else len(read)
+        changed = [later for later in range(step + 1, end) if read[later] != read[later - 1]]
+        assert len(changed) <= 1, f"the code moved {len(changed)} times after one word of votes"
+        if changed:
+            assert (read[changed[0]] - read[step]) % 64 == 1, "eight early votes moved the code other than one up"
+            delays.append(changed[0] - step)
+    return delays
+
+
+@cocotb.test()
+async def lane_loop_latency(dut):
+    for name in ("enable", "trim_override", "pattern", "error_clear", "tx_data", "far_request", "trim_values",
+                 "clk_core", "clk_tx", "rx_clk"):
+        getattr(dut, name).value = 0
+    dut.kp.value = 4
+    dut.ki.value = 8
+    dut.start_code.value = 20
+    dut.trim_override.value = 1
+    dut.trim_values.value = 32 | 32 << 6 | 32 << 12 | 32 << 18
+    dut.enable.value = 1
+
+    found = {}
+    for offset in RX_OFFSETS_PS:
+        found[offset] = await lane_delays(dut, offset)
+        dut._log.info("rx_clk %d ps after clk_core: %s steps", offset, found[offset])
+    every = sorted({delay for delays in found.values() for delay in delays})
+    dut._log.info("lane_loop_latency_steps = %s", every)
+    assert all(len(delays) >= INJECTIONS // 3 for delays in found.values()), "too few code changes to time"
+    with open("lane_loop_latency.txt", "w") as out:
+        out.write(" ".join(str(delay) for delay in every) + "\n")

@@ -14,9 +14,47 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "ami"
 LIMIT_PCT = 20
 
-spec = importlib.util.spec_from_file_location("lane_case", CASES / "lane_case.py")
-lane_case = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(lane_case)
+
+
+def load_module(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+lane_case = load_module("lane_case", CASES / "lane_case.py")
+rtl_loop = load_module("rtl_loop", ROOT / "tests" / "rtl_loop.py")
+
+# One command a line (l kp ki code, q, or w late early); prints code, phase and integral after each.
+LOOP_COMMANDS = r"""
+#include "norvane_rx.cpp"
+
+#include <iostream>
+#include <string>
+
+int main() {
+    LoopFilter loop;
+    std::string kind;
+    while (std::cin >> kind) {
+        if (kind == "l") {
+            int kp, ki, code;
+            std::cin >> kp >> ki >> code;
+            clamp_gains(kp, ki);
+            loop.setup(kp, ki);
+            loop.load(code);
+        } else if (kind == "q") {
+            loop.quarter_step();
+        } else {
+            int late, early;
+            std::cin >> late >> early;
+            loop.update(late, early);
+        }
+        std::cout << loop.code() << ' ' << loop.phase() << ' ' << loop.integral() << '\n';
+    }
+    return 0;
+}
+"""
 
 
 def build(source, target):
@@ -80,3 +118,30 @@ def test_loop_filter_matches_model(tmp_path):
         model = LoopFilter(kp, ki, start)
         expected = [model.update(late, early) for late, early in votes]
         assert codes == expected, f"kp {kp} ki {ki} start {start}"
+
+
+def test_loop_pipeline_matches_model(tmp_path):
+    """The RTL loop test's stimulus, cycle for cycle: a gap is a word with no vote."""
+    source = tmp_path / "loop_commands.cpp"
+    source.write_text(LOOP_COMMANDS)
+    binary = tmp_path / "loop_commands"
+    subprocess.run(["g++", "-O2", "-std=c++17", "-Wall", "-Werror", "-I", str(ROOT / "ami"), "-o", str(binary),
+                    str(source)], check=True)
+
+    lines = []
+    expected = []
+    for kp, ki, start, stream in rtl_loop.segments(random.Random(7)):
+        model = LoopFilter(kp, ki, start)
+        lines.append(f"l {kp} {ki} {start}")
+        expected.append((model.code, model.phase, model.integral))
+        for kind, late, early in stream:
+            rtl_loop.model_cycle(model, kind, late, early)
+            lines.append("q" if kind == rtl_loop.QUARTER else
+                         f"w {late} {early}" if kind == rtl_loop.WORD else "w 0 0")
+            expected.append((model.code, model.phase, model.integral))
+
+    result = subprocess.run([str(binary)], input="\n".join(lines) + "\n", capture_output=True, text=True, check=True)
+    got = [tuple(int(value) for value in line.split()) for line in result.stdout.splitlines()]
+    assert len(got) == len(expected) > 80000
+    wrong = [index for index, (left, right) in enumerate(zip(got, expected)) if left != right]
+    assert not wrong, f"{len(wrong)} commands differ, first {lines[wrong[0]]!r}: AMI {got[wrong[0]]}, model {expected[wrong[0]]}"

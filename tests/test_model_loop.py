@@ -38,21 +38,58 @@ def test_rules_on_a_sampled_sequence():
 # LOOP FILTER
 
 def test_filter_by_hand():
+    # Every step lands one word after its votes; a word with no vote only lands the one held.
     loop = LoopFilter(kp=4, ki=8, code=10)
     assert loop.update(late=0, early=3) == 10
+    assert (loop.integral, loop.phase) == (0, 10 * ONE_CODE)
+    assert loop.update(late=0, early=16) == 10
     assert (loop.integral, loop.phase) == (48, 10 * ONE_CODE + 12336)
-    assert loop.update(late=0, early=16) == 11  # 65840 clamps to one code
+    assert loop.update(late=5, early=0) == 11  # 65840 clamps to one code
     assert (loop.integral, loop.phase) == (304, 11 * ONE_CODE + 12336)
-    assert loop.update(late=5, early=0) == 10
+    assert loop.update(late=0, early=0) == 10
     assert (loop.integral, loop.phase) == (224, 10 * ONE_CODE + 57616)
 
 
 def test_filter_with_other_gains():
     loop = LoopFilter(kp=6, ki=10, code=0)
     loop.update(late=0, early=7)
-    assert (loop.integral, loop.phase) == (7, 7 * 1024 + 7)
     loop.update(late=9, early=0)
+    assert (loop.integral, loop.phase) == (7, 7 * 1024 + 7)
+    loop.update(late=0, early=0)
     assert (loop.integral, loop.phase) == (-2, (1 << 22) + 7 * 1024 + 7 - 9 * 1024 - 2)
+
+
+def test_idle_words_hold_phase_and_integral():
+    loop = LoopFilter(kp=4, ki=8, code=30)
+    for _ in range(200):
+        loop.update(late=0, early=6)
+    loop.update(late=0, early=0)
+    held = (loop.phase, loop.integral)
+    assert loop.integral == 200 * 96
+    for _ in range(5000):
+        assert loop.update(late=0, early=0) == held[0] >> 16
+    assert (loop.phase, loop.integral) == held
+
+
+def test_equal_votes_add_the_integral():
+    loop = LoopFilter(kp=4, ki=8, code=30)
+    loop.integral = 1000
+    loop.update(late=4, early=4)
+    loop.update(late=0, early=0)
+    assert (loop.phase, loop.integral) == (30 * ONE_CODE + 1000, 1000)
+
+
+def test_load_and_quarter_step_drop_the_held_step():
+    loop = LoopFilter(kp=4, ki=8, code=30)
+    loop.update(late=0, early=16)
+    assert loop.quarter_step() == 31
+    loop.update(late=0, early=0)
+    assert (loop.phase, loop.integral) == (31 * ONE_CODE, 0)
+
+    loop.update(late=16, early=0)
+    assert loop.load(12) == 12
+    loop.update(late=0, early=0)
+    assert (loop.phase, loop.integral) == (12 * ONE_CODE, 0)
 
 
 def test_net_late_votes_move_the_code_down():
@@ -70,10 +107,11 @@ def test_integral_saturates_both_ways():
     loop = LoopFilter(code=0)
     loop.integral = I_MAX - 100
     loop.update(late=0, early=16)
+    loop.update(late=16, early=0)
     assert loop.integral == I_MAX
     assert loop.phase == ONE_CODE
     loop.integral = I_MIN + 100
-    loop.update(late=16, early=0)
+    loop.update(late=0, early=0)
     assert loop.integral == I_MIN
     assert loop.phase == 0
 
@@ -81,10 +119,12 @@ def test_integral_saturates_both_ways():
 def test_phase_wraps_both_ways():
     loop = LoopFilter(code=63)
     loop.phase = 63 * ONE_CODE + ONE_CODE - 1
-    assert loop.update(late=0, early=16) == 0
+    loop.update(late=0, early=16)
+    assert loop.update(late=0, early=0) == 0
     assert loop.phase == ONE_CODE - 1  # 65792 clamps to one code
     loop = LoopFilter(code=0)
-    assert loop.update(late=16, early=0) == 63
+    loop.update(late=16, early=0)
+    assert loop.update(late=0, early=0) == 63
     assert loop.phase == (1 << 22) - ONE_CODE
 
 
@@ -104,6 +144,8 @@ def test_filter_rejects_impossible_votes():
         LoopFilter().update(late=-1, early=0)
     with pytest.raises(ValueError):
         LoopFilter(code=64)
+    with pytest.raises(ValueError):
+        LoopFilter().load(-1)
 
 
 # MIRROR DETECTOR
@@ -153,7 +195,8 @@ def test_quarter_turn_steps_sixteen_words_ignoring_votes():
     assert codes == list(range(6, 22))
     assert loop.filter.integral == 0
     assert loop.turns == 1
-    assert loop.word(late=0, early=16, errors=0) == 22
+    assert loop.word(late=0, early=16, errors=0) == 21
+    assert loop.word(late=0, early=0, errors=0) == 22
 
 
 def test_no_turn_without_the_detector():

@@ -3,6 +3,8 @@ from pathlib import Path
 
 from cocotb_tools.runner import get_runner
 
+from model.report import CODE_DELAY_WORDS
+
 ROOT = Path(__file__).resolve().parents[1]
 # The runner passes sys.path on to the simulator's Python.
 sys.path[:0] = [str(ROOT / "tests"), str(ROOT)]
@@ -13,10 +15,30 @@ def test_rtl_loop_filter_matches_model():
     build = ROOT / "build" / "cocotb" / "loop"
     runner.build(sources=[ROOT / "rtl" / "loop_filter.sv"], hdl_toplevel="loop_filter",
                  build_dir=build, always=True, build_args=["-g2012"])
-    results = runner.test(test_module="rtl_loop", hdl_toplevel="loop_filter", build_dir=build, test_dir=build)
+    results = runner.test(test_module="rtl_loop", hdl_toplevel="loop_filter", testcase="loop_matches_model",
+                          build_dir=build, test_dir=build)
     text = Path(results).read_text()
     assert "<failure" not in text and "<error" not in text
     assert 'name="loop_matches_model"' in text
+
+
+def test_rtl_lane_loop_latency():
+    """Words of votes at rx_word to the new code on therm and sign, in 2 GHz steps."""
+    runner = get_runner("icarus")
+    build = ROOT / "build" / "cocotb" / "lane_latency"
+    runner.build(sources=sorted((ROOT / "rtl").glob("*.sv")), hdl_toplevel="lane",
+                 build_dir=build, always=True, build_args=["-g2012"])
+    results = runner.test(test_module="rtl_loop", hdl_toplevel="lane", testcase="lane_loop_latency",
+                          build_dir=build, test_dir=build)
+    text = Path(results).read_text()
+    assert "<failure" not in text and "<error" not in text
+    assert 'name="lane_loop_latency"' in text
+    delays = [int(value) for value in (build / "lane_loop_latency.txt").read_text().split()]
+
+    # The model's votes of core word k reach the code in force at word k + 1 + CODE_DELAY_WORDS,
+    # which is the RTL's longest case. The FIFO's phase takes up to three steps off it.
+    longest = 2 * (CODE_DELAY_WORDS + 1)
+    assert delays == list(range(longest - 3, longest + 1)), f"RTL {delays} steps against the model's {longest}"
 
 
 def test_rtl_code_lines_match_model():

@@ -2,9 +2,8 @@ namespace eval spice {
     variable folder ""
     variable includes {}
     variable cpu 0.0
-    variable limit 3
-    variable store ""
-    variable reused 0.0
+    variable limit 1
+    variable decks {}
 }
 
 # RUN ONE DECK
@@ -12,7 +11,6 @@ namespace eval spice {
 # log. Any sign of a failed run is an error, since ngspice can abort with
 # exit code 0. The CPU time of every run adds up in spice::cpu.
 proc spice::run {name body} {
-    variable folder
     write_deck $name $body
     run_decks [list $name]
     return [check_log $name]
@@ -30,89 +28,32 @@ proc spice::child_cpu {text} {
     return [expr {60 * $userMinutes + $user + 60 * $systemMinutes + $system}]
 }
 
+# Each deck runs in its own subshell, whose times line gives that deck's CPU
+# alone; the seconds add up in cpu and, by deck name, in decks.
 proc spice::run_decks {names} {
-    variable store
-    if {$store eq ""} {
-        return [launch $names]
-    }
-    set todo {}
-    set waiting {}
-    foreach name $names {
-        set key [deck_key $name]
-        if {[fetch $name $key]} continue
-        if {[claim $key]} {
-            lappend todo $name $key
-        } else {
-            lappend waiting $name $key
-        }
-    }
-    try {
-        if {[llength $todo] > 0} {
-            set seconds [launch [dict keys $todo]]
-            dict for {name key} $todo {
-                if {![catch {check_log $name}]} {
-                    publish $name $key [expr {$seconds / [dict size $todo]}]
-                }
-            }
-        }
-    } finally {
-        dict for {name key} $todo {
-            file delete -force [file join $store $key.lock]
-        }
-    }
-    dict for {name key} $waiting {
-        while {![fetch $name $key]} {
-            if {![holder_alive $key]} {
-                launch [list $name]
-                break
-            }
-            after 2000
-        }
-    }
-}
-
-proc spice::launch {names} {
     variable folder
     variable cpu
+    variable decks
     set commands {}
     foreach name $names {
-        lappend commands "ngspice -b [file join $folder $name.sp] > [file join $folder $name.log] 2>&1 & started=\"\$started \$!\";"
+        set base [file join $folder $name]
+        file delete -force $base.cpu
+        lappend commands "(ngspice -b $base.sp > $base.log 2>&1; status=\$?; times > $base.cpu; exit \$status) & started=\"\$started \$!\";"
     }
-    set script "started=; [join $commands { }] status=0; for job in \$started; do wait \$job || status=1; done; times; exit \$status"
-    if {[catch {exec sh -c $script} output]} {
-        set first [lindex [split $output \n] 0]
-        error "ngspice failed on [join $names {, }]: $first"
-    }
-    set seconds [child_cpu $output]
-    set cpu [expr {$cpu + $seconds}]
-    return $seconds
-}
-
-# SHARED RESULTS
-# The lane and model benches run the same characterisation decks at a corner.
-# With a store folder set, a deck's log and data files are kept under a key
-# made of its text (run folder left out), every file it includes, read
-# recursively, and ngspice's start-up file, so a second bench reads them
-# back instead of running the deck again. A deck that another bench is
-# running is waited for. The CPU of a reused run still counts in cpu, and
-# also in reused.
-proc spice::deck_key {name} {
-    variable folder
-    global env
-    set deck [file join $folder $name.sp]
-    set text [string map [list [file normalize $folder] @RUN@] [read_file $deck]]
-    set parts [list $text]
-    foreach path [included $deck] {
-        lappend parts [file_digest $path]
-    }
-    if {[info exists env(SPICE_USERINIT_DIR)]} {
-        set init [file join $env(SPICE_USERINIT_DIR) .spiceinit]
-        if {[file exists $init]} {
-            lappend parts [file_digest $init]
+    set script "started=; [join $commands { }] status=0; for job in \$started; do wait \$job || status=1; done; exit \$status"
+    set failed [catch {exec sh -c $script} output]
+    foreach name $names {
+        set path [file join $folder $name.cpu]
+        if {![file readable $path]} {
+            error "ngspice left no CPU time for $name.sp"
         }
+        set seconds [child_cpu [read_file $path]]
+        set cpu [expr {$cpu + $seconds}]
+        dict set decks $name [expr {[dict exists $decks $name] ? [dict get $decks $name] + $seconds : $seconds}]
     }
-    lappend parts [exec ngspice -v]
-    return [text_digest [join $parts \n]]
+    if {$failed} {
+        error "ngspice failed on [join $names {, }]: [lindex [split $output \n] 0]"
+    }
 }
 
 proc spice::read_file {path} {
@@ -120,108 +61,6 @@ proc spice::read_file {path} {
     set text [read $handle]
     close $handle
     return $text
-}
-
-# Every file a deck includes, its own includes after it, each once.
-proc spice::included {path {seen {}}} {
-    foreach line [split [read_file $path] \n] {
-        if {![regexp -nocase {^\s*\.(include|inc|lib)\s+("[^"]+"|'[^']+'|\S+)} $line -> kind target]} continue
-        set target [string trim $target {"'}]
-        if {[file pathtype $target] ne "absolute"} {
-            set target [file join [file dirname $path] $target]
-        }
-        set target [file normalize $target]
-        if {$target in $seen} continue
-        if {![file readable $target]} {
-            error "spice: $path includes $target, which cannot be read"
-        }
-        lappend seen $target
-        set seen [included $target $seen]
-    }
-    return $seen
-}
-
-# Comment lines are left out, since signoff heads each bench's copy of the
-# cells with the bench's name.
-proc spice::file_digest {path} {
-    set lines [lmap line [split [read_file $path] \n] { expr {[string match {\**} [string trimleft $line]] ? [continue] : $line} }]
-    return [text_digest [join $lines \n]]
-}
-
-proc spice::text_digest {text} {
-    return [lindex [exec sha256sum << $text] 0]
-}
-
-# Files a deck writes with wrdata, by name in the run folder.
-proc spice::written {name} {
-    variable folder
-    set files {}
-    foreach line [split [read_file [file join $folder $name.sp]] \n] {
-        if {[regexp {^\s*wrdata\s+(\S+)} $line -> path]} {
-            if {[file normalize [file dirname $path]] ne [file normalize $folder]} {
-                error "spice: $name.sp writes $path outside its run folder"
-            }
-            lappend files [file tail $path]
-        }
-    }
-    return $files
-}
-
-proc spice::claim {key} {
-    variable store
-    file mkdir $store
-    if {[catch {open [file join $store $key.lock] {WRONLY CREAT EXCL}} handle]} {
-        return 0
-    }
-    puts $handle [pid]
-    close $handle
-    return 1
-}
-
-proc spice::holder_alive {key} {
-    variable store
-    if {[catch {read_file [file join $store $key.lock]} text]} {
-        return 0
-    }
-    set holder [string trim $text]
-    return [expr {[string is integer -strict $holder] && [file exists /proc/$holder]}]
-}
-
-proc spice::publish {name key seconds} {
-    variable folder
-    variable store
-    set part [file join $store $key.part[pid]]
-    file delete -force $part
-    file mkdir $part
-    file copy [file join $folder $name.log] [file join $part deck.log]
-    foreach file [written $name] {
-        file copy [file join $folder $file] [file join $part $file]
-    }
-    set handle [open [file join $part cpu] w]
-    puts $handle $seconds
-    close $handle
-    if {[catch {file rename $part [file join $store $key]}]} {
-        file delete -force $part
-    }
-}
-
-proc spice::fetch {name key} {
-    variable folder
-    variable store
-    variable cpu
-    variable reused
-    set entry [file join $store $key]
-    if {![file isdirectory $entry]} {
-        return 0
-    }
-    set seconds [string trim [read_file [file join $entry cpu]]]
-    file copy -force [file join $entry deck.log] [file join $folder $name.log]
-    foreach file [written $name] {
-        file copy -force [file join $entry $file] [file join $folder $file]
-    }
-    set cpu [expr {$cpu + $seconds}]
-    set reused [expr {$reused + $seconds}]
-    return 1
 }
 
 proc spice::write_deck {name body} {
@@ -384,4 +223,247 @@ proc spice::clock_pins {path} {
         error "clock pins: no dff or dlat in $path"
     }
     return $pins
+}
+
+# ELEMENT LINES OF A CELL
+# The .subckt line's words and the cell's element lines, continuations
+# joined. Only transistors, resistors and capacitors can be followed.
+proc spice::cell_lines {netlist cell who} {
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text { } text
+    set header ""
+    set ended 0
+    set lines {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$header eq ""} {
+            if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+                set header $words
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            set ended 1
+            break
+        }
+        if {$first eq "" || [string index $first 0] eq "*"} continue
+        if {[string first [string index $first 0] nmrc] < 0} {
+            error "$who: $cell holds '[lindex $words 0]', which the $who cannot follow"
+        }
+        lappend lines $line
+    }
+    if {$header eq ""} {
+        error "$who: no cell $cell in $netlist"
+    }
+    if {!$ended} {
+        error "$who: $cell has no .ends in $netlist"
+    }
+    return [list $header $lines]
+}
+
+# TRIMMED COPY OF A CELL
+# Keeps what drives the given ports, back to the cell's inputs, and STAGES
+# stages of load beyond it. A load stage is every transistor whose gate sits
+# on a kept net, with all that drives its output in turn. The gates on the
+# last stage's outputs are left out. Ports are kept as they are, so the copy
+# replaces the cell in an instance line.
+proc spice::trimmed_cell {netlist cell ports rails stages} {
+    if {![string is integer -strict $stages] || $stages < 1} {
+        error "trimmed cell: '$stages' is not a count of 1 or more"
+    }
+    lassign [cell_lines $netlist $cell "trimmed cell"] header lines
+
+    # ELEMENTS
+    # A transistor's channel is its drain and source; a resistor's or a
+    # capacitor's is both its ends. Gates are empty for these.
+    set channels {}
+    set gates {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase {[nm]*} [lindex $words 0]]} {
+            lappend channels [list [lindex $words 1] [lindex $words 3]]
+            lappend gates [lindex $words 2]
+        } else {
+            lappend channels [lrange $words 1 2]
+            lappend gates ""
+        }
+    }
+    foreach port [concat $ports $rails] {
+        if {$port ni [lrange $header 2 end]} {
+            error "trimmed cell: $cell has no port $port"
+        }
+    }
+
+    # DRIVING CONE, THEN EACH LOAD STAGE WITH ITS OWN CONE
+    set kept [lrepeat [llength $lines] 0]
+    set nets [dict create]
+    foreach port $ports { dict set nets $port 1 }
+    for {set stage 0} {$stage <= $stages} {incr stage} {
+        if {$stage > 0} {
+            set loads {}
+            foreach channel $channels gate $gates keep $kept index [lsearch -all $kept *] {
+                if {!$keep && $gate ne "" && [dict exists $nets $gate]} {
+                    lappend loads $index
+                }
+            }
+            foreach index $loads {
+                lset kept $index 1
+                foreach net [lindex $channels $index] {
+                    if {$net ni $rails} { dict set nets $net 1 }
+                }
+            }
+        }
+        set grown 1
+        while {$grown} {
+            set grown 0
+            foreach channel $channels gate $gates keep $kept index [lsearch -all $kept *] {
+                if {$keep} continue
+                if {![dict exists $nets [lindex $channel 0]] && ![dict exists $nets [lindex $channel 1]]} continue
+                lset kept $index 1
+                set grown 1
+                foreach net [concat $channel $gate] {
+                    if {$net ni $rails} { dict set nets $net 1 }
+                }
+            }
+        }
+    }
+
+    set name ${cell}_trimmed
+    set copy [list [join [lreplace $header 1 1 $name] { }]]
+    foreach line $lines keep $kept {
+        if {$keep} { lappend copy $line }
+    }
+    lappend copy ".ends $name"
+    return [join $copy \n]
+}
+
+# COPY OF A LEVEL
+# A hand-written level under a new name, with the cells of its instances
+# swapped as the dict says.
+proc spice::level_copy {path cell name swaps} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text { } text
+    set lines {}
+    set inside 0
+    set used {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+                set inside 1
+                lappend lines [join [lreplace $words 1 1 $name] { }]
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            foreach from [dict keys $swaps] {
+                if {$from ni $used} {
+                    error "level copy: $cell in $path has no instance of $from"
+                }
+            }
+            lappend lines ".ends $name"
+            return [join $lines \n]
+        }
+        if {$first eq "" || [string index $first 0] eq "*"} continue
+        if {[string index $first 0] eq "x" && [dict exists $swaps [lindex $words end]]} {
+            lappend used [lindex $words end]
+            lset words end [dict get $swaps [lindex $words end]]
+        }
+        lappend lines [join $words { }]
+    }
+    error [expr {$inside ? "level copy: $cell has no .ends in $path" : "level copy: no cell $cell in $path"}]
+}
+
+# SHARED STATIC PART OF A CELL
+# Cells that hold the same static inputs, such as equal trims, can share the
+# part that drives the given inner nets from those inputs: one copy with
+# every multiplier raised COUNT times drives the nets of all of them, which
+# loads the inputs and holds the nets as COUNT copies would. The shared part
+# may reach the cell's ports only at gates and on the rails. Returns the rest
+# of the cell as NAME_core and the shared part as NAME_shared_xCOUNT, both
+# with the cell's ports followed by the nets.
+proc spice::shared_part {netlist cell nets rails count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "shared part: '$count' is not a count of 1 or more"
+    }
+    lassign [cell_lines $netlist $cell "shared part"] header text
+    set lines [lmap line $text { regexp -all -inline {\S+} $line }]
+    set ports [lrange $header 2 end]
+    foreach net $nets {
+        if {$net in $ports} {
+            error "shared part: $net is a port of $cell"
+        }
+    }
+
+    # DRIVING CONE OF THE NETS, STOPPED AT THE PORTS
+    set needed [dict create]
+    foreach net $nets { dict set needed $net 1 }
+    set shared [lrepeat [llength $lines] 0]
+    set grown 1
+    while {$grown} {
+        set grown 0
+        set index -1
+        foreach words $lines {
+            incr index
+            if {[lindex $shared $index]} continue
+            set kind [string tolower [string index [lindex $words 0] 0]]
+            set channel [expr {$kind in {n m} ? [list [lindex $words 1] [lindex $words 3]] : [lrange $words 1 2]}]
+            if {![dict exists $needed [lindex $channel 0]] && ![dict exists $needed [lindex $channel 1]]} continue
+            lset shared $index 1
+            set grown 1
+            set terminals [expr {$kind in {n m} ? [lrange $words 1 3] : $channel}]
+            foreach net $terminals {
+                if {$net ni $ports} { dict set needed $net 1 }
+            }
+        }
+    }
+
+    # Any inner net of the shared part that the rest still uses must be
+    # among the nets, or the two parts would not join.
+    set core {}
+    set drive {}
+    foreach words $lines keep $shared {
+        set kind [string tolower [string index [lindex $words 0] 0]]
+        if {$keep} {
+            set channel [expr {$kind in {n m} ? [list [lindex $words 1] [lindex $words 3]] : [lrange $words 1 2]}]
+            foreach net $channel {
+                if {$net in $ports && $net ni $rails} {
+                    error "shared part: [lindex $words 0] of $cell drives port $net"
+                }
+            }
+        }
+        if {!$keep} {
+            set terminals [expr {$kind in {n m} ? [lrange $words 1 4] : [lrange $words 1 2]}]
+            foreach net $terminals {
+                if {[dict exists $needed $net] && $net ni $nets} {
+                    error "shared part: $net of $cell is used on both sides; name it among the nets"
+                }
+            }
+            lappend core [join $words { }]
+            continue
+        }
+        set index [lsearch -regexp -nocase $words {^m=}]
+        if {$index < 0} {
+            lappend words m=$count
+        } else {
+            set value [string range [lindex $words $index] 2 end]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "shared part: '[lindex $words $index]' in $cell is not a plain multiplier"
+            }
+            lset words $index m=[expr {$value * $count}]
+        }
+        lappend drive [join $words { }]
+    }
+    if {[llength $drive] == 0} {
+        error "shared part: nothing in $cell drives [join $nets {, }]"
+    }
+    set all [concat $ports $nets]
+    return [list [join [concat [list ".subckt ${cell}_core [join $all { }]"] $core [list ".ends ${cell}_core"]] \n] \
+        [join [concat [list ".subckt ${cell}_shared_x$count [join $all { }]"] $drive [list ".ends ${cell}_shared_x$count"]] \n]]
 }

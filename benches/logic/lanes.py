@@ -4,6 +4,8 @@ from cocotb.triggers import FallingEdge, Timer
 
 from model.loop import Prbs7Checker, prbs7_sequence
 from model.stream import LaneStream
+from traffic import (PRBS, PRBS7_WORDS, READY_WORDS, ZEROS, AlignmentError, Traffic, compare, prbs_traffic,
+                     ready_traffic, word_lag)
 
 LANES = 16
 MARKER = 0x4F1A
@@ -17,13 +19,13 @@ UI_CODES = 32
 PATTERN_AUTO, PATTERN_DATA, PATTERN_PRBS7, PATTERN_MARKER = range(4)
 
 
-def traffic_words():
-    """Core data for READY: PRBS7 as 16-bit words, bit 0 first, one period of 127 words."""
-    bits = prbs7_sequence(127) * 16
-    return [sum(bit << n for n, bit in enumerate(bits[16 * k:16 * k + 16])) for k in range(127)]
+TRAFFIC = PRBS7_WORDS          # core data ahead of READY, which the lane does not send
 
-
-TRAFFIC = traffic_words()
+# DELIVERY CHECK
+SETTLE_WORDS = 4               # after READY, for the request to reach the transmitter
+PATTERN_SETTLE_WORDS = 8       # after a pattern write, for the register and the gearbox
+REFERENCE_WORDS = 124          # READY traffic words that fix the lag, with its first idle words
+MAX_LAG = 40
 
 
 def lane_address(lane, register):
@@ -126,7 +128,11 @@ class Bench:
         self.last_outside = [None] * LANES
         self.traces = [[] for _ in range(LANES)]
         self.tracking = [True] * LANES
-        self.idle = [False] * LANES
+        self.traffic = [None] * LANES       # None sends PRBS7 by the bench's word count
+        self.ready_at = [None] * LANES      # first sent word of READY traffic
+        self.lags = [None] * LANES
+        self.sent = [[] for _ in range(LANES)]
+        self.delivered = [[] for _ in range(LANES)]
         self.stepping = False
         self.queue = []
         self.scripts = {}
@@ -253,19 +259,33 @@ class Bench:
         dut.rx_word.value = rx
 
         if core_edge:
-            traffic = 0 if all(self.idle) else TRAFFIC[self.words % len(TRAFFIC)]
-            dut.tx_data.value = sum(0 if idle else traffic << 16 * lane for lane, idle in enumerate(self.idle))
+            core = 0
+            for lane, traffic in enumerate(self.traffic):
+                word = TRAFFIC[self.words % len(TRAFFIC)] if traffic is None else traffic.word()
+                self.sent[lane].append(word)
+                core |= word << 16 * lane
+            dut.tx_data.value = core
             self.words += 1
             state_vector = int(dut.lane_state.value)
             data_vector = int(dut.rx_data.value)
             for lane in range(LANES):
                 self.states[lane] = state_vector >> 3 * lane & 7
                 self.rx_data[lane] = data_vector >> 16 * lane & 0xFFFF
+                self.delivered[lane].append(self.rx_data[lane])
+                if self.states[lane] == READY and self.ready_at[lane] is None:
+                    self.ready_at[lane] = self.words
+                    if self.traffic[lane] is None:
+                        self.traffic[lane] = ready_traffic()
                 if self.stepping:
                     self._lock_tracking(lane, self.states[lane])
                     self.traces[lane].append((self.states[lane], self.codes[lane]))
             self._apb()
             self._advance()
+
+    def send(self, lane, traffic):
+        """Core words for the lane from the next word on."""
+        self.traffic[lane] = traffic
+        return self.words
 
     async def reset(self):
         dut = self.dut
@@ -332,9 +352,42 @@ def lock_judged(bench, lane, outcome):
             outcome["problems"].append("never settled within 0.1 UI of the eye centre")
 
 
-def expect_ready(bench, lane, max_words, after_words=64):
+def fix_lag(bench, lane, outcome):
+    """The lane's whole-word lag from delivered to sent words, found on its first READY traffic."""
+    first = bench.ready_at[lane] + SETTLE_WORDS
+    try:
+        bench.lags[lane] = word_lag(bench.sent[lane], bench.delivered[lane], first, REFERENCE_WORDS, MAX_LAG)
+    except AlignmentError as problem:
+        outcome["problems"].append(f"READY traffic: {problem}")
+    return bench.lags[lane]
+
+
+def check_delivery(bench, lane, outcome, first, key="delivery"):
+    """Delivered against sent words at the lane's lag, from sent word first to the last delivered."""
+    lag = bench.lags[lane]
+    if lag is None:
+        outcome["problems"].append(f"{key}: no lag, so the delivered words were not compared")
+        return None
+    result = compare(bench.sent[lane], bench.delivered[lane], lag, first, len(bench.delivered[lane]) - lag)
+    outcome[key] = {**vars(result), "lag": lag}
+    if result.shifted:
+        outcome["problems"].append(f"{key}: {result.shifted} of {result.words} words delivered shifted, "
+                                   f"the first by {result.first_offset:+d} bits at sent word {result.first_shifted}")
+    if result.wrong:
+        outcome["problems"].append(f"{key}: {result.wrong} of {result.words} words delivered wrong, "
+                                   f"the first at sent word {result.first_wrong}")
+    return result
+
+
+REFERENCE_SPAN = SETTLE_WORDS + REFERENCE_WORDS + MAX_LAG
+
+
+def expect_ready(bench, lane, max_words, after_words=READY_WORDS, delivery=True):
     """A lane that must reach READY, locked within 0.1 UI of the eye centre, with trims that
-    null the slicer offsets. In READY the far end sends core data, which is PRBS7 traffic."""
+    null the slicer offsets. In READY the far end sends core data, PRBS7 with idle runs, and
+    every word must be delivered as it was sent."""
+    if delivery and after_words < REFERENCE_SPAN:
+        raise ValueError(f"{after_words} words in READY cannot fix the lag, which needs {REFERENCE_SPAN}")
     status = yield from wait_for_end(bench, lane, max_words)
     outcome = {"status": status, "problems": []}
     if status["state"] != READY:
@@ -352,6 +405,8 @@ def expect_ready(bench, lane, max_words, after_words=64):
             outcome["problems"].append(f"trims {trims} leave {outcome['trim_residual_mv']} mV")
     yield from wait_words(after_words)
     lock_judged(bench, lane, outcome)
+    if delivery and fix_lag(bench, lane, outcome) is not None:
+        check_delivery(bench, lane, outcome, bench.ready_at[lane] + SETTLE_WORDS)
     return outcome
 
 
@@ -363,23 +418,24 @@ def expect_trim_fail(bench, lane, max_words):
     return outcome
 
 
-def quiet_in_ready(bench, lane, max_words, pattern, quiet_words):
+def quiet_in_ready(bench, lane, max_words, pattern, quiet_words, ready_words=READY_WORDS):
     """READY, then quiet_words of idle data or of the marker with no quarter turn and the
     same word boundary, then traffic with no PRBS7 error and the code back in the lock band."""
-    outcome = yield from expect_ready(bench, lane, max_words, after_words=64)
+    outcome = yield from expect_ready(bench, lane, max_words, after_words=ready_words)
     if outcome["problems"]:
         return outcome
     before = decode_status((yield bench.read(lane_address(lane, STATUS))))
     if pattern == PATTERN_DATA:
-        bench.idle[lane] = True
+        quiet = bench.send(lane, Traffic(((ZEROS, None),)))
     else:
         yield set_pattern(bench, lane, pattern)
     markers = 0
     for _ in range(quiet_words):
         yield
         markers += bench.rx_data[lane] == MARKER
-    bench.idle[lane] = False
+    bench.send(lane, prbs_traffic())
     yield set_pattern(bench, lane, PATTERN_AUTO)
+    resumed = bench.words
     yield from wait_words(64)
     yield bench.write(lane_address(lane, ERRORS), 0)
     yield from wait_words(200)
@@ -399,6 +455,44 @@ def quiet_in_ready(bench, lane, max_words, pattern, quiet_words):
         outcome["problems"].append(f"code {bench.codes[lane]} is {distance:.1f} codes from the eye centre")
     if pattern == PATTERN_MARKER and markers < quiet_words - 16:
         outcome["problems"].append(f"marker read on only {markers} of {quiet_words} words")
+
+    # The marker replaces the core words, so only the traffic after it is compared.
+    check_delivery(bench, lane, outcome, quiet if pattern == PATTERN_DATA else resumed + PATTERN_SETTLE_WORDS,
+                   "quiet_delivery")
+    return outcome
+
+
+def idle_in_ready(bench, lane, max_words, runs, settle_words=64, check_words=200):
+    """READY, then constant core words in runs of (word, count), then PRBS7 traffic. Every word
+    must come back as it was sent, with no quarter turn, and the traffic with no PRBS7 error."""
+    outcome = yield from expect_ready(bench, lane, max_words, after_words=REFERENCE_SPAN)
+    if outcome["problems"]:
+        return outcome
+    before = decode_status((yield bench.read(lane_address(lane, STATUS))))
+    first = bench.send(lane, Traffic(tuple(runs) + ((PRBS, None),)))
+    yield from wait_words(sum(count for _, count in runs))
+
+    yield from wait_words(settle_words)
+    yield bench.write(lane_address(lane, ERRORS), 0)
+    yield from wait_words(check_words)
+    errors = yield bench.read(lane_address(lane, ERRORS))
+    after = decode_status((yield bench.read(lane_address(lane, STATUS))))
+    distance = band_distance(bench.codes[lane], bench.centres[lane])
+    outcome.update(before=before, after=after, idle_first=first, idle_errors=errors, final_distance=distance,
+                   idle_turns=after["quarter_turns"] - before["quarter_turns"])
+    delivery = check_delivery(bench, lane, outcome, first, "idle_delivery")
+    if delivery is not None:
+        outcome.update(idle_shifted=delivery.shifted, idle_wrong=delivery.wrong)
+    if outcome["idle_turns"]:
+        outcome["problems"].append(f"{outcome['idle_turns']} quarter turns in READY")
+    if after["slip"] != before["slip"]:
+        outcome["problems"].append("word boundary moved")
+    if after["state"] != READY:
+        outcome["problems"].append(f"left READY for state {after['state']}")
+    if errors:
+        outcome["problems"].append(f"{errors} PRBS7 errors after the idle words")
+    if distance > LOCK_BAND_CODES:
+        outcome["problems"].append(f"code {bench.codes[lane]} is {distance:.1f} codes from the eye centre")
     return outcome
 
 
@@ -409,6 +503,10 @@ def track_drift(bench, lane, max_words, track_words):
     if outcome["status"]["state"] != READY:
         outcome["problems"].append(f"ended in state {outcome['status']['state']}")
         return outcome
+    # READY traffic until the lag is fixed, then PRBS7 alone, which the error counter can check
+    yield from wait_words(REFERENCE_SPAN)
+    fix_lag(bench, lane, outcome)
+    bench.send(lane, prbs_traffic())
     yield from wait_words(64)
     first_code = bench.codes[lane]
     yield bench.write(lane_address(lane, ERRORS), 0)
@@ -426,10 +524,11 @@ def track_drift(bench, lane, max_words, track_words):
         outcome["problems"].append(f"{errors} PRBS7 errors while drifting")
     if after["state"] != READY:
         outcome["problems"].append(f"left READY for state {after['state']}")
+    check_delivery(bench, lane, outcome, bench.ready_at[lane] + SETTLE_WORDS)
     return outcome
 
 
 def aligned_marker(bench, lane, max_words):
     """READY, then the marker must read back on the found word boundary."""
-    outcome = yield from quiet_in_ready(bench, lane, max_words, PATTERN_MARKER, 48)
+    outcome = yield from quiet_in_ready(bench, lane, max_words, PATTERN_MARKER, 48, ready_words=REFERENCE_SPAN)
     return outcome

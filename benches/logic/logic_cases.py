@@ -6,9 +6,10 @@ from pathlib import Path
 import cocotb
 
 from lanes import (LANES, PATTERN_DATA, PATTERN_MARKER, TRIMS, Bench, LaneSetup, aligned_marker, configure,
-                   expect_ready, expect_trim_fail, lane_address, mirror_code, quiet_in_ready, silent_vref_shift,
-                   track_drift)
+                   expect_ready, expect_trim_fail, idle_in_ready, lane_address, mirror_code, quiet_in_ready,
+                   silent_vref_shift, track_drift)
 from model.params import load
+from traffic import ONES, READY_WORDS, ZEROS
 
 MAX_WORDS = 6000          # beyond the sequencer's own time-outs, which must end every lane first
 BAD_LANE = 5
@@ -17,6 +18,9 @@ VREF_SHIFTS_MV = [-50.0 - 10.0 * step for step in range(21)]   # tried in turn f
 EDGE_OFFSET_MV = 12.0
 DRIFT_PS_PER_WORD = 0.02  # per 2 GHz word, 24 ps (about 12 codes) over the tracked words
 DRIFT_WORDS = 600
+IDLE_RUNS = ((ZEROS, 2500), (ONES, 2500))
+MIRROR_SHIFTS = (-2, -1, 0, 1, 2)
+LOCK_ROW_WORDS = 2000
 
 
 def params():
@@ -89,16 +93,16 @@ async def sixteen_lanes(dut):
     await bench.reset()
     scripts = {lane: (expect_trim_fail(bench, lane, MAX_WORDS) if lane == BAD_LANE
                       else expect_ready(bench, lane, MAX_WORDS)) for lane in range(LANES)}
-    await bring_up(bench, scripts, MAX_WORDS + 400)
+    await bring_up(bench, scripts, MAX_WORDS + READY_WORDS + 400)
     save("sixteen_lanes", bench, {lane: bench.results.get(lane, {"problems": ["no result"]}) for lane in range(LANES)})
 
 
-async def case_run(dut, name, setups, script_for, check=None):
-    parameters = params()
+async def case_run(dut, name, setups, script_for, check=None, parameters=None, script_words=0):
+    parameters = parameters or params()
     bench = Bench(dut, parameters, setups + [None] * (LANES - len(setups)))
     await bench.reset()
     scripts = {lane: script_for(bench, lane) for lane in range(len(setups))}
-    await bring_up(bench, scripts, MAX_WORDS + 1500)
+    await bring_up(bench, scripts, MAX_WORDS + READY_WORDS + 1500 + script_words)
     outcomes = {lane: bench.results.get(lane, {"problems": ["no result"]}) for lane in scripts}
     if check:
         check(bench, outcomes)
@@ -133,14 +137,68 @@ async def vref_low(dut):
     await case_run(dut, "vref_low", setups, lambda bench, lane: expect_ready(bench, lane, MAX_WORDS), check_turns)
 
 
+async def mirror_run(dut, name, parameters, needs_turn=False):
+    stream = {"neighbours": "in_step", "jitter_ps_rms": JITTER_PS}
+    centre = mirror_code(parameters, **stream)
+    setups = [LaneSetup(case=name, start_code=(centre + shift) % 64, stream={**stream, "seed": 300 + n})
+              for n, shift in enumerate(MIRROR_SHIFTS)]
+
+    def check(bench, outcomes):
+        for outcome in outcomes.values():
+            lock = outcome.get("lock_words")
+            if lock is not None and lock > LOCK_ROW_WORDS:
+                outcome["problems"].append(f"locked after {lock} words, beyond the {LOCK_ROW_WORDS} of the lock row")
+        turns = [(outcome.get("status") or {}).get("quarter_turns") for outcome in outcomes.values()]
+        if needs_turn and None not in turns and not any(turns):
+            outcomes[MIRROR_SHIFTS.index(0)]["problems"].append(
+                "no start took a quarter turn, so the case never met the neutral band")
+
+    await case_run(dut, name, setups, lambda bench, lane: expect_ready(bench, lane, MAX_WORDS), check,
+                   parameters=parameters)
+
+
+async def mirror_on_set(dut, name, variable, default, needs_turn=False):
+    """The mirror starts on another parameter set; a missing or garbled set fails every lane of the case."""
+    path = os.environ.get(variable, default)
+    try:
+        parameters = load(path)
+    except Exception as problem:
+        write_unrun(name, {lane: {"case": name, "problems": [f"parameter set {path}: {problem}"]}
+                           for lane in range(len(MIRROR_SHIFTS))})
+        return
+    await mirror_run(dut, name, parameters, needs_turn)
+
+
 @cocotb.test()
 async def mirror(dut):
     """Starts at the mirror phase and two codes either side, neighbours in step."""
-    stream = {"neighbours": "in_step", "jitter_ps_rms": JITTER_PS}
-    centre = mirror_code(params(), **stream)
-    setups = [LaneSetup(case="mirror", start_code=(centre + shift) % 64, stream={**stream, "seed": 300 + n})
-              for n, shift in enumerate((-2, -1, 0, 1, 2))]
-    await case_run(dut, "mirror", setups, lambda bench, lane: expect_ready(bench, lane, MAX_WORDS))
+    await mirror_run(dut, "mirror", params())
+
+
+@cocotb.test()
+async def mirror_slow(dut):
+    """The mirror starts on the slow parameter set, from the ss characterisation."""
+    await mirror_on_set(dut, "mirror_slow", "LOGIC_SLOW_PARAMS", "model/params/slow.json")
+
+
+@cocotb.test()
+async def mirror_rc48(dut):
+    """The mirror starts on the slow set behind a 48 ps first-order channel. Its crossings leave a
+    neutral band at the mirror, so at least one start must take a quarter turn."""
+    await mirror_on_set(dut, "mirror_rc48", "LOGIC_RC48_PARAMS", "model/params/rc48.json", needs_turn=True)
+
+
+@cocotb.test()
+async def long_idle(dut):
+    """Every lane in READY meets 2,500 words of zeros and 2,500 of ones, then PRBS7 traffic again."""
+    rng = random.Random(17)
+    setups = [LaneSetup(case="long_idle", start_code=(4 * lane + 3) % 64,
+                        stream={"offsets_mv": tuple(round(rng.uniform(-15.0, 15.0), 1) for _ in range(4)),
+                                "seed": 700 + lane, "jitter_ps_rms": JITTER_PS})
+              for lane in range(LANES)]
+    idle_words = sum(count for _, count in IDLE_RUNS)
+    await case_run(dut, "long_idle", setups, lambda bench, lane: idle_in_ready(bench, lane, MAX_WORDS, IDLE_RUNS),
+                   script_words=idle_words + 300)
 
 
 @cocotb.test()
@@ -200,7 +258,7 @@ async def train(dut):
 
     def script(bench, lane):
         enabled_at.append(bench.words)
-        outcome = yield from expect_ready(bench, lane, MAX_WORDS)
+        outcome = yield from expect_ready(bench, lane, MAX_WORDS, after_words=64, delivery=False)
         trims = yield bench.read(lane_address(lane, TRIMS))
         outcome["trims"] = [trims >> shift & 63 for shift in (0, 8, 16, 24)]
         outcome["code"] = bench.codes[lane]

@@ -12,10 +12,26 @@ sys.path[:0] = [str(HERE), str(ROOT)]
 
 from cocotb_tools.runner import get_runner  # noqa: E402
 
-RUNS = ["sixteen_lanes", "vref_low", "mirror", "idle_and_marker", "drift", "word_offsets"]
+from figures import lanes_above_zero, lanes_of, total, worst  # noqa: E402
+
+RUNS = ["sixteen_lanes", "vref_low", "mirror", "mirror_slow", "mirror_rc48", "idle_and_marker", "long_idle",
+        "drift", "word_offsets"]
+
+# figure name, run, lane key, summary
+FIGURES = [
+    ("idle_shifted_words", "long_idle", "idle_shifted", total),
+    ("idle_shifted_lanes", "long_idle", "idle_shifted", lanes_above_zero),
+    ("idle_quarter_turns", "long_idle", "idle_turns", total),
+    ("idle_prbs_errors", "long_idle", "idle_errors", total),
+    ("mirror_quarter_turns_typical", "mirror", "quarter_turns", total),
+    ("mirror_quarter_turns_slow", "mirror_slow", "quarter_turns", total),
+    ("mirror_lock_cycles_slow", "mirror_slow", "lock_words", worst),
+    ("mirror_quarter_turns_rc48", "mirror_rc48", "quarter_turns", total),
+    ("mirror_lock_cycles_rc48", "mirror_rc48", "lock_words", worst),
+]
 
 
-def simulate(folder, tests, params):
+def simulate(folder, tests, params, slow_params, rc48_params):
     runner = get_runner("icarus")
     build = folder / "sim"
     sources = sorted((ROOT / "rtl").glob("*.sv")) + [HERE / "logic_tb.sv"]
@@ -23,6 +39,8 @@ def simulate(folder, tests, params):
                  build_args=["-g2012"])
     os.environ["LOGIC_RESULTS"] = str(folder)
     os.environ["LOGIC_PARAMS"] = str(params)
+    os.environ["LOGIC_SLOW_PARAMS"] = str(slow_params)
+    os.environ["LOGIC_RC48_PARAMS"] = str(rc48_params)
     return runner.test(test_module="logic_cases", hdl_toplevel="logic_tb", build_dir=build, test_dir=folder,
                        testcase=tests)
 
@@ -31,6 +49,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", nargs="*", default=RUNS)
     parser.add_argument("--params", default=str(ROOT / "model" / "params" / "typical.json"))
+    parser.add_argument("--slow-params", default=str(ROOT / "model" / "params" / "slow.json"))
+    parser.add_argument("--rc48-params", default=str(ROOT / "model" / "params" / "rc48.json"))
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -39,18 +59,21 @@ def main():
 
     started = time.time()
     os.chdir(ROOT)
-    simulate(folder, args.runs, Path(args.params).resolve())
+    simulate(folder, args.runs, Path(args.params).resolve(), Path(args.slow_params).resolve(),
+             Path(args.rc48_params).resolve())
 
     failures = 0
     flagged = 0
     lock = []
     unlocked = 0
+    results = {}
     for run in args.runs:
         path = folder / f"{run}.json"
         if not path.exists():
             print(f"logic: run {run} left no results")
             return 1
         result = json.loads(path.read_text())
+        results[run] = result
         for lane, outcome in sorted(result["lanes"].items(), key=lambda item: int(item[0])):
             problems = outcome.get("problems", ["no outcome"])
             status = outcome.get("status") or {}
@@ -69,9 +92,19 @@ def main():
     # A lane that never locked has no lock figure, so the worst lane is unknown.
     if lock and not unlocked:
         print(f"lock_cycles = {max(lock)}")
-    else:
+    elif unlocked:
         print(f"logic: {unlocked} lanes never locked, so no lock_cycles")
+    else:
+        print("logic: no main or mirror lane was run, so no lock_cycles")
     print(f"cal_fail_flagged = {flagged}")
+    for name, run, key, summary in FIGURES:
+        if run not in results:
+            continue
+        figure = summary(lanes_of(results[run]), key)
+        if figure is None:
+            print(f"logic: a lane of {run} has no {key}, so no {name}")
+        else:
+            print(f"{name} = {figure}")
     return 0
 
 

@@ -117,8 +117,18 @@ with offsets on all four slicers, one of them beyond the trim range, on the
 typical parameters in `model/params/typical.json` (made by `make
 model-params` from the tt `model` bench run). It then runs its cases: vref low
 enough that the detector is silent at the mirror phase, starts at the mirror
-phase with the neighbours in step, 100 idle words and the marker in READY
-with 12 mV on the edge slicers, all 16 word offsets, and a slow drift.
+phase with the neighbours in step, the marker in READY with 12 mV on the edge
+slicers, all 16 word offsets, a slow drift, and 5,000 constant words in READY
+on all sixteen lanes (2,500 zeros, then 2,500 ones) before PRBS7 returns.
+Traffic in READY is PRBS7 with idle runs of 1, 16 and 128 constant words,
+and every delivered word is compared with the word sent at the lane's own
+word lag, so a lane that slips a bit is seen although a self-synchronising
+PRBS7 checker would pass it. The mirror starts run on three parameter sets:
+the typical set, the slow set (`model/params/slow.json`, `make model-params
+MODEL_PARAMS=slow` from the ss `model` bench) and a set whose channel is a
+first-order 48 ps pole (`model/params/rc48.json`, `make rc-params`), the only
+one of the three with a neutral band at the mirror phase wider than the
+loop's dither. The bench prints the quarter turns made on each.
 
 ### Interpolator (bench `interp`, schematic, all 64 codes at 8 GHz)
 

@@ -69,9 +69,14 @@ samples the middle of the widest gap between the PRBS7 crossings at vref.
 ## Loop
 
 `model.loop.LoopFilter` holds the 22-bit phase accumulator and the saturating
-24-bit integral, and `update(late, early)` returns the new code. Gains
-outside the register range are clamped to kp 4..12 and ki 8..12, and a sum
-above 16 takes ki down first (not below 8), then kp. `MirrorDetector` and
+24-bit integral, and `update(late, early)` returns the code. As in the RTL, a
+word's proportional and integral steps are held for one word and applied at
+the next update, so the code returned reflects the words before this one. A
+word with no vote (no late and no early vote) holds no step, so it moves
+neither the phase nor the integral, while a word with equal votes adds the
+integral. `load(code)` and `quarter_step()` drop a held step. Gains outside
+the register range are clamped to kp 4..12 and ki 8..12, and a sum above 16
+takes ki down first (not below 8), then kp. `MirrorDetector` and
 `AcquireLoop` add the quarter turn of ACQUIRE. The detector counts a window's
 last word in its error and vote counts and measures the code distance after
 each word's update.
@@ -92,8 +97,11 @@ each word's update.
 
 The bathtub takes ISI and crosstalk as peak distortion at vref, moves each wall
 in by half the transmit jitter and by 7.94 times 0.4 ps of random jitter. The
-loop sees its code five core words after it computes it, which stands for the
-FIFO, gearbox, filter register and interpolator retiming.
+code the filter returns is in force eight core words later
+(`CODE_DELAY_WORDS`). With the filter's step word this is the RTL lane's
+longest delay from votes at `rx_word` to the new code on `therm` and `sign`,
+nine core words, which `tests/test_rtl_loop.py` measures (see
+`doc/notes/loop-latency-from-rtl.md`).
 
 To stay within two CPU minutes a corner, lock starts at every fourth code
 (16 starts) and at the two mirror codes and two codes either side of each
@@ -115,6 +123,10 @@ bits of PRBS7 with PRBS9 and PRBS11 neighbours beside the peak-distortion
 curves and the 1e-15 walls.
 
 ## Results at tt
+
+The loop figures in this section and the next were made before the idle
+hold, the step register and the eight-word delay. The loop figures since then
+are in `doc/notes/loop-latency-from-rtl.md`.
 
 These come from the `characterisation.json`, `clock_delays.csv` and
 `lane_run.json` that a development run of the lane bench wrote

@@ -15,3 +15,8 @@ with no PRBS7 error once traffic returns. In that case the three lanes
 drifted by a few codes over their 100 idle words. A longer idle period would
 need a hold on the integral term while no vote arrives, or idle words with
 transitions.
+
+The hold was added later (loop-filter-idle-hold-and-pipeline.md): a word with
+no late and no early vote now moves neither the phase nor the integral, in
+the RTL, the link model and the AMI model alike. The logic bench's long idle
+case (5,000 constant words in READY on all sixteen lanes) covers it.
