@@ -47,14 +47,16 @@ set_false_path -hold -from [get_ports reset_n]
 
 # INPUTS
 # The deserialiser launches each lane's words on the edge of its own receive
-# clock, about a tenth of a period after it at the slow corner.
+# clock. In the transistor lane runs of the sign-off the outputs moved 13.8 to
+# 15.9 ps after ck2 at ff and 23.7 to 28.9 ps at ss, so the bounds are 13 and
+# 60 ps.
 for {set n 0} {$n < $lanes} {incr n} {
     set word {}
     for {set bit [expr {24 * $n}]} {$bit < 24 * ($n + 1)} {incr bit} {
         lappend word [get_ports "rx_word\[$bit\]"]
     }
     set_input_delay -clock rx_clk_$n -max 60 $word
-    set_input_delay -clock rx_clk_$n -min 15 $word
+    set_input_delay -clock rx_clk_$n -min 13 $word
 }
 
 # Core data, the far request sideband and APB come from core-clocked

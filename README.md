@@ -28,7 +28,7 @@ The datasheet, with ports, registers and every row of the specification, is [doc
 ## Results
 
 Every figure below comes from the `signoff run signoff/lane.toml` that
-`.ci/run` made on a clean clone of commit 235af29 with an empty HOME, which
+`.ci/run` made on a clean clone of commit a9f56ff with an empty HOME, which
 ended in SIGNOFF OPEN (everything that failed is on `signoff/pending`). The
 lane, interpolator and phase-detector figures are schematic (transistor)
 figures from ngspice 45 on the ASAP7 models. The model figures come from the
@@ -49,19 +49,19 @@ drivers.
 |---|---|---|---|---|
 | PRBS7 errors | 0 | 0 | 0 | 0 |
 | bits compared | 136 | 136 | 136 | 127 or more |
-| eye height at the slicer input (mV) | 599.5 | 456.6 | 718.3 | 120 at ss |
+| eye height at the slicer input (mV) | 599.7 | 456.6 | 718.5 | 120 at ss |
 | eye width at the slicer input (UI) | 0.922 | 0.797 | 0.953 | 0.55 at ss |
-| energy, clock lanes shared over 16 (pJ/bit) | 0.234 | 0.195 | 0.279 | 0.8 at tt |
-| model eye height against the transistor eye (%) | 1.52 | 2.76 | 0.22 | 20 |
-| IBIS eye height against the transistor eye (%) | 1.69 | 3.87 | 0.31 | 20 |
-| AMI eye height at its own settled phase against the transistor eye (%) | 11.7 | 9.71 | 7.01 | 20 |
-| data slicer sampling instant against the eye centre, worse slicer (UI) | 0.009 | -0.075 | -0.066 | within 0.094 (project) |
-| code the RTL reached / trims D0, E0, D1, E1 | 11 / 31 31 31 31 | 10 / 31 31 31 31 | 29 / 31 31 31 31 | |
-| code offset from the code placed by the delays (codes, modulo 32) | 1 | -1 | -2 | |
-| late minus early votes over the compared bits | 13 | -8 | -32 | |
-| rise and fall skew of the data at the slicer input (ps) | -0.88 | -1.71 | -0.90 | |
-| CPU seconds a simulated bit, whole lane deck | 4.91 | 4.76 | 4.93 | 3 (target) |
-| characterisation, CPU minutes | 27.5 | 26.6 | 28.9 | 10 (target) |
+| energy, clock lanes shared over 16 (pJ/bit) | 0.234 | 0.195 | 0.277 | 0.8 at tt |
+| model eye height against the transistor eye (%) | 1.58 | 2.76 | 0.19 | 20 |
+| IBIS eye height against the transistor eye (%) | 1.72 | 3.87 | 0.28 | 20 |
+| AMI eye height at its own settled phase against the transistor eye (%) | 10.5 | 9.22 | 8.05 | 20 |
+| data slicer sampling instant against the eye centre, worse slicer (UI) | -0.030 | -0.075 | -0.020 | within 0.094 (project) |
+| code the RTL reached / trims D0, E0, D1, E1 | 10 / 31 31 31 31 | 10 / 31 31 31 31 | 31 / 31 31 31 31 | |
+| code offset from the code placed by the delays (codes, modulo 32) | 0 | -1 | 0 | |
+| late minus early votes over the compared bits | -3 | -8 | -8 | |
+| rise and fall skew of the data at the slicer input (ps) | -0.91 | -1.71 | -0.91 | |
+| CPU seconds a simulated bit, whole lane deck | 5.91 | 5.70 | 6.04 | 3 (target) |
+| characterisation, CPU minutes | 15.0 | 15.3 | 16.0 | 10 (target) |
 
 Energy by supply at tt (pJ/bit): driver 0.091, receiver (rxfe, slicers,
 phase detectors, deserialiser) 0.017, interpolator and bias 0.041, clock
@@ -80,15 +80,15 @@ run of 5270f56, before the clock distribution and the serialiser change.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| timing margin at an estimated 1e-15, 0.4 ps rms random jitter (UI) | 0.591 | 0.402 | 0.644 | 0.25 or more |
-| lock, worst of 26 starts (word clocks) | 84 | 64 | 73 | 2000 |
-| locked dither, single-edge over Alexander rule | 0.45 | 0.26 | 0.49 | 0.70 (stretch) |
+| timing margin at an estimated 1e-15, 0.4 ps rms random jitter (UI) | 0.564 | 0.394 | 0.600 | 0.25 or more |
+| lock, worst of 26 starts (word clocks) | 71 | 65 | 62 | 2000 |
+| locked dither, single-edge over Alexander rule | 0.48 | 0.31 | 0.48 | 0.70 (stretch) |
 | drift tracking, 0.02 and 0.25 ps a word each way: errors / lost runs | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 (project) |
-| drift tracking, worst offset from the moving centre (UI) | 0.109 | 0.142 | 0.096 | |
-| largest drift the loop holds (ps a 2 GHz word) | 0.366 | 0.351 | 0.381 | |
+| drift tracking, worst offset from the moving centre (UI) | 0.169 | 0.175 | 0.161 | |
+| largest drift the loop holds (ps a 2 GHz word) | 0.366 | 0.336 | 0.366 | |
 | peak-distortion eye height (mV) | 612 | 428 | 727 | |
-| interpolator INL, peak to peak, D0 / D1 (ps) | 2.1 / 2.3 | 4.5 / 5.8 | 3.4 / 3.3 | |
-| planted driver slice slip (`tests/faults/driver_slice.patch`), timing margin (UI) | 0.490 | 0.200 | 0.550 | caught at ss |
+| interpolator INL, peak to peak, D0 / D1 (ps) | 1.5 / 1.1 | 2.1 / 4.2 | 3.2 / 2.8 | |
+| planted driver slice slip (`tests/faults/driver_slice.patch`), timing margin (UI) | 0.519 | 0.243 | 0.559 | caught at ss |
 
 The lock starts are every fourth code round the circle and five codes about
 each of the two mirror codes, with the neighbours on the victim's PRBS7 in
@@ -107,10 +107,13 @@ states in its parameters, not simulated.
 | figure | value | limit |
 |---|---|---|
 | failed lanes and cases | 0 | 0 |
-| lock, worst lane, judged against the model's eye centre (word clocks) | 91 | 2000 |
+| lock, worst lane, judged against the model's eye centre (word clocks) | 93 | 2000 |
 | lanes flagged for a trim beyond range | 1 | 1 or more |
 | outputs X or Z after reset | 0 of 1186 | 0 |
-| planted loop sign slip (`tests/faults/loop_sign.patch`) | caught by logic_bench | |
+| words delivered shifted, quarter turns and PRBS7 errors after 5,000 constant words in READY, sixteen lanes | 0, 0, 0 | 0 each (project) |
+| quarter turns at the mirror starts on the typical, slow and first-order sets | 0, 0, 1 | 1 or more on the first-order set (project) |
+| lock, worst mirror start on the first-order set (word clocks) | 117 | 2000 |
+| planted loop sign slip (`tests/faults/loop_sign.patch`) | caught by logic_bench (73 failures) | |
 
 The logic bench brings up sixteen lanes from sixteen codes round the circle
 with offsets on all four slicers, one of them beyond the trim range, on the
@@ -172,7 +175,7 @@ transient has no noise. `doc/slicer_offsets.png` shows the tt run.
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | worst residual offset after trim (mV) | 3.25 | 3.75 | 2.25 | 12 |
-| CPU seconds a seed | 19.9 | 18.2 | 19.3 | 20 (target) |
+| CPU seconds a seed | 21.8 | 20.1 | 21.5 | 20 (target) |
 
 The note on the mismatch bench gives the offsets before trim and the trim
 range.
@@ -190,22 +193,34 @@ inverse FFT of its ngspice S21.
 
 ### Run cost
 
-The whole `.ci/run` of commit b1af3d2 took 65 minutes 45 seconds of wall time on 8
-cores (404 CPU minutes): the spec check took 45 minutes and the
-three planted faults 17 (all three corners of each fault at once). The model bench reads back the lane bench's
-characterisation runs at its corner instead of repeating them
-(`benches/lib/spice.tcl` keeps each finished deck's log and data in
-`build/simcache` under a key made of the deck's text, every file it
-includes and ngspice's start-up file), so each corner is characterised once
-in the spec check; the driver-slice fault changes the driver and runs its
-own. `.ci/run` gives signoff `-j` of one and a half times the cores, because
-signoff counts a bench as one core while the lane benches start three ngspice
-runs apiece, and because it shares `-j` among the planted faults, which then
-run their three corners at once. The characterisation still costs 27 to 29
-CPU minutes a corner against a target of 10 (ckdist's half-pitch repeaters
-added to it), and the whole lane deck 4.8 to 4.9 CPU seconds a bit against 3.
-The logic's OpenROAD flow is not in the run. These are listed in
-`signoff/pending`.
+The whole `.ci/run` of commit a9f56ff on a clean clone, with an empty HOME
+and four other CPU-bound processes running on the 8-core machine throughout,
+passed in 93 minutes 11 seconds of wall time and 384 CPU minutes: `make test`
+about 3 minutes, the spec check 60 minutes and the three planted faults 30.
+That run is the only whole run of this commit; its wall time on an idle
+machine has not been measured. The CPU figures in the tables above come from
+the same loaded run and read some 10 to 20 % above those of development runs
+on a quieter machine.
+
+Every bench runs its own decks from its own empty run folder, so the `model`
+bench characterises its corner again rather than reading the `lane` bench's
+decks. Each bench starts one ngspice run at a time (`LANE_NGSPICE` and
+`SLICER_NGSPICE` can raise that for a bench run alone), and `.ci/run` gives
+signoff `-j` equal to the cores over that count, because signoff counts a
+bench as one core. Every bench's time-out (`minutes` in `signoff/lane.toml`)
+is at least twice its wall time in the loaded run, where the lane bench took
+50 minutes, the model bench 25, the interpolator bench 22, the slicer bench
+17, rxdig 8 and the logic bench 6.
+
+The characterisation costs 15 to 16 CPU minutes a corner against a target of
+10 (27 to 29 before it was cut down, see
+`doc/notes/characterisation-cost.md`), and 84 % of it is the sweep of all 64
+codes. The interpolator bench is the largest single cost: it runs at three
+corners, again at three with the wire loads doubled for its stretch row, and
+once more at three for the interpolator fault, about 15 CPU minutes each. The
+whole run is above the 60 minutes and 300 CPU minutes we aim at, and these
+figures are listed in `signoff/pending`. The logic's OpenROAD flow is not in
+the run.
 
 ### Wire-load study
 
@@ -246,17 +261,19 @@ must fail the row. The figures are in the lane table above.
 flow for ASAP7 (`flow/config.mk`, `flow/norvane_top.sdc` in ps with a 5 %
 derate, slow and fast corners) and `benches/flow.tcl` reads its route
 violations, derate and slack with one corner's Liberty at a time. It is not a
-sign-off bench yet. The logic synthesises to about 89,000 cells and 13,000
-tie cells (12,313 um2), and the development runs reached global route after
-about 27 minutes on four cores, too long for CI. After the clock tree, setup
-missed by 1649 ps at the slow corner and 463 ps at the fast one, from the
-APB trim registers behind 13,334 hold buffers on the core ports and from the
-loop filter; hold held (+43 and +14 ps). A resumed run's global route did not
-converge. The loop filter has since been rewritten bit for bit, which takes its
-own path from -1044 to -359 ps at the slow corner with ideal wires; the port
-budgets and a pipelined loop update are still to be done. The six flow rows
-and the planted flow slip (`tests/faults/flow_derate_swap.patch`) are on
-`signoff/pending`, and the notes `doc/notes/flow-*.md` hold the attempts.
+sign-off bench yet. The flow synthesises every lane and the register block as
+modules, only control state has a reset, and after the clock tree the core
+ports are budgeted from the mean arrival of the core clock
+(`flow/post_cts.tcl`). `make flow-synth` runs the flow's synthesis alone and
+times it in OpenSTA at the slow corner with ideal clocks and the 5 % derate:
+81,004 cells and 11,589 flops (6,052 with a reset), and positive setup slack
+in every path group (worst +65.8 ps). The hold checks of the `rx_word` input
+ports miss by 11.2 ps there, which the flow's hold repair is to buffer.
+The datasheet and `doc/notes/flow-synthesis-timing.md` give the figures by
+module and path group. The last flow runs, made before these changes, did
+not converge in global route. The six flow rows and the planted flow slip
+(`tests/faults/flow_derate_swap.patch`) are on `signoff/pending`, and the
+notes `doc/notes/flow-*.md` hold the attempts.
 
 Rows not met yet, and every part of the specification not built yet, are in
 `signoff/pending`, with the reason for each.

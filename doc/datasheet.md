@@ -145,7 +145,7 @@ The plot shows the sixteen lanes of the logic bench, started from sixteen codes 
 The table holds every row of the specification's locked limits and the project's own rows, each with its limit and its figure at tt, ss and ff. A blank cell is a corner at which the row is not stated. A cell reading "not run" has no figure in the run, and such a row is never counted as met. The status is the sign-off's own verdict on the row. The logic, reset and flow benches run once with no corner, and their rows are listed apart.
 
 <!-- specification: made by scripts/datasheet.py (make datasheet), do not edit -->
-Run: signoff run of commit b1af3d2 in .ci/run on a clean clone.
+Run: signoff run of commit a9f56ff in .ci/run on a clean clone.
 
 | row | bench | kind | limit | unit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|---|---|
@@ -160,17 +160,17 @@ Run: signoff run of commit b1af3d2 in .ci/run on a clean clone.
 | `interp_codes` codes measured around the full circle (transistors) | interp | schematic | at least 64 | codes | 64 | 64 | 64 | met |
 | `interp_glitch` data-clock edges missing, extra or moved by more than one step while the code steps across each quadrant boundary and the wrap, clocks running (transistors) | interp | schematic | at most 0 | edges | 0 | 0 | 0 | met |
 | `interp_step_wire2x` largest interpolator step with every local wire load doubled (transistors), at cwire = 3e-16 | interp | schematic | at most 4.5 | ps | 2.118 | 2.513 | 2.601 | met (stretch) |
-| `energy` serialiser, driver, receiver, interpolator and clock buffers, forwarded-clock lanes shared over 16 (transistors) | lane | schematic | at most 0.8 | pJ/bit | 0.2338 |  |  | met |
-| `lock_model` lock from the worst initial phase (model) | model | model | at most 2000 | word clocks | 84 | 64 | 73 | met |
-| `timing_margin` timing margin at an estimated 1e-15 rate with 0.4 ps rms random jitter, crosstalk, interpolator INL and dither (model) | model | model | at least 0.25 | UI | 0.5908 | 0.4018 | 0.6439 | met |
-| `dither` locked dither under the single-edge rule over that under the Alexander rule, PRBS7 (model) | model | model | at most 0.7 | ratio | 0.4479 | 0.2589 | 0.4859 | met (stretch) |
-| `model_agreement` model eye height against the transistor eye height at the same corner | lane | model against schematic | at most 20 | % | 1.521 | 2.758 | 0.2224 | met |
-| `ibis_agreement` eye height from the IBIS driver model and the channel against the transistor eye height | lane | IBIS against schematic | at most 20 | % | 1.686 | 3.872 | 0.3085 | met |
-| `ami_agreement` eye height at the sampling phase found by the AMI receiver model against the transistor eye height | lane | AMI against schematic | at most 20 | % | 11.73 | 9.707 | 7.005 | met |
+| `energy` serialiser, driver, receiver, interpolator and clock buffers, forwarded-clock lanes shared over 16 (transistors) | lane | schematic | at most 0.8 | pJ/bit | 0.2339 |  |  | met |
+| `lock_model` lock from the worst initial phase (model) | model | model | at most 2000 | word clocks | 71 | 65 | 62 | met |
+| `timing_margin` timing margin at an estimated 1e-15 rate with 0.4 ps rms random jitter, crosstalk, interpolator INL and dither (model) | model | model | at least 0.25 | UI | 0.5644 | 0.3944 | 0.5997 | met |
+| `dither` locked dither under the single-edge rule over that under the Alexander rule, PRBS7 (model) | model | model | at most 0.7 | ratio | 0.4822 | 0.3137 | 0.4753 | met (stretch) |
+| `model_agreement` model eye height against the transistor eye height at the same corner | lane | model against schematic | at most 20 | % | 1.576 | 2.762 | 0.1913 | met |
+| `ibis_agreement` eye height from the IBIS driver model and the channel against the transistor eye height | lane | IBIS against schematic | at most 20 | % | 1.722 | 3.872 | 0.279 | met |
+| `ami_agreement` eye height at the sampling phase found by the AMI receiver model against the transistor eye height | lane | AMI against schematic | at most 20 | % | 10.53 | 9.221 | 8.049 | met |
 | `ckbuf_margin` worst-code mixer amplitude over the smallest that still toggles every clock output in every cycle with its loads (transistors) | interp | schematic | at least 2 | ratio | 32.03 | 6.738 | 64.25 | met |
 | `vote_setup` smallest setup slack of the votes at deser4's sampling edge, less the sampling flop's own setup time (transistors) | rxdig | schematic | at least 0 | ps | 53.6 | 37.8 | 62.5 | met |
 | `vote_hold` smallest hold slack of the votes at deser4's sampling edge, less the sampling flop's own hold time (transistors) | rxdig | schematic | at least 0 | ps | 52.2 | 58.2 | 46.5 | met |
-| `sample_offset` data slicer sampling instant against the centre of the transistor eye at vref over the compared bits, worse of D0 and D1 (transistors, code and trims from the RTL trained on the model) | lane | schematic | -0.094 to 0.094 | UI | 0.00877 | -0.07506 | -0.06646 | met |
+| `sample_offset` data slicer sampling instant against the centre of the transistor eye at vref over the compared bits, worse of D0 and D1 (transistors, code and trims from the RTL trained on the model) | lane | schematic | -0.094 to 0.094 | UI | -0.03023 | -0.07506 | -0.0196 | met |
 | `drift_errors` PRBS7 error bits while the locked loop tracks a phase drift of 0.02 and 0.25 ps a word each way, 600 core words a run (model) | model | model | at most 0 | errors | 0 | 0 | 0 | met |
 | `drift_lost` drift runs in which the loop lost the eye, a sampling instant 0.5 UI or more from the moving centre (model) | model | model | at most 0 | runs | 0 | 0 | 0 | met |
 
@@ -179,7 +179,7 @@ Rows of benches that run once, with no corner:
 | row | bench | kind | limit | unit | value | status |
 |---|---|---|---|---|---|---|
 | `logic_bench` self-checking logic bench closed around the model, sixteen lanes | logic | RTL | at most 0 | failures | 0 | met |
-| `lock_logic` lock from the worst initial phase, RTL loop closed around the model | logic | RTL | at most 2000 | word clocks | 91 | met |
+| `lock_logic` lock from the worst initial phase, RTL loop closed around the model | logic | RTL | at most 2000 | word clocks | 93 | met |
 | `logic_cal_fail` a lane whose slicer offset is beyond the trim range ends flagged as failed while the others come up | logic | RTL | at least 1 | lanes | 1 | met |
 | `reset_unknowns` outputs that are X or Z after reset in Icarus | reset | RTL | at most 0 | outputs | 0 | met |
 | `flow_route` detailed-route violations in the routed logic | flow | flow | at most 0 | violations | not run | not run |
@@ -188,15 +188,19 @@ Rows of benches that run once, with no corner:
 | `flow_hold_slow` worst hold slack at the slow corner | flow | flow | at least 0 | ps | not run | not run |
 | `flow_setup_fast` worst setup slack at the fast corner | flow | flow | at least 0 | ps | not run | not run |
 | `flow_hold_fast` worst hold slack at the fast corner | flow | flow | at least 0 | ps | not run | not run |
+| `idle_shifted_words` core words delivered shifted against those sent, from the first of 5,000 constant words in READY on all sixteen lanes to the end of the case (RTL on the model) | logic | RTL | at most 0 | words | 0 | met |
+| `idle_quarter_turns` quarter turns made by the sixteen lanes from the first constant word in READY to the end of the idle case (RTL on the model) | logic | RTL | at most 0 | turns | 0 | met |
+| `idle_prbs_errors` PRBS7 errors counted by the sixteen lanes' checkers once traffic returns after the 5,000 constant words (RTL on the model) | logic | RTL | at most 0 | errors | 0 | met |
+| `mirror_band_turns` quarter turns made by the mirror starts on the parameter set whose first-order 48 ps channel leaves a neutral band at the mirror phase; each start must still lock (RTL on the model) | logic | RTL | at least 1 | turns | 1 | met |
 
 Rows not met or not run, with the reason on the pending list:
 
-- `flow_route`, not run: no flow run has reached detailed route: the logic's stock OpenROAD flow (make flow, benches/flow.tcl) is not a sign-off bench yet, because it is too slow for CI (about 89,000 cells; 27 minutes to global route on four cores) and its global route did not converge (4,539 congested gcell edges after 15 extra iterations, stopped at 20 of 30); see flow-run-time.md
-- `flow_derate`, not run: the 5 % derate is in flow/norvane_top.sdc and the flow's own SDC after the clock tree reads 5.00 %, but no flow run has been judged (see flow_route)
-- `flow_setup_slow`, not run: -1649 ps after clock tree synthesis (placement parasitics, slow corner alone, 5 % derate), from the APB trim registers and the loop filter; three attempts: the platform's adder map (-3630 ps after placement), Yosys's own adders with setup repair held off (-1649 ps after the clock tree), and the loop filter rewritten bit for bit (alone, ideal wires: -1044 to -359 ps, not yet through the flow); the port budgets and a pipelined loop update are still to do; see flow-loop-filter-timing.md and flow-port-hold-buffers.md
-- `flow_hold_slow`, not run: +43 ps after clock tree synthesis (placement parasitics), not from a routed run; see flow_route
-- `flow_setup_fast`, not run: -463 ps after clock tree synthesis (placement parasitics, fast corner alone); see flow_setup_slow
-- `flow_hold_fast`, not run: +14 ps after clock tree synthesis (placement parasitics), not from a routed run; see flow_route
+- `flow_route`, not run: no flow run has reached detailed route: the logic's stock OpenROAD flow (make flow, benches/flow.tcl) is not a sign-off bench yet; the logic now synthesises to 81,004 cells with the lanes kept as modules (89,695 flat before the reset classes and the slow-path rewrites), and the routed run, its time in CI and its route violations are still to come; see flow-synthesis-timing.md and flow-run-time.md
+- `flow_derate`, not run: the 5 % derate is in flow/norvane_top.sdc, but no flow run has been judged (see flow_route)
+- `flow_setup_slow`, not run: not judged on a routed run; after synthesis with ideal clocks (make flow-synth, slow corner, 5 % derate) every path group has positive setup slack, worst +65.8 ps (rx_clk), clk_core +71.8 ps, with the pipelined loop update, the reset classes and the core ports budgeted from the mean clock arrival; the last flow run (before these) missed by 1649 ps after clock tree synthesis; see flow-synthesis-timing.md
+- `flow_hold_slow`, not run: not judged on a routed run; after synthesis with ideal clocks the rx_word input ports miss hold by 9.2 ps at the slow corner (the SDC's 15 ps minimum deserialiser launch against the flop's 15.5 ps hold time and 10 ps of uncertainty), which the flow's hold repair is to buffer; see flow-synthesis-timing.md
+- `flow_setup_fast`, not run: not judged on a routed run (see flow_route); the last flow run, before the pipelined loop update, missed by 463 ps after clock tree synthesis
+- `flow_hold_fast`, not run: not judged on a routed run (see flow_route)
 <!-- end of specification -->
 
 Some limits of these figures are worth keeping in mind:
@@ -296,22 +300,37 @@ These failures are listed in `signoff/pending` (wire_study_ss). The lane's own r
 
 The sixteen-lane logic (`norvane_top`) is taken through the kit's stock OpenROAD flow by one script (`benches/flow.tcl`, `make flow`), with the slow and fast corners, a 5 % derate and the SDC in ps (`flow/`). It is the only part of the design with a layout. The routed logic must have no route violation and no negative setup or hold slack at the slow and fast corners, with a derate of at least 5 %.
 
-The flow is not met and is not yet a sign-off bench, so the table below, written from the sign-off run, reads not run. What the development runs reached, with the attempts, is in the flow notes and on the pending list:
+The flow is not met and is not yet a sign-off bench, so the table generated from the sign-off run reads not run.
 
-| figure | value | from |
+### Synthesis
+
+The logic is synthesised by the flow's own Yosys script with every lane and the register block kept as modules, and only control state has a reset (sequencer states, counters, FIFO pointers and synchronisers, configuration, trims and the outputs to the analog lane). `make flow-synth` times the synthesised netlist in OpenSTA at the slow corner with ideal clocks, the 5 % derate and the SDC's uncertainty. The figures below are RTL synthesis figures of commit a9f56ff's logic (flow-synthesis-timing.md), not of a placed or routed block.
+
+| module | instances | cells | flops | flops with a reset |
+|---|---|---|---|---|
+| lane | 16 | 75,551 | 10,880 | |
+| apb_registers | 1 | 5,380 | 705 | |
+| norvane_top, own cells | 1 | 73 | 4 | |
+| total | | 81,004 | 11,589 | 6,052 |
+
+The cell count includes about 5,430 buffers that ABC inserts and the floorplan removes. It is above the 60,000 we aim at (listed in `signoff/pending`).
+
+| path group | setup slack (ps) | hold slack (ps) |
 |---|---|---|
-| cells after synthesis | about 89,000, and some 13,000 tie cells | synthesis, slow-corner Liberty |
-| cell area after synthesis | 12,313 um2, 40 % in flops | synthesis |
-| worst setup slack, slow / fast corner | -1649 / -463 ps | after clock tree synthesis, placement parasitics, one corner a session |
-| worst hold slack, slow / fast corner | +43 / +14 ps | the same |
-| hold buffers inserted | 13,334 | clock tree repair, port budgets counted from the clock port |
-| global route | not converged (4,539 congested gcell edges after 15 extra iterations) | resumed run, stopped at 20 of 30 iterations |
-| run time to global route | about 27 minutes on four cores | |
+| clk_core | +71.8 | +0.7 |
+| clk_tx | +102.3 | +53.1 |
+| rx_clk_0 to rx_clk_15, worst | +65.8 | -11.2 |
+| path delays (crossings) | +229.4 | |
+| asynchronous | +415.3 | +18.0 |
 
-The loop filter's update has since been rewritten bit for bit, which takes its path alone from -1044 to -359 ps at the slow corner with ideal wires. The port budgets from the mean clock arrival and a pipelined loop update are still to be done. The flow's `make lvs` fails on this platform as installed and is not called. There is no plot of the routed logic yet.
+The negative hold slack is on the `rx_word` input ports. Their minimum launch delay in the SDC (13 ps, the fast corner's figure from the transistor lane) is below the capture flop's hold time and the clock uncertainty, so the flow's hold repair must buffer them. The hold column is with the SDC as it stands after commit a9f56ff; the setup column is the same with either minimum. The core ports are budgeted from the mean arrival of `clk_core` at the registers once the clock tree is built (`flow/post_cts.tcl`, run with SKIP_CTS_REPAIR_TIMING).
+
+### Flow runs
+
+The last flow runs were made before the changes above, on about 89,000 cells with every flop reset. After clock tree synthesis setup missed by 1649 ps at the slow corner and 463 ps at the fast one, 13,334 hold buffers went onto the core ports, and a resumed run's global route did not converge after some 27 minutes on four cores. The flow's `make lvs` fails on this platform as installed and is not called. There is no plot of the routed logic yet.
 
 <!-- flow: made by scripts/datasheet.py (make datasheet), do not edit -->
-Run: signoff run of commit b1af3d2 in .ci/run on a clean clone.
+Run: signoff run of commit a9f56ff in .ci/run on a clean clone.
 
 | figure | value | unit | limit | status |
 |---|---|---|---|---|

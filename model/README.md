@@ -44,12 +44,15 @@ characterisation gives `tx_dcd_ps`). A trim code whose slicer read 1 over the
 whole threshold search (`slicer_threshold_below_mv`) takes the bottom of the
 search as its threshold, and `slicer_threshold_below_search` lists it.
 
-`make model-params` builds from a copy of the typical characterisation
+`make model-params` builds from a copy of a characterisation
 (`MODEL_CHARACTERISATION`, by default the `model` bench's tt run folder) and
-writes `model/params/typical.json` for the logic bench. The file in the
-repository was made from the hand-made characterisation in
-`tests/cases/model/characterisation`, which carries the README's tt figures
-and no simulation, and its `characterisation_note` key says so.
+writes `model/params/$(MODEL_PARAMS).json` (`typical` by default) for the
+logic bench. Each set records the folder it was built from in `made_by`:
+`typical.json` comes from a tt run of the `model` bench and `slow.json` from
+an ss run of it at commit dd74e5b. `make rc-params` writes `rc48.json` from
+`slow.json` with the channel's pulse and crosstalk replaced by those of a
+first-order 48 ps channel (`model/rc_params.py`), the set whose mirror phase
+has a neutral band wider than the loop's dither.
 
 ## Lane stream
 

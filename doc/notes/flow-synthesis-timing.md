@@ -27,7 +27,7 @@ Of the 11,589 flops, 6,052 have a reset (DFFASRHQNx1), down from all 12,997, and
 | path delay | 208.2 | 229.4 | |
 | asynchronous | 415.3 | 415.3 | 18.0 |
 
-`worst_slack_ps = 65.8`. Every setup group has positive slack. The negative hold slack is the port path from `rx_word` into `rx_held`: the SDC gives the deserialiser's launch a minimum of 15 ps, and the flop's hold time at the slow corner is 15.5 ps plus 10 ps of uncertainty. It was -9.8 ps before as well. The flow's hold repair, which runs at both corners, buffers these 384 inputs.
+`worst_slack_ps = 65.8`. `make flow-synth` on a clean clone of commit a9f56ff, which holds exactly this logic, gave the same cells, flops and slacks (6 min 4 s of wall time beside a whole `.ci/run`). Every setup group has positive slack. The negative hold slack is the port path from `rx_word` into `rx_held`: the SDC gives the deserialiser's launch a minimum of 15 ps, and the flop's hold time at the slow corner is 15.5 ps plus 10 ps of uncertainty. It was -9.8 ps before as well. The flow's hold repair, which runs at both corners, buffers these 384 inputs.
 
 The target took 4 min 17 s of wall time (synthesis 4 min 3 s, ABC on one thread) on this machine with other jobs running.
 
@@ -62,3 +62,7 @@ python3 -m pytest -q tests/test_flow_synth.py # the report's parsers
 ```
 
 `FLOW_HOME` names another ORFS checkout (default `/opt/orfs/flow`), and `FLOW_SYNTH_DIR` another run folder.
+
+## The minimum launch of rx_word
+
+The SDC first gave the deserialiser's launch a minimum of 15 ps after its receive clock, an estimate. We then read it from the transistor lane runs of the sign-off of commit a9f56ff (`lane.txt`, every transition of out0 to out23 against the rising ck2 edge before it): 13.8 to 15.9 ps at ff, 17.7 to 20.7 ps at tt and 23.7 to 28.9 ps at ss, over 124 to 138 transitions a corner. The estimate was above the fast corner's launch, so the minimum is now 13 ps, which the flow applies at both corners. The maximum of 60 ps stays well above the 28.9 ps measured at ss. With 13 ps, `make flow-synth` gives the same cells and setup slacks and a worst hold slack of -11.2 ps on the rx_word ports at the slow corner (-9.2 ps with 15 ps). These ports need hold buffers from the flow at both corners.

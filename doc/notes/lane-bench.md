@@ -4,7 +4,7 @@
 
 ## Characterisation
 
-Every deck includes the header and cell netlists that signoff writes, the channel and the levels in `spice/`, and runs with `.options klu`. The decks run one after the other, with at most three ngspice processes at once. The environment variable `LANE_NGSPICE` lowers that count, for example when two corners run side by side.
+Every deck includes the header and cell netlists that signoff writes, the channel and the levels in `spice/`, and runs with `.options klu`. The decks run one after the other, one ngspice process at a time, because signoff counts a bench as one core. The environment variable `LANE_NGSPICE` raises that count for a bench run alone.
 
 | deck | what it holds | what it gives |
 |---|---|---|
@@ -15,7 +15,7 @@ Every deck includes the header and cell netlists that signoff writes, the channe
 | `threshold0` .. `threshold2` | one slicer behind pad and rxfe for each of 13 trim codes | threshold against trim code, within a 0.5 mV window |
 | `sweep0` .. `sweep2` | clock path and its loads only, 21 or 22 codes each | clock edges of the four slicers at every code |
 
-The clock sweep decks hold both clock lanes (driver, trace, receiver and the sixteen-lane distribution with fifteen interpolator input loads), pibias, pi, ckbuf and the four slicers with their input resting 60 mV above vref. In place of the phase detectors and the deserialiser they carry the deserialiser's own word clock divider, so the interpolator retimes its code on ck2 exactly as in the lane, and every flop and latch that the slicer-side clocks drive in sepd and deser4, with its data held (see the note on the clock sweep's cost). The code changes half-way between word clock edges, which are predicted from an estimate of the first edge for the corner. A deck whose code changes fall within 60 ps of a word clock edge is run once more from the first edge it measured, and fails the bench if that misses too.
+The clock sweep deck holds all 64 codes in one run (three decks at first, see lane-sweep-deck-start.md) and both clock lanes (driver, trace, receiver and the sixteen-lane distribution, trimmed to the stages that drive the measured taps and their loads, with the interpolator input loads), pibias, pi, ckbuf and the four slicers with their input resting 60 mV above vref. In place of the phase detectors and the deserialiser it carries the deserialiser's own word clock divider, so the interpolator retimes its code on ck2 exactly as in the lane, and every flop and latch that the slicer-side clocks drive in sepd and deser4, with its data held (see the note on the clock sweep's cost). The code changes half-way between word clock edges, which are predicted from an estimate of the first edge for the corner. A deck whose code changes fall within 60 ps of a word clock edge is run once more from the first edge it measured, and fails the bench if that misses too.
 
 The slicer threshold search steps each pad through a ladder of levels, one level a clock cycle, and the count of zeros narrows the window: 13 levels over the pad's range from ground to vref + 250 mV, then twice 11 levels. The lowest codes read 1 at every level down to ground (at tt, code 0). They are written apart, under `slicer_threshold_below_mv`, with the pad floor (-vdd/2) as the bound, because their threshold lies outside the range the pad can reach.
 
@@ -39,7 +39,7 @@ The bench also prints where the data slicers sample. `sample_offset_d0_ui` and `
 
 ## Cost
 
-Figures from the `signoff sim` runs of the `lane` bench with the project's own flops in sepd, deser4 and the launch register. Totals are CPU from the shell's `times`; the single decks show ngspice's analysis time.
+The first figures below are from before the characterisation was cut down; characterisation-cost.md has the later ones. Figures from the `signoff sim` runs of the `lane` bench with the project's own flops in sepd, deser4 and the launch register. Totals are CPU from the shell's `times`; the single decks show ngspice's analysis time.
 
 | part | simulated | CPU at tt | CPU at ss |
 |---|---|---|---|
