@@ -90,7 +90,8 @@ eleven (V1 to V11). No limit was eased for any of them.
        of it; dither budgeted as two largest steps.
      - ``model`` bench (lock_model, timing_margin, dither), ``logic`` bench
        (lock_logic), ``tests/test_rtl_loop.py`` (RTL and model loops give the
-       same code trace).
+       same code trace, and the RTL lane's loop latency of 15 to 18 steps at
+       2 GHz that the model and the AMI model take).
    * - 9
      - The Alexander rule as first written voted early on every non-transition,
        so the reference loop locked on the late tail.
@@ -205,7 +206,8 @@ eleven (V1 to V11). No limit was eased for any of them.
        64 words with the code still or on 64 silent words; the marker 0x4F1A
        has rising and falling transitions after short and long runs.
      - ``logic`` bench cases of 100 idle words and of the marker in READY with
-       12 mV on the edge slicers (no quarter turn, same boundary).
+       12 mV on the edge slicers (no quarter turn, same boundary), and the
+       5,000-word idle case of V2.
    * - L6
      - At the mirror phase the crossings of an RC channel fall in two groups,
        late and early votes balance over about three codes and the loop has

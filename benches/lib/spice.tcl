@@ -159,31 +159,11 @@ proc spice::merged_cell {netlist cell count} {
     if {![string is integer -strict $count] || $count < 1} {
         error "merged cell: '$count' is not a count of 1 or more"
     }
-    set handle [open $netlist]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text { } text
+    lassign [cell_lines $netlist $cell "merged cell"] header body
     set name ${cell}_x$count
-    set lines {}
-    set inside 0
-    foreach line [split $text \n] {
+    set lines [list [join [lreplace $header 1 1 $name] { }]]
+    foreach line $body {
         set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {!$inside} {
-            if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
-                set inside 1
-                lappend lines [join [lreplace $words 1 1 $name] { }]
-            }
-            continue
-        }
-        if {$first eq ".ends"} {
-            lappend lines ".ends $name"
-            return [join $lines \n]
-        }
-        if {$first eq "" || [string index $first 0] eq "*"} continue
-        if {[string first [string index $first 0] nmrc] < 0} {
-            error "merged cell: $cell holds '[lindex $words 0]', which a multiplier would not scale"
-        }
         set index [lsearch -regexp -nocase $words {^m=}]
         if {$index < 0} {
             lappend words m=$count
@@ -196,7 +176,8 @@ proc spice::merged_cell {netlist cell count} {
         }
         lappend lines [join $words { }]
     }
-    error [expr {$inside ? "merged cell: $cell has no .ends in $netlist" : "merged cell: no cell $cell in $netlist"}]
+    lappend lines ".ends $name"
+    return [join $lines \n]
 }
 
 # CLOCK PINS OF A LEVEL

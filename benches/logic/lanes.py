@@ -418,6 +418,30 @@ def expect_trim_fail(bench, lane, max_words):
     return outcome
 
 
+def held_in_ready(bench, lane, outcome, before, what, settle_words=64, check_words=200):
+    """Once traffic is back: PRBS7 errors over check_words after settle_words, and the status
+    against the one read before the words of kind what. Returns the errors and quarter turns."""
+    yield from wait_words(settle_words)
+    yield bench.write(lane_address(lane, ERRORS), 0)
+    yield from wait_words(check_words)
+    errors = yield bench.read(lane_address(lane, ERRORS))
+    after = decode_status((yield bench.read(lane_address(lane, STATUS))))
+    distance = band_distance(bench.codes[lane], bench.centres[lane])
+    turns = after["quarter_turns"] - before["quarter_turns"]
+    outcome.update(before=before, after=after, final_distance=distance)
+    if turns:
+        outcome["problems"].append(f"{turns} quarter turns after the {what} words")
+    if after["slip"] != before["slip"]:
+        outcome["problems"].append("word boundary moved")
+    if after["state"] != READY:
+        outcome["problems"].append(f"left READY for state {after['state']}")
+    if errors:
+        outcome["problems"].append(f"{errors} PRBS7 errors after the {what} words")
+    if distance > LOCK_BAND_CODES:
+        outcome["problems"].append(f"code {bench.codes[lane]} is {distance:.1f} codes from the eye centre")
+    return errors, turns
+
+
 def quiet_in_ready(bench, lane, max_words, pattern, quiet_words, ready_words=READY_WORDS):
     """READY, then quiet_words of idle data or of the marker with no quarter turn and the
     same word boundary, then traffic with no PRBS7 error and the code back in the lock band."""
@@ -436,23 +460,8 @@ def quiet_in_ready(bench, lane, max_words, pattern, quiet_words, ready_words=REA
     bench.send(lane, prbs_traffic())
     yield set_pattern(bench, lane, PATTERN_AUTO)
     resumed = bench.words
-    yield from wait_words(64)
-    yield bench.write(lane_address(lane, ERRORS), 0)
-    yield from wait_words(200)
-    errors = yield bench.read(lane_address(lane, ERRORS))
-    after = decode_status((yield bench.read(lane_address(lane, STATUS))))
-    distance = band_distance(bench.codes[lane], bench.centres[lane])
-    outcome.update(before=before, after=after, errors=errors, markers=markers, final_distance=distance)
-    if after["quarter_turns"] != before["quarter_turns"]:
-        outcome["problems"].append("quarter turn after READY")
-    if after["slip"] != before["slip"]:
-        outcome["problems"].append("word boundary moved")
-    if after["state"] != READY:
-        outcome["problems"].append(f"left READY for state {after['state']}")
-    if errors:
-        outcome["problems"].append(f"{errors} PRBS7 errors after the quiet words")
-    if distance > LOCK_BAND_CODES:
-        outcome["problems"].append(f"code {bench.codes[lane]} is {distance:.1f} codes from the eye centre")
+    errors, _ = yield from held_in_ready(bench, lane, outcome, before, "quiet")
+    outcome.update(errors=errors, markers=markers)
     if pattern == PATTERN_MARKER and markers < quiet_words - 16:
         outcome["problems"].append(f"marker read on only {markers} of {quiet_words} words")
 
@@ -471,28 +480,11 @@ def idle_in_ready(bench, lane, max_words, runs, settle_words=64, check_words=200
     before = decode_status((yield bench.read(lane_address(lane, STATUS))))
     first = bench.send(lane, Traffic(tuple(runs) + ((PRBS, None),)))
     yield from wait_words(sum(count for _, count in runs))
-
-    yield from wait_words(settle_words)
-    yield bench.write(lane_address(lane, ERRORS), 0)
-    yield from wait_words(check_words)
-    errors = yield bench.read(lane_address(lane, ERRORS))
-    after = decode_status((yield bench.read(lane_address(lane, STATUS))))
-    distance = band_distance(bench.codes[lane], bench.centres[lane])
-    outcome.update(before=before, after=after, idle_first=first, idle_errors=errors, final_distance=distance,
-                   idle_turns=after["quarter_turns"] - before["quarter_turns"])
+    errors, turns = yield from held_in_ready(bench, lane, outcome, before, "idle", settle_words, check_words)
+    outcome.update(idle_first=first, idle_errors=errors, idle_turns=turns)
     delivery = check_delivery(bench, lane, outcome, first, "idle_delivery")
     if delivery is not None:
         outcome.update(idle_shifted=delivery.shifted, idle_wrong=delivery.wrong)
-    if outcome["idle_turns"]:
-        outcome["problems"].append(f"{outcome['idle_turns']} quarter turns in READY")
-    if after["slip"] != before["slip"]:
-        outcome["problems"].append("word boundary moved")
-    if after["state"] != READY:
-        outcome["problems"].append(f"left READY for state {after['state']}")
-    if errors:
-        outcome["problems"].append(f"{errors} PRBS7 errors after the idle words")
-    if distance > LOCK_BAND_CODES:
-        outcome["problems"].append(f"code {bench.codes[lane]} is {distance:.1f} codes from the eye centre")
     return outcome
 
 
