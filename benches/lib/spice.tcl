@@ -150,6 +150,20 @@ proc spice::run_many {names bodies} {
     }
 }
 
+# ELEMENT LINE SCALED
+# The element's multiplier raised COUNT times, or m=COUNT where it has none.
+proc spice::scaled {words count who cell} {
+    set index [lsearch -regexp -nocase $words {^m=}]
+    if {$index < 0} {
+        return [concat $words m=$count]
+    }
+    set value [string range [lindex $words $index] 2 end]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "$who: '[lindex $words $index]' in $cell is not a plain multiplier"
+    }
+    return [lreplace $words $index $index m=[expr {$value * $count}]]
+}
+
 # MERGED COPY OF A CELL
 # COUNT instances of a cell that hold the same static state load their inputs
 # exactly as one copy with every multiplier raised COUNT times. ngspice does
@@ -164,16 +178,7 @@ proc spice::merged_cell {netlist cell count} {
     set lines [list [join [lreplace $header 1 1 $name] { }]]
     foreach line $body {
         set words [regexp -all -inline {\S+} $line]
-        set index [lsearch -regexp -nocase $words {^m=}]
-        if {$index < 0} {
-            lappend words m=$count
-        } else {
-            set value [string range [lindex $words $index] 2 end]
-            if {![string is double -strict $value] || $value <= 0} {
-                error "merged cell: '[lindex $words $index]' in $cell is not a plain multiplier"
-            }
-            lset words $index m=[expr {$value * $count}]
-        }
+        set words [scaled $words $count "merged cell" $cell]
         lappend lines [join $words { }]
     }
     lappend lines ".ends $name"
@@ -429,16 +434,7 @@ proc spice::shared_part {netlist cell nets rails count} {
             lappend core [join $words { }]
             continue
         }
-        set index [lsearch -regexp -nocase $words {^m=}]
-        if {$index < 0} {
-            lappend words m=$count
-        } else {
-            set value [string range [lindex $words $index] 2 end]
-            if {![string is double -strict $value] || $value <= 0} {
-                error "shared part: '[lindex $words $index]' in $cell is not a plain multiplier"
-            }
-            lset words $index m=[expr {$value * $count}]
-        }
+        set words [scaled $words $count "shared part" $cell]
         lappend drive [join $words { }]
     }
     if {[llength $drive] == 0} {
