@@ -111,9 +111,10 @@ reset:
 	signoff sim signoff/lane.toml reset
 
 # FLOW
-# The logic through the platform's stock OpenROAD flow, run by the bench
-# script in FLOW_DIR, and a picture of the routed block from a run folder of
-# it (FLOW_RUN). It is not a sign-off bench yet (see signoff/pending).
+# The logic through the platform's stock OpenROAD flow, run by the sign-off
+# bench script (benches/flow.tcl) in FLOW_DIR: the lane hardened by
+# flow/lane/config.mk, then the top with sixteen lanes by flow/config.mk.
+# flow-plot draws the routed top from a run folder of it (FLOW_RUN).
 FLOW_DIR ?= build/flow
 FLOW_RUN ?= $(FLOW_DIR)/orfs
 PYTHON_EXE ?= $(PYTHON)
@@ -126,17 +127,6 @@ flow:
 
 flow-plot:
 	$(PYTHON_EXE) scripts/plot_layout.py $(FLOW_RUN) doc/flow_routed.png
-
-# SYNTHESIS TIMING
-# The flow's own synthesis of the sixteen lanes, timed in OpenSTA at the slow
-# corner with ideal clocks against flow/norvane_top.sdc. Prints cells and
-# flops by module and the slack of every path group.
-FLOW_SYNTH_DIR ?= build/flow-synth
-
-.PHONY: flow-synth
-flow-synth:
-	rm -rf $(FLOW_SYNTH_DIR)
-	$(PYTHON) flow/synth_timing.py $(FLOW_SYNTH_DIR) $(if $(FLOW_HOME),--flow-home $(FLOW_HOME))
 
 # TESTS
 test: all deps rtl-lint rtl-synth

@@ -279,14 +279,14 @@ eleven (V1 to V11). No limit was eased for any of them.
      - critical
      - The loop update is pipelined (the step registered one word ahead and
        applied one word later) in the RTL, the link model and the AMI model;
-       only control state has a reset; the lanes and the register block are
-       kept as modules in synthesis; the core ports are budgeted from the
-       mean clock arrival after the tree.
-     - ``make flow-synth`` (flow-synthesis-timing.md): positive setup and
-       hold slack in every path group at the slow corner with ideal clocks,
-       with rx_word taken on the falling edge and each loop filter kept as a
-       module; the loop latency test in ``tests/test_rtl_loop.py``. The
-       routed flow and its six rows wait in signoff/pending.
+       only control state has a reset; one lane is hardened and placed
+       sixteen times in two facing rows; the core ports and tx_word are
+       budgeted from the mean clock arrival after the tree; the APB bus is
+       taken into flops before it is decoded.
+     - ``make flow`` (flow-floorplan.md): the lane hardened once and placed
+       sixteen times, to be timed flat at the slow and fast corners; not yet
+       a sign-off bench, so the six flow rows and the derate fault wait in
+       signoff/pending; the loop latency test in ``tests/test_rtl_loop.py``.
    * - V4
      - The forwarded clocks cross no switching neighbour, while the link puts
        CKI and CKQ side by side with data lanes outside them.

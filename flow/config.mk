@@ -17,30 +17,47 @@ export ABC_CLOCK_PERIOD_IN_PS = 1000
 export ADDER_MAP_FILE :=
 
 # HIERARCHY
-# Every lane is kept as one module, and so is the register block. Flat
-# synthesis of sixteen lanes cost some 600 ps on the loop filter, and keeping
-# every small module apart would stop ABC at their edges. The loop filter is
-# kept apart inside each lane, because its slack moved by 77 ps with changes
-# elsewhere in the lane. The slang frontend names each instance's module
-# after its path.
+# Each lane is hardened once by flow/lane/config.mk (4,790 cells) and placed
+# sixteen times as a macro, which the slang frontend keeps as a black box
+# because its Liberty view is loaded. The register block is kept as one
+# module, so ABC does not stop at the edges of its small modules.
+LANE_RESULTS = $(WORK_HOME)/results/asap7/norvane_lane/base
+export ADDITIONAL_LEFS = $(LANE_RESULTS)/lane.lef
+export ADDITIONAL_LIBS = $(LANE_RESULTS)/lane_slow.lib
+export ADDITIONAL_GDS  = $(LANE_RESULTS)/6_final.gds
+
 export SYNTH_HIERARCHICAL      = 1
 export SYNTH_MINIMUM_KEEP_SIZE = 1000000000
-export SYNTH_KEEP_MODULES      = $(foreach n,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,lane$$norvane_top.lanes[$(n)].one \
-                                   loop_filter$$norvane_top.lanes[$(n)].one.loop) \
-                                 apb_registers$$norvane_top.registers
+export SYNTH_KEEP_MODULES      = apb_registers$$norvane_top.registers
 
 # CORNERS
 # The platform defaults to its fast corner, so synthesis is pointed at the slow one.
 export CORNER         = WC
 export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
-export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES) $(LANE_RESULTS)/lane_slow.lib
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES) $(LANE_RESULTS)/lane_fast.lib
 
 # FLOORPLAN
-export CORE_UTILIZATION  = 50
-export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.60
+# The lanes (27.7 by 53.4 um) sit in two rows of eight placed by
+# flow/macros.tcl, with their die ports on the nearer edge and the register
+# block in the rows between them (flow/pins.tcl). A die of 238 by 143 um,
+# with 20 um between the rows, needed 16 extra rounds of global route and
+# left 9,959 violations after detailed route's first pass
+# (flow-floorplan.md). The top's grid joins the lanes' M5 grid from M6
+# (BLOCKS_grid_strategy.tcl).
+export DIE_AREA            = 0 0 250 178
+export CORE_AREA           = 2 2 248 176
+export MACRO_PLACEMENT_TCL = $(FLOW_SOURCE)/macros.tcl
+export IO_CONSTRAINTS      = $(FLOW_SOURCE)/pins.tcl
+export MACRO_PLACE_HALO    = 2 2
+export PDN_TCL             = $(PLATFORM_DIR)/openRoad/pdn/BLOCKS_grid_strategy.tcl
+export PLACE_DENSITY       = 0.60
+
+# PLACEMENT
+# Global placement's routability mode ran over 20 rounds of cell inflation on
+# this top without settling, while global route on a placement made without
+# it needed four extra rounds and ended with no overflow (flow-floorplan.md).
+export GPL_ROUTABILITY_DRIVEN = 0
 
 # CLOCK TREE
 # Timing repair after the tree runs in post_cts.tcl, once the port budgets

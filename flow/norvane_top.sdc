@@ -73,9 +73,14 @@ set_input_delay {*}$core_clock -min 0 $core_inputs
 
 # OUTPUTS
 # The serialiser samples tx_word on the next rising clk_tx edge, with setup
-# and route inside 20 % of its period.
-set_output_delay -clock clk_tx -max 100 [get_ports {tx_word[*]}]
-set_output_delay -clock clk_tx -min -20 [get_ports {tx_word[*]}]
+# and route inside 20 % of its period. Its word clock is a leaf of the same
+# clk_tx tree as the lanes' registers, so the delays count from the tree's
+# mean arrival. Counted from the port, the tree's own 250 ps and the port's
+# drive of its root left a placed top 300 ps short at the slow corner
+# (flow-floorplan.md).
+set tx_clock [at_mean_arrival clk_tx]
+set_output_delay {*}$tx_clock -max 100 [get_ports {tx_word[*]}]
+set_output_delay {*}$tx_clock -min -20 [get_ports {tx_word[*]}]
 
 # The interpolator retimes therm and sign on its own receive-divider clock,
 # and the trims and cal change only between sequencer states. They are

@@ -42,6 +42,19 @@ module apb_registers #(
     localparam logic [31:0] IDENTITY = 32'h4e56_0001;
     localparam int          FIELDS   = 6;   // lane registers at offsets 0 to 5
 
+    // STAGED BUS
+    // The bus is taken into flops on every edge before it is decoded. APB
+    // arrives with 400 ps of the cycle gone, and decoding it straight into
+    // the registers of sixteen lanes and the read multiplexer missed the slow
+    // corner by up to 270 ps once placed (flow-floorplan.md). Writes land one
+    // cycle after their access phase; reads take one wait state.
+    logic             bus_sel, bus_enable, bus_write;
+    logic [11:0]      bus_addr;
+    // The trim override fields leave gaps in the word.
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [31:0]      bus_wdata;
+    /* verilator lint_on UNUSEDSIGNAL */
+
     logic             write;
     logic             lane_space;
     logic [3:0]       lane;
@@ -53,14 +66,32 @@ module apb_registers #(
     logic [31:0]      read_value;
     logic             mapped;
 
-    assign write      = psel && penable && pwrite;
-    assign lane_space = paddr[11:8] == 4'h1 || paddr[11:8] == 4'h2;
-    assign lane       = {paddr[9], paddr[7:5]};
-    assign offset     = paddr[4:2];
-    assign pready     = 1'b1;
+    // The staged bus has no reset: it is loaded on every edge, and the core
+    // reset is released two edges after reset_n, so it is defined by then.
+    always_ff @(posedge clk) begin
+        bus_sel    <= psel;
+        bus_enable <= penable;
+        bus_write  <= pwrite;
+        bus_addr   <= paddr;
+        bus_wdata  <= pwdata;
+    end
 
-    // The lane is decoded once to one line a lane, so that each register's
-    // write enable and read select is a single gate on that line.
+    assign write      = bus_sel && bus_enable && bus_write;
+    assign lane_space = bus_addr[11:8] == 4'h1 || bus_addr[11:8] == 4'h2;
+    assign lane       = {bus_addr[9], bus_addr[7:5]};
+    assign offset     = bus_addr[4:2];
+
+    // A read's address is staged at the end of its setup phase, and prdata
+    // is loaded from it at the end of the first access cycle. pready is low
+    // in that cycle and high in the next; a write's access phase has no wait.
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)
+            pready <= 1'b1;
+        else
+            pready <= psel && !penable ? pwrite : 1'b1;
+
+    // The staged lane is decoded once to one line a lane, so that each
+    // register's write enable and read select is a single gate on that line.
     always_comb
         for (int n = 0; n < LANES; n++)
             lane_hit[n] = lane_space && lane == 4'(n);
@@ -69,8 +100,8 @@ module apb_registers #(
     // Gains out of range are clamped on write: kp 4..12, ki 8..12 and
     // kp + ki at most 16, taking ki down first.
     always_comb begin
-        kp_in  = pwdata[3:0];
-        ki_in  = pwdata[7:4];
+        kp_in  = bus_wdata[3:0];
+        ki_in  = bus_wdata[7:4];
         kp_new = kp_in < 4'd4 ? 4'd4 : (kp_in > 4'd12 ? 4'd12 : kp_in);
         ki_new = ki_in < 4'd8 ? 4'd8 : (ki_in > 4'd12 ? 4'd12 : ki_in);
         ki_room = 5'd16 - {1'b0, kp_new};
@@ -84,8 +115,8 @@ module apb_registers #(
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)
             enable <= '0;
-        else if (write && paddr == 12'h004)
-            enable <= pwdata[LANES-1:0];
+        else if (write && bus_addr == 12'h004)
+            enable <= bus_wdata[LANES-1:0];
 
     for (genvar n = 0; n < LANES; n++) begin : lane_registers
         logic [3:0]  lane_kp, lane_ki;
@@ -108,12 +139,12 @@ module apb_registers #(
                 if (write && lane_hit[n] && offset == 3'd0) begin
                     lane_kp            <= kp_new;
                     lane_ki            <= ki_new;
-                    lane_start_code    <= pwdata[13:8];
-                    lane_pattern       <= pwdata[17:16];
-                    lane_trim_override <= pwdata[18];
+                    lane_start_code    <= bus_wdata[13:8];
+                    lane_pattern       <= bus_wdata[17:16];
+                    lane_trim_override <= bus_wdata[18];
                 end
                 if (write && lane_hit[n] && offset == 3'd1)
-                    lane_trim_values <= {pwdata[29:24], pwdata[21:16], pwdata[13:8], pwdata[5:0]};
+                    lane_trim_values <= {bus_wdata[29:24], bus_wdata[21:16], bus_wdata[13:8], bus_wdata[5:0]};
                 lane_error_clear <= write && lane_hit[n] && offset == 3'd5;
             end
         end
@@ -139,21 +170,32 @@ module apb_registers #(
 
     // READS
     // Lane registers are read through an AND-OR of the one-hot lane and
-    // offset selects. Lanes above LANES read as zero.
+    // offset selects of the staged address. Lanes above LANES read as zero.
     always_comb begin
         read_value = '0;
-        mapped     = 1'b1;
         if (lane_space) begin
             for (int n = 0; n < LANES; n++)
                 for (int field = 0; field < FIELDS; field++)
                     read_value = read_value | ({32{lane_hit[n] && offset == 3'(field)}} & lane_read[n][field]);
-            mapped = offset < 3'(FIELDS);
         end else
-            case (paddr)
+            case (bus_addr)
                 12'h000: read_value = IDENTITY;
                 12'h004: read_value = {{(32-LANES){1'b0}}, enable};
                 12'h008: for (int n = 0; n < LANES; n++) read_value[n] = state[3*n +: 3] == 3'd5;
                 12'h00c: for (int n = 0; n < LANES; n++) read_value[n] = state[3*n +: 3] == 3'd6;
+                default: ;
+            endcase
+    end
+
+    // The error response is decoded from the bus itself, because a write's
+    // response is due in its first access cycle; it is a short decode.
+    always_comb begin
+        mapped = 1'b1;
+        if (paddr[11:8] == 4'h1 || paddr[11:8] == 4'h2)
+            mapped = paddr[4:2] < 3'(FIELDS);
+        else
+            case (paddr)
+                12'h000, 12'h004, 12'h008, 12'h00c: ;
                 default: mapped = 1'b0;
             endcase
     end
@@ -161,7 +203,7 @@ module apb_registers #(
     // Read data has no reset. It is loaded on every edge, and the core reset
     // is released two edges after reset_n, so it is defined by then.
     always_ff @(posedge clk) begin
-        prdata  <= psel && !pwrite ? read_value : '0;
+        prdata  <= bus_sel && !bus_write ? read_value : '0;
         pslverr <= psel && !mapped;
     end
 endmodule

@@ -1,9 +1,7 @@
 // One lane of logic between the serialiser, the deserialiser and the register block.
 `timescale 1ps/1ps
 
-module lane #(
-    parameter logic [15:0] MARKER = 16'h4f1a
-) (
+module lane (
     input  logic        clk_core,
     input  logic        reset_n_core,
     input  logic        clk_tx,
@@ -46,6 +44,10 @@ module lane #(
     output logic [31:0] error_count,
     output logic [7:0]  quarter_turns
 );
+    // The lane has no parameters, because it is hardened once and placed
+    // sixteen times: the gearbox and the aligner take their one marker word
+    // by default (tests/test_rtl_marker.py holds the two equal).
+
     logic        reset_n_rx;
     logic [1:0]  tx_pattern;
     logic        valid;
@@ -74,7 +76,7 @@ module lane #(
             default: tx_pattern = 2'd2;
         endcase
 
-    tx_gearbox #(.MARKER(MARKER)) transmit (
+    tx_gearbox transmit (
         .clk_core     (clk_core),
         .reset_n_core (reset_n_core),
         .pattern      (tx_pattern),
@@ -160,7 +162,7 @@ module lane #(
         .flags       (trim_flags)
     );
 
-    word_align #(.MARKER(MARKER)) align (
+    word_align align (
         .clk     (clk_core),
         .reset_n (reset_n_core),
         .start   (align_start),

@@ -38,9 +38,14 @@ FLOW_ROWS = [
     ("flow.derate_pct", "timing derate"),
 ]
 FLOW_LOGGED = [
-    ("area_um2", "standard-cell area", "um2"),
-    ("instances", "standard cells", "cells"),
-    ("power_mw", "total power", "mW"),
+    ("die_area_um2", "die area of the top", "um2"),
+    ("lane_die_area_um2", "die area of one hardened lane", "um2"),
+    ("cell_area_um2", "standard-cell area, sixteen lanes and the top", "um2"),
+    ("cells", "standard cells, sixteen lanes and the top", "cells"),
+    ("lane_cells", "standard cells in one lane", "cells"),
+    ("power_slow_mw", "total power, slow corner (vectorless)", "mW"),
+    ("power_fast_mw", "total power, fast corner (vectorless)", "mW"),
+    ("flow_wall_s", "flow run time", "s"),
 ]
 
 SPEC_BEGIN = "<!-- specification: made by scripts/datasheet.py (make datasheet), do not edit -->"

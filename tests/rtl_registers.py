@@ -13,7 +13,17 @@ async def transfer(dut, address, value=None):
     dut.pwdata.value = value or 0
     await FallingEdge(dut.clk)
     dut.penable.value = 1
-    await FallingEdge(dut.clk)
+    # pready as it stands in each access cycle decides whether that cycle
+    # ends the transfer: a read waits one cycle, a write does not.
+    waits = 0
+    while True:
+        ready = int(dut.pready.value)
+        await FallingEdge(dut.clk)
+        if ready:
+            break
+        waits += 1
+        assert waits <= 1, "more than one wait state"
+    assert waits == (0 if value is not None else 1), f"{waits} wait states"
     result = int(dut.prdata.value), int(dut.pslverr.value)
     dut.psel.value = 0
     dut.penable.value = 0
@@ -58,7 +68,8 @@ async def registers(dut):
     assert value == 5 | 37 << 8 | 6 << 16 | 3 << 24, hex(value)
     assert await transfer(dut, 0x008) == (1 << 9, 0)
 
-    # a write to ERRORS pulses the clear of that lane only
+    # a write to ERRORS pulses the clear of that lane only, one cycle after
+    # its access phase, because the block takes the bus into flops first
     seen = []
     dut.psel.value = 1
     dut.pwrite.value = 1
@@ -70,7 +81,7 @@ async def registers(dut):
         seen.append(int(dut.error_clear.value))
         dut.psel.value = 0
         dut.penable.value = 0
-    assert seen == [1 << 4, 0, 0], seen
+    assert seen == [0, 1 << 4, 0], seen
 
     assert (await transfer(dut, 0x11C))[1] == 1, "unmapped address"
     assert (await transfer(dut, 0x010))[1] == 1, "unmapped address"

@@ -109,9 +109,9 @@ def test_missed_row_off_the_pending_list_returns_non_zero(case):
 def test_flow_table_reads_rows_and_the_flow_log(case):
     _, text = run(case)
     assert "| worst setup slack, slow corner | not run | ps | at least 0 | not run |" in text
-    assert "| standard-cell area | 12346 | um2 |" in text
-    assert "| standard cells | 5678 | cells |" in text
-    assert "| total power | not run | mW |  | not in the flow bench log |" in text
+    assert "| standard-cell area, sixteen lanes and the top | 12346 | um2 |" in text
+    assert "| standard cells, sixteen lanes and the top | 5678 | cells |" in text
+    assert "| total power, slow corner (vectorless) | not run | mW |  | not in the flow bench log |" in text
 
 
 def test_flow_rows_when_the_flow_ran(case):
@@ -167,7 +167,7 @@ def test_values_for_a_row_signoff_did_not_measure_fail(case):
 
 
 def test_garbled_flow_log_fails(case):
-    edit(case / "run" / "spec" / "flow" / "tt" / "command.log", "area_um2 = 12345.7", "area_um2 = 12x4")
+    edit(case / "run" / "spec" / "flow" / "tt" / "command.log", "cell_area_um2 = 12345.7", "cell_area_um2 = 12x4")
     with pytest.raises(datasheet.DatasheetError):
         run(case)
 

@@ -139,6 +139,7 @@ class Bench:
         self.waiting = {}
         self.results = {}
         self.apb_phase = 0
+        self.apb_ready = 0
 
     # REGISTERS
 
@@ -163,8 +164,14 @@ class Bench:
             self.apb_phase = 1
         elif self.apb_phase == 1:
             dut.penable.value = 1
+            self.apb_ready = int(dut.pready.value)
             self.apb_phase = 2
         else:
+            # pready as it stood in the access cycle just ended decides whether
+            # that cycle ended the transfer; a read waits one cycle.
+            if not self.apb_ready:
+                self.apb_ready = int(dut.pready.value)
+                return
             value = int(dut.prdata.value) if op[0] == "read" else None
             dut.psel.value = 0
             dut.penable.value = 0

@@ -1,0 +1,54 @@
+# One lane of the logic, hardened once and placed sixteen times by the top
+# (flow/config.mk). benches/flow.tcl runs this configuration first.
+LANE_SOURCE := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export PLATFORM         = asap7
+export DESIGN_NAME      = lane
+export DESIGN_NICKNAME  = norvane_lane
+
+export VERILOG_FILES      = $(sort $(wildcard $(LANE_SOURCE)/../../rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(LANE_SOURCE)/lane.sdc
+export ABC_CLOCK_PERIOD_IN_PS = 1000
+
+# Yosys keeps its parallel-prefix adders (see flow/config.mk).
+export ADDER_MAP_FILE :=
+
+# HIERARCHY
+# The loop filter is kept apart, because ABC's result for it moved by 77 ps
+# of slack with changes elsewhere in the lane (flow-synthesis-timing.md).
+export SYNTH_HIERARCHICAL      = 1
+export SYNTH_MINIMUM_KEEP_SIZE = 1000000000
+export SYNTH_KEEP_MODULES      = loop_filter$$lane.loop
+
+# CORNERS
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# FLOORPLAN
+# The block's grid ends on M5 with its pins there, so the top's M5 and M6
+# straps reach it (BLOCKS_grid_strategy.tcl).
+export PDN_TCL           = $(PLATFORM_DIR)/openRoad/pdn/BLOCK_grid_strategy.tcl
+export IO_CONSTRAINTS    = $(LANE_SOURCE)/pins.tcl
+export CORE_UTILIZATION  = 50
+# Twice as tall as wide, so that eight lanes make a short row, with the die
+# pins along the bottom edge and the register block's along the top
+# (flow/lane/pins.tcl).
+export CORE_ASPECT_RATIO = 2
+export CORE_MARGIN       = 1
+export PLACE_DENSITY     = 0.60
+export MAX_ROUTING_LAYER = M5
+
+# CLOCK TREE
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(LANE_SOURCE)/../post_cts.tcl
+export NORVANE_SDC            = $(LANE_SOURCE)/lane.sdc
+
+# REPAIR
+export HOLD_SLACK_MARGIN  = 10
+export SETUP_SLACK_MARGIN = 0
+export SKIP_LAST_GASP     = 1
+export SKIP_REPORT_METRICS = 1
+export REMOVE_ABC_BUFFERS  = 1

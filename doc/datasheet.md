@@ -37,7 +37,7 @@ Lane fields are packed from lane 0 at bit 0, so lane n of `rx_word` is `rx_word[
 | `paddr` | in | 12 | `clk_core` | APB byte address |
 | `pwdata` | in | 32 | `clk_core` | APB write data |
 | `prdata` | out | 32 | `clk_core` | APB read data |
-| `pready` | out | 1 | | tied high, no wait states |
+| `pready` | out | 1 | `clk_core` | low in a read's first access cycle (one wait state), high otherwise |
 | `pslverr` | out | 1 | `clk_core` | set for an access to an unmapped address |
 | `rx_clk` | in | 16 | | each lane's 2 GHz receive word clock (`ck2` of its `deser4`) |
 | `rx_word` | in | 16 x 24 | `rx_clk` of the lane | deserialiser word (`out0` to `out23` of the lane), launched on the rising edge and taken on the falling edge |
@@ -83,7 +83,7 @@ The supplies are separate so that the benches can charge energy to each block.
 
 ## Registers
 
-The register block is an APB slave on `clk_core` with 32-bit registers. `pready` is always high. Read data and `pslverr` are registered in the setup phase and are valid in the access phase. An access to an unmapped address (lane offsets 0x18 and 0x1C, or anything outside 0x000 to 0x00C and 0x100 to 0x2FF) sets `pslverr`, and a write to a read-only register is ignored with no error. The global registers are decoded at their exact addresses, while in the lane space `paddr[1:0]` is ignored.
+The register block is an APB slave on `clk_core` with 32-bit registers. It takes the bus into flops on every edge before decoding it, because APB arrives with 400 ps of the core cycle gone. A write has no wait state and lands one cycle after its access phase. A read has one wait state: `pready` is low in its first access cycle, and the read data, loaded from the address taken at the end of the setup phase, is valid in the second. `pslverr` is decoded from the bus itself and is valid in every access cycle. An access to an unmapped address (lane offsets 0x18 and 0x1C, or anything outside 0x000 to 0x00C and 0x100 to 0x2FF) sets `pslverr`, and a write to a read-only register is ignored with no error. The global registers are decoded at their exact addresses, while in the lane space `paddr[1:0]` is ignored.
 
 Lane n has its registers at 0x100 + 0x20 n, so lanes 8 to 15 sit at 0x200 to 0x2E0. Bits not listed read 0.
 
@@ -298,37 +298,27 @@ These failures are listed in `signoff/pending` (wire_study_ss). The lane's own r
 
 ## Logic through the OpenROAD flow
 
-The sixteen-lane logic (`norvane_top`) is taken through the kit's stock OpenROAD flow by one script (`benches/flow.tcl`, `make flow`), with the slow and fast corners, a 5 % derate and the SDC in ps (`flow/`). It is the only part of the design with a layout. The routed logic must have no route violation and no negative setup or hold slack at the slow and fast corners, with a derate of at least 5 %.
+The sixteen-lane logic (`norvane_top`) is taken through the kit's stock OpenROAD flow by `benches/flow.tcl` (`make flow`), with the slow and fast corners, a 5 % derate and the SDC in ps (`flow/`). It is the only part of the design with a layout. The routed logic must have no route violation and no negative setup or hold slack at the slow and fast corners, with a derate of at least 5 %.
 
-The flow is not met and is not yet a sign-off bench, so the table generated from the sign-off run reads not run.
+### Implementation
 
-### Synthesis
+- One lane (`flow/lane/config.mk`) is hardened once: 27.7 by 53.4 um, with its die pins along the bottom edge and its register pins along the top (`flow/lane/pins.tcl`), routed on M2 to M5, with its own power grid ending on M5.
+- The top (`flow/config.mk`) is 250 by 178 um. It places the lane sixteen times in two rows of eight that face each other (`flow/macros.tcl`). The register block, the reset synchronisers and the READY and FAIL decoders sit in the rows between them. Each lane's die ports, with its READY and FAIL flags, are on the nearer edge of the die (`flow/pins.tcl`).
+- The top uses the abstract of the routed lane (a LEF, and a Liberty model at each corner).
+- The bench reads the routed top and the routed lane as one netlist, with the lane's parasitics on each of the sixteen copies. It times that netlist flat in OpenSTA, one corner's Liberty at a time, against the committed `flow/norvane_top.sdc`. The lane's timing model only steers the top's own repair.
+- The core ports, and tx_word, are budgeted from the mean arrival of their clock at the registers once the tree is built (`flow/post_cts.tcl`). For tx_word this assumes that the serialiser's word clock is a leaf of the same clk_tx tree.
+- The APB bus is taken into flops before it is decoded (see Registers).
+- The flow's `make lvs` fails on this platform as installed and is not called.
 
-The logic is synthesised by the flow's own Yosys script with every lane, each lane's loop filter and the register block kept as modules, and only control state has a reset (sequencer states, counters, FIFO pointers and synchronisers, configuration, trims and the outputs to the analog lane). Each lane takes `rx_word` on the falling edge of its `rx_clk`, half a period from the deserialiser's launch on the rising edge. `make flow-synth` times the synthesised netlist in OpenSTA at the slow corner with ideal clocks, the 5 % derate and the SDC's uncertainty. The figures below are RTL synthesis figures from `make flow-synth` on the logic and flow settings of commit 368ab5c (flow-synthesis-timing.md, last section), not of a placed or routed block.
+Earlier settings and their figures are in `doc/notes/flow-floorplan.md`:
+- the flat flow of some 81,000 cells;
+- the 4 by 4 grid;
+- the single row;
+- the smaller die.
 
-| module | instances | cells | flops | flops with a reset |
-|---|---|---|---|---|
-| lane, with its loop filter | 16 | 75,604 | 11,264 | |
-| loop_filter | 16 | 22,696 | 1,200 | |
-| apb_registers | 1 | 5,380 | 705 | |
-| norvane_top, own cells | 1 | 73 | 4 | |
-| total | | 81,057 | 11,973 | 6,052 |
+The synthesis-only timing of the flat netlist, by module and path group, made on the settings of commit 368ab5c, is in `doc/notes/flow-synthesis-timing.md`.
 
-The cell count includes the buffers that ABC inserts and the floorplan removes (about 5,430 before the loop filter was kept apart). It is above the 60,000 we aim at (listed in `signoff/pending`).
-
-| path group | setup slack (ps) | hold slack (ps) |
-|---|---|---|
-| clk_core | +49.8 | +0.7 |
-| clk_tx | +102.3 | +53.1 |
-| rx_clk_0 to rx_clk_15, each | +65.8 | +53.1 |
-| path delays (crossings) | +211.0 | |
-| asynchronous | +415.3 | +18.0 |
-
-The core ports are budgeted from the mean arrival of `clk_core` at the registers once the clock tree is built (`flow/post_cts.tcl`, run with SKIP_CTS_REPAIR_TIMING).
-
-### Flow runs
-
-The last flow runs were made before the changes above, on about 89,000 cells with every flop reset. After clock tree synthesis setup missed by 1649 ps at the slow corner and 463 ps at the fast one, 13,334 hold buffers went onto the core ports, and a resumed run's global route did not converge after some 27 minutes on four cores. The flow's `make lvs` fails on this platform as installed and is not called. There is no plot of the routed logic yet.
+The flow is not yet a sign-off bench. One run on 8 cores took 7 minutes for the lane and more than 20 for the top, and the rows and the planted derate slip would run it twice, past CI's 60 minutes. So the table generated from the sign-off run reads not run. No routed top has been timed yet, and there is no plot of the routed logic yet.
 
 <!-- flow: made by scripts/datasheet.py (make datasheet), do not edit -->
 Run: signoff run of commit 368ab5c in .ci/run on a clean clone.

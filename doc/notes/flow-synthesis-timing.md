@@ -1,5 +1,7 @@
 # Flow: cells and slack of the synthesised sixteen lanes
 
+This note records the flat synthesis of the sixteen lanes and its timing with ideal clocks. `make flow-synth` and `flow/synth_timing.py` were removed once the flow bench hardened one lane and placed it sixteen times (flow-floorplan.md); the routed figures come from that bench now.
+
 `make flow-synth` runs the flow's own synthesis (ORFS `make synth` with `flow/config.mk`, CORNER = WC) into `build/flow-synth/orfs` and times the netlist `1_2_yosys.v` in OpenSTA against `flow/norvane_top.sdc`. The session reads the flow's slow Liberty (`SLOW_LIB_FILES`, the RVT SS NLDM views), keeps the clocks ideal and takes the 5 % derate and the clock uncertainty from the SDC. It prints cells and flops by module, the setup and hold slack of every path group, and `worst_slack_ps` (the worst setup slack of all groups).
 
 The lanes are synthesised as modules. `SYNTH_HIERARCHICAL` alone would keep every module apart, so `SYNTH_KEEP_MODULES` names each lane and the register block, and `SYNTH_MINIMUM_KEEP_SIZE` is set so high that nothing else is kept. Inside a lane, ABC works across the submodules.
