@@ -35,6 +35,14 @@ def main():
     view.set_config("text-visible", "false")
     view.load_layout(gds, True)
     view.load_layer_props(layer_properties)
+    # Only the routing metals M2 to M7 are drawn: the wells, implants and
+    # the boundary cover the whole die and hide the wires.
+    routing = {20, 30, 40, 50, 60, 70}
+    layers = view.begin_layers()
+    while not layers.at_end():
+        node = layers.current()
+        node.visible = node.source_layer in routing and node.source_datatype == 0
+        layers.next()
     view.max_hier()
     view.zoom_box(box.enlarged(box.width() * 0.01, box.height() * 0.01))
 

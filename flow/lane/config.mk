@@ -2,28 +2,18 @@
 # (flow/config.mk). benches/flow.tcl runs this configuration first.
 LANE_SOURCE := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
-export PLATFORM         = asap7
-export DESIGN_NAME      = lane
-export DESIGN_NICKNAME  = norvane_lane
-
-export VERILOG_FILES      = $(sort $(wildcard $(LANE_SOURCE)/../../rtl/*.sv))
-export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE           = $(LANE_SOURCE)/lane.sdc
-export ABC_CLOCK_PERIOD_IN_PS = 1000
-
-# Yosys keeps its parallel-prefix adders (see flow/config.mk).
-export ADDER_MAP_FILE :=
+export DESIGN_NAME     = lane
+export DESIGN_NICKNAME = norvane_lane
+export SDC_FILE        = $(LANE_SOURCE)/lane.sdc
+export NORVANE_SDC     = $(LANE_SOURCE)/lane.sdc
+include $(LANE_SOURCE)/../common.mk
 
 # HIERARCHY
 # The loop filter is kept apart, because ABC's result for it moved by 77 ps
 # of slack with changes elsewhere in the lane (flow-synthesis-timing.md).
-export SYNTH_HIERARCHICAL      = 1
-export SYNTH_MINIMUM_KEEP_SIZE = 1000000000
-export SYNTH_KEEP_MODULES      = loop_filter$$lane.loop
+export SYNTH_KEEP_MODULES = loop_filter$$lane.loop
 
 # CORNERS
-export CORNER         = WC
-export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
@@ -40,15 +30,3 @@ export CORE_ASPECT_RATIO = 2
 export CORE_MARGIN       = 1
 export PLACE_DENSITY     = 0.60
 export MAX_ROUTING_LAYER = M5
-
-# CLOCK TREE
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL           = $(LANE_SOURCE)/../post_cts.tcl
-export NORVANE_SDC            = $(LANE_SOURCE)/lane.sdc
-
-# REPAIR
-export HOLD_SLACK_MARGIN  = 10
-export SETUP_SLACK_MARGIN = 0
-export SKIP_LAST_GASP     = 1
-export SKIP_REPORT_METRICS = 1
-export REMOVE_ABC_BUFFERS  = 1

@@ -28,7 +28,7 @@ The datasheet, with ports, registers and every row of the specification, is [doc
 ## Results
 
 Every figure below comes from the `signoff run signoff/lane.toml` that
-`.ci/run` made on a clean clone of commit 368ab5c with an empty HOME, which
+`.ci/run` made on a clean clone of commit c11642a with an empty HOME, which
 ended in SIGNOFF OPEN (everything that failed is on `signoff/pending`). The
 lane, interpolator and phase-detector figures are schematic (transistor)
 figures from ngspice 45 on the ASAP7 models. The model figures come from the
@@ -107,12 +107,12 @@ states in its parameters, not simulated.
 | figure | value | limit |
 |---|---|---|
 | failed lanes and cases | 0 | 0 |
-| lock, worst lane, judged against the model's eye centre (word clocks) | 273 | 2000 |
+| lock, worst lane, judged against the model's eye centre (word clocks) | 157 | 2000 |
 | lanes flagged for a trim beyond range | 1 | 1 or more |
 | outputs X or Z after reset | 0 of 1186 | 0 |
 | words delivered shifted, quarter turns and PRBS7 errors after 5,000 constant words in READY, sixteen lanes | 0, 0, 0 | 0 each (project) |
-| quarter turns at the mirror starts on the typical, slow and first-order sets | 0, 0, 2 | 1 or more on the first-order set (project) |
-| lock, worst mirror start on the first-order set (word clocks) | 91 | 2000 |
+| quarter turns at the mirror starts on the typical, slow and first-order sets | 0, 0, 1 | 1 or more on the first-order set (project) |
+| lock, worst mirror start on the first-order set (word clocks) | 124 | 2000 |
 | planted loop sign slip (`tests/faults/loop_sign.patch`) | caught by logic_bench (73 failures) | |
 
 The logic bench brings up sixteen lanes from sixteen codes round the circle
@@ -194,14 +194,15 @@ inverse FFT of its ngspice S21.
 
 ### Run cost
 
-The whole `.ci/run` of commit 368ab5c on a clean clone, with an empty HOME
-and no other work on the 8-core machine, passed in 53 minutes 51 seconds of
-wall time and 290 CPU minutes: installs, build and `make test` about 2
-minutes, the spec check 31 minutes and the three planted faults 20. The
-tables above come from that run. A clean clone of abcb146, which changes
-only documents after 368ab5c, passed again with four CPU-bound processes
-beside it in 61 minutes 41 seconds (265 CPU minutes, spec 40 minutes, faults
-19), with the same figures.
+The whole `.ci/run` of commit c11642a on a clean clone, with an empty HOME,
+passed in 51 minutes 47 seconds of wall time and 271 CPU minutes: installs,
+build and `make test` about 2 minutes, the spec check 33 minutes and the
+three planted faults 16. For its first 40 minutes a flow run shared the
+machine at the lowest priority. The tables above come from that run; next to
+the run of 368ab5c (53 minutes 51 seconds on an idle machine, 290 CPU
+minutes) only the logic figures moved, because the register block now stages
+the APB bus (lock 157 words, against 273, and one quarter turn on the
+first-order set, against two).
 
 Every bench runs its own decks from its own empty run folder, so the `model`
 bench characterises its corner again rather than reading the `lane` bench's
@@ -278,7 +279,14 @@ The flow's `make lvs` fails as installed and is not called. It is not a
 sign-off bench yet: one run took 7 minutes for the lane and more than 20 for
 the top on 8 cores, and the rows and the planted derate slip
 (`tests/faults/flow_derate_swap.patch`) would run it twice, past CI's 60
-minutes. The six flow rows and the slip wait on `signoff/pending`. `doc/notes/flow-floorplan.md` records
+minutes. The six flow rows and the slip wait on `signoff/pending`.
+
+In the last run (`make flow` on the flow settings and RTL of commit c11642a)
+the lane and the top routed with no violations. Timed flat, hold was met at
+both corners (+3.69 and +7.56 ps) and setup at the fast corner (+160.1 ps).
+The slow corner missed setup by 47.9 ps on the read path into `prdata`, with
+two more paths short by 36.8 and 34.4 ps. The datasheet has the table, and
+`doc/flow_routed.png` draws the routed top. `doc/notes/flow-floorplan.md` records
 the floorplans tried and what changed in the RTL and the SDC to close
 timing: the staged APB bus, and tx_word counted from the mean arrival of
 clk_tx.

@@ -145,7 +145,7 @@ The plot shows the sixteen lanes of the logic bench, started from sixteen codes 
 The table holds every row of the specification's locked limits and the project's own rows, each with its limit and its figure at tt, ss and ff. A blank cell is a corner at which the row is not stated. A cell reading "not run" has no figure in the run, and such a row is never counted as met. The status is the sign-off's own verdict on the row. The logic, reset and flow benches run once with no corner, and their rows are listed apart.
 
 <!-- specification: made by scripts/datasheet.py (make datasheet), do not edit -->
-Run: signoff run of commit 368ab5c in .ci/run on a clean clone.
+Run: signoff run of commit c11642a in .ci/run on a clean clone.
 
 | row | bench | kind | limit | unit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|---|---|
@@ -179,7 +179,7 @@ Rows of benches that run once, with no corner:
 | row | bench | kind | limit | unit | value | status |
 |---|---|---|---|---|---|---|
 | `logic_bench` self-checking logic bench closed around the model, sixteen lanes | logic | RTL | at most 0 | failures | 0 | met |
-| `lock_logic` lock from the worst initial phase, RTL loop closed around the model | logic | RTL | at most 2000 | word clocks | 273 | met |
+| `lock_logic` lock from the worst initial phase, RTL loop closed around the model | logic | RTL | at most 2000 | word clocks | 157 | met |
 | `logic_cal_fail` a lane whose slicer offset is beyond the trim range ends flagged as failed while the others come up | logic | RTL | at least 1 | lanes | 1 | met |
 | `reset_unknowns` outputs that are X or Z after reset in Icarus | reset | RTL | at most 0 | outputs | 0 | met |
 | `flow_route` detailed-route violations in the routed logic | flow | flow | at most 0 | violations | not run | not run |
@@ -191,16 +191,16 @@ Rows of benches that run once, with no corner:
 | `idle_shifted_words` core words delivered shifted against those sent, from the first of 5,000 constant words in READY on all sixteen lanes to the end of the case (RTL on the model) | logic | RTL | at most 0 | words | 0 | met |
 | `idle_quarter_turns` quarter turns made by the sixteen lanes from the first constant word in READY to the end of the idle case (RTL on the model) | logic | RTL | at most 0 | turns | 0 | met |
 | `idle_prbs_errors` PRBS7 errors counted by the sixteen lanes' checkers once traffic returns after the 5,000 constant words (RTL on the model) | logic | RTL | at most 0 | errors | 0 | met |
-| `mirror_band_turns` quarter turns made by the mirror starts on the parameter set whose first-order 48 ps channel leaves a neutral band at the mirror phase; each start must still lock (RTL on the model) | logic | RTL | at least 1 | turns | 2 | met |
+| `mirror_band_turns` quarter turns made by the mirror starts on the parameter set whose first-order 48 ps channel leaves a neutral band at the mirror phase; each start must still lock (RTL on the model) | logic | RTL | at least 1 | turns | 1 | met |
 
 Rows not met or not run, with the reason on the pending list:
 
-- `flow_route`, not run: no flow run has reached detailed route: the logic's stock OpenROAD flow (make flow, benches/flow.tcl) is not a sign-off bench yet; the logic now synthesises to 81,057 cells with the lanes, their loop filters and the register block kept as modules (89,695 flat before the reset classes and the slow-path rewrites), and the routed run, its time in CI and its route violations are still to come; see flow-synthesis-timing.md and flow-run-time.md
-- `flow_derate`, not run: the 5 % derate is in flow/norvane_top.sdc, but no flow run has been judged (see flow_route)
-- `flow_setup_slow`, not run: not judged on a routed run; after synthesis with ideal clocks (make flow-synth, slow corner, 5 % derate) every path group has positive setup slack, worst +49.8 ps (clk_core), rx_clk +65.8 ps, with the pipelined loop update, each lane's loop filter kept as a module, the reset classes and the core ports budgeted from the mean clock arrival; the last flow run (before these) missed by 1649 ps after clock tree synthesis; see flow-synthesis-timing.md
-- `flow_hold_slow`, not run: not judged on a routed run; after synthesis with ideal clocks every path group has positive hold slack at the slow corner (worst +0.7 ps on clk_core, +53.1 ps on the rx_word ports, which the gearbox now takes on the falling edge of rx_clk); see flow-synthesis-timing.md
-- `flow_setup_fast`, not run: not judged on a routed run (see flow_route); the last flow run, before the pipelined loop update, missed by 463 ps after clock tree synthesis
-- `flow_hold_fast`, not run: not judged on a routed run (see flow_route)
+- `flow_route`, not run: the flow runs to the end (make flow, benches/flow.tcl: one lane hardened by flow/lane/config.mk and placed sixteen times by flow/config.mk, then timed flat), and in the run of make flow on the flow settings and RTL of commit c11642a (flow-floorplan.md) the lane and the top routed with 0 violations; it is not a sign-off bench, because one run takes longer than CI can give it twice (lane about 6 minutes; top about 5.5 minutes to global route, then a first detailed-route pass of 7.5 minutes on 8 cores leaving 6,829 violations and seven more passes to 0)
+- `flow_derate`, not run: the flow wrote -early 0.95 and -late 1.05 into both final SDCs in the run of make flow on the flow settings and RTL of commit c11642a (flow-floorplan.md), which the bench reads as 5 %, but no sign-off run has judged it (see flow_route)
+- `flow_setup_slow`, not run: not judged by a sign-off run (see flow_route); timed flat on the routed netlists in the run of make flow on the flow settings and RTL of commit c11642a (flow-floorplan.md), the slow corner missed by 47.9 ps (the staged address into prdata[9] across the register block), 36.8 ps (lane 0, clk_core to clk_tx into tx_word, skew between the two top-level trees) and 34.4 ps (recovery of lane 6's tx_word flops from the clk_tx reset synchroniser); attempts: flat flow, 4 by 4 grid, single row, two rows with the APB bus staged and tx_word from the mean clk_tx arrival
+- `flow_hold_slow`, not run: not judged by a sign-off run (see flow_route); +3.69 ps timed flat in the run of make flow on the flow settings and RTL of commit c11642a (flow-floorplan.md)
+- `flow_setup_fast`, not run: not judged by a sign-off run (see flow_route); +160.06 ps timed flat in the run of make flow on the flow settings and RTL of commit c11642a (flow-floorplan.md)
+- `flow_hold_fast`, not run: not judged by a sign-off run (see flow_route); +7.56 ps timed flat in the run of make flow on the flow settings and RTL of commit c11642a (flow-floorplan.md)
 <!-- end of specification -->
 
 Some limits of these figures are worth keeping in mind:
@@ -318,10 +318,35 @@ Earlier settings and their figures are in `doc/notes/flow-floorplan.md`:
 
 The synthesis-only timing of the flat netlist, by module and path group, made on the settings of commit 368ab5c, is in `doc/notes/flow-synthesis-timing.md`.
 
-The flow is not yet a sign-off bench. One run on 8 cores took 7 minutes for the lane and more than 20 for the top, and the rows and the planted derate slip would run it twice, past CI's 60 minutes. So the table generated from the sign-off run reads not run. No routed top has been timed yet, and there is no plot of the routed logic yet.
+The flow is not yet a sign-off bench. One run on 8 cores took about 6 minutes for the lane and over 20 for the top, and the rows and the planted derate slip would run it twice, past CI's 60 minutes. So the table generated from the sign-off run reads not run.
+
+The last flow run is `make flow` on the flow settings and RTL of commit c11642a (flow-floorplan.md). Its figures are from the routed layout, timed flat, not from a sign-off run:
+
+| figure | value | limit |
+|---|---|---|
+| detailed-route violations, lane and top | 0 and 0 | 0 |
+| derate | 5 % | at least 5 % |
+| setup slack, slow corner | -47.9 ps (missed) | 0 or more |
+| hold slack, slow corner | +3.69 ps | 0 or more |
+| setup slack, fast corner | +160.06 ps | 0 or more |
+| hold slack, fast corner | +7.56 ps | 0 or more |
+| die | 250 by 178 um (one lane 27.7 by 53.4 um) | |
+| cells | 95,512 (5,347 a lane, 9,960 in the top) | |
+| cell area | 12,381 um2 | |
+| vectorless power, slow and fast corners | 44.6 and 74.3 mW | |
+
+The slow corner misses on three paths:
+- the read multiplexer into `prdata`;
+- clk_core to clk_tx inside lane 0;
+- the recovery of lane 6's flops from the top's clk_tx reset synchroniser.
+
+`doc/flow_routed.png` draws the routed top (metals M2 to M7).
+
+![Routed logic](flow_routed.png)
+
 
 <!-- flow: made by scripts/datasheet.py (make datasheet), do not edit -->
-Run: signoff run of commit 368ab5c in .ci/run on a clean clone.
+Run: signoff run of commit c11642a in .ci/run on a clean clone.
 
 | figure | value | unit | limit | status |
 |---|---|---|---|---|
@@ -331,7 +356,12 @@ Run: signoff run of commit 368ab5c in .ci/run on a clean clone.
 | worst hold slack, fast corner | not run | ps | at least 0 | not run |
 | detailed-route violations | not run | violations | at most 0 | not run |
 | timing derate | not run | % | at least 5 | not run |
-| standard-cell area | not run | um2 |  | not in the flow bench log |
-| standard cells | not run | cells |  | not in the flow bench log |
-| total power | not run | mW |  | not in the flow bench log |
+| die area of the top | not run | um2 |  | not in the flow bench log |
+| die area of one hardened lane | not run | um2 |  | not in the flow bench log |
+| standard-cell area, sixteen lanes and the top | not run | um2 |  | not in the flow bench log |
+| standard cells, sixteen lanes and the top | not run | cells |  | not in the flow bench log |
+| standard cells in one lane | not run | cells |  | not in the flow bench log |
+| total power, slow corner (vectorless) | not run | mW |  | not in the flow bench log |
+| total power, fast corner (vectorless) | not run | mW |  | not in the flow bench log |
+| flow run time | not run | s |  | not in the flow bench log |
 <!-- end of flow -->

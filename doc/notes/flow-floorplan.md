@@ -61,3 +61,51 @@ The first detailed-route pass of that top took 9 min 12 s on 8 cores (54 CPU min
 - **238 by 143 um, 20 um between the rows.** Global route needed 16 extra rounds, and global route with its repair took 11 minutes. Detailed route's first pass then took 8 min 27 s and left 9,959 violations. The run was stopped.
 - **Back to 250 by 178 um, without the flow's port buffers** (`DONT_BUFFER_PORTS`). Hold repair after the clock tree reached the resizer's buffer limit (RSZ-0060) with 1,843 hold buffers on the lanes' tx_data inputs and the staged APB flops. The flow stopped there, so the port buffers are back.
 - **250 by 178 um with port buffers, READY and FAIL beside their lanes, the lane's abstract written after its clock tree.** Hold repair reached the resizer's buffer limit again, with 2,215 hold buffers and hold still 10.8 ps short, against 916 buffers and every hold check repaired when the top used the routed lane's abstract. The lane's Liberty models from before its routing ask for more hold margin at its inputs. So the bench writes the abstract from the routed lane again and runs the two flows one after the other. That is the run the bench makes now.
+
+## Where the run stands
+
+The last run was `make flow` on the flow settings and RTL of commit c11642a, on 8 cores. The machine was idle until the top's detailed route. The later passes of that route ran at low priority beside a CI run.
+
+**Stage times**
+- **Lane:** about 6 minutes to its abstract. Detailed route was 2 min 55 s of that, with no violations left.
+- **Top, up to global route:** about 5.5 minutes.
+- **Top, detailed route:** the first pass took 7 min 28 s (52 CPU minutes, 10 GB of memory) and left 6,829 violations. Seven more passes brought them to 2,048, 1,708, 107, 2, 1, 1 and 0.
+
+**Flow's own timing** (two-corner session, with the lane's model):
+- After the clock tree, hold was repaired with 1,171 buffers, and setup was 11 ps short at request[16].
+- After global route, setup was 22 ps short on the read path into `prdata`.
+
+**Flat timing of the routed netlists**
+
+The bench's cell census stopped on a name clash (fixed in c11642a before the run ended). The figures below are read from its two timing logs, both complete, and from the route metrics:
+
+| figure | value |
+|---|---|
+| route violations, lane and top | 0 and 0 |
+| derate in both final SDCs | -early 0.95, -late 1.05 (5 %) |
+| setup at the slow corner | -47.9 ps |
+| hold at the slow corner | +3.69 ps |
+| setup at the fast corner | +160.06 ps |
+| hold at the fast corner | +7.56 ps |
+| vectorless power, slow and fast | 44.6 mW and 74.3 mW |
+| cells in one lane | 5,347 |
+| cells in the top | 9,960 |
+| cells in all | 95,512 |
+| cell area | 12,381 um2 |
+| die | 250 by 178 um |
+
+The three paths short at the slow corner:
+- **-47.9 ps:** the staged address `bus_addr[2]` into `prdata[9]`. The read multiplexer gathers 96 registers across the register block in one cycle.
+- **-36.8 ps:** lane 0's `core_toggle` (clk_core) into its `tx_word[5]` (clk_tx). The top builds one tree for each clock, and at lane 0 the two trees differ by more than the lane's own budget allowed for.
+- **-34.4 ps:** recovery of lane 6's tx_word flops from the top's clk_tx reset synchroniser, which drives all sixteen lanes across the die.
+
+The routed top is drawn in `doc/flow_routed.png` (`make flow-plot`, routing metals M2 to M7 only).
+
+So one flow run is about half an hour. The six rows and the planted derate slip would run it twice in CI, once among the benches and once among the faults, which is more than the 60 minutes that CI has for everything. The flow therefore stays out of `signoff/lane.toml`, and its rows and fault stay on `signoff/pending`.
+
+What would cut the top's routing and close the three paths, not yet tried:
+- Fewer nets at the top: the 1,900 port buffers, and the 1,171 hold buffers on the lanes' inputs. The hold buffers come from input budgets counted from the top registers' mean clock arrival, which leaves out the lanes' own trees.
+- A read path that does not gather 96 registers across the die in one cycle.
+- Detailed-route settings for the top.
+- A reset synchroniser for clk_tx in each lane, in place of one at the top that drives all sixteen.
+- A clk_tx tree balanced against clk_core at the lanes, or a lane budget that leaves room for the skew between the two trees.
