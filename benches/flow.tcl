@@ -53,10 +53,9 @@ set env(TMPDIR) /tmp
 # The lane is hardened first, through its abstract (LEF and a Liberty model
 # at each corner), and the top then places it sixteen times. Only the stock
 # steps run. The flow's `make lvs` fails on this platform as installed, so it
-# is never called. The lane's abstract is written from the routed lane:
-# written after its clock tree, with the lane's routing beside the top's
-# flow, its models sent the top's hold repair to the resizer's buffer limit
-# (flow-floorplan.md).
+# is never called. The abstract comes from the routed lane: one written
+# after the lane's clock tree gave models that drove the top's hold repair
+# to the resizer's buffer limit (flow-floorplan.md).
 set started [clock milliseconds]
 set cpu_before [child_cpu_seconds]
 foreach {part config target} [list lane $lane_config generate_abstract top $top_config finish] {

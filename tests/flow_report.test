@@ -104,10 +104,6 @@ test flow-session-1 {power, core area and cells from the session} {
     list [flow_report::tagged $text power_w] [flow_report::tagged $text core_area_um2] [flow_report::tagged $text cells]
 } {0.04894517734646797 22828.76622 101417}
 
-test flow-session-2 {design area and utilisation in that order} {
-    flow_report::design_area [case flow_slack.log]
-} {12600 55}
-
 test flow-session-3 {a missing tagged line fails} -body {
     flow_report::tagged [case flow_slack.log] leakage_w
 } -returnCodes error -match glob -result {*found 0*}
@@ -115,10 +111,6 @@ test flow-session-3 {a missing tagged line fails} -body {
 test flow-session-4 {a tagged value that is not a number fails} -body {
     flow_report::tagged "norvane cells many" cells
 } -returnCodes error -match glob -result {*'many', not a finite number*}
-
-test flow-session-5 {a log without the design area fails} -body {
-    flow_report::design_area "worst slack max 1.0"
-} -returnCodes error -match glob -result {*found 0*}
 
 # METRICS
 test flow-metric-1 {fields of the final metrics} {

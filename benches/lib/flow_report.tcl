@@ -45,16 +45,6 @@ proc flow_report::tagged {text name} {
     return [number $name [lindex $found 1]]
 }
 
-# report_design_area prints "Design area AREA um^2 PERCENT% utilization.";
-# both come back, the utilisation in percent.
-proc flow_report::design_area {text} {
-    set found [regexp -all -inline -line -- {^Design area (\S+) um\^2 (\S+)% utilization\.\s*$} $text]
-    if {[llength $found] != 3} {
-        error "flow_report: expected one design area line, found [expr {[llength $found] / 3}]"
-    }
-    return [list [number "design area" [lindex $found 1]] [number "utilisation" [lindex $found 2]]]
-}
-
 # DERATE
 # The smallest on-chip-variation margin, in percent, over cell and net delays
 # and over the early and late sides, from the set_timing_derate commands of a

@@ -276,7 +276,7 @@ slow and fast corners, a 5 % derate and the SDC in ps:
   the vectorless power and its own run time.
 
 The flow's `make lvs` fails as installed and is not called. It is not a
-sign-off bench yet: one run took 7 minutes for the lane and more than 20 for
+sign-off bench yet: one run took about 6 minutes for the lane and more than 20 for
 the top on 8 cores, and the rows and the planted derate slip
 (`tests/faults/flow_derate_swap.patch`) would run it twice, past CI's 60
 minutes. The six flow rows and the slip wait on `signoff/pending`.
