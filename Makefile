@@ -1,4 +1,4 @@
-CELLS := txdiv ser4 ser2 txdrv pad rxfe slicer ckrx pi pibias ckbuf dff dlat nand3 nor2 ck2drv ckdist piin
+CELLS := txdiv ser4 ser2 txdrv pad rxfe slicer ckrx pi pibias ckbuf dff dlat nand3 nor2 ck2drv ckdist piin ck2port
 NETLIST := build/netlist
 CHANNEL := build/channel/trace3.sp
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
@@ -69,12 +69,14 @@ $(AMI_BUILD)/norvane_rx.ami: $(AMI_SOURCE)/norvane_rx.ami
 # make model-params MODEL_PARAMS=slow MODEL_CHARACTERISATION=build/signoff/lane.sim.model/spec/model/ss
 MODEL_CHARACTERISATION ?= build/signoff/lane.sim.model/spec/model/tt
 MODEL_PARAMS ?= typical
+# MODEL_RUN names the run behind a characterisation outside the project.
+MODEL_RUN ?=
 
 model-params: channel deps
 	rm -rf build/model/$(MODEL_PARAMS)
 	mkdir -p build/model/$(MODEL_PARAMS)
 	cp $(MODEL_CHARACTERISATION)/characterisation.json $(MODEL_CHARACTERISATION)/clock_delays.csv build/model/$(MODEL_PARAMS)/
-	$(PYTHON) -m model.build build/model/$(MODEL_PARAMS) --publish model/params/$(MODEL_PARAMS).json --source $(MODEL_CHARACTERISATION)
+	$(PYTHON) -m model.build build/model/$(MODEL_PARAMS) --publish model/params/$(MODEL_PARAMS).json --source $(MODEL_CHARACTERISATION) $(if $(MODEL_RUN),--run "$(MODEL_RUN)")
 
 # The slow set behind a 48 ps first-order channel, for the logic bench's mirror
 # case. It fails when the set leaves no neutral band wider than the loop's dither.

@@ -20,7 +20,7 @@
             (Description "slicer reference in volts, the bench source in the lane; every slicer compares sin with it"))
         (code0_ps (Usage In) (Type Float) (Range 0.0 0.0 124.99)
             (Description "D0 sampling instant at code 0 in ps after the first input sample, within one clock period"))
-        (latency_words (Usage In) (Type Integer) (Range 11 2 64)
+        (latency_words (Usage In) (Type Integer) (Range 12 2 64)
             (Description "core words from sampling a word to the code it causes reaching the interpolator, the loop filter's step word included"))
         (mirror (Usage In) (Type Boolean) (Format Value True)
             (Description "quarter turn of the mirror detector in ACQUIRE, as the RTL does"))

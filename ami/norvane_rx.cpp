@@ -32,7 +32,7 @@ struct Settings {
     int ki = 8;
     double vref = 0.35;
     double code0_ps = 0.0;
-    int latency_words = 11;
+    int latency_words = 12;
     bool mirror = true;
 };
 

@@ -1,6 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach library {wave prbs measure spice code timing json} {
+foreach library {wave prbs measure spice code timing json window} {
     source [file join $here lib $library.tcl]
 }
 
@@ -148,15 +148,37 @@ proc code_sources {code} {
     return [join $lines \n]
 }
 
-proc word_sources {words changes} {
-    # The launch flops give QN, so each line carries the complement.
+proc word_sources {words changes {prefix wb}} {
     set lines {}
     for {set bit 0} {$bit < 8} {incr bit} {
         set values {}
         foreach word $words {
-            lappend values [expr {[lindex $word $bit] ? 0 : "\{vdd\}"}]
+            lappend values [expr {[lindex $word $bit] ? "\{vdd\}" : 0}]
         }
-        lappend lines "v_wb$bit wb${bit}_src 0 [spice::pwl_steps $changes $values 10e-12]\nr_wb$bit wb${bit}_src wb$bit 1k"
+        lappend lines "v_$prefix$bit $prefix${bit}_src 0 [spice::pwl_steps $changes $values 10e-12]\nr_$prefix$bit $prefix${bit}_src $prefix$bit 1k"
+    }
+    return [join $lines \n]
+}
+
+# LOGIC OUTPUT REGISTER
+# Eight project flops on vdd_logic stand in for the logic's tx_word register.
+# Their clock is ck2tx through an ideal delay, because the logic's own tree
+# and clock-to-output are not simulated; the delay is set so that the word
+# changes at the latest instant the SDC's tx_word budget allows.
+set budget [window::sdc_budget [file join $root flow norvane_top.sdc]]
+set latestLaunch [expr {[dict get $budget latest] * 1e-12}]
+set launchTrial [expr {$latestLaunch - 20e-12}]
+
+proc launch_clock {delay} {
+    return [join [list "e_launch launch_copy 0 ck2tx 0 1" "r_launch_line launch_copy launch_line 50" \
+        "t_launch launch_line 0 launch_end 0 z0=50 td=[format %.4e $delay]" "r_launch_end launch_end 0 50" \
+        "e_launch_clock launch_drive 0 launch_end 0 2" "r_launch_clock launch_drive ck_launch 100"] \n]
+}
+
+proc launch_register {} {
+    set lines {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        lappend lines "x_launch$bit wd$bit ck_launch wb$bit wbn$bit vdd_logic 0 dff"
     }
     return [join $lines \n]
 }
@@ -381,8 +403,9 @@ proc data_path {} {
         "xtrace near1 near2 near3 far1 far2 far3 0 trace3" \
         "xpf1 far1 vdd_aggr 0 pad\nxpf3 far3 vdd_aggr 0 pad" \
         "xpad far2 vdd_rx 0 pad\nxfe far2 vref cal sin vdd_rx 0 rxfe" \
-        [slicer_group sin {0 0 0 0} $trims]]
-    lappend lines ".options reltol=1e-2" ".tran 2p 2.6n uic" [save_lines datapath.txt {v(ck2tx) v(xtx.ser) v(sin) v(vref)}]
+        [slicer_group sin {0 0 0 0} $trims] \
+        [launch_clock $::launchTrial] "x_launch_trial launch_trial_n ck_launch launch_trial launch_trial_n vdd_logic 0 dff"]
+    lappend lines ".options reltol=1e-2" ".tran 2p 2.6n uic" [save_lines datapath.txt {v(ck2tx) v(xtx.ser) v(sin) v(vref) v(launch_trial)}]
     spice::run datapath [join $lines \n]
     set data [wave::read [file join $folder datapath.txt]]
     set times [dict get $data time]
@@ -409,8 +432,33 @@ proc data_path {} {
     set rises [after_time [wave::crossings $times [dict get $data v(sin)] $vref rise] $from]
     set falls [after_time [wave::crossings $times [dict get $data v(sin)] $vref fall] $from]
     set skew [timing::rise_fall_skew $rises $falls $ui]
+
+    # A toggling copy of the output register on the trial delay gives the
+    # register's own clock-to-output, so the lane deck's delay lands the
+    # earlier of its rising and falling changes on the latest launch.
+    set changes [after_time [wave::crossings $times [dict get $data v(launch_trial)] [expr {$vdd / 2}] both] [lindex $launches 0]]
+    set afterEdge [word_changes $launches $changes]
+    if {[llength $afterEdge] < 2} {
+        error "the trial output register changed [llength $afterEdge] times"
+    }
+    set launchDelay [expr {$::launchTrial + $::latestLaunch - [tcl::mathfunc::min {*}$afterEdge]}]
     return [dict create launch [lindex $launches 0] \
-        phase [timing::circular_mean $crossings $ui] delay $delay vref $vref skew $skew]
+        phase [timing::circular_mean $crossings $ui] delay $delay vref $vref skew $skew launch_delay $launchDelay]
+}
+
+# Each change after the ck2tx rising edge before it, within one word clock.
+proc word_changes {edges changes} {
+    set offsets {}
+    foreach change $changes {
+        set index [lsearch -sorted -real -bisect $edges $change]
+        if {$index < 0} continue
+        set offset [expr {$change - [lindex $edges $index]}]
+        if {$offset >= 500e-12} {
+            error "a word change [format %.1f [expr {$offset * 1e12}]] ps after the last ck2tx edge"
+        }
+        lappend offsets $offset
+    }
+    return $offsets
 }
 
 # DRIVER EDGE
@@ -723,28 +771,34 @@ proc clock_sweep {firstWord} {
 # THE WHOLE LANE
 # Words are read from the word clock edge one nanosecond after the first,
 # the first whose bits were all sampled after bit 0 reached the slicers.
-set skipTime 1.0e-9
+# The serialiser's input register holds each word one word clock longer
+# than the launch, so bit 0 reaches the slicers that much later.
+set registerWord 500e-12
+set skipTime [expr {1.0e-9 + $registerWord}]
 set compareWords 17
 
-proc whole_lane {code trims launch firstWord} {
+proc whole_lane {code trims path firstWord} {
     global folder vdd ui skipTime compareWords
+    set launch [dict get $path launch]
+    set delay [dict get $path launch_delay]
     set stop [expr {$firstWord + $code * $::codeStep + $skipTime + ($compareWords - 1) * 500e-12 + 400e-12}]
     set count [expr {int(ceil(($stop - $launch) / 500e-12)) + 1}]
     set bits [prbs::sequence 7 [expr {8 * $count}]]
     set words {}
     set changes {}
-    # one idle word ahead, so the first launch edge sends word zero
+    # one idle word ahead, so the first delayed edge after launch sends word zero
     lappend words {0 0 0 0 0 0 0 0}
     lappend changes 0
     for {set word 0} {$word < $count} {incr word} {
         lappend words [lrange $bits [expr {8 * $word}] [expr {8 * $word + 7}]]
-        lappend changes [expr {$launch - 250e-12 + $word * 500e-12}]
+        lappend changes [expr {$launch + $delay - 250e-12 + $word * 500e-12}]
     }
     set aggressorBits [expr {int($stop / $ui) + 4}]
-    set vectors [concat [outputs] {v(ck2) v(xlane.xrx.sin) v(vref) v(xlane.xtx.ser) v(aggr1) v(aggr3) v(xlane.clkd0) v(xlane.clkd1)} \
+    set vectors [concat [outputs] {v(ck2) v(xlane.xrx.sin) v(vref) v(xlane.xtx.ser) v(aggr1) v(aggr3) v(xlane.clkd0) v(xlane.clkd1) v(ck2tx)} \
+        [lmap bit {0 1 2 3 4 5 6 7} { string cat "v(wb" $bit ")" }] \
         [lmap group $::groups { string cat "i(v_" $group ")" }]]
     set body [join [list [common_sources] [code_sources $code] [trim_sources $trims] \
-        [word_sources $words $changes] \
+        [word_sources $words $changes wd] [launch_clock $delay] [launch_register] \
         [aggressor_sources [expr {$launch + 20e-12}] $aggressorBits] \
         [static_line cal cal 0] [rx_reset] \
         [lane_instance] ".tran 2p [format %.4e $stop] uic" \
@@ -874,7 +928,7 @@ set slicerNoiseNote "estimate, not simulated: 1 mV rms input-referred for the St
 
 # LANE RUN AND ITS FIGURES
 proc lane_run {code trims characterised} {
-    set run [whole_lane $code $trims [dict get $characterised path launch] [dict get $characterised word]]
+    set run [whole_lane $code $trims [dict get $characterised path] [dict get $characterised word]]
     report cpu_s_per_bit [expr {[dict get $run cpu] / [dict get $run simulated]}]
     lane_figures $code $trims $characterised $run
 }
@@ -901,12 +955,29 @@ proc lane_figures {code trims characterised run} {
     report bits [dict get $result bits] %d
     report vote_balance [expr {[dict get $received late] - [dict get $received early]}] %d
 
+    # TRANSMIT LAUNCH
+    # Every change of the eight word lines against the ck2tx rising edge
+    # before it, so the rows carry a word launched as late as the SDC allows.
+    set ck2tx [after_time [wave::crossings $times [dict get $data v(ck2tx)] [expr {$vdd / 2}] rise] [expr {[dict get $path launch] - 100e-12}]]
+    set offsets {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set changes [after_time [wave::crossings $times [dict get $data v(wb$bit)] [expr {$vdd / 2}] both] [lindex $ck2tx 0]]
+        lappend offsets {*}[word_changes $ck2tx $changes]
+    }
+    if {[llength $offsets] < 32} {
+        error "only [llength $offsets] word line changes in the lane deck"
+    }
+    report tx_launch_delay_ps [expr {[dict get $path launch_delay] * 1e12}]
+    report tx_launch_earliest_ps [expr {[tcl::mathfunc::min {*}$offsets] * 1e12}]
+    report tx_launch_latest_ps [expr {[tcl::mathfunc::max {*}$offsets] * 1e12}]
+    report tx_launch_over_budget_ps [expr {([tcl::mathfunc::min {*}$offsets] - $::latestLaunch) * 1e12}]
+
     # EYE OVER THE COMPARED BITS
     # Bit 0 is found at the slicer input and at each driver input, so the eye
     # covers exactly the bits compared, whatever the receive latency. The
-    # records start 0.6 ns after the launch edge, by when bit 0 has reached
-    # the slicer input.
-    set from [expr {[dict get $path launch] + 0.6e-9}]
+    # records start 0.6 ns after the launch edge and the input register's
+    # word, by when bit 0 has reached the slicer input.
+    set from [expr {[dict get $path launch] + 0.6e-9 + $::registerWord}]
     set vref [wave::at $times [dict get $data v(vref)] [lindex $words 0]]
     set sin [window $data v(xlane.xrx.sin) $from]
     set sinStart [measure::first_bit_time {*}$sin $vref $ui $bits]

@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn, by working concrete cases
 through it and recomputing its budgets. Each finding below was checked against
 the plan, which now carries its fix. A second reading of the plan found five
 more cases (R1 to R5), a review after the first transistor lane found nine
-more (L1 to L9), and a review after the logic, the model and the views found
-eleven (V1 to V11). No limit was eased for any of them.
+more (L1 to L9), a review after the logic, the model and the views found
+eleven (V1 to V11), and a review after the logic's first route found four
+(W1 to W4). No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -350,3 +351,52 @@ eleven (V1 to V11). No limit was eased for any of them.
        the machine (93 minutes, passed), one of 368ab5c on an idle machine
        (53 minutes 51 seconds, 290 CPU minutes) and one of abcb146 with four
        such processes (61 minutes 41 seconds, passed), in the README.
+   * - W1
+     - ser4 takes d0 and d1 in latches that close on ck2's falling edge and d2
+       and d3 on the next rising edge, so a word given to it straight must
+       change within about 200 ps of ck2's rising edge. The logic launched
+       tx_word from its own clk_tx tree, some 650 ps late at ss, and the SDC
+       hid it by counting from the tree's mean arrival.
+     - critical
+     - The serialiser takes the word in an input register on ck2's rising
+       edge, which opens the window to nearly the whole period, and sends ck2
+       to the logic through ``ck2port`` as each lane's own clk_tx. The window
+       is measured in transistors at every corner, and tx_word is budgeted in
+       the SDC against its lane's clk_tx port (20 to 400 ps after the edge).
+       The lane deck's stand-in output register launches at the budget's
+       latest instant.
+     - ``serial`` bench (tx_window_margin at every corner); ``lane`` bench
+       (tx_launch_latest); ser4-input-register.md; the flow run of the new
+       RTL and SDC in flow-transmit-clocks.md.
+   * - W2
+     - The SDC created clk_core and clk_tx as one synchronous pair, but no
+       divider makes clk_core, and the transmit gearbox found its clk_tx edge
+       from a toggle sampled on the shared edge.
+     - major
+     - Each lane's transmit side runs on its own clk_tx, core words cross
+       into it through a four-deep Gray-pointer FIFO, and the SDC bounds every
+       path between clk_core and a lane clock by one word period with no hold
+       check, assuming no edge relation.
+     - ``logic`` bench with sixteen clk_tx phases and two lanes sweeping both
+       clocks (logic_bench, lag_changes printed); ``reset`` test releasing
+       against the transmit clocks; logic-transmit-clocks.md.
+   * - W3
+     - gray_fifo relies on an entry being read within three core cycles of
+       its write, which holds from reset only; a phase walk past its slack
+       drops or repeats a word with nothing flagged.
+     - minor
+     - Every FIFO keeps sticky overflow and underflow flags in STATUS,
+       cleared on write.
+     - ``logic`` bench fifo_walk case (fifo_walk_flag) and the flags clear in
+       every other case (fifo_flags_other); ``tests/test_rtl_fifo.py``.
+   * - W4
+     - The RTL latency test counted to therm and sign, but pi retimes the
+       code on its ck2 before the mixers, so the model and the AMI model ran
+       a shorter loop than the lane.
+     - minor
+     - The latency is counted to pi's retimed code (17 to 21 steps), the
+       model's CODE_DELAY_WORDS is 10 and the AMI model's latency 12 words,
+       and the logic bench holds the code in a register on each lane's receive
+       word clock as pi does.
+     - ``tests/test_rtl_loop.py``; ``model`` bench at every corner (lock,
+       dither_ratio, timing_margin); loop-latency-from-rtl.md.

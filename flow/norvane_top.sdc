@@ -5,15 +5,19 @@ set lanes 16
 set core_period 1000
 set serial_period 500
 
-# CLOCKS
-# clk_core is clk_tx divided by two in the transmit divider, both rising
-# together, so the two are timed as one synchronous pair.
-create_clock -name clk_core -period $core_period [get_ports clk_core]
-create_clock -name clk_tx -period $serial_period [get_ports clk_tx]
+# Serialiser input window: tx_word may change from this early to this late
+# after the rising edge of its own lane's clk_tx port.
+set tx_word_earliest_ps 20
+set tx_word_latest_ps 400
 
-# Every lane's receive clock comes from its own deserialiser divider and has
-# no fixed phase to the core clock or to the other lanes.
+# CLOCKS
+# Every lane's transmit clock is its own serialiser's ck2 from txdiv, and its
+# receive clock comes from its own deserialiser divider. The core clock is
+# locked to them in frequency through the forwarded clock but has no designed
+# phase to any of them, and no lane clock has one to another.
+create_clock -name clk_core -period $core_period [get_ports clk_core]
 for {set n 0} {$n < $lanes} {incr n} {
+    create_clock -name clk_tx_$n -period $serial_period [get_ports "clk_tx\[$n\]"]
     create_clock -name rx_clk_$n -period $serial_period [get_ports "rx_clk\[$n\]"]
 }
 
@@ -30,14 +34,23 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
 set_load 2 [all_outputs]
 
 # CLOCK-DOMAIN CROSSINGS
-# The receive words reach the core through the Gray-pointer FIFO, whose
-# pointer passes two synchroniser flops. Each crossing keeps a bound of one
-# receive period on its wire and logic, so the pointer bits arrive within one
-# core cycle of each other and the FIFO entry settles before the pointer that
-# announces it. Hold has no meaning across the crossing.
+# The receive words reach the core through a Gray-pointer FIFO from each
+# lane's rx_clk, and the core words reach each lane's clk_tx through another.
+# Each FIFO's write pointer passes two synchroniser flops on the reading
+# clock. The pattern select crosses into clk_tx on its own synchroniser, and
+# the transmit FIFO's flags come back to the core on theirs. Every path
+# between the core clock and a lane clock, in both directions, keeps a bound
+# of one serial period on its wire and logic: the pointer bits then arrive
+# within one write period of each other, and a FIFO entry settles well before
+# the pointer that announces it is read (two reading edges later). Hold has no
+# meaning across the crossings.
 for {set n 0} {$n < $lanes} {incr n} {
-    set_max_delay $serial_period -ignore_clock_latency -from [get_clocks rx_clk_$n] -to [get_clocks clk_core]
-    set_false_path -hold -from [get_clocks rx_clk_$n] -to [get_clocks clk_core]
+    foreach lane_clock [list rx_clk_$n clk_tx_$n] {
+        set_max_delay $serial_period -ignore_clock_latency -from [get_clocks $lane_clock] -to [get_clocks clk_core]
+        set_max_delay $serial_period -ignore_clock_latency -from [get_clocks clk_core] -to [get_clocks $lane_clock]
+        set_false_path -hold -from [get_clocks $lane_clock] -to [get_clocks clk_core]
+        set_false_path -hold -from [get_clocks clk_core] -to [get_clocks $lane_clock]
+    }
 }
 
 # The reset is asserted asynchronously and released through a two-flop
@@ -72,15 +85,19 @@ set_input_delay {*}$core_clock -max 400 $core_inputs
 set_input_delay {*}$core_clock -min 0 $core_inputs
 
 # OUTPUTS
-# The serialiser samples tx_word on the next rising clk_tx edge, with setup
-# and route inside 20 % of its period. Its word clock is a leaf of the same
-# clk_tx tree as the lanes' registers, so the delays count from the tree's
-# mean arrival. Counted from the port, the tree's own 250 ps and the port's
-# drive of its root left a placed top 300 ps short at the slow corner
-# (flow-floorplan.md).
-set tx_clock [at_mean_arrival clk_tx]
-set_output_delay {*}$tx_clock -max 100 [get_ports {tx_word[*]}]
-set_output_delay {*}$tx_clock -min -20 [get_ports {tx_word[*]}]
+# Each lane's tx_word leaves the lane's own output register on its clk_tx and
+# is taken by that lane's serialiser, whose latches run on the ck2 that drives
+# the clk_tx port. The budget therefore counts from the port's edge, with the
+# lane's clock tree inside it, and holds the change at the serialiser within
+# its measured input window.
+for {set n 0} {$n < $lanes} {incr n} {
+    set word {}
+    for {set bit [expr {8 * $n}]} {$bit < 8 * ($n + 1)} {incr bit} {
+        lappend word [get_ports "tx_word\[$bit\]"]
+    }
+    set_output_delay -clock clk_tx_$n -max [expr {$serial_period - $tx_word_latest_ps}] $word
+    set_output_delay -clock clk_tx_$n -min [expr {-$tx_word_earliest_ps}] $word
+}
 
 # The interpolator retimes therm and sign on its own receive-divider clock,
 # and the trims and cal change only between sequencer states. They are

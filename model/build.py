@@ -266,9 +266,34 @@ def build(folder, channel=CHANNEL, subckt="trace3"):
     return params
 
 
-def publish(params, source, folder, target):
+def made_by(source, folder, target, run=None, root=ROOT):
+    """How a published set was made: the make command and either the run that characterised it
+    or the folder it was copied from, relative to the project root."""
+    copied = read_characterisation(folder)
+    try:
+        original = read_characterisation(source)
+    except BuildError as error:
+        raise BuildError(f"build: the source of the copy is not usable: {error}") from None
+    if original != copied:
+        raise BuildError(f"build: {Path(source) / 'characterisation.json'} differs from the copy in {folder}")
+
+    command = f"make model-params MODEL_PARAMS={Path(target).stem}"
+    if run is not None:
+        if not run.strip() or re.search(r"(^|[\s(`'\"=])/", run):
+            raise BuildError(f"build: the run must be named without a machine path, not {run!r}")
+        return f"{command} from the model bench's characterisation at {copied['corner']} of {run.strip()}"
+
+    # A machine's own folders mean nothing in a committed set.
+    try:
+        relative = Path(source).resolve().relative_to(Path(root).resolve())
+    except ValueError:
+        raise BuildError(f"build: {source} lies outside the project, so name its run with --run") from None
+    return f"{command} MODEL_CHARACTERISATION={relative.as_posix()}"
+
+
+def publish(params, origin, folder, target):
     """Copy of the parameters for the logic bench, led by a key naming how it was made."""
-    made = {"made_by": f"make model-params: python3 -m model.build on a copy of {source}"}
+    made = {"made_by": origin}
     note = read_characterisation(folder).get("note")
     if note:
         made["characterisation_note"] = note
@@ -281,11 +306,15 @@ def main(argv):
     parser.add_argument("folder")
     parser.add_argument("--publish", metavar="FILE")
     parser.add_argument("--source", metavar="FOLDER", help="where the characterisation was copied from")
+    parser.add_argument("--run", help="the run that wrote the characterisation, for example "
+                                      "'the sign-off run of commit c11642a'")
     options = parser.parse_args(argv)
     try:
+        if options.publish:
+            origin = made_by(options.source or options.folder, options.folder, options.publish, options.run)
         params = build(options.folder)
         if options.publish:
-            publish(params, options.source or options.folder, options.folder, options.publish)
+            publish(params, origin, options.folder, options.publish)
     except BuildError as error:
         print(error, file=sys.stderr)
         return 1

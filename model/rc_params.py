@@ -11,6 +11,7 @@ from .params import ParamsError, load, validate
 from .report import locked_instants, run_loop
 from .stream import Channel, LaneStream, widest_gap_centre
 
+ROOT = Path(__file__).resolve().parents[1]
 TIME_CONSTANT_PS = 48.0
 MIRROR_JITTER_PS_RMS = 0.4     # as the logic bench's mirror case
 DITHER_SETTLE_WORDS = 600
@@ -143,9 +144,17 @@ def dither_pp_ps(params, words=DITHER_WORDS, settle=DITHER_SETTLE_WORDS, seed=DI
 
 # FILE
 
+def project_path(path):
+    """path relative to the project root, so that no machine's folders reach a committed set."""
+    try:
+        return Path(path).resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        raise RcParamsError(f"rc_params: {path} lies outside the project") from None
+
+
 def publish(params, source_path, target, command):
     source = json.loads(Path(source_path).read_text())
-    made = {"made_by": command, "source": str(source_path), "source_made_by": source.get("made_by", "")}
+    made = {"made_by": command, "source": project_path(source_path), "source_made_by": source.get("made_by", "")}
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     Path(target).write_text(json.dumps({**made, **params}, indent=1) + "\n")
 
@@ -171,7 +180,12 @@ def main(argv):
         print(f"rc_params: the band at the mirror ({band:.2f} ps) is no wider than the loop's dither "
               f"({dither:.2f} ps), so the set would not hold the loop there", file=sys.stderr)
         return 1
-    command = f"make rc-params: python3 -m model.rc_params {options.source} {options.target} --tau-ps {options.tau_ps:g}"
+    try:
+        names = project_path(options.source), project_path(options.target)
+    except RcParamsError as error:
+        print(error, file=sys.stderr)
+        return 1
+    command = f"make rc-params: python3 -m model.rc_params {names[0]} {names[1]} --tau-ps {options.tau_ps:g}"
     publish(params, options.source, options.target, command)
     print(f"wrote {options.target}")
     return 0

@@ -13,10 +13,10 @@ from .stream import LaneStream
 Q_1E15 = 7.941  # Gaussian tail at an estimated 1e-15
 RJ_PS_RMS = 0.4
 LOCK_UI = 0.1
-# The deserialiser's word to therm and sign in core words, the filter's step word aside, at the
-# FIFO phase that takes longest and rounded up to a whole word (tests/test_rtl_loop.py measures
-# it on the RTL lane)
-CODE_DELAY_WORDS = 9
+# The deserialiser's word to the code in pi's retiming flops in core words, the filter's step word
+# aside, at the FIFO phase and code arrival that take longest and rounded up to a whole word
+# (tests/test_rtl_loop.py measures it on the RTL lane)
+CODE_DELAY_WORDS = 10
 
 LOCK_WORDS = 2500
 LOCK_CONFIRM_WORDS = 500

@@ -27,6 +27,7 @@ module apb_registers #(
     output logic [LANES-1:0]     trim_override,
     output logic [24*LANES-1:0]  trim_values,
     output logic [LANES-1:0]     error_clear,
+    output logic [LANES-1:0]     fifo_clear,
 
     // STATUS
     input  logic [3*LANES-1:0]   state,
@@ -37,7 +38,8 @@ module apb_registers #(
     input  logic [8*LANES-1:0]   quarter_turns,
     input  logic [24*LANES-1:0]  trims,
     input  logic [16*LANES-1:0]  lock_words,
-    input  logic [32*LANES-1:0]  error_count
+    input  logic [32*LANES-1:0]  error_count,
+    input  logic [4*LANES-1:0]   fifo_flags
 );
     localparam logic [31:0] IDENTITY = 32'h4e56_0001;
     localparam int          FIELDS   = 6;   // lane registers at offsets 0 to 5
@@ -125,6 +127,8 @@ module apb_registers #(
         logic        lane_trim_override;
         logic [23:0] lane_trim_values;
         logic        lane_error_clear;
+        logic        lane_fifo_clear;
+        logic [3:0]  lane_fifo_flags;
 
         always_ff @(posedge clk or negedge reset_n) begin
             if (!reset_n) begin
@@ -135,6 +139,7 @@ module apb_registers #(
                 lane_trim_override <= 1'b0;
                 lane_trim_values   <= {4{6'd32}};
                 lane_error_clear   <= 1'b0;
+                lane_fifo_clear    <= 1'b0;
             end else begin
                 if (write && lane_hit[n] && offset == 3'd0) begin
                     lane_kp            <= kp_new;
@@ -146,6 +151,7 @@ module apb_registers #(
                 if (write && lane_hit[n] && offset == 3'd1)
                     lane_trim_values <= {bus_wdata[29:24], bus_wdata[21:16], bus_wdata[13:8], bus_wdata[5:0]};
                 lane_error_clear <= write && lane_hit[n] && offset == 3'd5;
+                lane_fifo_clear  <= write && lane_hit[n] && offset == 3'd2;
             end
         end
 
@@ -156,12 +162,18 @@ module apb_registers #(
         assign trim_override[n]        = lane_trim_override;
         assign trim_values[24*n +: 24] = lane_trim_values;
         assign error_clear[n]          = lane_error_clear;
+        assign fifo_clear[n]           = lane_fifo_clear;
+        assign lane_fifo_flags         = fifo_flags[4*n +: 4];
 
         assign lane_read[n][0] = {13'd0, lane_trim_override, lane_pattern, 2'd0, lane_start_code, lane_ki, lane_kp};
         assign lane_read[n][1] = {2'd0, lane_trim_values[23:18], 2'd0, lane_trim_values[17:12],
                                   2'd0, lane_trim_values[11:6], 2'd0, lane_trim_values[5:0]};
+        // STATUS takes the FIFO flags in the spare bits of its other fields:
+        // receive overflow 3, receive underflow 7, transmit overflow 14 and
+        // transmit underflow 15. A write clears all four.
         assign lane_read[n][2] = {quarter_turns[8*n +: 8], trim_flags[4*n +: 4], slip[4*n +: 4],
-                                  2'd0, code[6*n +: 6], 1'b0, fail_code[3*n +: 3], 1'b0, state[3*n +: 3]};
+                                  lane_fifo_flags[3:2], code[6*n +: 6], lane_fifo_flags[1], fail_code[3*n +: 3],
+                                  lane_fifo_flags[0], state[3*n +: 3]};
         assign lane_read[n][3] = {2'd0, trims[24*n + 18 +: 6], 2'd0, trims[24*n + 12 +: 6],
                                   2'd0, trims[24*n + 6 +: 6], 2'd0, trims[24*n +: 6]};
         assign lane_read[n][4] = {16'd0, lock_words[16*n +: 16]};

@@ -4,8 +4,7 @@
 module lane (
     input  logic        clk_core,
     input  logic        reset_n_core,
-    input  logic        clk_tx,
-    input  logic        reset_n_tx,
+    input  logic        clk_tx,           // this lane's serialiser clock (ck2tx)
     input  logic        rx_clk,
     input  logic        reset_n,          // asynchronous, released per domain here
 
@@ -18,6 +17,7 @@ module lane (
     input  logic        trim_override,
     input  logic [23:0] trim_values,
     input  logic        error_clear,
+    input  logic        fifo_clear,
 
     // DATA AND SIDEBAND
     input  logic [15:0] tx_data,
@@ -42,14 +42,15 @@ module lane (
     output logic [3:0]  trim_flags,
     output logic [15:0] lock_words,
     output logic [31:0] error_count,
-    output logic [7:0]  quarter_turns
+    output logic [7:0]  quarter_turns,
+    output logic [3:0]  fifo_flags        // transmit under- and overflow, receive under- and overflow
 );
     // The lane has no parameters, because it is hardened once and placed
     // sixteen times: the gearbox and the aligner take their one marker word
     // by default (tests/test_rtl_marker.py holds the two equal).
 
-    logic        reset_n_rx;
-    logic [1:0]  tx_pattern;
+    logic        reset_n_rx, reset_n_tx;
+    logic        tx_overflow, tx_underflow, rx_overflow, rx_underflow;
     logic        valid;
     logic [15:0] data;
     logic [4:0]  late_count, early_count;
@@ -66,21 +67,17 @@ module lane (
     logic [1:0]  sign_next;
 
     reset_sync rx_reset (.clk(rx_clk), .reset_n_in(reset_n), .reset_n(reset_n_rx));
+    reset_sync tx_reset (.clk(clk_tx), .reset_n_in(reset_n), .reset_n(reset_n_tx));
 
     // TRANSMIT
-    always_comb
-        case (pattern)
-            2'd0:    tx_pattern = far_request;
-            2'd1:    tx_pattern = 2'd0;
-            2'd2:    tx_pattern = 2'd1;
-            default: tx_pattern = 2'd2;
-        endcase
-
     tx_gearbox transmit (
         .clk_core     (clk_core),
         .reset_n_core (reset_n_core),
-        .pattern      (tx_pattern),
+        .pattern      (pattern),
         .data         (tx_data),
+        .far_request  (far_request),
+        .overflow     (tx_overflow),
+        .underflow    (tx_underflow),
         .clk_tx       (clk_tx),
         .reset_n_tx   (reset_n_tx),
         .tx_word      (tx_word)
@@ -101,7 +98,9 @@ module lane (
         .d0_ones      (d0_ones),
         .d1_ones      (d1_ones),
         .late0_ones   (late0_ones),
-        .early1_ones  (early1_ones)
+        .early1_ones  (early1_ones),
+        .overflow     (rx_overflow),
+        .underflow    (rx_underflow)
     );
 
     assign rx_data  = valid ? data : '0;
@@ -228,6 +227,7 @@ module lane (
             trims       <= {4{6'd32}};
             cal         <= 1'b0;
             error_count <= '0;
+            fifo_flags  <= '0;
         end else begin
             therm <= therm_next;
             sign  <= sign_next;
@@ -237,6 +237,11 @@ module lane (
                 error_count <= '0;
             else if (state == 3'd5 && error_checked && !error_saturated)
                 error_count <= {error_high, error_low[4:0]};
+
+            // The flags are sticky until a write to STATUS. A transmit event
+            // reaches the core two to four cycles after it happened, so one
+            // in the last cycles before a clear can still set its flag after it.
+            fifo_flags <= (fifo_clear ? 4'd0 : fifo_flags) | {tx_underflow, tx_overflow, rx_underflow, rx_overflow};
         end
     end
 endmodule

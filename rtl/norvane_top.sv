@@ -4,8 +4,7 @@
 module norvane_top #(
     parameter int LANES = 16
 ) (
-    input  logic                 clk_core,       // 1 GHz, clk_tx divided by two
-    input  logic                 clk_tx,         // 2 GHz from the serialiser divider
+    input  logic                 clk_core,       // 1 GHz, no fixed phase to any lane clock
     input  logic                 reset_n,
 
     // APB
@@ -19,6 +18,7 @@ module norvane_top #(
     output logic                 pslverr,
 
     // LANES
+    input  logic [LANES-1:0]     clk_tx,         // each lane's 2 GHz serialiser clock (ck2tx)
     input  logic [LANES-1:0]     rx_clk,
     input  logic [24*LANES-1:0]  rx_word,
     input  logic [16*LANES-1:0]  tx_data,
@@ -34,8 +34,8 @@ module norvane_top #(
     output logic [LANES-1:0]     ready,
     output logic [LANES-1:0]     fail
 );
-    logic                 reset_n_core, reset_n_tx;
-    logic [LANES-1:0]     enable, trim_override, error_clear;
+    logic                 reset_n_core;
+    logic [LANES-1:0]     enable, trim_override, error_clear, fifo_clear;
     logic [4*LANES-1:0]   kp, ki, slip, trim_flags;
     logic [6*LANES-1:0]   start_code, code;
     logic [2*LANES-1:0]   pattern;
@@ -44,9 +44,9 @@ module norvane_top #(
     logic [8*LANES-1:0]   quarter_turns;
     logic [16*LANES-1:0]  lock_words;
     logic [32*LANES-1:0]  error_count;
+    logic [4*LANES-1:0]   fifo_flags;
 
     reset_sync core_reset (.clk(clk_core), .reset_n_in(reset_n), .reset_n(reset_n_core));
-    reset_sync tx_reset   (.clk(clk_tx),   .reset_n_in(reset_n), .reset_n(reset_n_tx));
 
     apb_registers #(.LANES(LANES)) registers (
         .clk           (clk_core),
@@ -67,6 +67,7 @@ module norvane_top #(
         .trim_override (trim_override),
         .trim_values   (trim_values),
         .error_clear   (error_clear),
+        .fifo_clear    (fifo_clear),
         .state         (state),
         .fail_code     (fail_code),
         .code          (code),
@@ -75,15 +76,15 @@ module norvane_top #(
         .quarter_turns (quarter_turns),
         .trims         (trims),
         .lock_words    (lock_words),
-        .error_count   (error_count)
+        .error_count   (error_count),
+        .fifo_flags    (fifo_flags)
     );
 
     for (genvar n = 0; n < LANES; n++) begin : lanes
         lane one (
             .clk_core      (clk_core),
             .reset_n_core  (reset_n_core),
-            .clk_tx        (clk_tx),
-            .reset_n_tx    (reset_n_tx),
+            .clk_tx        (clk_tx[n]),
             .rx_clk        (rx_clk[n]),
             .reset_n       (reset_n),
             .enable        (enable[n]),
@@ -94,6 +95,7 @@ module norvane_top #(
             .trim_override (trim_override[n]),
             .trim_values   (trim_values[24*n +: 24]),
             .error_clear   (error_clear[n]),
+            .fifo_clear    (fifo_clear[n]),
             .tx_data       (tx_data[16*n +: 16]),
             .far_request   (far_request[2*n +: 2]),
             .tx_word       (tx_word[8*n +: 8]),
@@ -112,7 +114,8 @@ module norvane_top #(
             .trim_flags    (trim_flags[4*n +: 4]),
             .lock_words    (lock_words[16*n +: 16]),
             .error_count   (error_count[32*n +: 32]),
-            .quarter_turns (quarter_turns[8*n +: 8])
+            .quarter_turns (quarter_turns[8*n +: 8]),
+            .fifo_flags    (fifo_flags[4*n +: 4])
         );
 
         assign ready[n] = state[3*n +: 3] == 3'd5;

@@ -16,7 +16,9 @@ module rx_gearbox (
     output logic [3:0]  d0_ones,      // per slicer line group, for the trim search
     output logic [3:0]  d1_ones,
     output logic [3:0]  late0_ones,
-    output logic [3:0]  early1_ones
+    output logic [3:0]  early1_ones,
+    output logic        overflow,     // FIFO events, one core cycle each
+    output logic        underflow
 );
     // A deserialiser word carries D0, D1, late0, early0, late1 and early1,
     // four lines each from bit 0. The FIFO carries the sixteen data bits of
@@ -42,8 +44,10 @@ module rx_gearbox (
     counted_word_t held_counted;
     counted_word_t first_word;
     logic          second;
-    logic          write_enable;
     counted_pair_t pair;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic          read_slot;         // every core edge once the FIFO has started
+    /* verilator lint_on UNUSEDSIGNAL */
     logic          read_valid;
     counted_pair_t read_pair;
     logic          primed;
@@ -78,39 +82,44 @@ module rx_gearbox (
         rx_fall <= rx_word;
 
     // The words carry no reset and are loaded on every edge. The FIFO takes
-    // the pair only on the edge after second, when it holds the last two
-    // words. The receive reset is released two rx_clk edges after reset_n,
-    // and rx_held is loaded from the port on each of them, so the first pair
-    // written is already defined.
+    // the pair on the edges where second is set, when rx_held and first_word
+    // hold the last two words. The pair goes into the FIFO's storage without
+    // a register of its own, so that the pointer announces it one rx_clk edge
+    // sooner and the FIFO's start places the read at the same core edge as
+    // before (logic-transmit-clocks.md). The receive reset is released two rx_clk
+    // edges after reset_n, and rx_held is loaded from the port on each of
+    // them, so the first pair written is already defined.
     always_ff @(posedge rx_clk) begin
-        rx_held     <= rx_fall;
-        first_word  <= held_counted;
-        pair.bits   <= {held_counted.bits, first_word.bits};
-        pair.late0  <= {1'b0, held_counted.late0} + {1'b0, first_word.late0};
-        pair.early0 <= {1'b0, held_counted.early0} + {1'b0, first_word.early0};
-        pair.late1  <= {1'b0, held_counted.late1} + {1'b0, first_word.late1};
-        pair.early1 <= {1'b0, held_counted.early1} + {1'b0, first_word.early1};
+        rx_held    <= rx_fall;
+        first_word <= held_counted;
     end
 
-    always_ff @(posedge rx_clk or negedge reset_n_rx) begin
-        if (!reset_n_rx) begin
-            second       <= 1'b0;
-            write_enable <= 1'b0;
-        end else begin
-            second       <= ~second;
-            write_enable <= second;
-        end
+    always_comb begin
+        pair.bits   = {held_counted.bits, first_word.bits};
+        pair.late0  = {1'b0, held_counted.late0} + {1'b0, first_word.late0};
+        pair.early0 = {1'b0, held_counted.early0} + {1'b0, first_word.early0};
+        pair.late1  = {1'b0, held_counted.late1} + {1'b0, first_word.late1};
+        pair.early1 = {1'b0, held_counted.early1} + {1'b0, first_word.early1};
     end
 
-    gray_fifo #(.WIDTH($bits(counted_pair_t))) fifo (
+    always_ff @(posedge rx_clk or negedge reset_n_rx)
+        if (!reset_n_rx)
+            second <= 1'b0;
+        else
+            second <= ~second;
+
+    gray_fifo #(.WIDTH($bits(counted_pair_t)), .READ_EDGES(1)) fifo (
         .write_clk     (rx_clk),
         .write_reset_n (reset_n_rx),
-        .write_enable  (write_enable),
+        .write_enable  (second),
         .write_data    (pair),
         .read_clk      (clk_core),
         .read_reset_n  (reset_n_core),
+        .read_slot     (read_slot),
         .read_valid    (read_valid),
-        .read_data     (read_pair)
+        .read_data     (read_pair),
+        .overflow      (overflow),
+        .underflow     (underflow)
     );
 
     // CORE SIDE

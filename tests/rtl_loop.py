@@ -2,7 +2,8 @@ import random
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from model.loop import I_MAX, I_MIN, ONE_CODE, P_MODULUS, LoopFilter, clamp_gains, code_lines
 
@@ -147,6 +148,9 @@ INJECTION_STEPS = (25, 26)  # one step apart, so the code changes follow votes i
 SETTLE_STEPS = 80
 RX_OFFSETS_PS = range(7, 1000, 53)
 
+# The code reaches pi this long after the clk_core edge that set it: from the RTL's
+# own zero delay to the 600 ps that the SDC's 400 ps output budget leaves of the cycle.
+CODE_ARRIVALS_PS = (0, 150, 300, 450, 600)
 
 
 def packed_lines(code):
@@ -176,10 +180,37 @@ async def deserialiser(dut, sent):
         dut.rx_word.value = word
 
 
-async def lane_delays(dut, offset_ps):
+async def code_outputs(dut, arrivals, arrival_ps):
+    """therm and sign as set on each rising clk_core edge, with the time they reach pi."""
+    while True:
+        await RisingEdge(dut.clk_core)
+        await ReadOnly()
+        lines = (int(dut.therm.value), int(dut.sign.value))
+        arrivals.append((get_sim_time("ps") + arrival_ps, lines))
+
+
+async def interpolator(clock, arrivals, retimed):
+    """pi's code flops, clocked on the rising edge of ck2, which is rx_clk here.
+
+    In the lane deck (spice/lane.sp) the ck2 that deser4's divider drives into its own output
+    register is the net that clocks pi's retiming in spice/ckpath.sp. In xschem/pi.sch the C2MOS
+    masters are open while ck2 is low and the slaves while it is high, so a flop takes the code on
+    ck2's rising edge, the edge on which the deserialiser launches rx_word. The two inverters that
+    buffer ck2 inside pi and the flops' own delay are left out. A code that arrives exactly at
+    the edge is taken one period later."""
+    while True:
+        await RisingEdge(clock)
+        now = get_sim_time("ps")
+        while len(arrivals) > 1 and arrivals[1][0] < now:
+            arrivals.pop(0)
+        if arrivals and arrivals[0][0] < now:
+            retimed[0] = arrivals[0][1]
+
+
+async def lane_delays(dut, offset_ps, arrival_ps):
     """Steps of 2 GHz from the step that hands the deserialiser a word of eight early votes to the first
-    word read with the new code on therm and sign, once per injection that moved the code.
-    rx_clk rises offset_ps after clk_core."""
+    word read with the new code in pi's flops, once per injection that moved the code.
+    rx_clk rises offset_ps after clk_core, and the code reaches pi arrival_ps after clk_core."""
     dut.clk_core.value = 0
     dut.clk_tx.value = 0
     core = cocotb.start_soon(core_clocks(dut))
@@ -188,27 +219,30 @@ async def lane_delays(dut, offset_ps):
     receive.start()
     dut.reset_n.value = 0
     dut.reset_n_core.value = 0
-    dut.reset_n_tx.value = 0
     dut.rx_word.value = 0
     sent = [0]
+    arrivals = []
+    retimed = [packed_lines(0)]
     launch = cocotb.start_soon(deserialiser(dut, sent))
+    outputs = cocotb.start_soon(code_outputs(dut, arrivals, arrival_ps))
+    retiming = cocotb.start_soon(interpolator(dut.rx_clk, arrivals, retimed))
     await Timer(4000, unit="ps")
-    for name in ("reset_n", "reset_n_core", "reset_n_tx"):
-        getattr(dut, name).value = 1
+    dut.reset_n.value = 1
+    dut.reset_n_core.value = 1
 
     schedule = [SETTLE_STEPS + sum(INJECTION_STEPS[n % 2] for n in range(count)) for count in range(INJECTIONS)]
     read = []
     injected = []
     for step in range(schedule[-1] + max(INJECTION_STEPS)):
         await FallingEdge(dut.clk_tx)
-        read.append(CODE_OF_LINES[(int(dut.therm.value), int(dut.sign.value))])
+        read.append(CODE_OF_LINES[retimed[0]])
         inject = step in schedule
         if inject:
             assert int(dut.state.value) in (2, 3, 4), f"lane in state {int(dut.state.value)}, not running its loop"
             injected.append(step)
         sent[0] = VOTE_WORD if inject else 0
-    core.cancel()
-    launch.cancel()
+    for task in (core, launch, outputs, retiming):
+        task.cancel()
     receive.stop()
 
     # Idle words hold the code, so at most one change, one code up, follows each word of votes.
@@ -224,6 +258,30 @@ async def lane_delays(dut, offset_ps):
 
 
 @cocotb.test()
+async def retiming_model(dut):
+    """The model of pi's flops on a clock that rises 100 ps after time zero and every 500 ps."""
+    dut.clk.value = 0
+    await Timer(100, unit="ps")
+    clock = Clock(dut.clk, 500, unit="ps")
+    clock.start()
+    start = get_sim_time("ps")
+    arrivals = [(start + 250, "a"), (start + 500, "b"), (start + 510, "c"), (start + 1000, "d")]
+    retimed = ["reset"]
+    cocotb.start_soon(interpolator(dut.clk, arrivals, retimed))
+
+    held = []
+    await Timer(200, unit="ps")
+    for _ in range(4):
+        held.append(retimed[0])
+        await Timer(500, unit="ps")
+    clock.stop()
+
+    # Read 200 ps after each rising edge: taken on rising edges only, and an arrival at the
+    # edge waits for the next one.
+    assert held == ["reset", "a", "c", "d"], held
+
+
+@cocotb.test()
 async def lane_loop_latency(dut):
     for name in ("enable", "trim_override", "pattern", "error_clear", "tx_data", "far_request", "trim_values",
                  "clk_core", "clk_tx", "rx_clk"):
@@ -236,9 +294,11 @@ async def lane_loop_latency(dut):
     dut.enable.value = 1
 
     found = {}
-    for offset in RX_OFFSETS_PS:
-        found[offset] = await lane_delays(dut, offset)
-        dut._log.info("rx_clk %d ps after clk_core: %s steps", offset, found[offset])
+    for arrival in CODE_ARRIVALS_PS:
+        for offset in RX_OFFSETS_PS:
+            found[arrival, offset] = await lane_delays(dut, offset, arrival)
+            dut._log.info("code at pi %d ps and rx_clk %d ps after clk_core: %s steps", arrival, offset,
+                          found[arrival, offset])
     every = sorted({delay for delays in found.values() for delay in delays})
     dut._log.info("lane_loop_latency_steps = %s", every)
     assert all(len(delays) >= INJECTIONS // 3 for delays in found.values()), "too few code changes to time"

@@ -36,7 +36,7 @@ async def transfer(dut, address, value=None):
 async def registers(dut):
     cocotb.start_soon(Clock(dut.clk, 1000, unit="ps").start())
     for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "state", "fail_code", "code", "slip",
-                 "trim_flags", "quarter_turns", "trims", "lock_words", "error_count"):
+                 "trim_flags", "quarter_turns", "trims", "lock_words", "error_count", "fifo_flags"):
         getattr(dut, name).value = 0
     dut.reset_n.value = 0
     await FallingEdge(dut.clk)
@@ -68,6 +68,17 @@ async def registers(dut):
     assert value == 5 | 37 << 8 | 6 << 16 | 3 << 24, hex(value)
     assert await transfer(dut, 0x008) == (1 << 9, 0)
 
+    # FIFO flags of lane 9 in the spare bits of STATUS: receive overflow 3,
+    # receive underflow 7, transmit overflow 14, transmit underflow 15
+    for flag, bit in enumerate((3, 7, 14, 15)):
+        dut.fifo_flags.value = 1 << (36 + flag)
+        value, _ = await transfer(dut, 0x108 + 0x20 * 9)
+        assert value == 5 | 37 << 8 | 6 << 16 | 3 << 24 | 1 << bit, (flag, hex(value))
+    dut.fifo_flags.value = 0xF << 32
+    value, _ = await transfer(dut, 0x108 + 0x20 * 8)
+    assert value == 0x0000C088, hex(value)
+    dut.fifo_flags.value = 0
+
     # a write to ERRORS pulses the clear of that lane only, one cycle after
     # its access phase, because the block takes the bus into flops first
     seen = []
@@ -82,6 +93,23 @@ async def registers(dut):
         dut.psel.value = 0
         dut.penable.value = 0
     assert seen == [0, 1 << 4, 0], seen
+
+    # a write to STATUS pulses the FIFO flag clear of that lane only, and
+    # leaves the error clear alone
+    seen = []
+    errors = []
+    dut.psel.value = 1
+    dut.pwrite.value = 1
+    dut.paddr.value = 0x108 + 0x20 * 13
+    await FallingEdge(dut.clk)
+    dut.penable.value = 1
+    for _ in range(3):
+        await FallingEdge(dut.clk)
+        seen.append(int(dut.fifo_clear.value))
+        errors.append(int(dut.error_clear.value))
+        dut.psel.value = 0
+        dut.penable.value = 0
+    assert seen == [0, 1 << 13, 0] and errors == [0, 0, 0], (seen, errors)
 
     assert (await transfer(dut, 0x11C))[1] == 1, "unmapped address"
     assert (await transfer(dut, 0x010))[1] == 1, "unmapped address"

@@ -1,6 +1,7 @@
 import ctypes
 import importlib.util
 import random
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -9,6 +10,7 @@ import pytest
 
 from model import ami_eye
 from model.loop import LoopFilter
+from model.report import CODE_DELAY_WORDS
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "ami"
@@ -145,3 +147,13 @@ def test_loop_pipeline_matches_model(tmp_path):
     assert len(got) == len(expected) > 80000
     wrong = [index for index, (left, right) in enumerate(zip(got, expected)) if left != right]
     assert not wrong, f"{len(wrong)} commands differ, first {lines[wrong[0]]!r}: AMI {got[wrong[0]]}, model {expected[wrong[0]]}"
+
+
+def test_latency_follows_the_link_model():
+    # The AMI model counts from sampling, one word ahead of the deserialiser's launch, and
+    # the link model's delay leaves out the filter's step word.
+    listed = re.search(r"\(latency_words \(Usage In\) \(Type Integer\) \(Range (\d+) ",
+                       (ROOT / "ami" / "norvane_rx.ami").read_text())
+    built = re.search(r"int latency_words = (\d+);", (ROOT / "ami" / "norvane_rx.cpp").read_text())
+    assert listed and built, "no latency_words default found"
+    assert int(listed[1]) == int(built[1]) == CODE_DELAY_WORDS + 2

@@ -7,12 +7,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches" / "logic"), str(ROOT)]
 
-from figures import lanes_above_zero, lanes_of, total, worst  # noqa: E402
+from figures import flag_count, lag_changes, lag_range, lanes_above_zero, lanes_of, total, worst  # noqa: E402
 from model.loop import Prbs7Checker  # noqa: E402
 from model.params import load  # noqa: E402
 from model.stream import LaneStream  # noqa: E402
 from traffic import (ONES, PRBS, PRBS7_WORDS, READY_RUNS, READY_WORDS, ZEROS, AlignmentError, Traffic,  # noqa: E402
-                     compare, ready_traffic, word_lag, word_offset)
+                     compare, final_lag, ready_traffic, word_lag, word_offset)
 
 LAG = 8
 
@@ -113,6 +113,42 @@ def test_constant_words_fit_every_lag():
     sent = [ZEROS] * 300
     with pytest.raises(AlignmentError, match="lags"):
         word_lag(sent, deliver(sent, fill=ZEROS), 4, 124, 40)
+
+
+# LAG AT THE END
+
+def test_end_lag_steps_back_out_of_an_idle_run():
+    # The last window the delivered words cover, sent words 436 to 559, lies in
+    # the 128 words of ones near the end of READY traffic.
+    sent = take(ready_traffic(), 600)
+    assert sent[436:560] == [ONES] * 124 and sent[374] != ONES
+    assert final_lag(sent, deliver(sent), 124, 40, 4) == LAG
+    with pytest.raises(AlignmentError, match="single lag"):
+        final_lag(sent, deliver(sent), 124, 40, 400)
+
+
+@pytest.mark.parametrize("change, lag", [("drop", LAG - 1), ("repeat", LAG + 1)])
+def test_end_lag_follows_a_word_dropped_or_repeated(change, lag):
+    sent = take(Traffic(((PRBS, None),)), 600)
+    delivered = deliver(sent)
+    if change == "drop":
+        delivered = delivered[:300] + delivered[301:] + [0x5A5A]
+    else:
+        delivered = delivered[:300] + delivered[300:301] + delivered[300:-1]
+    assert word_lag(sent, delivered, 4, 124, 40) == LAG
+    assert final_lag(sent, delivered, 124, 40, 4) == lag
+
+
+def test_end_lag_fails_on_garbled_constant_or_short_words():
+    sent = take(Traffic(((PRBS, None),)), 600)
+    delivered = deliver(sent)
+    delivered[-100] ^= 1
+    with pytest.raises(AlignmentError, match="no lag"):
+        final_lag(sent, delivered, 124, 40, 4)
+    with pytest.raises(AlignmentError, match="single lag"):
+        final_lag([ZEROS] * 600, deliver([ZEROS] * 600, fill=ZEROS), 124, 40, 4)
+    with pytest.raises(AlignmentError):
+        final_lag(sent[:150], deliver(sent)[:150], 124, 40, 4)
 
 
 # SHIFTED WORDS
@@ -224,3 +260,29 @@ def test_a_lane_without_the_figure_gives_none():
 def test_a_run_without_lanes_fails():
     with pytest.raises(ValueError):
         lanes_of({"run": "long_idle", "lanes": {}})
+
+
+def delivered_at(lag, end_lag, key="delivery"):
+    return {key: {"lag": lag, "end_lag": end_lag}}
+
+
+def test_lag_figures_count_moved_lanes_and_span():
+    lanes = lanes_of(result_of(delivered_at(8, 8), {**delivered_at(9, 9), **delivered_at(9, 10, "quiet_delivery")},
+                               {"problems": []}, delivered_at(11, 11, "idle_delivery")))
+    assert lag_changes(lanes) == 1
+    assert lag_range(lanes) == (8, 11)
+
+
+def test_lag_figures_without_an_end_lag_or_any_check():
+    assert lag_changes(lanes_of(result_of(delivered_at(8, 8), delivered_at(8, None)))) is None
+    assert lag_range(lanes_of(result_of({"problems": []}))) is None
+
+
+@pytest.mark.parametrize("order", [(0b0101, 0), (0, 0b0101)])
+def test_flag_count_in_both_orders(order):
+    lanes = lanes_of(result_of(*({"fifo_flags": value} for value in order), {"fifo_flags": 0b1000}))
+    assert flag_count(lanes) == 3
+
+
+def test_flag_count_without_a_status_read_gives_none():
+    assert flag_count(lanes_of(result_of({"fifo_flags": 0}, {"problems": ["no result"]}))) is None

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import build, params as model_params
+from model import build, params as model_params, rc_params
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model"
@@ -200,3 +201,78 @@ def test_codes_below_the_threshold_search_take_its_floor(tmp_path, channel_model
     (folder / "characterisation.json").write_text(json.dumps(data))
     with pytest.raises(build.BuildError, match="both measured and below"):
         build.build(folder, channel=channel_model)
+
+
+# PUBLISHED SETS
+
+def test_a_source_under_the_project_is_written_from_its_root(tmp_path):
+    folder = characterisation(tmp_path)
+    source = CASES / "characterisation"
+    assert source.is_absolute()
+    made = build.made_by(source, folder, tmp_path / "typical.json")
+    assert made == "make model-params MODEL_PARAMS=typical MODEL_CHARACTERISATION=tests/cases/model/characterisation"
+    assert str(ROOT) not in made
+
+    # the same through a root of the test's own
+    project = tmp_path / "project"
+    shutil.copytree(CASES / "characterisation", project / "build" / "run" / "ss")
+    made = build.made_by(project / "build" / "run" / "ss", folder, tmp_path / "slow.json", root=project)
+    assert made == "make model-params MODEL_PARAMS=slow MODEL_CHARACTERISATION=build/run/ss"
+
+    build.publish({"ui_ps": 62.5}, made, folder, tmp_path / "slow.json")
+    published = json.loads((tmp_path / "slow.json").read_text())
+    assert list(published)[:2] == ["made_by", "characterisation_note"]
+    assert published["made_by"] == made and published["ui_ps"] == 62.5
+
+
+def test_a_source_outside_the_project_is_named_by_its_run(tmp_path):
+    folder = characterisation(tmp_path)
+    with pytest.raises(build.BuildError, match="outside the project"):
+        build.made_by(folder, folder, tmp_path / "slow.json")
+    made = build.made_by(folder, folder, tmp_path / "slow.json", run="the sign-off run of commit c11642a")
+    assert made == ("make model-params MODEL_PARAMS=slow from the model bench's characterisation at tt "
+                    "of the sign-off run of commit c11642a")
+    for run in ("", "  ", f"the run in {tmp_path}", "run=/work/runs/ss"):
+        with pytest.raises(build.BuildError, match="machine path"):
+            build.made_by(folder, folder, tmp_path / "slow.json", run=run)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda source: shutil.rmtree(source),
+    lambda source: (source / "characterisation.json").unlink(),
+    lambda source: (source / "characterisation.json").write_text((source / "characterisation.json").read_text()[:200]),
+    lambda source: (source / "characterisation.json").write_text(
+        (source / "characterisation.json").read_text().replace('"data_delay_ps": 67.6', '"data_delay_ps": 67.7')),
+])
+def test_a_missing_or_garbled_source_fails(tmp_path, damage):
+    folder = characterisation(tmp_path)
+    source = tmp_path / "project" / "run"
+    shutil.copytree(folder, source)
+    build.made_by(source, folder, tmp_path / "typical.json", root=tmp_path / "project")
+    damage(source)
+    with pytest.raises(build.BuildError):
+        build.made_by(source, folder, tmp_path / "typical.json", root=tmp_path / "project")
+
+
+def test_a_missing_source_fails_from_the_command_line(tmp_path):
+    folder = characterisation(tmp_path)
+    target = tmp_path / "typical.json"
+    result = subprocess.run(["python3", "-m", "model.build", str(folder), "--publish", str(target),
+                             "--source", str(tmp_path / "absent")], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1 and "source" in result.stderr
+    assert not target.exists() and not (folder / "params.json").exists()
+
+
+def test_the_first_order_set_names_project_paths(tmp_path):
+    assert rc_params.project_path(ROOT / "model" / "params" / "slow.json") == "model/params/slow.json"
+    with pytest.raises(rc_params.RcParamsError, match="outside the project"):
+        rc_params.project_path(tmp_path / "slow.json")
+
+
+@pytest.mark.parametrize("name", ["typical", "slow", "rc48"])
+def test_committed_sets_name_no_machine_path(name):
+    published = json.loads((ROOT / "model" / "params" / f"{name}.json").read_text())
+    for key in ("made_by", "source_made_by", "source"):
+        if key in published:
+            assert not re.search(r"(^|[\s(`'\"=])/", published[key]), f"{name}.json {key}: {published[key]}"
+    assert published["made_by"].startswith(("make model-params MODEL_PARAMS=", "make rc-params"))

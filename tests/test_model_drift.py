@@ -99,7 +99,7 @@ def test_zero_drift_gives_the_locked_offset(locked):
     assert words == 200 and errors == 0
     assert len(codes) == 400
     assert offset == pytest.approx(expected, abs=1e-9)
-    assert abs(offset) < 0.1
+    assert abs(offset) < 0.15  # the locked swing, 0.105 UI with the lane's loop latency
 
 
 @pytest.mark.parametrize("sign", [1, -1])

@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches" / "logic"), str(ROOT)]
 
-from lanes import ACQUIRE, TRIM, Bench, LaneSetup, band_distance, decode_code  # noqa: E402
+from lanes import ACQUIRE, TRIM, Bench, LaneSetup, band_distance, decode_code, decode_status, flag_names  # noqa: E402
 from model.loop import code_lines  # noqa: E402
 
 
@@ -72,3 +72,15 @@ def test_rtl_bench_traffic_is_prbs7_across_its_wrap():
     assert checker.errors(bits) == 0
     bits[100] ^= 1
     assert Prbs7Checker().errors(bits) == 3
+
+
+def test_rtl_bench_status_flags_from_their_bits():
+    # receive overflow 3, receive underflow 7, transmit overflow 14, transmit underflow 15
+    status = decode_status(5 | 1 << 3 | 37 << 8 | 1 << 15 | 6 << 16 | 3 << 24)
+    assert status["fifo_flags"] == 0b1001
+    fields = ("state", "fail_code", "code", "slip", "quarter_turns")
+    assert [status[name] for name in fields] == [5, 0, 37, 6, 3]
+    assert decode_status(1 << 7 | 1 << 14)["fifo_flags"] == 0b0110
+    assert decode_status(0x3F3F_3F77 & ~(1 << 3 | 1 << 7 | 1 << 14 | 1 << 15))["fifo_flags"] == 0
+    assert flag_names(0b0110) == "receive underflow, transmit overflow"
+    assert flag_names(0) == "none"

@@ -18,5 +18,5 @@ def test_rtl_reset_counts_a_planted_unknown(tmp_path):
 
 
 def test_rtl_reset_fails_without_its_line(tmp_path):
-    result = run(tmp_path, "+runs=17")
+    result = run(tmp_path, "+runs=33")
     assert result.returncode != 0

@@ -1,11 +1,11 @@
 from dataclasses import dataclass, field
 
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadWrite, Timer
 
 from model.loop import Prbs7Checker, prbs7_sequence
 from model.stream import LaneStream
-from traffic import (PRBS, PRBS7_WORDS, READY_WORDS, ZEROS, AlignmentError, Traffic, compare, prbs_traffic,
-                     ready_traffic, word_lag)
+from traffic import (PRBS, PRBS7_WORDS, READY_WORDS, ZEROS, AlignmentError, Traffic, compare, final_lag,
+                     prbs_traffic, ready_traffic, word_lag)
 
 LANES = 16
 MARKER = 0x4F1A
@@ -17,6 +17,12 @@ TRIM_RESIDUAL_MV = 4.0           # about one trim step near the centre, plus noi
 UI_CODES = 32
 
 PATTERN_AUTO, PATTERN_DATA, PATTERN_PRBS7, PATTERN_MARKER = range(4)
+
+SWEPT_LANES = (0, 1)           # both clocks swept 249 ps either way in every case (logic_tb.sv)
+
+# FIFO flags as the RTL holds them, and their bits in STATUS
+FIFO_FLAGS = ("receive overflow", "receive underflow", "transmit overflow", "transmit underflow")
+FIFO_FLAG_BITS = (3, 7, 14, 15)
 
 
 TRAFFIC = PRBS7_WORDS          # core data ahead of READY, which the lane does not send
@@ -45,8 +51,14 @@ def trim_word(trims):
 
 
 def decode_status(value):
+    flags = sum((value >> bit & 1) << n for n, bit in enumerate(FIFO_FLAG_BITS))
     return {"state": value & 7, "fail_code": value >> 4 & 7, "code": value >> 8 & 63,
-            "slip": value >> 16 & 15, "trim_flags": value >> 20 & 15, "quarter_turns": value >> 24 & 255}
+            "slip": value >> 16 & 15, "trim_flags": value >> 20 & 15, "quarter_turns": value >> 24 & 255,
+            "fifo_flags": flags}
+
+
+def flag_names(flags):
+    return ", ".join(name for n, name in enumerate(FIFO_FLAGS) if flags >> n & 1) or "none"
 
 
 def decode_code(therm, sign):
@@ -111,12 +123,17 @@ class LaneSetup:
 
 
 class Bench:
-    """Sixteen RTL lanes, each closed around its own LaneStream, one 2 GHz word a step."""
+    """Sixteen RTL lanes, each closed around its own LaneStream through the code that pi's flops hold, one
+    2 GHz word a step. The lanes in swept sweep their clocks against clk_core, and those in deep have queues
+    for a walk of several periods."""
 
-    def __init__(self, dut, params, setups):
+    def __init__(self, dut, params, setups, swept=SWEPT_LANES, deep=()):
         self.dut = dut
         self.params = params
         self.setups = setups
+        self.swept = swept
+        self.deep = deep
+        self.fifo_flags = [0] * LANES
         self.streams = [None] * LANES
         self.centres = [None] * LANES
         self.delay_lines = [[0] * setup.bit_delay if setup else [] for setup in setups]
@@ -237,11 +254,16 @@ class Bench:
 
     async def step(self):
         dut = self.dut
-        await FallingEdge(dut.clk_tx)
+        await FallingEdge(dut.clk_bench)
+
+        # A swept lane's rx_clk can rise on this bench edge, and the code pi takes on it is the one
+        # for the word written now, which leaves on the next rx_clk edge. The step therefore reads
+        # once the flops of this instant have taken their code.
+        await ReadWrite()
         core_edge = int(dut.clk_core.value) == 0
-        tx = int(dut.tx_word.value)
-        therm = int(dut.therm.value)
-        sign = int(dut.sign.value)
+        tx = int(dut.tx_seen.value)
+        therm = int(dut.therm_retimed.value)
+        sign = int(dut.sign_retimed.value)
         trims = int(dut.trims.value)
         cal = int(dut.cal.value)
         rx = 0
@@ -275,8 +297,10 @@ class Bench:
             self.words += 1
             state_vector = int(dut.lane_state.value)
             data_vector = int(dut.rx_data.value)
+            flag_vector = int(dut.lane_fifo_flags.value)
             for lane in range(LANES):
                 self.states[lane] = state_vector >> 3 * lane & 7
+                self.fifo_flags[lane] = flag_vector >> 4 * lane & 15
                 self.rx_data[lane] = data_vector >> 16 * lane & 0xFFFF
                 self.delivered[lane].append(self.rx_data[lane])
                 if self.states[lane] == READY and self.ready_at[lane] is None:
@@ -294,7 +318,22 @@ class Bench:
         self.traffic[lane] = traffic
         return self.words
 
+    def walk(self, lane, later):
+        """Both clocks of the lane walk 1 ps a core cycle, later or earlier, until stop_walk."""
+        name = "walking_later" if later else "walking_earlier"
+        getattr(self.dut, name).value = int(getattr(self.dut, name).value) | 1 << lane
+
+    def stop_walk(self, lane):
+        for name in ("walking_later", "walking_earlier"):
+            getattr(self.dut, name).value = int(getattr(self.dut, name).value) & ~(1 << lane)
+
+    def offset_ps(self, lane):
+        """How far the lane's clocks have walked since reset, ps."""
+        value = int(self.dut.offsets.value) >> 16 * lane & 0xFFFF
+        return value - 0x10000 if value & 0x8000 else value
+
     async def reset(self):
+        """Holds reset while the lane clocks go back to their own phases and the bench queues refill."""
         dut = self.dut
         dut.reset_n.value = 0
         dut.rx_word_sent.value = 0
@@ -304,7 +343,14 @@ class Bench:
         dut.pwrite.value = 0
         dut.paddr.value = 0
         dut.pwdata.value = 0
-        await Timer(5000, unit="ps")
+        dut.walking_later.value = 0
+        dut.walking_earlier.value = 0
+        dut.sweeping.value = sum(1 << lane for lane in self.swept)
+        dut.deep.value = sum(1 << lane for lane in self.deep)
+        dut.restart.value = 1
+        await Timer(2000, unit="ps")
+        dut.restart.value = 0
+        await Timer(3000, unit="ps")
         dut.reset_n.value = 1
         for _ in range(10):
             await self.step()
@@ -376,7 +422,13 @@ def check_delivery(bench, lane, outcome, first, key="delivery"):
         outcome["problems"].append(f"{key}: no lag, so the delivered words were not compared")
         return None
     result = compare(bench.sent[lane], bench.delivered[lane], lag, first, len(bench.delivered[lane]) - lag)
-    outcome[key] = {**vars(result), "lag": lag}
+    outcome[key] = {**vars(result), "lag": lag, "end_lag": None}
+    try:
+        outcome[key]["end_lag"] = final_lag(bench.sent[lane], bench.delivered[lane], REFERENCE_WORDS, MAX_LAG, first)
+    except AlignmentError as problem:
+        outcome["problems"].append(f"{key}: no lag at the end: {problem}")
+    if outcome[key]["end_lag"] not in (None, lag):
+        outcome["problems"].append(f"{key}: the lag moved from {lag} to {outcome[key]['end_lag']} words")
     if result.shifted:
         outcome["problems"].append(f"{key}: {result.shifted} of {result.words} words delivered shifted, "
                                    f"the first by {result.first_offset:+d} bits at sent word {result.first_shifted}")
@@ -524,6 +576,50 @@ def track_drift(bench, lane, max_words, track_words):
     if after["state"] != READY:
         outcome["problems"].append(f"left READY for state {after['state']}")
     check_delivery(bench, lane, outcome, bench.ready_at[lane] + SETTLE_WORDS)
+    return outcome
+
+
+def with_fifo_flags(bench, lane, script):
+    """The script, then a last read of STATUS, whose FIFO flags must all be clear."""
+    outcome = yield from script
+    status = decode_status((yield bench.read(lane_address(lane, STATUS))))
+    outcome["fifo_flags"] = status["fifo_flags"]
+    if status["fifo_flags"]:
+        outcome["problems"].append(f"FIFO flags set: {flag_names(status['fifo_flags'])}")
+    return outcome
+
+
+def walk_to_flag(bench, lane, later, max_ps, slack_ps):
+    """Walks the lane's clocks against clk_core until one of its FIFO flags sets, which must be
+    past slack_ps and within max_ps, must read in STATUS and must clear on a write to STATUS."""
+    outcome = {"problems": [], "walk": "later" if later else "earlier", "walk_ps": None}
+    yield from wait_words(64)
+    status = decode_status((yield bench.read(lane_address(lane, STATUS))))
+    if status["fifo_flags"]:
+        outcome["problems"].append(f"FIFO flags set before the walk: {flag_names(status['fifo_flags'])}")
+        return outcome
+    bench.walk(lane, later)
+    while not bench.fifo_flags[lane] and abs(bench.offset_ps(lane)) < max_ps:
+        yield
+    walked = abs(bench.offset_ps(lane))
+    bench.stop_walk(lane)
+    if not bench.fifo_flags[lane]:
+        outcome["problems"].append(f"no FIFO flag after a walk of {walked} ps")
+        return outcome
+    outcome.update(walk_ps=walked, raised=flag_names(bench.fifo_flags[lane]))
+    if walked <= slack_ps:
+        outcome["problems"].append(f"a FIFO flag after a walk of {walked} ps, inside the {slack_ps} ps of slack")
+
+    status = decode_status((yield bench.read(lane_address(lane, STATUS))))
+    outcome["fifo_flags"] = status["fifo_flags"]
+    if not status["fifo_flags"]:
+        outcome["problems"].append("the flag does not read in STATUS")
+    yield bench.write(lane_address(lane, STATUS), 0)
+    yield from wait_words(16)
+    status = decode_status((yield bench.read(lane_address(lane, STATUS))))
+    outcome["flags_after_clear"] = status["fifo_flags"]
+    if status["fifo_flags"]:
+        outcome["problems"].append(f"FIFO flags still set after a write to STATUS: {flag_names(status['fifo_flags'])}")
     return outcome
 
 

@@ -7,7 +7,7 @@ import cocotb
 
 from lanes import (LANES, PATTERN_DATA, PATTERN_MARKER, TRIMS, Bench, LaneSetup, aligned_marker, configure,
                    expect_ready, expect_trim_fail, idle_in_ready, lane_address, mirror_code, quiet_in_ready,
-                   silent_vref_shift, track_drift)
+                   silent_vref_shift, track_drift, walk_to_flag, with_fifo_flags)
 from model.params import load
 from traffic import ONES, READY_WORDS, ZEROS
 
@@ -21,6 +21,11 @@ DRIFT_WORDS = 600
 IDLE_RUNS = ((ZEROS, 2500), (ONES, 2500))
 MIRROR_SHIFTS = (-2, -1, 0, 1, 2)
 LOCK_ROW_WORDS = 2000
+# The receive FIFO's first read leaves at least half a word either way, and
+# the transmit FIFO's at least one word.
+WALKS = {0: True, 1: False}   # lane: later
+WALK_SLACK_PS = 500
+WALK_MAX_PS = 2000
 
 
 def params():
@@ -61,7 +66,7 @@ async def bring_up(bench, scripts, max_words):
     await bench.run(20)
     bench.start_streams()
     for lane, script in scripts.items():
-        bench.start(lane, script)
+        bench.start(lane, with_fifo_flags(bench, lane, script))
     finished = await bench.run(max_words)
     outcomes = {}
     for lane in scripts:
@@ -244,6 +249,19 @@ async def word_offsets(dut):
 
     await case_run(dut, "word_offsets", setups, lambda bench, lane: aligned_marker(bench, lane, MAX_WORDS),
                    check_boundaries)
+
+
+@cocotb.test()
+async def fifo_walk(dut):
+    """Lane 0's clocks walk later and lane 1's earlier against clk_core until a FIFO flag sets. The
+    lanes are not enabled: the FIFOs run from reset."""
+    setups = [LaneSetup(case="fifo_walk", start_code=0, judge_lock=False) for _ in WALKS]
+    bench = Bench(dut, params(), setups + [None] * (LANES - len(setups)), swept=(), deep=tuple(WALKS))
+    await bench.reset()
+    for lane, later in WALKS.items():
+        bench.start(lane, walk_to_flag(bench, lane, later, WALK_MAX_PS, WALK_SLACK_PS))
+    await bench.run(WALK_MAX_PS + 400)
+    save("fifo_walk", bench, {lane: bench.results.get(lane, {"problems": ["no result"]}) for lane in WALKS})
 
 
 @cocotb.test()

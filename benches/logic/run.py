@@ -12,10 +12,11 @@ sys.path[:0] = [str(HERE), str(ROOT)]
 
 from cocotb_tools.runner import get_runner  # noqa: E402
 
-from figures import lanes_above_zero, lanes_of, total, worst  # noqa: E402
+from figures import flag_count, lag_changes, lag_range, lags, lanes_above_zero, lanes_of, total, worst  # noqa: E402
 
 RUNS = ["sixteen_lanes", "vref_low", "mirror", "mirror_slow", "mirror_rc48", "idle_and_marker", "long_idle",
-        "drift", "word_offsets"]
+        "drift", "word_offsets", "fifo_walk"]
+WALK_RUN = "fifo_walk"
 
 # figure name, run, lane key, summary
 FIGURES = [
@@ -85,8 +86,14 @@ def main():
                 else:
                     lock.append(outcome["lock_words"])
             failures += bool(problems)
+            if run == WALK_RUN:
+                print(f"{run} lane {lane}: walked {outcome.get('walk')} {outcome.get('walk_ps')} ps to "
+                      f"{outcome.get('raised')}, STATUS flags {outcome.get('fifo_flags')} then "
+                      f"{outcome.get('flags_after_clear')} after a write; {'; '.join(problems) or 'ok'}")
+                continue
+            lag = sorted({value for pair in lags(outcome) for value in pair if value is not None})
             print(f"{run} lane {lane} {outcome.get('case')}: start {outcome.get('start_code')} "
-                  f"lock {outcome.get('lock_words')} {status} {'; '.join(problems) or 'ok'}")
+                  f"lock {outcome.get('lock_words')} lag {lag} {status} {'; '.join(problems) or 'ok'}")
     print(f"wall_s = {time.time() - started:.1f}")
     print(f"failures = {failures}")
     # A lane that never locked has no lock figure, so the worst lane is unknown.
@@ -105,7 +112,34 @@ def main():
             print(f"logic: a lane of {run} has no {key}, so no {name}")
         else:
             print(f"{name} = {figure}")
+    fifo_figures(results)
     return 0
+
+
+def fifo_figures(results):
+    """Lags and FIFO flags over every run but the walk, and the walk's flags."""
+    others = [lane for run, result in results.items() if run != WALK_RUN for lane in lanes_of(result)]
+    if others:
+        changes, span, flags = lag_changes(others), lag_range(others), flag_count(others)
+        if changes is None:
+            print("logic: a checked lane has no lag at its end, so no lag_changes")
+        else:
+            print(f"lag_changes = {changes}")
+        if span is None:
+            print("logic: no lane's delivery was checked, so no lag range")
+        else:
+            print(f"lag_words_min = {span[0]}")
+            print(f"lag_words_max = {span[1]}")
+        if flags is None:
+            print("logic: a lane has no FIFO flags read, so no fifo_flags_other")
+        else:
+            print(f"fifo_flags_other = {flags}")
+    if WALK_RUN in results:
+        walked = lanes_of(results[WALK_RUN])
+        print(f"fifo_walk_flag = {sum(outcome.get('walk_ps') is not None for outcome in walked)}")
+        for outcome in walked:
+            if outcome.get("walk_ps") is not None:
+                print(f"fifo_walk_{outcome['walk']}_ps = {outcome['walk_ps']}")
 
 
 if __name__ == "__main__":

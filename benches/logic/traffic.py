@@ -68,22 +68,44 @@ class AlignmentError(ValueError):
     pass
 
 
-def word_lag(sent, delivered, first, count, max_lag):
-    """The one whole-word lag at which delivered[j + lag] equals sent[j] for every sent word j
-    from first on, count words. Raises AlignmentError when no lag fits or more than one does."""
+def fitting_lags(sent, delivered, first, count, max_lag):
+    """Every whole-word lag up to max_lag at which delivered[j + lag] equals sent[j] for the count
+    sent words from first on. Raises AlignmentError when the lists do not hold those words."""
     if first < 0 or count < 1:
         raise AlignmentError(f"no words to align ({count} from {first})")
     if first + count > len(sent) or first + count + max_lag > len(delivered):
         raise AlignmentError(f"{len(sent)} sent and {len(delivered)} delivered words cannot cover {count} words "
                              f"from {first} at lags up to {max_lag}")
-    fits = [lag for lag in range(max_lag + 1)
+    return [lag for lag in range(max_lag + 1)
             if all(delivered[j + lag] == sent[j] for j in range(first, first + count))]
+
+
+def word_lag(sent, delivered, first, count, max_lag):
+    """The one whole-word lag at which delivered[j + lag] equals sent[j] for every sent word j
+    from first on, count words. Raises AlignmentError when no lag fits or more than one does."""
+    fits = fitting_lags(sent, delivered, first, count, max_lag)
     if not fits:
         raise AlignmentError(f"the {count} delivered words from sent word {first} match the sent ones at no lag "
                              f"up to {max_lag}")
     if len(fits) > 1:
         raise AlignmentError(f"the delivered words match at lags {fits}, so the alignment is unknown")
     return fits[0]
+
+
+def final_lag(sent, delivered, count, max_lag, first):
+    """The whole-word lag of the last count sent words that the delivered ones cover. A window that
+    fits several lags (a long constant run) moves back half a window at a time, but not before
+    sent word first. Raises AlignmentError when the last window fits no lag or none fits just one."""
+    start = min(len(sent), len(delivered) - max_lag) - count
+    while start >= first:
+        fits = fitting_lags(sent, delivered, start, count, max_lag)
+        if not fits:
+            raise AlignmentError(f"the {count} delivered words from sent word {start} match the sent ones at no "
+                                 f"lag up to {max_lag}")
+        if len(fits) == 1:
+            return fits[0]
+        start -= count // 2
+    raise AlignmentError(f"no window of {count} words from sent word {first} on fits a single lag")
 
 
 @dataclass

@@ -7,6 +7,11 @@ current_design lane
 set core_period 1000
 set serial_period 500
 
+# Serialiser input window: tx_word may change from this early to this late
+# after the rising edge of its own lane's clk_tx port.
+set tx_word_earliest_ps 20
+set tx_word_latest_ps 400
+
 # CLOCKS
 create_clock -name clk_core -period $core_period [get_ports clk_core]
 create_clock -name clk_tx -period $serial_period [get_ports clk_tx]
@@ -24,11 +29,18 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
 set_load 2 [all_outputs]
 
 # CLOCK-DOMAIN CROSSINGS (see flow/norvane_top.sdc)
-set_max_delay $serial_period -ignore_clock_latency -from [get_clocks rx_clk] -to [get_clocks clk_core]
-set_false_path -hold -from [get_clocks rx_clk] -to [get_clocks clk_core]
+# The three clocks have no designed phase to one another. Every path between
+# the core clock and a lane clock, in both directions, is bounded by one
+# serial period and has no hold check.
+foreach lane_clock {rx_clk clk_tx} {
+    set_max_delay $serial_period -ignore_clock_latency -from [get_clocks $lane_clock] -to [get_clocks clk_core]
+    set_max_delay $serial_period -ignore_clock_latency -from [get_clocks clk_core] -to [get_clocks $lane_clock]
+    set_false_path -hold -from [get_clocks $lane_clock] -to [get_clocks clk_core]
+    set_false_path -hold -from [get_clocks clk_core] -to [get_clocks $lane_clock]
+}
 
 # The raw reset is asserted asynchronously and released through the lane's
-# own receive-domain synchroniser.
+# own receive and transmit synchronisers.
 set_max_delay $serial_period -ignore_clock_latency -from [get_ports reset_n]
 set_false_path -hold -from [get_ports reset_n]
 
@@ -45,22 +57,25 @@ set_input_delay -clock rx_clk -min 13 [get_ports {rx_word[*]}]
 # 300 ps of the cycle.
 source /opt/signoff/sdc.tcl
 set core_clock [at_mean_arrival clk_core]
-set tx_clock [at_mean_arrival clk_tx]
 
 set die_inputs [get_ports {tx_data[*] far_request[*]}]
 set_input_delay {*}$core_clock -max 400 $die_inputs
 set_input_delay {*}$core_clock -min 0 $die_inputs
 
-set register_inputs [get_ports {enable kp[*] ki[*] start_code[*] pattern[*] trim_override trim_values[*] error_clear reset_n_core}]
+set register_inputs [get_ports {enable kp[*] ki[*] start_code[*] trim_override trim_values[*] error_clear fifo_clear reset_n_core}]
 set_input_delay {*}$core_clock -max 300 $register_inputs
 set_input_delay {*}$core_clock -min 0 $register_inputs
-set_input_delay {*}$tx_clock -max 150 [get_ports reset_n_tx]
-set_input_delay {*}$tx_clock -min 0 [get_ports reset_n_tx]
+
+# The pattern field goes only to the synchroniser on clk_tx, so its path is a
+# crossing under the bound above, which ignores clock latency. Its delay
+# therefore counts from the ideal core edge.
+set_input_delay -clock clk_core -max 300 [get_ports {pattern[*]}]
+set_input_delay -clock clk_core -min 0 [get_ports {pattern[*]}]
 
 # OUTPUTS
-# tx_word as at the top, from the mean arrival of clk_tx.
-set_output_delay {*}$tx_clock -max 100 [get_ports {tx_word[*]}]
-set_output_delay {*}$tx_clock -min -20 [get_ports {tx_word[*]}]
+# tx_word against the lane's own clk_tx port, as at the top.
+set_output_delay -clock clk_tx -max [expr {$serial_period - $tx_word_latest_ps}] [get_ports {tx_word[*]}]
+set_output_delay -clock clk_tx -min [expr {-$tx_word_earliest_ps}] [get_ports {tx_word[*]}]
 
 # The analog and core outputs leave for the die (400 ps, as at the top); the
 # status goes to the register block's read multiplexer and prdata, which
@@ -69,6 +84,6 @@ set die_outputs [get_ports {therm[*] sign[*] trims[*] cal rx_data[*] rx_valid re
 set_output_delay {*}$core_clock -max 400 $die_outputs
 set_output_delay {*}$core_clock -min 0 $die_outputs
 
-set status_outputs [get_ports {state[*] fail_code[*] code[*] slip[*] trim_flags[*] lock_words[*] error_count[*] quarter_turns[*]}]
+set status_outputs [get_ports {state[*] fail_code[*] code[*] slip[*] trim_flags[*] lock_words[*] error_count[*] quarter_turns[*] fifo_flags[*]}]
 set_output_delay {*}$core_clock -max 600 $status_outputs
 set_output_delay {*}$core_clock -min 0 $status_outputs

@@ -1,0 +1,3 @@
+current_design lane
+set tx_word_earliest_ps 20
+# set tx_word_latest_ps 400

@@ -1,0 +1,4 @@
+current_design lane
+set tx_word_earliest_ps 20
+set tx_word_latest_ps 400
+set tx_word_latest_ps 380

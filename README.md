@@ -301,10 +301,17 @@ receives its deserialiser words on its own 2 GHz receive clock, pairs them and
 passes them through a four-deep Gray-pointer FIFO into the core clock, where
 the data bits, the late and early vote counts and the bit slip are taken. The
 loop filter, the mirror detector, the trim search, the word alignment and the
-PRBS7 checker run on the core clock. The transmit gearbox sends PRBS7, the
-alignment marker or core data to the serialiser at 2 GHz, and the far end
-chooses its pattern from the receiving lane's request, as a sideband would
-carry it. The marker is 0x4F1A (sent from bit 0). Its 16 rotations all differ,
+PRBS7 checker run on the core clock. Core words and the far request cross
+into each lane's own transmit clock (`clk_tx`, the lane serialiser's `ck2tx`)
+through a second four-deep Gray-pointer FIFO. The core clock has no designed
+phase to any lane clock, and every FIFO keeps sticky over- and underflow flags
+in STATUS. On its transmit clock the gearbox sends PRBS7, the alignment marker
+or core data to the serialiser at 2 GHz from the lane's own output register,
+and the far end chooses its pattern from the receiving lane's request, as a
+sideband would carry it. The serialiser takes the word in an input register
+on ck2's rising edge, and the SDC budgets `tx_word` to change 20 to 400 ps
+after the rising edge of the lane's `clk_tx` port, inside the window that the
+`serial` bench measures at every corner. The marker is 0x4F1A (sent from bit 0). Its 16 rotations all differ,
 and its rising and falling transitions each follow runs of one bit and of
 three bits or more.
 

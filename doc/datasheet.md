@@ -15,10 +15,10 @@ The tables between the `made by` markers are written by `make datasheet` from on
 
 The [block diagram](../README.md#block-diagram) is in the README. Each lane is made of four groups of blocks.
 
-- The transmitter has two 4:1 serialisers (`ser4`) and a 2:1 mux at 8 GHz (`ser2`), clocked by the divider `txdiv`, then the driver `txdrv` and the bump `pad`.
+- The transmitter has an eight-bit input register on ck2, two 4:1 serialisers (`ser4`) and a 2:1 mux at 8 GHz (`ser2`), clocked by the divider `txdiv`, then the driver `txdrv` and the bump `pad`. The buffer `ck2port` sends ck2 to the logic as `ck2tx`.
 - The receiver has the calibration switch `rxfe`, four StrongARM slicers with 6-bit offset trim (D0, E0, D1 and E1), two single-edge phase detectors (`sepd`) and the 1:4 deserialiser `deser4`, which also divides the data clock down to the 2 GHz word clock.
 - The clock path has the forwarded-clock receivers `ckrx` and the sixteen-lane distribution `ckdist`, both shared by the link, then the interpolator `pi` with its bias `pibias`, and `ckbuf`, which drives the slicer clocks and, separately, the deserialiser clocks.
-- The logic holds the transmit and receive gearboxes, the loop filter and mirror detector, the trim search, the word alignment, the PRBS7 generator and checker, the sequencer and the APB registers, for sixteen lanes on one 1 GHz core clock.
+- The logic holds the transmit and receive gearboxes, the loop filter and mirror detector, the trim search, the word alignment, the PRBS7 generator and checker, the sequencer and the APB registers, for sixteen lanes. The core runs on one 1 GHz clock. Each lane's transmit side runs on that lane's own `ck2tx` and its receive side on its own word clock, and core words cross both ways through four-deep Gray-pointer FIFOs.
 
 The UI is 62.5 ps. The interpolator code has 6 bits in four quadrants of 16 steps, 1.95 ps a step nominally. The logic sends it as 16 thermometer lines and two sign lines, so one step toggles exactly one line, and `pi` retimes them on the receive word clock.
 
@@ -30,8 +30,8 @@ Lane fields are packed from lane 0 at bit 0, so lane n of `rx_word` is `rx_word[
 
 | port | direction | width | clock domain | meaning |
 |---|---|---|---|---|
-| `clk_core` | in | 1 | | 1 GHz core clock, `clk_tx` divided by two |
-| `clk_tx` | in | 1 | | 2 GHz transmit word clock from the serialiser's divider (`ck2tx`) |
+| `clk_core` | in | 1 | | 1 GHz core clock, with no fixed phase to any lane's `clk_tx` or `rx_clk` |
+| `clk_tx` | in | 16 | | each lane's 2 GHz transmit word clock (`ck2tx` of its serialiser) |
 | `reset_n` | in | 1 | asynchronous | reset, active low, released separately in each clock domain |
 | `psel`, `penable`, `pwrite` | in | 1 each | `clk_core` | APB control |
 | `paddr` | in | 12 | `clk_core` | APB byte address |
@@ -43,7 +43,7 @@ Lane fields are packed from lane 0 at bit 0, so lane n of `rx_word` is `rx_word[
 | `rx_word` | in | 16 x 24 | `rx_clk` of the lane | deserialiser word (`out0` to `out23` of the lane), launched on the rising edge and taken on the falling edge |
 | `tx_data` | in | 16 x 16 | `clk_core` | core data, sent while the lane's pattern is core data |
 | `far_request` | in | 16 x 2 | `clk_core` | pattern asked for by the far lane's `request` (0 core data, 1 PRBS7, 2 marker, 3 idle) |
-| `tx_word` | out | 16 x 8 | `clk_tx` | word to the serialiser, bit 0 sent first |
+| `tx_word` | out | 16 x 8 | `clk_tx` of the lane | word to the serialiser, bit 0 sent first. It must change 20 to 400 ps after the rising edge of the lane's `clk_tx` port (see Transmit interface) |
 | `rx_data` | out | 16 x 16 | `clk_core` | received word, aligned, bit 0 oldest |
 | `rx_valid` | out | 16 | `clk_core` | `rx_data` holds a new word |
 | `request` | out | 16 x 2 | `clk_core` | pattern this lane needs from the far transmitter, coded as `far_request` |
@@ -62,8 +62,8 @@ These are the ports of one lane as the lane testbench connects it (`spice/lane.s
 |---|---|---|---|---|
 | `ck8`, `ck8b` | in | 1 each | | 8 GHz transmit clock pair |
 | `rst_tx` | in | 1 | | resets `txdiv` to a known phase |
-| `wb0` to `wb7` | in | 8 | `ck2tx` | transmit word (`tx_word` of the logic) into the launch flops that stand in for the logic's output register. The flops drive the serialiser from their inverted output, so the testbench applies each bit inverted |
-| `ck2tx` | out | 1 | | 2 GHz transmit word clock to the logic (`clk_tx`) |
+| `wb0` to `wb7` | in | 8 | `ck2tx` | transmit word (`tx_word` of the logic), true bits, into the serialiser's input register, which takes it on ck2's rising edge |
+| `ck2tx` | out | 1 | | 2 GHz transmit word clock to the logic (`clk_tx`), ck2 through `ck2port` and an estimated 100 um wire to the logic's clock pin |
 | `cki`, `ckq` | in | 1 each | | forwarded 8 GHz clocks, I and Q, at the clock lanes' drivers (their traces and receivers are inside `ckpath`) |
 | `vref` | in | analog | | slicer reference |
 | `cal` | in | 1 | `clk_core` | `rxfe` isolates the pad and ties the slicer input to `vref` |
@@ -72,7 +72,7 @@ These are the ports of one lane as the lane testbench connects it (`spice/lane.s
 | `trim_d0_5` to `trim_e1_0` | in | 4 x 6 | `clk_core` | offset trim of D0, E0, D1 and E1, most significant bit first |
 | `out0` to `out23` | out | 24 | `ck2` | oldest bit first: D0 data (`out0` to `out3`), D1 data (4 to 7), late0 (8 to 11), early0 (12 to 15), late1 (16 to 19), early1 (20 to 23) |
 | `ck2` | out | 1 | | 2 GHz receive word clock, the data clock divided by four (`rx_clk`) |
-| `vdd_logic` | supply | | | launch flops |
+| `vdd_logic` | supply | | | nothing inside the lane; the testbench's stand-in for the logic's output register |
 | `vdd_ser`, `vdd_drv` | supply | | | serialiser and divider, driver |
 | `vdd_rx` | supply | | | `rxfe`, slicers, phase detectors and deserialiser |
 | `vdd_ckdrv`, `vdd_ckrx` | supply | | | forwarded-clock drivers, clock receivers and `ckdist`, shared by sixteen lanes |
@@ -103,8 +103,12 @@ Lane n has its registers at 0x100 + 0x20 n, so lanes 8 to 15 sit at 0x200 to 0x2
 | | | D1 | [21:16] | RW | 32 | |
 | | | E1 | [29:24] | RW | 32 | |
 | lane + 0x08 | STATUS | state | [2:0] | RO | 0 | sequencer state (see below) |
+| | | receive overflow | [3] | RO, a write clears | 0 | sticky: the receive FIFO dropped a word |
 | | | fail code | [6:4] | RO | 0 | step that failed |
+| | | receive underflow | [7] | RO, a write clears | 0 | sticky: the receive FIFO found no word in a read slot |
 | | | code | [13:8] | RO | 0 | interpolator code |
+| | | transmit overflow | [14] | RO, a write clears | 0 | sticky: the transmit FIFO dropped a word |
+| | | transmit underflow | [15] | RO, a write clears | 0 | sticky: the transmit FIFO found no word in a read slot |
 | | | slip | [19:16] | RO | 0 | bit slip of the word alignment |
 | | | trim flags | [23:20] | RO | 0 | search ended at 0 or 63, D0 at bit 20, then E0, D1, E1 |
 | | | quarter turns | [31:24] | RO | 0 | quarter turns made by the mirror detector since reset |
@@ -113,6 +117,21 @@ Lane n has its registers at 0x100 + 0x20 n, so lanes 8 to 15 sit at 0x200 to 0x2
 | lane + 0x14 | ERRORS | error bits | [31:0] | RO, a write clears | 0 | PRBS7 error bits counted in READY, held once above 0xFFFFFFE0 |
 
 The gains are clamped when CONTROL is written. kp is held to 4 to 12 and ki to 8 to 12. Where kp + ki would exceed 16, ki is taken down first, not below 8, and then kp. For example, kp = 12 and ki = 12 are stored as kp = 8 and ki = 8.
+
+A write to STATUS, with any data, clears its four FIFO flags. A flag raised in the transmit domain reaches STATUS two to four core cycles after the event, so one raised just before the write can read set again after it.
+
+## Transmit interface
+
+Each lane's logic launches `tx_word` from its own output register on the lane's `clk_tx`. The serialiser takes the word in its input register on the next rising edge of ck2, so the word must change inside a window that spans nearly the whole 500 ps period. The window is measured at the register's D pins by the `serial` bench, which sweeps the word change against ck2 and requires 64 PRBS7 words serialised whole at each edge. It is counted again from the `ck2tx` port, which lags ck2 by the port buffer and its wire. The SDC (`flow/norvane_top.sdc`) budgets `tx_word` to change 20 to 400 ps after the rising edge of the lane's `clk_tx` port, and the row `tx_window_margin` holds at least 10 ps between that budget and the measured window at every corner.
+
+| figure (schematic) | tt | ss | ff |
+|---|---|---|---|
+| window at the register, from ck2's rising edge (ps) | 2.0 to 484.8 | 2.5 to 479.7 | 2.7 to 486.6 |
+| ck2 to `ck2tx` (ps) | 33.3 | 46.6 | 24.9 |
+| window from the `ck2tx` port (ps) | -31.1 to 451.4 | -43.8 to 433.2 | -22.1 to 461.6 |
+| margin to the SDC budget, early / late (ps) | 51.1 / 51.4 | 63.8 / 33.2 | 42.1 / 61.6 |
+
+These figures come from `signoff sim signoff/lane.toml serial` at each corner on the working tree of the commit that added the input register, at 3 ps resolution. The `tx_word` wire from the logic's pins to the serialiser is not modelled, so its delay must come out of the budget.
 
 ## Bring-up sequencer
 

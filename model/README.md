@@ -47,12 +47,18 @@ search as its threshold, and `slicer_threshold_below_search` lists it.
 `make model-params` builds from a copy of a characterisation
 (`MODEL_CHARACTERISATION`, by default the `model` bench's tt run folder) and
 writes `model/params/$(MODEL_PARAMS).json` (`typical` by default) for the
-logic bench. Each set records the folder it was built from in `made_by`:
-`typical.json` comes from a tt run of the `model` bench and `slow.json` from
-an ss run of it at commit dd74e5b. `make rc-params` writes `rc48.json` from
-`slow.json` with the channel's pulse and crosstalk replaced by those of a
-first-order 48 ps channel (`model/rc_params.py`), the set whose mirror phase
-has a neutral band wider than the loop's dither.
+logic bench. Each set says in `made_by` how it was made: the make command
+with the characterisation's folder relative to the project root, or, with
+`--run`, the command and the run that characterised it. The build fails when
+the folder lies outside the project and no run is named, when the run names
+a machine path, and when the folder's `characterisation.json` is missing,
+garbled or differs from the copy. `typical.json` comes from a development
+tt run of the `model` bench committed with 235af29, and `slow.json` from a
+development ss run of it at commit dd74e5b. `make rc-params` writes
+`rc48.json` from `slow.json` with the channel's pulse and crosstalk replaced
+by those of a first-order 48 ps channel (`model/rc_params.py`), the set
+whose mirror phase has a neutral band wider than the loop's dither. Both
+generators write the paths they name relative to the project root.
 
 ## Lane stream
 
@@ -100,10 +106,10 @@ each word's update.
 
 The bathtub takes ISI and crosstalk as peak distortion at vref, moves each wall
 in by half the transmit jitter and by 7.94 times 0.4 ps of random jitter. The
-code the filter returns is in force nine core words later
+code the filter returns is in force ten core words later
 (`CODE_DELAY_WORDS`). With the filter's step word this is the RTL lane's
-longest delay from the deserialiser's launch of the votes to the new code on
-`therm` and `sign`, 9.5 core words, rounded up to ten, which
+longest delay from the deserialiser's launch of the votes to the new code in
+the interpolator's retiming flops, 10.5 core words, rounded up to 11, which
 `tests/test_rtl_loop.py` measures (see `doc/notes/loop-latency-from-rtl.md`).
 
 To stay within two CPU minutes a corner, lock starts at every fourth code
@@ -128,9 +134,10 @@ curves and the 1e-15 walls.
 ## Results at tt
 
 The loop figures in this section and the next were made before the idle
-hold, the step register and the longer delay (eight, now nine words). The
-loop figures since then are in `doc/notes/loop-latency-from-rtl.md`, and the
-sign-off run's figures at every corner in the top-level README.
+hold, the step register and the longer delay (eight, then nine, now ten
+words). The loop figures since then are in
+`doc/notes/loop-latency-from-rtl.md`, and the sign-off run's figures at every
+corner in the top-level README.
 
 These come from the `characterisation.json`, `clock_delays.csv` and
 `lane_run.json` that a development run of the lane bench wrote

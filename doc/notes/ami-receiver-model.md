@@ -21,11 +21,11 @@ Per 1 GHz core word (eight clock periods) the model takes the four slicers'
 decisions, forms the single-edge votes (late on rising data, early on falling
 data, from both half-rate paths), and updates the loop filter with the RTL's
 arithmetic, with the RTL's step register and its hold on words with no vote.
-The code it reaches is applied `latency_words` words after sampling (11 by
-default, the RTL's longest loop latency measured in loop-latency-from-rtl.md,
-rounded up to a whole word, plus one word from the slicers to the
-deserialiser). Around the filter it runs the part of
-the sequencer that decides where the loop settles:
+The code it reaches is applied `latency_words` words after sampling (12 by
+default, the RTL's longest loop latency to the interpolator's retimed code
+measured in loop-latency-from-rtl.md, rounded up to a whole word, plus one
+word from the slicers to the deserialiser). Around the filter it runs the
+part of the sequencer that decides where the loop settles:
 
 - ACQUIRE loads the start code for its first 10 words, then runs the loop and
   the mirror detector, and ends after 128 words running with no PRBS7 error.
@@ -40,7 +40,7 @@ the sequencer that decides where the loop settles:
 | kp, ki | CONTROL[3:0], [7:4] | 4, 8 | gain shifts, clamped as the register stores them |
 | vref | | 0.35 V | slicer reference (a bench source in the lane) |
 | code0_ps | | 0 | D0 instant at code 0, within one clock period |
-| latency_words | | 11 | words from sampling to the code reaching the interpolator |
+| latency_words | | 12 | words from sampling to the code reaching the interpolator |
 | mirror | | True | quarter turn of the mirror detector in ACQUIRE |
 
 `AMI_parameters_out` reports the loop's code, state, words, ACQUIRE words,
@@ -112,4 +112,4 @@ clean figure to meet 20 % and the slipped one to miss it on a generated case,
 and holds the C++ loop filter to the Python copy of the RTL arithmetic
 (`model.loop.LoopFilter`) word for word, through saturation.
 
-The loop latency of the AMI model was first taken from the plan (seven core words) while the link model used five. Both now follow the latency measured on the RTL lane with the pipelined loop filter (loop-latency-from-rtl.md). The word from the slicers to the deserialiser is taken from the link model's stream and is not measured on the transistor deserialiser. The table above comes from the older seven-word model; the lane bench prints the current figure in every sign-off run.
+The loop latency of the AMI model was first taken from the plan (seven core words) while the link model used five. Both now follow the latency measured on the RTL lane with the pipelined loop filter, counted to the code that the interpolator has retimed on ck2 (loop-latency-from-rtl.md). The word from the slicers to the deserialiser is taken from the link model's stream and is not measured on the transistor deserialiser. The table above comes from the older seven-word model; the lane bench prints the current figure in every sign-off run.

@@ -38,4 +38,4 @@ The transmit path adds eight flops on its own ck2 from txdiv.
 
 ## Transmit side
 
-The eight launch flops in `spice/tx.sp` are `dff` cells that drive the serialiser from qn, as the kit flop did, so the lane bench still feeds them the complement of each bit. ser4 is a leaf cell, so its four first-level latches are drawn inside it from ten transistors each: a pass gate, an inverter, a clocked keeper and an output inverter, clocked by ck2 and ck2b with no local inverter. The chain bench `benches/blocks/serial.tcl` (schematic, its own kit launch flops) read 0 errors in 128 bits at tt with these latches, with a latency of 10 UI. A scratch copy of that bench with `dff` launch flops driven from qn, as in `spice/tx.sp`, read 0 errors in 128 bits at tt, ss and ff. The repository bench itself was not run at ss or ff with the new latches.
+The eight launch flops in `spice/tx.sp` were `dff` cells that drove the serialiser from qn, as the kit flop did, so the lane bench fed them the complement of each bit. They are now the serialiser's own input register and drive ser4 from q (ser4-input-register.md). ser4 is a leaf cell, so its four first-level latches are drawn inside it from ten transistors each: a pass gate, an inverter, a clocked keeper and an output inverter, clocked by ck2 and ck2b with no local inverter. The chain bench `benches/blocks/serial.tcl` (schematic, its own kit launch flops) read 0 errors in 128 bits at tt with these latches, with a latency of 10 UI. A scratch copy of that bench with `dff` launch flops driven from qn, as in `spice/tx.sp`, read 0 errors in 128 bits at tt, ss and ff. The repository bench itself was not run at ss or ff with the new latches.
