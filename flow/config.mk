@@ -30,8 +30,8 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES) $(LANE_RESULTS)/lane_fast.lib
 # left 9,959 violations after detailed route's first pass
 # (flow-floorplan.md). The top's grid joins the lanes' M5 grid from M6
 # (BLOCKS_grid_strategy.tcl).
-export DIE_AREA            = 0 0 250 178
-export CORE_AREA           = 2 2 248 176
+export DIE_AREA            = 0 0 256 178
+export CORE_AREA           = 2 2 254 176
 export MACRO_PLACEMENT_TCL = $(FLOW_SOURCE)/macros.tcl
 export IO_CONSTRAINTS      = $(FLOW_SOURCE)/pins.tcl
 export MACRO_PLACE_HALO    = 2 2

@@ -5,9 +5,9 @@
 # edge (flow/pins.tcl), so no wire crosses a lane. Sourced by the flow's
 # macro placement step (MACRO_PLACEMENT_TCL in flow/config.mk). Units are
 # um. See flow-floorplan.md for the grid and the single row tried first.
-# Lanes are 27.7 by 53.4 um. The 10 um strips along the edges take the
-# die ports' wires, and the 46.6 um between the rows the register block.
-set pitch 29.8
+# Lanes are 30.1 by 58.2 um. The 10 um strips along the edges take the
+# die ports' wires, and the 41.8 um between the rows the register block.
+set pitch 31.0
 set left 4.0
 set bottom 12.0
 set top_row 112.0

@@ -31,6 +31,24 @@ async def transfer(dut, address, value=None):
     await FallingEdge(dut.clk)
     return result
 
+async def write_pulses(dut, address, *names):
+    """A write of 0 to address, with the named outputs read in its access cycle and the two after."""
+    seen = {name: [] for name in names}
+    dut.psel.value = 1
+    dut.pwrite.value = 1
+    dut.pwdata.value = 0
+    dut.paddr.value = address
+    await FallingEdge(dut.clk)
+    dut.penable.value = 1
+    for _ in range(3):
+        await FallingEdge(dut.clk)
+        for name in names:
+            seen[name].append(int(getattr(dut, name).value))
+        dut.psel.value = 0
+        dut.penable.value = 0
+    return seen
+
+
 
 @cocotb.test()
 async def registers(dut):
@@ -81,34 +99,13 @@ async def registers(dut):
 
     # a write to ERRORS pulses the clear of that lane only, one cycle after
     # its access phase, because the block takes the bus into flops first
-    seen = []
-    dut.psel.value = 1
-    dut.pwrite.value = 1
-    dut.paddr.value = 0x114 + 0x20 * 4
-    await FallingEdge(dut.clk)
-    dut.penable.value = 1
-    for _ in range(3):
-        await FallingEdge(dut.clk)
-        seen.append(int(dut.error_clear.value))
-        dut.psel.value = 0
-        dut.penable.value = 0
+    seen = (await write_pulses(dut, 0x114 + 0x20 * 4, "error_clear"))["error_clear"]
     assert seen == [0, 1 << 4, 0], seen
 
     # a write to STATUS pulses the FIFO flag clear of that lane only, and
     # leaves the error clear alone
-    seen = []
-    errors = []
-    dut.psel.value = 1
-    dut.pwrite.value = 1
-    dut.paddr.value = 0x108 + 0x20 * 13
-    await FallingEdge(dut.clk)
-    dut.penable.value = 1
-    for _ in range(3):
-        await FallingEdge(dut.clk)
-        seen.append(int(dut.fifo_clear.value))
-        errors.append(int(dut.error_clear.value))
-        dut.psel.value = 0
-        dut.penable.value = 0
+    pulses = await write_pulses(dut, 0x108 + 0x20 * 13, "fifo_clear", "error_clear")
+    seen, errors = pulses["fifo_clear"], pulses["error_clear"]
     assert seen == [0, 1 << 13, 0] and errors == [0, 0, 0], (seen, errors)
 
     assert (await transfer(dut, 0x11C))[1] == 1, "unmapped address"

@@ -28,7 +28,7 @@ The datasheet, with ports, registers and every row of the specification, is [doc
 ## Results
 
 Every figure below comes from the `signoff run signoff/lane.toml` that
-`.ci/run` made on a clean clone of commit c11642a with an empty HOME, which
+`.ci/run` made on a clean clone of commit 77e7584 with an empty HOME, which
 ended in SIGNOFF OPEN (everything that failed is on `signoff/pending`). The
 lane, interpolator and phase-detector figures are schematic (transistor)
 figures from ngspice 45 on the ASAP7 models. The model figures come from the
@@ -49,46 +49,49 @@ drivers.
 |---|---|---|---|---|
 | PRBS7 errors | 0 | 0 | 0 | 0 |
 | bits compared | 136 | 136 | 136 | 127 or more |
-| eye height at the slicer input (mV) | 599.5 | 457.6 | 718.5 | 120 at ss |
-| eye width at the slicer input (UI) | 0.922 | 0.813 | 0.953 | 0.55 at ss |
-| energy, clock lanes shared over 16 (pJ/bit) | 0.233 | 0.195 | 0.277 | 0.8 at tt |
-| model eye height against the transistor eye (%) | 1.54 | 2.97 | 0.19 | 20 |
-| IBIS eye height against the transistor eye (%) | 1.69 | 4.07 | 0.28 | 20 |
-| AMI eye height at its own settled phase against the transistor eye (%) | 12.0 | 9.94 | 7.78 | 20 |
-| data slicer sampling instant against the eye centre, worse slicer (UI) | 0.038 | -0.049 | -0.020 | within 0.094 (project) |
-| code the RTL reached / trims D0, E0, D1, E1 | 12 / 31 31 31 31 | 11 / 31 31 31 31 | 31 / 31 31 31 31 | |
-| code offset from the code placed by the delays (codes, modulo 32) | 2 | 0 | 0 | |
-| late minus early votes over the compared bits | 33 | -1 | -8 | |
-| rise and fall skew of the data at the slicer input (ps) | -0.91 | -1.71 | -0.91 | |
-| CPU seconds a simulated bit, whole lane deck | 5.76 | 5.59 | 5.76 | 3 (target) |
-| characterisation, CPU minutes | 9.6 | 9.2 | 9.9 | 10 (target) |
+| eye height at the slicer input (mV) | 639.2 | 426.9 | 730.6 | 120 at ss |
+| eye width at the slicer input (UI) | 0.906 | 0.797 | 0.938 | 0.55 at ss |
+| energy, clock lanes shared over 16 (pJ/bit) | 0.236 | 0.196 | 0.281 | 0.8 at tt |
+| model eye height against the transistor eye (%) | 2.24 | 0.71 | 0.53 | 20 |
+| IBIS eye height against the transistor eye (%) | 2.65 | 1.89 | 0.76 | 20 |
+| AMI eye height at its own settled phase against the transistor eye (%) | 8.07 | 6.54 | 2.55 | 20 |
+| data slicer sampling instant against the eye centre, worse slicer (UI) | -0.054 | 0.011 | -0.063 | within 0.094 (project) |
+| transmit word change after the clk_tx port edge, less the SDC's latest (ps) | 2.43 | 3.41 | 2.01 | 0 to 10 (project) |
+| code the RTL reached / trims D0, E0, D1, E1 | 9 / 31 31 31 31 | 12 / 31 31 31 31 | 29 / 31 31 31 31 | |
+| code offset from the code placed by the delays (codes, modulo 32) | -1 | 1 | -2 | |
+| late minus early votes over the compared bits | -31 | -1 | -32 | |
+| rise and fall skew of the data at the slicer input (ps) | -0.81 | -1.51 | -0.87 | |
+| CPU seconds a simulated bit, whole lane deck | 3.65 | 3.50 | 4.10 | 3 (target) |
+| characterisation, CPU minutes | 5.99 | 5.66 | 6.05 | 10 (target) |
 
 Energy by supply at tt (pJ/bit): driver 0.091, receiver (rxfe, slicers,
 phase detectors, deserialiser) 0.016, interpolator and bias 0.041, clock
-buffers 0.029, serialiser and divider 0.002, forwarded-clock drivers 0.021
-and clock receivers with their sixteen-lane distribution 0.032, both over 16
-lanes. The launch flops that stand in for the logic
-and the neighbours' drivers are not counted.
+buffers 0.029, serialiser with its input register, divider and clock port
+0.004, forwarded-clock drivers 0.021 and clock receivers with their
+sixteen-lane distribution 0.032, both over 16 lanes. The flops that stand in
+for the logic's output register and the neighbours' drivers are not counted.
+Those flops are clocked from `ck2tx` through an ideal delay, so that the word
+changes at the latest instant the SDC allows (400 ps after the port edge).
 
 `doc/datasheet_eye_ss.png` shows the slicer-input eye at ss over exactly the
 compared bits of that run (`make eye` redraws a tt one from `make lane`). The
-worse data slicer samples 2.4 ps after the transistor eye centre at tt, and
-3.1 and 1.2 ps ahead of it at ss and ff. The older plots `doc/eye_tt.png` and `doc/eye_ss.png` are from the
+worse data slicer samples 3.4 ps ahead of the transistor eye centre at tt,
+0.7 ps after it at ss and 3.9 ps ahead of it at ff. The older plots `doc/eye_tt.png` and `doc/eye_ss.png` are from the
 run of 5270f56, before the clock distribution and the serialiser change.
 
 ### The link model (bench `model`)
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| timing margin at an estimated 1e-15, 0.4 ps rms random jitter (UI) | 0.570 | 0.375 | 0.559 | 0.25 or more |
-| lock, worst of 26 starts (word clocks) | 72 | 68 | 63 | 2000 |
-| locked dither, single-edge over Alexander rule | 0.48 | 0.39 | 0.43 | 0.70 (stretch) |
+| timing margin at an estimated 1e-15, 0.4 ps rms random jitter (UI) | 0.535 | 0.318 | 0.537 | 0.25 or more |
+| lock, worst of 26 starts (word clocks) | 228 | 470 | 64 | 2000 |
+| locked dither, single-edge over Alexander rule | 0.48 | 0.46 | 0.43 | 0.70 (stretch) |
 | drift tracking, 0.02 and 0.25 ps a word each way: errors / lost runs | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 (project) |
-| drift tracking, worst offset from the moving centre (UI) | 0.210 | 0.180 | 0.181 | |
-| largest drift the loop holds (ps a 2 GHz word) | 0.336 | 0.351 | 0.366 | |
+| drift tracking, worst offset from the moving centre (UI) | 0.209 | 0.195 | 0.212 | |
+| largest drift the loop holds (ps a 2 GHz word) | 0.366 | 0.351 | 0.351 | |
 | peak-distortion eye height (mV) | 612 | 428 | 727 | |
 | interpolator INL, peak to peak, D0 / D1 (ps) | 1.5 / 1.1 | 2.2 / 4.4 | 3.2 / 2.9 | |
-| planted driver slice slip (`tests/faults/driver_slice.patch`), timing margin (UI) | 0.518 | 0.236 | 0.568 | caught at ss |
+| planted driver slice slip (`tests/faults/driver_slice.patch`), timing margin (UI) | 0.520 | 0.242 | 0.561 | caught at ss |
 
 The lock starts are every fourth code round the circle and five codes about
 each of the two mirror codes, with the neighbours on the victim's PRBS7 in
@@ -100,19 +103,27 @@ serialiser the skew was -3.6 to -8.0 ps and the dither ratio missed its
 stretch row at tt and ss; the serialiser's mux now balances its edges with
 mixed threshold flavours (`doc/notes/ser2-skew.md`).
 Transmit jitter (3.1 ps) and slicer noise (1 mV rms) are estimates the model
-states in its parameters, not simulated.
+states in its parameters, not simulated. The model applies a code ten words
+after the votes that made it, which is the RTL's longest loop counted to the
+code that `pi` has retimed (`doc/notes/loop-latency-from-rtl.md`). With that
+latency the locked loop's own swing comes close to the 0.1 UI lock band, so
+the lock figure depends on whether a late swing leaves the band: it read
+1,552 words at tt in a single `signoff sim` run of the working tree before
+this one, against 228 here.
 
 ### The logic (benches `logic` and `reset`)
 
 | figure | value | limit |
 |---|---|---|
 | failed lanes and cases | 0 | 0 |
-| lock, worst lane, judged against the model's eye centre (word clocks) | 157 | 2000 |
+| lock, worst lane, judged against the model's eye centre (word clocks) | 288 | 2000 |
 | lanes flagged for a trim beyond range | 1 | 1 or more |
 | outputs X or Z after reset | 0 of 1186 | 0 |
 | words delivered shifted, quarter turns and PRBS7 errors after 5,000 constant words in READY, sixteen lanes | 0, 0, 0 | 0 each (project) |
-| quarter turns at the mirror starts on the typical, slow and first-order sets | 0, 0, 1 | 1 or more on the first-order set (project) |
-| lock, worst mirror start on the first-order set (word clocks) | 124 | 2000 |
+| quarter turns at the mirror starts on the typical, slow and first-order sets | 1, 0, 2 | 1 or more on the first-order set (project) |
+| lock, worst mirror start on the first-order set (word clocks) | 91 | 2000 |
+| changes of the lag from sent to delivered words, sixteen lanes / lag (words) | 0 / 11 to 13 | |
+| lanes whose FIFO flag set in the walk case / flags set in every other case | 2 / 0 | 1 or more / 0 (project) |
 | planted loop sign slip (`tests/faults/loop_sign.patch`) | caught by logic_bench (73 failures) | |
 
 The logic bench brings up sixteen lanes from sixteen codes round the circle
@@ -131,7 +142,14 @@ the typical set, the slow set (`model/params/slow.json`, `make model-params
 MODEL_PARAMS=slow` from the ss `model` bench) and a set whose channel is a
 first-order 48 ps pole (`model/params/rc48.json`, `make rc-params`), the only
 one of the three with a neutral band at the mirror phase wider than the
-loop's dither. The bench prints the quarter turns made on each.
+loop's dither. The bench prints the quarter turns made on each. Every lane's
+clk_tx and rx_clk run at their own phase against clk_core, spread over the
+period, and lanes 0 and 1 sweep both clocks 249 ps either way in every case.
+Each lane's model takes the code as `pi` holds it: the logic's therm and sign
+lines 600 ps after the core edge (the latest the SDC allows), retimed on the
+lane's receive word clock. A further case walks two lanes' clocks past the
+FIFOs' slack until their flags set, and the bench reads STATUS at the end of
+every lane's script.
 
 ### Interpolator (bench `interp`, schematic, all 64 codes at 8 GHz)
 
@@ -161,6 +179,21 @@ drives the farthest tap (`doc/notes/interp-bench-cost.md`).
 | wrong outputs over the run | 0 | 0 | 0 | |
 | vote setup slack at deser4's sampling edge (ps) | 53.6 | 37.8 | 62.5 | 0 or more (project) |
 | vote hold slack at deser4's sampling edge (ps) | 52.2 | 58.2 | 46.5 | 0 or more (project) |
+
+### Serialiser input window (bench `serial`, schematic)
+
+The serialiser takes `tx_word` in an input register on ck2's rising edge. The
+bench sweeps the word change against ck2 and finds the earliest and latest
+change at which 64 PRBS7 words are serialised whole, at 3 ps resolution, then
+counts that window from the `ck2tx` port and compares it with the SDC's
+budget for `tx_word` (20 to 400 ps after the port's rising edge).
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| window from ck2's rising edge at the register (ps) | 2.0 to 484.8 | 2.5 to 479.7 | 2.7 to 486.6 | |
+| ck2 to the `ck2tx` port (ps) | 33.3 | 46.6 | 24.9 | |
+| smaller margin to the SDC's budget (ps) | 51.1 | 33.2 | 42.1 | 10 or more (project) |
+| CPU seconds | 204 | 203 | 221 | 300 or less (aim) |
 
 ### Slicer offset after trim (bench `slicer`, schematic)
 
@@ -194,15 +227,16 @@ inverse FFT of its ngspice S21.
 
 ### Run cost
 
-The whole `.ci/run` of commit c11642a on a clean clone, with an empty HOME,
-passed in 51 minutes 47 seconds of wall time and 271 CPU minutes: installs,
-build and `make test` about 2 minutes, the spec check 33 minutes and the
-three planted faults 16. For its first 40 minutes a flow run shared the
-machine at the lowest priority. The tables above come from that run; next to
-the run of 368ab5c (53 minutes 51 seconds on an idle machine, 290 CPU
-minutes) only the logic figures moved, because the register block now stages
-the APB bus (lock 157 words, against 273, and one quarter turn on the
-first-order set, against two).
+The whole `.ci/run` of commit 77e7584 on a clean clone, with an empty HOME,
+passed in 35 minutes 41 seconds of wall time and 195 CPU minutes (user and
+system time of the whole run, from `/usr/bin/time`): installs, build and
+`make test` about 2 minutes, the spec check 20 minutes and the three planted
+faults 13. Flow runs shared the machine at low priority for about ten of
+its first minutes and its last six. The tables above come from that run. The run of c11642a took 51
+minutes 47 seconds and 271 CPU minutes on an earlier machine. The benches
+that this change left alone (interp, slicer, rxdig) ran 35 to 40 % faster
+here than there, so most of the drop comes from the machine; the new
+`serial` bench added about 10.5 CPU minutes.
 
 Every bench runs its own decks from its own empty run folder, so the `model`
 bench characterises its corner again rather than reading the `lane` bench's
@@ -211,18 +245,20 @@ decks. Each bench starts one ngspice run at a time (`LANE_NGSPICE` and
 signoff `-j` equal to the cores over that count, because signoff counts a
 bench as one core. signoff shares `-j` among the three planted faults, so
 each runs two corners at once and then the third. In that run the lane bench
-took 26 minutes a corner, the model bench 11, the interpolator bench 9 to
-11, the slicer bench 8 to 9, rxdig 5 to 6 and the logic bench 4.5. Every
+took 17 to 19 minutes a corner, the model bench 6 to 7, the interpolator
+bench 5 to 6 (each of its two runs), the slicer bench 6.5, the serial bench
+3.5 to 3.8, rxdig 3.5, the logic bench 3.3 and the reset test 1. Every
 bench's time-out (`minutes` in `signoff/lane.toml`) was set at twice or more
 its wall time in an earlier run with four CPU-bound processes beside it,
 where each took about twice as long.
 
-The characterisation costs 9.2 to 9.9 CPU minutes a corner in the `lane`
-bench and 10.0 to 10.8 in the `model` bench, against a target of 10 (27 to
-29 before it was cut down, see `doc/notes/characterisation-cost.md`). Its
-clock sweep simulates 40 of the 64 codes and places the other odd codes
-between their neighbours. The whole-lane deck, at 5.6 to 5.8 CPU seconds a
-simulated bit, is the largest single cost left.
+The characterisation costs 5.7 to 6.0 CPU minutes a corner in the `lane`
+bench and 5.4 to 6.5 in the `model` bench, against a target of 10 (9.2 to
+10.8 in the run of c11642a, 27 to 29 before it was cut down, see
+`doc/notes/characterisation-cost.md`). Its clock sweep simulates 40 of the
+64 codes and places the other odd codes between their neighbours. The
+whole-lane deck, at 3.5 to 4.1 CPU seconds a simulated bit, is the largest
+single cost left.
 
 ### Wire-load study
 
@@ -276,20 +312,23 @@ slow and fast corners, a 5 % derate and the SDC in ps:
   the vectorless power and its own run time.
 
 The flow's `make lvs` fails as installed and is not called. It is not a
-sign-off bench yet: one run took about 6 minutes for the lane and more than 20 for
-the top on 8 cores, and the rows and the planted derate slip
+sign-off bench yet: one run took about 7 minutes for the lane and 21 for the
+top on 8 cores, and the rows and the planted derate slip
 (`tests/faults/flow_derate_swap.patch`) would run it twice, past CI's 60
 minutes. The six flow rows and the slip wait on `signoff/pending`.
 
-In the last run (`make flow` on the flow settings and RTL of commit c11642a)
-the lane and the top routed with no violations. Timed flat, hold was met at
-both corners (+3.69 and +7.56 ps) and setup at the fast corner (+160.1 ps).
-The slow corner missed setup by 47.9 ps on the read path into `prdata`, with
-two more paths short by 36.8 and 34.4 ps. The datasheet has the table, and
-`doc/flow_routed.png` draws the routed top. `doc/notes/flow-floorplan.md` records
-the floorplans tried and what changed in the RTL and the SDC to close
-timing: the staged APB bus, and tx_word counted from the mean arrival of
-clk_tx.
+In the last run (`make flow` on commit 77e7584 with the lane pitch of 31.0 um
+and the 256 by 178 um die) the lane and the top routed with no violations.
+Timed flat, hold was met at both corners (+26.36 and +7.55 ps) and setup at
+the fast corner (+157.99 ps). The slow corner missed setup by 50.98 ps on the
+top's gain register into a lane's loop filter and by 1.11 ps on lane 0's
+`tx_word`, which changes 381 ps after its `clk_tx` port edge against the 380
+ps that its 400 ps budget leaves after clock uncertainty. Over the sixteen
+lanes `tx_word` changes 142 to 381 ps after the port edge, inside the
+serialiser's measured window. The datasheet has the table, and
+`doc/flow_routed.png` draws the routed top. `doc/notes/flow-floorplan.md`
+records the floorplans tried, and `doc/notes/flow-transmit-clocks.md` the two
+runs on the per-lane transmit clocks, with their stage times.
 
 Rows not met yet, and every part of the specification not built yet, are in
 `signoff/pending`, with the reason for each.
@@ -356,7 +395,7 @@ low in its first access cycle). Lane n has its registers at 0x100 + 0x20 n.
 | 0x00C | FAIL | RO | bit n is set while lane n is in FAIL | |
 | lane + 0x00 | CONTROL | RW | [3:0] kp, [7:4] ki, [13:8] start code, [17:16] pattern (0 far request, 1 core data, 2 PRBS7, 3 marker), [18] trim override | kp 4, ki 8, others 0 |
 | lane + 0x04 | TRIM_OVERRIDE | RW | [5:0] D0, [13:8] E0, [21:16] D1, [29:24] E1, used in place of the search while the override is set | 32 each |
-| lane + 0x08 | STATUS | RO | [2:0] state, [6:4] fail code, [13:8] code, [19:16] slip, [23:20] trim flags (D0, E0, D1, E1 from bit 20), [31:24] quarter turns | |
+| lane + 0x08 | STATUS | RO, a write clears the FIFO flags | [2:0] state, [3] receive FIFO overflow, [6:4] fail code, [7] receive FIFO underflow, [13:8] code, [14] transmit FIFO overflow, [15] transmit FIFO underflow, [19:16] slip, [23:20] trim flags (D0, E0, D1, E1 from bit 20), [31:24] quarter turns; the four FIFO flags are sticky | |
 | lane + 0x0C | TRIMS | RO | the trims in force, packed as TRIM_OVERRIDE | |
 | lane + 0x10 | LOCK | RO | [15:0] words spent in ACQUIRE | |
 | lane + 0x14 | ERRORS | RO, a write clears | PRBS7 error bits counted in READY, saturating | 0 |
@@ -386,7 +425,8 @@ the schematics, the channel model and the Python packages).
 | `make lane` | the lane bench at the typical corner (`CORNER=ss` or `ff` for the others): characterisation, model, RTL training and the whole transistor lane |
 | `make test` | the tests of the measurement code, the channel, the model, the IBIS and AMI views and the RTL, with Verilator lint and Yosys synthesis |
 
-`make interp` runs the interpolator bench, `make logic` and `make reset` the
+`make interp` runs the interpolator bench, `signoff sim signoff/lane.toml
+serial --corner tt` the serialiser's window bench, `make logic` and `make reset` the
 logic benches, `make signoff` the whole sign-off (every bench at every
 corner), `make model-params` regenerates `model/params/typical.json` from a
 typical `model` bench run, and `make plots` redraws `doc/channel.png`.
@@ -409,14 +449,14 @@ specification not built yet.
 | folder | contents |
 |---|---|
 | `xschem/` | one leaf schematic per block, with the reason for each size beside the device |
-| `spice/` | the hand-written levels above the leaf cells: `tx`, `rx`, `sepd`, `deser4`, `ckpath` (with the equivalent interpolator input `pieq`), `lane` |
+| `spice/` | the hand-written levels above the leaf cells: `txser` and `tx`, `rx`, `sepd`, `deser4`, `ckpath` (with the equivalent interpolator input `pieq`), `lane` |
 | `rtl/` | the sixteen-lane logic in SystemVerilog, one module a file |
 | `scripts/channel.tcl` | writes the coupled RLGC ladder of the 3 mm trace |
 | `model/` | the Python link model and its typical parameter set, and the IBIS and AMI eye figures (`ibis_eye.py`, `ami_eye.py`) |
 | `ibis/` | the IBIS file of the driver, generated by `scripts/ibis.tcl` |
 | `ami/` | the C++ AMI model of the receiver's sampling and phase loop and its `.ami` file |
 | `flow/` | the OpenROAD flow configurations, SDCs, pin and macro placement of the lane and the top |
-| `benches/` | the lane, interpolator and slicer mismatch benches (Tcl), the block benches, and the logic and reset benches (cocotb) |
+| `benches/` | the lane, interpolator and slicer mismatch benches (Tcl), the block benches (the serialiser's input window in `blocks/serial.tcl`), and the logic and reset benches (cocotb) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, the channel, the model and the RTL; `tests/faults/` holds the planted faults |
 | `doc/` | the datasheet, design review, notes on design failures, plots |

@@ -131,7 +131,7 @@ Each lane's logic launches `tx_word` from its own output register on the lane's 
 | window from the `ck2tx` port (ps) | -31.1 to 451.4 | -43.8 to 433.2 | -22.1 to 461.6 |
 | margin to the SDC budget, early / late (ps) | 51.1 / 51.4 | 63.8 / 33.2 | 42.1 / 61.6 |
 
-These figures come from `signoff sim signoff/lane.toml serial` at each corner on the working tree of the commit that added the input register, at 3 ps resolution. The `tx_word` wire from the logic's pins to the serialiser is not modelled, so its delay must come out of the budget.
+These figures come from the `serial` bench in the signoff run of commit 77e7584 in .ci/run on a clean clone, at 3 ps resolution. The `tx_word` wire from the logic's pins to the serialiser is not modelled, so its delay must come out of the budget.
 
 ## Bring-up sequencer
 
@@ -164,32 +164,34 @@ The plot shows the sixteen lanes of the logic bench, started from sixteen codes 
 The table holds every row of the specification's locked limits and the project's own rows, each with its limit and its figure at tt, ss and ff. A blank cell is a corner at which the row is not stated. A cell reading "not run" has no figure in the run, and such a row is never counted as met. The status is the sign-off's own verdict on the row. The logic, reset and flow benches run once with no corner, and their rows are listed apart.
 
 <!-- specification: made by scripts/datasheet.py (make datasheet), do not edit -->
-Run: signoff run of commit c11642a in .ci/run on a clean clone.
+Run: signoff run of commit 77e7584 in .ci/run on a clean clone.
 
 | row | bench | kind | limit | unit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|---|---|
 | `prbs_errors_tt` PRBS7 at 16 Gb/s through serialiser, driver, channel, slicers and deserialiser, in transistors, typical corner | lane | schematic | at most 0 | errors | 0 |  |  | met |
 | `prbs_errors` PRBS7 at 16 Gb/s through the transistor lane with both neighbours switching, every corner | lane | schematic | at most 0 | errors | 0 | 0 | 0 | met |
 | `prbs_bits` bits compared with those sent in the transistor lane run | lane | schematic | at least 127 | bits | 136 | 136 | 136 | met |
-| `eye_height` eye height at the slicer input, aggressors switching (transistors) | lane | schematic | at least 120 | mV |  | 457.6 |  | met |
-| `eye_width` eye width at the slicer input, aggressors switching (transistors) | lane | schematic | at least 0.55 | UI |  | 0.8125 |  | met |
+| `eye_height` eye height at the slicer input, aggressors switching (transistors) | lane | schematic | at least 120 | mV |  | 426.9 |  | met |
+| `eye_width` eye width at the slicer input, aggressors switching (transistors) | lane | schematic | at least 0.55 | UI |  | 0.7969 |  | met |
 | `slicer_offset` residual input offset after trim, worst slicer of the fixed-seed mismatch run (transistors) | slicer | schematic | at most 12 | mV | 3.25 | 3.75 | 2.25 | met |
 | `interp_step` largest phase step between adjacent codes, the wrap from 63 to 0 included (transistors) | interp | schematic | at most 4.5 | ps | 2.216 | 2.217 | 2.613 | met |
 | `interp_monotonic` smallest phase step between adjacent codes, the wrap included: monotonic over 360 degrees (transistors) | interp | schematic | at least 0 | ps | 1.73 | 1.655 | 1.423 | met |
 | `interp_codes` codes measured around the full circle (transistors) | interp | schematic | at least 64 | codes | 64 | 64 | 64 | met |
 | `interp_glitch` data-clock edges missing, extra or moved by more than one step while the code steps across each quadrant boundary and the wrap, clocks running (transistors) | interp | schematic | at most 0 | edges | 0 | 0 | 0 | met |
 | `interp_step_wire2x` largest interpolator step with every local wire load doubled (transistors), at cwire = 3e-16 | interp | schematic | at most 4.5 | ps | 2.118 | 2.513 | 2.601 | met (stretch) |
-| `energy` serialiser, driver, receiver, interpolator and clock buffers, forwarded-clock lanes shared over 16 (transistors) | lane | schematic | at most 0.8 | pJ/bit | 0.233 |  |  | met |
-| `lock_model` lock from the worst initial phase (model) | model | model | at most 2000 | word clocks | 72 | 68 | 63 | met |
-| `timing_margin` timing margin at an estimated 1e-15 rate with 0.4 ps rms random jitter, crosstalk, interpolator INL and dither (model) | model | model | at least 0.25 | UI | 0.5696 | 0.3754 | 0.5589 | met |
-| `dither` locked dither under the single-edge rule over that under the Alexander rule, PRBS7 (model) | model | model | at most 0.7 | ratio | 0.477 | 0.3938 | 0.4297 | met (stretch) |
-| `model_agreement` model eye height against the transistor eye height at the same corner | lane | model against schematic | at most 20 | % | 1.543 | 2.967 | 0.1913 | met |
-| `ibis_agreement` eye height from the IBIS driver model and the channel against the transistor eye height | lane | IBIS against schematic | at most 20 | % | 1.689 | 4.075 | 0.279 | met |
-| `ami_agreement` eye height at the sampling phase found by the AMI receiver model against the transistor eye height | lane | AMI against schematic | at most 20 | % | 12.03 | 9.944 | 7.784 | met |
+| `energy` serialiser, driver, receiver, interpolator and clock buffers, forwarded-clock lanes shared over 16 (transistors) | lane | schematic | at most 0.8 | pJ/bit | 0.2359 |  |  | met |
+| `lock_model` lock from the worst initial phase (model) | model | model | at most 2000 | word clocks | 228 | 470 | 64 | met |
+| `timing_margin` timing margin at an estimated 1e-15 rate with 0.4 ps rms random jitter, crosstalk, interpolator INL and dither (model) | model | model | at least 0.25 | UI | 0.5353 | 0.3184 | 0.5369 | met |
+| `dither` locked dither under the single-edge rule over that under the Alexander rule, PRBS7 (model) | model | model | at most 0.7 | ratio | 0.4845 | 0.4627 | 0.4271 | met (stretch) |
+| `model_agreement` model eye height against the transistor eye height at the same corner | lane | model against schematic | at most 20 | % | 2.238 | 0.7059 | 0.5286 | met |
+| `ibis_agreement` eye height from the IBIS driver model and the channel against the transistor eye height | lane | IBIS against schematic | at most 20 | % | 2.651 | 1.89 | 0.7633 | met |
+| `ami_agreement` eye height at the sampling phase found by the AMI receiver model against the transistor eye height | lane | AMI against schematic | at most 20 | % | 8.074 | 6.536 | 2.554 | met |
 | `ckbuf_margin` worst-code mixer amplitude over the smallest that still toggles every clock output in every cycle with its loads (transistors) | interp | schematic | at least 2 | ratio | 32.03 | 6.738 | 64.23 | met |
 | `vote_setup` smallest setup slack of the votes at deser4's sampling edge, less the sampling flop's own setup time (transistors) | rxdig | schematic | at least 0 | ps | 53.6 | 37.8 | 62.5 | met |
 | `vote_hold` smallest hold slack of the votes at deser4's sampling edge, less the sampling flop's own hold time (transistors) | rxdig | schematic | at least 0 | ps | 52.2 | 58.2 | 46.5 | met |
-| `sample_offset` data slicer sampling instant against the centre of the transistor eye at vref over the compared bits, worse of D0 and D1 (transistors, code and trims from the RTL trained on the model) | lane | schematic | -0.094 to 0.094 | UI | 0.03821 | -0.04947 | -0.0196 | met |
+| `tx_window_margin` smaller margin between the serialiser's input window, counted from the lane's clk_tx port, and the tx_word budget of the SDC, at every corner (transistors) | serial | schematic | at least 10 | ps | 51.09 | 33.21 | 42.1 | met |
+| `tx_launch_latest` earliest change of the lane deck's transmit word after its clk_tx port edge, less the latest change that the SDC's tx_word budget allows, so that the lane's rows carry a word launched as late as the logic may launch it (transistors, ideal delay on the stand-in output register's clock) | lane | schematic | 0 to 10 | ps | 2.43 | 3.405 | 2.013 | met |
+| `sample_offset` data slicer sampling instant against the centre of the transistor eye at vref over the compared bits, worse of D0 and D1 (transistors, code and trims from the RTL trained on the model) | lane | schematic | -0.094 to 0.094 | UI | -0.05374 | 0.01086 | -0.06303 | met |
 | `drift_errors` PRBS7 error bits while the locked loop tracks a phase drift of 0.02 and 0.25 ps a word each way, 600 core words a run (model) | model | model | at most 0 | errors | 0 | 0 | 0 | met |
 | `drift_lost` drift runs in which the loop lost the eye, a sampling instant 0.5 UI or more from the moving centre (model) | model | model | at most 0 | runs | 0 | 0 | 0 | met |
 
@@ -198,7 +200,7 @@ Rows of benches that run once, with no corner:
 | row | bench | kind | limit | unit | value | status |
 |---|---|---|---|---|---|---|
 | `logic_bench` self-checking logic bench closed around the model, sixteen lanes | logic | RTL | at most 0 | failures | 0 | met |
-| `lock_logic` lock from the worst initial phase, RTL loop closed around the model | logic | RTL | at most 2000 | word clocks | 157 | met |
+| `lock_logic` lock from the worst initial phase, RTL loop closed around the model | logic | RTL | at most 2000 | word clocks | 288 | met |
 | `logic_cal_fail` a lane whose slicer offset is beyond the trim range ends flagged as failed while the others come up | logic | RTL | at least 1 | lanes | 1 | met |
 | `reset_unknowns` outputs that are X or Z after reset in Icarus | reset | RTL | at most 0 | outputs | 0 | met |
 | `flow_route` detailed-route violations in the routed logic | flow | flow | at most 0 | violations | not run | not run |
@@ -210,16 +212,18 @@ Rows of benches that run once, with no corner:
 | `idle_shifted_words` core words delivered shifted against those sent, from the first of 5,000 constant words in READY on all sixteen lanes to the end of the case (RTL on the model) | logic | RTL | at most 0 | words | 0 | met |
 | `idle_quarter_turns` quarter turns made by the sixteen lanes from the first constant word in READY to the end of the idle case (RTL on the model) | logic | RTL | at most 0 | turns | 0 | met |
 | `idle_prbs_errors` PRBS7 errors counted by the sixteen lanes' checkers once traffic returns after the 5,000 constant words (RTL on the model) | logic | RTL | at most 0 | errors | 0 | met |
-| `mirror_band_turns` quarter turns made by the mirror starts on the parameter set whose first-order 48 ps channel leaves a neutral band at the mirror phase; each start must still lock (RTL on the model) | logic | RTL | at least 1 | turns | 1 | met |
+| `mirror_band_turns` quarter turns made by the mirror starts on the parameter set whose first-order 48 ps channel leaves a neutral band at the mirror phase; each start must still lock (RTL on the model) | logic | RTL | at least 1 | turns | 2 | met |
+| `fifo_walk_flag` lanes whose FIFO flag set, read in STATUS and cleared on a write to STATUS while their clocks walked against clk_core past the FIFOs' slack, one later and one earlier (RTL on the model) | logic | RTL | at least 1 | lanes | 2 | met |
+| `fifo_flags_other` FIFO flags read in STATUS at the end of every lane's script in every other case of the logic bench, in which two lanes sweep both their clocks 249 ps either way against clk_core (RTL on the model) | logic | RTL | at most 0 | flags | 0 | met |
 
 Rows not met or not run, with the reason on the pending list:
 
-- `flow_route`, not run: the flow runs to the end (make flow, benches/flow.tcl: one lane hardened by flow/lane/config.mk and placed sixteen times by flow/config.mk, then timed flat), and in the run of make flow on the flow settings and RTL of commit c11642a (flow-floorplan.md) the lane and the top routed with 0 violations; it is not a sign-off bench, because one run takes longer than CI can give it twice (lane about 6 minutes; top about 5.5 minutes to global route, then a first detailed-route pass of 7.5 minutes on 8 cores leaving 6,829 violations and seven more passes to 0)
-- `flow_derate`, not run: the flow wrote -early 0.95 and -late 1.05 into both final SDCs in the run of make flow on the flow settings and RTL of commit c11642a (flow-floorplan.md), which the bench reads as 5 %, but no sign-off run has judged it (see flow_route)
-- `flow_setup_slow`, not run: not judged by a sign-off run (see flow_route); timed flat on the routed netlists in the run of make flow on the flow settings and RTL of commit c11642a (flow-floorplan.md), the slow corner missed by 47.9 ps (the staged address into prdata[9] across the register block), 36.8 ps (lane 0, clk_core to clk_tx into tx_word, skew between the two top-level trees) and 34.4 ps (recovery of lane 6's tx_word flops from the clk_tx reset synchroniser); attempts: flat flow, 4 by 4 grid, single row, two rows with the APB bus staged and tx_word from the mean clk_tx arrival
-- `flow_hold_slow`, not run: not judged by a sign-off run (see flow_route); +3.69 ps timed flat in the run of make flow on the flow settings and RTL of commit c11642a (flow-floorplan.md)
-- `flow_setup_fast`, not run: not judged by a sign-off run (see flow_route); +160.06 ps timed flat in the run of make flow on the flow settings and RTL of commit c11642a (flow-floorplan.md)
-- `flow_hold_fast`, not run: not judged by a sign-off run (see flow_route); +7.56 ps timed flat in the run of make flow on the flow settings and RTL of commit c11642a (flow-floorplan.md)
+- `flow_route`, not run: the flow runs to the end (make flow, benches/flow.tcl: one lane hardened by flow/lane/config.mk and placed sixteen times by flow/config.mk, then timed flat), and in the run of make flow on commit 77e7584 with the lane pitch of 31.0 um and the 256 by 178 um die (flow-transmit-clocks.md) the lane and the top routed with 0 violations; it is not a sign-off bench, because one run takes longer than CI can give it twice (28 minutes 23 seconds on 8 cores in that run: lane about 7 minutes, the top's detailed route 16)
+- `flow_derate`, not run: the flow wrote -early 0.95 and -late 1.05 into both final SDCs in the run of make flow on commit 77e7584 with the lane pitch of 31.0 um and the 256 by 178 um die (flow-transmit-clocks.md), which the bench reads as 5 %, but no sign-off run has judged it (see flow_route)
+- `flow_setup_slow`, not run: not judged by a sign-off run (see flow_route); timed flat on the routed netlists in the run of make flow on commit 77e7584 with the lane pitch of 31.0 um and the 256 by 178 um die (flow-transmit-clocks.md), the slow corner missed by 50.98 ps (the top's lane_kp register into lane 7's loop/vote_step across the die) and 1.11 ps (lane 0's tx_word output register, 381 ps after its clk_tx port edge against the 380 ps that the 400 ps budget leaves after clock uncertainty); attempts: flat flow, 4 by 4 grid, single row, two rows with the APB bus staged, per-lane transmit clocks with the transmit FIFO's read side restructured
+- `flow_hold_slow`, not run: not judged by a sign-off run (see flow_route); +26.36 ps timed flat in the run of make flow on commit 77e7584 with the lane pitch of 31.0 um and the 256 by 178 um die (flow-transmit-clocks.md)
+- `flow_setup_fast`, not run: not judged by a sign-off run (see flow_route); +157.99 ps timed flat in the run of make flow on commit 77e7584 with the lane pitch of 31.0 um and the 256 by 178 um die (flow-transmit-clocks.md)
+- `flow_hold_fast`, not run: not judged by a sign-off run (see flow_route); +7.55 ps timed flat in the run of make flow on commit 77e7584 with the lane pitch of 31.0 um and the 256 by 178 um die (flow-transmit-clocks.md)
 <!-- end of specification -->
 
 Some limits of these figures are worth keeping in mind:
@@ -321,11 +325,11 @@ The sixteen-lane logic (`norvane_top`) is taken through the kit's stock OpenROAD
 
 ### Implementation
 
-- One lane (`flow/lane/config.mk`) is hardened once: 27.7 by 53.4 um, with its die pins along the bottom edge and its register pins along the top (`flow/lane/pins.tcl`), routed on M2 to M5, with its own power grid ending on M5.
-- The top (`flow/config.mk`) is 250 by 178 um. It places the lane sixteen times in two rows of eight that face each other (`flow/macros.tcl`). The register block, the reset synchronisers and the READY and FAIL decoders sit in the rows between them. Each lane's die ports, with its READY and FAIL flags, are on the nearer edge of the die (`flow/pins.tcl`).
+- One lane (`flow/lane/config.mk`) is hardened once: 30.1 by 58.2 um, with its die pins along the bottom edge and its register pins along the top (`flow/lane/pins.tcl`), routed on M2 to M5, with its own power grid ending on M5.
+- The top (`flow/config.mk`) is 256 by 178 um. It places the lane sixteen times in two rows of eight that face each other (`flow/macros.tcl`). The register block, the reset synchronisers and the READY and FAIL decoders sit in the rows between them. Each lane's die ports, with its READY and FAIL flags, are on the nearer edge of the die (`flow/pins.tcl`).
 - The top uses the abstract of the routed lane (a LEF, and a Liberty model at each corner).
 - The bench reads the routed top and the routed lane as one netlist, with the lane's parasitics on each of the sixteen copies. It times that netlist flat in OpenSTA, one corner's Liberty at a time, against the committed `flow/norvane_top.sdc`. The lane's timing model only steers the top's own repair.
-- The core ports, and tx_word, are budgeted from the mean arrival of their clock at the registers once the tree is built (`flow/post_cts.tcl`). For tx_word this assumes that the serialiser's word clock is a leaf of the same clk_tx tree.
+- The core ports are budgeted from the mean arrival of the core clock at the registers once the tree is built (`flow/post_cts.tcl`). Each lane's `clk_tx` is its own clock, and `tx_word` is budgeted against its own lane's `clk_tx` port: it must change 20 to 400 ps after the port's rising edge (see Transmit interface). Every path between `clk_core` and a lane clock is bounded by 500 ps with no hold check, because the core clock has no designed phase to any lane clock.
 - The APB bus is taken into flops before it is decoded (see Registers).
 - The flow's `make lvs` fails on this platform as installed and is not called.
 
@@ -337,35 +341,35 @@ Earlier settings and their figures are in `doc/notes/flow-floorplan.md`:
 
 The synthesis-only timing of the flat netlist, by module and path group, made on the settings of commit 368ab5c, is in `doc/notes/flow-synthesis-timing.md`.
 
-The flow is not yet a sign-off bench. One run on 8 cores took about 6 minutes for the lane and over 20 for the top, and the rows and the planted derate slip would run it twice, past CI's 60 minutes. So the table generated from the sign-off run reads not run.
+The flow is not yet a sign-off bench. One run on 8 cores took about 7 minutes for the lane and 21 for the top, and the rows and the planted derate slip would run it twice, past CI's 60 minutes. So the table generated from the sign-off run reads not run.
 
-The last flow run is `make flow` on the flow settings and RTL of commit c11642a (flow-floorplan.md). Its figures are from the routed layout, timed flat, not from a sign-off run:
+The last flow run is `make flow` on commit 77e7584 with the lane pitch of 31.0 um and the 256 by 178 um die (flow-transmit-clocks.md). Its figures are from the routed layout, timed flat, not from a sign-off run:
 
 | figure | value | limit |
 |---|---|---|
 | detailed-route violations, lane and top | 0 and 0 | 0 |
 | derate | 5 % | at least 5 % |
-| setup slack, slow corner | -47.9 ps (missed) | 0 or more |
-| hold slack, slow corner | +3.69 ps | 0 or more |
-| setup slack, fast corner | +160.06 ps | 0 or more |
-| hold slack, fast corner | +7.56 ps | 0 or more |
-| die | 250 by 178 um (one lane 27.7 by 53.4 um) | |
-| cells | 95,512 (5,347 a lane, 9,960 in the top) | |
-| cell area | 12,381 um2 | |
-| vectorless power, slow and fast corners | 44.6 and 74.3 mW | |
+| setup slack, slow corner | -50.98 ps (missed) | 0 or more |
+| hold slack, slow corner | +26.36 ps | 0 or more |
+| setup slack, fast corner | +157.99 ps | 0 or more |
+| hold slack, fast corner | +7.55 ps | 0 or more |
+| tx_word after the clk_tx port edge, over the sixteen lanes | 142 ps (fast) to 381 ps (slow) | 20 to 400 ps |
+| die | 256 by 178 um (one lane 30.1 by 58.2 um) | |
+| cells | 110,527 (6,290 a lane, 9,887 in the top) | |
+| cell area | 14,724 um2 | |
+| vectorless power, slow and fast corners | 43.0 and 71.1 mW | |
 
-The slow corner misses on three paths:
-- the read multiplexer into `prdata`;
-- clk_core to clk_tx inside lane 0;
-- the recovery of lane 6's flops from the top's clk_tx reset synchroniser.
+The slow corner misses on two paths:
+- the top's `lane_kp` register into lane 7's loop filter, across the die (-50.98 ps);
+- lane 0's tx_word, which leaves its output register 381 ps after the port edge against the 380 ps that the budget leaves after 20 ps of clock uncertainty (-1.11 ps). The word still changes 52 ps inside the serialiser's measured window at ss.
 
-`doc/flow_routed.png` draws the routed top (metals M2 to M7).
+`doc/flow_routed.png` draws the routed top of that run (metals M2 to M7).
 
 ![Routed logic](flow_routed.png)
 
 
 <!-- flow: made by scripts/datasheet.py (make datasheet), do not edit -->
-Run: signoff run of commit c11642a in .ci/run on a clean clone.
+Run: signoff run of commit 77e7584 in .ci/run on a clean clone.
 
 | figure | value | unit | limit | status |
 |---|---|---|---|---|

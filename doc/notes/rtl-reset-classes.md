@@ -8,7 +8,7 @@ The kit has one flop with an asynchronous reset (DFFASRHQNx1), and it has a set 
 | crossing | yes | FIFO write and read pointers, the pointer synchroniser, the read valid, reset synchronisers |
 | configuration | yes | every APB register (enables, gains, start codes, patterns, trim overrides, trim values, error clear) |
 | analog outputs | yes | therm, sign, trims, cal, tx_word |
-| data | no | FIFO storage, the receive gearbox words (rx_held, first_word, bits_before), the core-side data and vote counts, the transmit gearbox's word and upper half, PRBS7 check results, APB read data |
+| data | no | FIFO storage, the transmit FIFO's held words and their one-hot select, the receive FIFO's falling-edge pointer sample (early_fall), the receive gearbox words (rx_held, first_word, bits_before), the core-side data and vote counts, the transmit gearbox's word and upper half, PRBS7 check results, APB read data |
 
 A register without a reset must never reach an output as X, so each one is covered by one of two rules:
 - It is loaded on every edge from a defined source. Each domain's reset is released two of its own clock edges after reset_n rises, and the register is loaded on both of them. This covers rx_held and first_word on the receive side, the core-side data and counts, and the APB read data.
