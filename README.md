@@ -232,7 +232,10 @@ passed in 35 minutes 41 seconds of wall time and 195 CPU minutes (user and
 system time of the whole run, from `/usr/bin/time`): installs, build and
 `make test` about 2 minutes, the spec check 20 minutes and the three planted
 faults 13. Flow runs shared the machine at low priority for about ten of
-its first minutes and its last six. The tables above come from that run. The run of c11642a took 51
+its first minutes and its last six. A second clean-clone run, of commit caed55b (the
+same circuits, benches and RTL, with documents and the flow's floorplan
+changed), on an otherwise idle machine gave the same figures in 36 minutes
+11 seconds and 198 CPU minutes. The tables above come from that run. The run of c11642a took 51
 minutes 47 seconds and 271 CPU minutes on an earlier machine. The benches
 that this change left alone (interp, slicer, rxdig) ran 35 to 40 % faster
 here than there, so most of the drop comes from the machine; the new
