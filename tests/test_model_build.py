@@ -232,7 +232,7 @@ def test_a_source_outside_the_project_is_named_by_its_run(tmp_path):
     made = build.made_by(folder, folder, tmp_path / "slow.json", run="the sign-off run of commit c11642a")
     assert made == ("make model-params MODEL_PARAMS=slow from the model bench's characterisation at tt "
                     "of the sign-off run of commit c11642a")
-    for run in ("", "  ", f"the run in {tmp_path}", "run=/work/runs/ss"):
+    for run in ("", "  ", f"the run in {tmp_path}", "run=" + str(tmp_path / "runs" / "ss")):
         with pytest.raises(build.BuildError, match="machine path"):
             build.made_by(folder, folder, tmp_path / "slow.json", run=run)
 

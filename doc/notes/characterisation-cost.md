@@ -6,7 +6,7 @@ Each deck now runs in its own subshell, so `spice::run_decks` reads the CPU of e
 
 ## Where the CPU went
 
-The baseline is `signoff sim signoff/lane.toml model --corner ss` at dd74e5b, run folder `/work/runs/h3/base-ss`, with the store empty. Seconds are the analysis time in each deck's log. The two impedance decks print none and took well under a second. The aperture decks overwrite their logs at each bisection step, so their row is the bench's total less the others.
+The baseline is `signoff sim signoff/lane.toml model --corner ss` at dd74e5b (the baseline run at ss below), with the store empty. Seconds are the analysis time in each deck's log. The two impedance decks print none and took well under a second. The aperture decks overwrite their logs at each bisection step, so their row is the bench's total less the others.
 
 | group | decks | CPU s at ss | share |
 |---|---|---|---|
@@ -49,7 +49,7 @@ We rejected the following changes.
 
 ## Result
 
-The `model` bench ran at tt, ss and ff side by side, one ngspice each (`LANE_NGSPICE` now defaults to 1), in run folders `/work/runs/h3/v2-tt`, `v2-ss` and `v2-ff`. CPU seconds are from `characterisation_cpu.csv`.
+The `model` bench ran at tt, ss and ff side by side, one ngspice each (`LANE_NGSPICE` now defaults to 1), as three `signoff sim signoff/lane.toml model --corner C` runs of the working tree (the second runs below). CPU seconds are from `characterisation_cpu.csv`.
 
 | group | baseline ss | ss | tt | ff |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ The `model` bench ran at tt, ss and ff side by side, one ngspice each (`LANE_NGS
 | total, CPU minutes | 22.7 | 15.4 | 15.5 | 15.7 |
 | wall minutes of the characterisation | 9.2 (three ngspice) | 15.5 | 15.6 | 15.8 |
 
-Run alone at ss, beside the lane deck of a `lane` bench for its first half (`/work/runs/h3/v3-ss`), the characterisation took 13.8 CPU minutes and 13.9 wall minutes: 726 s in the sweep, 70 s in the thresholds, 28 s in the data path and 7 s in the rest. Its figures equal those of `v2-ss` exactly.
+Run alone at ss, beside the lane deck of a `lane` bench for its first half (a third `signoff sim` run at ss), the characterisation took 13.8 CPU minutes and 13.9 wall minutes: 726 s in the sweep, 70 s in the thresholds, 28 s in the data path and 7 s in the rest. Its figures equal those of the second run at ss exactly.
 
 CPU time on this machine depends on what else runs. The data-path deck of the ss run took 18.5 CPU s alone and 33.3 s beside the two other corners, and the same threshold deck took 32.5 s in the baseline and 21.6 s in a later run, so only rows of runs made side by side compare closely. The baseline's three sweep decks also ran side by side, so the sweep rows above compare: 1233 s against 777 s at ss.
 
@@ -69,11 +69,11 @@ The characterisation does not meet the 10 CPU minutes. The sweep deck is 84 % of
 
 ## One ngspice a bench
 
-signoff counts a command bench as one core, so `LANE_NGSPICE` now defaults to 1 and CI can give signoff a `-j` equal to the cores. With one deck for the sweep, a higher count shortens only the aperture search, so the bench loses little wall time by it. The `lane` bench at tt with `LANE_NGSPICE=1` (`/work/runs/h3/v2-lane-tt`, beside the `base-tt` run) spent 13.9 CPU minutes on the characterisation and 14.7 on the whole-lane deck (5.19 CPU s a bit), and the bench took about 30 wall minutes up to its AMI step.
+signoff counts a command bench as one core, so `LANE_NGSPICE` now defaults to 1 and CI can give signoff a `-j` equal to the cores. With one deck for the sweep, a higher count shortens only the aperture search, so the bench loses little wall time by it. The `lane` bench at tt with `LANE_NGSPICE=1` (`signoff sim signoff/lane.toml lane --corner tt`, beside the baseline run at tt) spent 13.9 CPU minutes on the characterisation and 14.7 on the whole-lane deck (5.19 CPU s a bit), and the bench took about 30 wall minutes up to its AMI step.
 
 ## Figures before and after
 
-We ran the baseline at tt as well, from an export of dd74e5b (`/work/runs/h3/base-tt`, 24.2 CPU minutes with two ngspice), but not at ff. The table compares the figures that the model reads, after against before at the same corner.
+We ran the baseline at tt as well, from an export of dd74e5b (`signoff sim signoff/lane.toml model --corner tt`, 24.2 CPU minutes with two ngspice), but not at ff. The table compares the figures that the model reads, after against before at the same corner.
 
 | figure | ss | tt |
 |---|---|---|
@@ -115,7 +115,7 @@ and ff. The codes just after a boundary would have differed by up to 0.23 ps,
 which is why they are simulated.
 
 The `model` bench at tt (`signoff sim signoff/lane.toml model --corner tt`,
-run folder `/work/runs/model_subset_tt`, with other jobs on the machine) then
+on the working tree, with other jobs on the machine) then
 took 9.7 CPU minutes for the characterisation, 474 s of it in the sweep. Its
 delays differed from those of the a9f56ff run at tt by 0.04 ps on average at
 the simulated codes and 0.06 ps at the placed ones, 0.16 ps at most.

@@ -50,4 +50,4 @@ The pull-up slip p16 was not run again with the skew in the model. Since the cle
 
 In the sign-off run of commit a9f56ff the slip read 0.519, 0.243 and 0.559 UI at tt, ss and ff, against 0.564, 0.394 and 0.600 UI for the clean driver, so it is still caught at ss, by 0.007 UI. At b1af3d2 the gap at ss was 0.20 UI (0.200 against 0.402); it is now 0.15 UI. Between the two runs the loop filter got its step register and hold, the model's loop latency went from 5 to 8 words and the sweep lost its deck-boundary steps (lane-sweep-deck-start.md); which of them narrowed the gap has not been traced. A slip that leaves the slice a little stronger would pass, so this figure is worth watching in every run.
 
-With the model's loop latency raised to nine words (loop-latency-from-rtl.md) and the sweep on 40 simulated codes, the model bench at ss read 0.236 UI with the slip and 0.375 UI without it (`signoff sim ... model --corner ss`, run folders `/work/runs/fault_driver_ss` on a patched copy and `/work/runs/model_clean_ss`). The slip is caught there by 0.014 UI. tt and ff were not run with the slip.
+With the model's loop latency raised to nine words (loop-latency-from-rtl.md) and the sweep on 40 simulated codes, the model bench at ss read 0.236 UI with the slip and 0.375 UI without it (`signoff sim signoff/lane.toml model --corner ss`, once on a copy with the patch applied and once on the clean tree). The slip is caught there by 0.014 UI. tt and ff were not run with the slip.

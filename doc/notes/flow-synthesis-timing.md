@@ -94,7 +94,7 @@ lane. An ABC delay target of 750 ps in place of 1000 gave the same netlist.
 Keeping each lane's loop filter as a module of its own gave 49.8 ps.
 
 `make flow-synth` on the working tree whose `rtl/` and `flow/` were then
-committed unchanged as 368ab5c (run folder `/work/runs/flow_synth_keeploop`), RTL synthesis figures at the slow corner
+committed unchanged as 368ab5c, RTL synthesis figures at the slow corner
 with ideal clocks and the 5 % derate:
 
 | module | instances | cells | flops |

@@ -8,7 +8,7 @@ The probe and sweep decks of the interp bench held both sixteen-lane distributio
 
 ## Results
 
-Schematic figures. The baseline is the sign-off run of a9f56ff (`/work/ci/main/build/signoff/lane/spec/interp/`), and the trimmed runs are `signoff sim signoff/lane.toml interp --corner C -j 1` on the working tree, in `/work/runs/interp_trim_tt` and `/work/runs/interp_trim_ss`. signoff also ran the doubled-wire case at each corner, and it is listed below as well. ff was not run.
+Schematic figures. The baseline is the interp bench of the clean-clone sign-off run of a9f56ff in `.ci/run`, and the trimmed runs are `signoff sim signoff/lane.toml interp --corner C -j 1` on the working tree at tt and ss. signoff also ran the doubled-wire case at each corner, and it is listed below as well. ff was not run.
 
 | figure | tt before | tt after | ss before | ss after |
 |---|---|---|---|---|

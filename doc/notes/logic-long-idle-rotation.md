@@ -38,7 +38,7 @@ turn or a PRBS7 error is a failure.
 ## Result on the old RTL
 
 We ran the final bench on a worktree of dd74e5b (RTL figures, cocotb on Icarus
-around model/params/typical.json, run folder /work/runs/h2/old_final):
+around model/params/typical.json, `signoff sim signoff/lane.toml logic`):
 
 | Figure | Value |
 | --- | --- |
@@ -61,7 +61,7 @@ The idle runs of up to 128 words in the ordinary READY traffic also moved the
 old RTL. In three lanes of other cases the code left the 0.1 UI band for a few
 words at the end of the first 128-word run, about 380 words after READY. That
 raised `lock_cycles` to 716, against 91 at the same commit with PRBS7 alone as
-READY traffic (/work/runs/h2/baseline_old).
+READY traffic (the same bench on the same commit).
 
 ## Fix
 
@@ -75,5 +75,5 @@ lag, to keep the bench short. The PRBS7 error counter is read only over windows 
 because constant words are errors to a self-synchronising checker.
 
 With the hold in the loop filter (uncommitted working tree on dd74e5b with
-the new loop filter and resets, run folder /work/runs/h2/new_c) the bench
+the new loop filter and resets, `signoff sim signoff/lane.toml logic`) the bench
 gives 0 for all four idle figures, no failure, and a `lock_cycles` of 93.

@@ -31,8 +31,8 @@ carries it across a band that narrow.
 | dd74e5b | 0 | 0 | 70 |
 | loop filter with idle hold and step pipeline | 0 | 0 | 71 |
 
-These are RTL figures from the logic bench (run folders
-/work/runs/h2/old_mirror_slow and /work/runs/h2/new_a, slow set as written at
+These are RTL figures from the logic bench (`signoff sim signoff/lane.toml
+logic` before and after the change, slow set as written at
 03:36 UTC). Every slow-set lane locked without a quarter turn, so this set does
 not exercise the mirror detector either. The design review found that the same
 starts need a quarter turn on a first-order channel with a 48 ps time
@@ -90,7 +90,7 @@ applies to `mirror` and `mirror_slow`.
 | Lock, words from ACQUIRE | 63 | 78 | 117 | 87 | 82 |
 
 These are RTL figures from the whole logic bench on dd74e5b with the working
-tree of 04:42 UTC (run folder /work/runs/h5/full, failures 0, lock_cycles 93,
+tree of 04:42 UTC (`signoff sim signoff/lane.toml logic`, failures 0, lock_cycles 93,
 `mirror_quarter_turns_typical` 0, `mirror_quarter_turns_slow` 0,
 `mirror_lock_cycles_slow` 71, wall time 226 s of which the new case took
 10 s). The start one code above the mirror code dithers between codes 26 and

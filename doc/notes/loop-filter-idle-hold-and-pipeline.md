@@ -47,7 +47,7 @@ We synthesised the filter alone with Yosys (`synth -flatten`, ASAP7 RVT flops
 from the SS library, ABC with the flow's `abc_speed` script) and timed it in
 OpenSTA at the slow corner (RVT SS NLDM) with an ideal 1000 ps clock, 20 ps
 setup uncertainty, the 5 % late derate, inputs and outputs at zero delay and
-no wire load. The scripts and logs are in `/work/runs/h1/timing`. Worst setup
+no wire load. The scripts and logs are not in the repository. Worst setup
 slack in ps:
 
 | RTL | register to register | worst | flops |

@@ -178,8 +178,8 @@ within 0.15 UI. The lock row itself keeps its definition.
 
 `python3 -m model.report` on two folders. The ss folder holds the
 `characterisation.json` and `clock_delays.csv` of a development run of the
-model bench at ss (copied from `/work/runs/h3/base-ss/spec/model/ss` to
-`/work/runs/h1/char-ss` and built there). The tt folder is the hand-made
+model bench at ss (the `signoff sim signoff/lane.toml model --corner ss` run of
+dd74e5b, copied to a scratch folder and built there). The tt folder is the hand-made
 characterisation in `tests/cases/model/characterisation`, which has no
 simulation behind it. "Before" is the model at commit dd74e5b (no idle hold,
 no step register, five words). "Hold and register" adds the idle hold and the
@@ -219,8 +219,8 @@ deserialiser. We raised `CODE_DELAY_WORDS` to 9, which gives 19 and 20 steps
 of the model's two.
 
 Model figures from `python3 -m model.report` on the hand-made
-characterisation `tests/cases/model/typical.json` (folders
-`/work/runs/d8` and `/work/runs/d9`):
+characterisation `tests/cases/model/typical.json` (one scratch folder for each
+delay):
 
 | figure | 8 words | 9 words |
 |---|---|---|
