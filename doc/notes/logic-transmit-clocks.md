@@ -135,4 +135,4 @@ We checked the two modules against each other in a scratch Icarus bench that ran
 | worst hold slack, fast corner (ps) | +10.9 | +10.1 |
 | design area (um²) | 818 | 869 |
 
-Both columns come from the stock flow on `flow/lane/config.mk` up to global route: "before" is the lane hardened in the first flow run, and "after" is the working tree. We read the slacks with OpenSTA in `openroad`, using both corners' Liberty, the lane SDC, propagated clocks and global-route parasitics. The `clk_core` misses are the loop filter's path from the `kp` and `ki` ports into `loop/vote_step`, which this change does not touch. They lay between -98 and -62 ps over the first flow run's lane and our five runs, as placement changed. The worst transmit path now runs from the `take_held` select through the `read_data` AND-OR and the pattern multiplexer into `tx_word`, with 319 ps of logic after the flop. Inside the FIFO no path has more than 290 ps. The rest of the 500 ps goes to the flop's clock-to-output time, clock skew against the path (on the worst path the launching clock arrives 24 ps after the capturing one), 20 ps of uncertainty and the setup time. The area grew by the transmit FIFO's 54 held-word flops and the one-hot registers. The top has not been run with this change.
+Both columns come from the stock flow on `flow/lane/config.mk` up to global route: "before" is the lane hardened in the first flow run, and "after" is the working tree. We read the slacks with OpenSTA in `openroad`, using both corners' Liberty, the lane SDC, propagated clocks and global-route parasitics. The `clk_core` misses are the loop filter's path from the `kp` and `ki` ports into `loop/vote_step`, which this change does not touch. They lay between -98 and -62 ps over the first flow run's lane and our five runs, as placement changed. The worst transmit path now runs from the `take_held` select through the `read_data` AND-OR and the pattern multiplexer into `tx_word`, with 319 ps of logic after the flop. Inside the FIFO no path has more than 290 ps. The rest of the 500 ps goes to the flop's clock-to-output time, clock skew against the path (on the worst path the launching clock arrives 24 ps after the capturing one), 20 ps of uncertainty and the setup time. The area grew by the transmit FIFO's 54 held-word flops and the one-hot registers. The top was run with this change afterwards, on commit 77e7584 (flow-transmit-clocks.md, second run): the transmit FIFO's read paths and the recovery of `early_fall` are met there.

@@ -154,6 +154,10 @@ UI. With ten words the locked loop's own swing reaches that band. Over words
 rare swing crosses 0.1 UI within the run, not by the time to pull in, and it
 can move by hundreds of words between characterisations.
 
+In the clean-clone sign-off run of commit 77e7584 (model) the lock read 228,
+470 and 64 words at tt, ss and ff, with the timing margin at 0.535, 0.318
+and 0.537 UI and the dither ratio at 0.48, 0.46 and 0.43.
+
 `python3 -m model.report` on two further sets shows the same.
 
 | figure | typical set, 9 words | typical set, 10 words | hand-made case, 10 words |
