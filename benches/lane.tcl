@@ -437,7 +437,7 @@ proc data_path {} {
     # register's own clock-to-output, so the lane deck's delay lands the
     # earlier of its rising and falling changes on the latest launch.
     set changes [after_time [wave::crossings $times [dict get $data v(launch_trial)] [expr {$vdd / 2}] both] [lindex $launches 0]]
-    set afterEdge [word_changes $launches $changes]
+    set afterEdge [window::after_edges $launches $changes 500e-12]
     if {[llength $afterEdge] < 2} {
         error "the trial output register changed [llength $afterEdge] times"
     }
@@ -446,20 +446,6 @@ proc data_path {} {
         phase [timing::circular_mean $crossings $ui] delay $delay vref $vref skew $skew launch_delay $launchDelay]
 }
 
-# Each change after the ck2tx rising edge before it, within one word clock.
-proc word_changes {edges changes} {
-    set offsets {}
-    foreach change $changes {
-        set index [lsearch -sorted -real -bisect $edges $change]
-        if {$index < 0} continue
-        set offset [expr {$change - [lindex $edges $index]}]
-        if {$offset >= 500e-12} {
-            error "a word change [format %.1f [expr {$offset * 1e12}]] ps after the last ck2tx edge"
-        }
-        lappend offsets $offset
-    }
-    return $offsets
-}
 
 # DRIVER EDGE
 # 10-90 % rise and fall at the pad with only the pad cell as load, the input
@@ -769,8 +755,8 @@ proc clock_sweep {firstWord} {
 }
 
 # THE WHOLE LANE
-# Words are read from the word clock edge one nanosecond after the first,
-# the first whose bits were all sampled after bit 0 reached the slicers.
+# Words are read from the word clock edge 1.5 ns after the first, the first
+# whose bits were all sampled after bit 0 reached the slicers.
 # The serialiser's input register holds each word one word clock longer
 # than the launch, so bit 0 reaches the slicers that much later.
 set registerWord 500e-12
@@ -962,7 +948,7 @@ proc lane_figures {code trims characterised run} {
     set offsets {}
     for {set bit 0} {$bit < 8} {incr bit} {
         set changes [after_time [wave::crossings $times [dict get $data v(wb$bit)] [expr {$vdd / 2}] both] [lindex $ck2tx 0]]
-        lappend offsets {*}[word_changes $ck2tx $changes]
+        lappend offsets {*}[window::after_edges $ck2tx $changes 500e-12]
     }
     if {[llength $offsets] < 32} {
         error "only [llength $offsets] word line changes in the lane deck"

@@ -281,13 +281,16 @@ eleven (V1 to V11), and a review after the logic's first route found four
      - The loop update is pipelined (the step registered one word ahead and
        applied one word later) in the RTL, the link model and the AMI model;
        only control state has a reset; one lane is hardened and placed
-       sixteen times in two facing rows; the core ports and tx_word are
-       budgeted from the mean clock arrival after the tree; the APB bus is
-       taken into flops before it is decoded.
-     - ``make flow`` (flow-floorplan.md): the lane hardened once and placed
-       sixteen times, to be timed flat at the slow and fast corners; not yet
-       a sign-off bench, so the six flow rows and the derate fault wait in
-       signoff/pending; the loop latency test in ``tests/test_rtl_loop.py``.
+       sixteen times in two facing rows; the core ports are budgeted from
+       the mean clock arrival after the tree, and tx_word against its own
+       lane's clk_tx port (W1); the APB bus is taken into flops before it is
+       decoded.
+     - ``make flow`` (flow-floorplan.md, flow-transmit-clocks.md): the lane
+       hardened once and placed sixteen times, timed flat at the slow and
+       fast corners; in the run of 77e7584 it routed with no violation and
+       missed setup at the slow corner by 51 ps; not yet a sign-off bench, so
+       the six flow rows and the derate fault wait in signoff/pending; the
+       loop latency test in ``tests/test_rtl_loop.py``.
    * - V4
      - The forwarded clocks cross no switching neighbour, while the link puts
        CKI and CKQ side by side with data lanes outside them.

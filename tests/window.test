@@ -169,4 +169,27 @@ test window-31 {a reversed window fails} -body {
     window::margins {earliest 20.0 latest 400.0} 445.0 -30.0
 } -returnCodes error -match glob -result {*empty or reversed*}
 
+# CHANGES AFTER THEIR CLOCK EDGE
+test window-32 {each change is counted from the edge before it} {
+    lmap offset [window::after_edges {0 500e-12 1000e-12} {120e-12 610e-12 1390e-12} 500e-12] {
+        format %.1f [expr {$offset * 1e12}]
+    }
+} {120.0 110.0 390.0}
+
+test window-33 {a change before the first edge is passed over} {
+    llength [window::after_edges {100e-12 600e-12} {50e-12 400e-12} 500e-12]
+} 1
+
+test window-34 {a change a period or more after its edge fails} -body {
+    window::after_edges {0 500e-12} {1010e-12} 500e-12
+} -returnCodes error -match glob -result {*510.0 ps after the last clock edge*}
+
+test window-35 {edges out of order fail} -body {
+    window::after_edges {500e-12 0} {120e-12} 500e-12
+} -returnCodes error -match glob -result {*not in time order*}
+
+test window-36 {a garbled time fails} -body {
+    window::after_edges {0 500e-12} {12x} 500e-12
+} -returnCodes error -match glob -result {*'12x' is not a time*}
+
 cleanupTests

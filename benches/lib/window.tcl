@@ -200,6 +200,35 @@ proc window::check_results {segments results} {
     }
 }
 
+# CHANGES AFTER THEIR CLOCK EDGE
+# Each change's delay after the last rising edge before it. Changes before
+# the first edge are passed over; one a whole period or more after its edge
+# means a missing edge, and fails.
+proc window::after_edges {edges changes period} {
+    foreach value [concat $edges $changes [list $period]] {
+        if {![string is double -strict $value]} {
+            error "window: '$value' is not a time"
+        }
+    }
+    if {$period <= 0} {
+        error "window: period $period is not positive"
+    }
+    if {$edges ne [lsort -real $edges]} {
+        error "window: the clock edges are not in time order"
+    }
+    set offsets {}
+    foreach change $changes {
+        set index [lsearch -sorted -real -bisect $edges $change]
+        if {$index < 0} continue
+        set offset [expr {$change - [lindex $edges $index]}]
+        if {$offset >= $period} {
+            error "window: a change [format %.1f [expr {$offset * 1e12}]] ps after the last clock edge"
+        }
+        lappend offsets $offset
+    }
+    return $offsets
+}
+
 # MARGINS AGAINST THE BUDGET
 # The measured window must start no later than the earliest change the
 # budget allows and end no earlier than the latest.
