@@ -235,7 +235,8 @@ faults 13. Flow runs shared the machine at low priority for about ten of
 its first minutes and its last six. A second clean-clone run, of commit caed55b (the
 same circuits, benches and RTL, with documents and the flow's floorplan
 changed), on an otherwise idle machine gave the same figures in 36 minutes
-11 seconds and 198 CPU minutes. The tables above come from that run. The run of c11642a took 51
+11 seconds and 198 CPU minutes. A third, of 82eada9, with four CPU-bound processes
+beside it throughout, passed in 53 minutes 36 seconds. The tables above come from that run. The run of c11642a took 51
 minutes 47 seconds and 271 CPU minutes on an earlier machine. The benches
 that this change left alone (interp, slicer, rxdig) ran 35 to 40 % faster
 here than there, so most of the drop comes from the machine; the new
