@@ -79,6 +79,28 @@ foreach part {lane top} {
     }
 }
 
+# STAGE TIMES
+# Wall seconds of each stage, summed over its steps' logs.
+set stage_names {synthesis floorplan placement clock_tree global_route detailed_route finish}
+foreach part {lane top} {
+    foreach stage $stage_names {
+        set stage_s($part,$stage) 0.0
+    }
+    set logs_found [glob -nocomplain -directory $logs($part) *.log]
+    if {[llength $logs_found] == 0} {
+        fail "the $part flow left no logs in $logs($part)"
+    }
+    foreach log $logs_found {
+        if {[catch {
+            set stage [flow_report::stage $log]
+            set seconds [flow_report::elapsed_s [read_text $log]]
+        } message]} {
+            fail "$part: $message"
+        }
+        set stage_s($part,$stage) [expr {$stage_s($part,$stage) + $seconds}]
+    }
+}
+
 # ROUTE
 # The lane's violations count once: its sixteen copies are one layout.
 set route_violations 0
@@ -203,6 +225,23 @@ foreach part {lane top} {
         incr cells
         set area [expr {$area + double([$master getWidth]) * [$master getHeight]}]
     }
+    set nets 0
+    foreach net [$block getNets] {
+        if {![$net isSpecial]} { incr nets }
+    }
+    set buffers 0
+    set port_buffers 0
+    set hold_buffers 0
+    foreach inst [$block getInsts] {
+        if {![string match BUF* [[$inst getMaster] getName]]} continue
+        incr buffers
+        if {[regexp {^(input|output)\d+$} [$inst getName]]} { incr port_buffers }
+        if {[string match hold* [$inst getName]]} { incr hold_buffers }
+    }
+    puts "norvane ${part}_nets $nets"
+    puts "norvane ${part}_buffers $buffers"
+    puts "norvane ${part}_port_buffers $port_buffers"
+    puts "norvane ${part}_hold_buffers $hold_buffers"
     set units [$block getDbUnitsPerMicron]
     set die [$block getDieArea]
     puts "norvane ${part}_cells $cells"
@@ -223,7 +262,7 @@ if {[catch {exec openroad -no_init -no_splash -exit $script >& $log}]} {
 set text [read_text $log]
 if {[catch {
     foreach part {lane top} {
-        foreach name {cells macros cell_area_um2 die_area_um2} {
+        foreach name {cells macros cell_area_um2 die_area_um2 nets buffers port_buffers hold_buffers} {
             set census($part,$name) [flow_report::tagged $text ${part}_$name]
         }
     }
@@ -252,6 +291,15 @@ puts [format "lane_die_area_um2 = %.0f" $census(lane,die_area_um2)]
 puts [format "cell_area_um2 = %.0f" $cell_area]
 puts [format "cells = %d" [expr {int($cells)}]]
 puts [format "lane_cells = %d" [expr {int($census(lane,cells))}]]
+puts [format "top_cells = %d" [expr {int($census(top,cells))}]]
+foreach name {nets buffers port_buffers hold_buffers} {
+    puts [format "top_%s = %d" $name [expr {int($census(top,$name))}]]
+}
+foreach part {lane top} {
+    foreach stage $stage_names {
+        puts [format "%s_%s_s = %.0f" $part $stage $stage_s($part,$stage)]
+    }
+}
 puts [format "flow_cores = %d" $cores]
 puts [format "flow_wall_s = %.0f" $wall]
 puts [format "flow_cpu_s = %.0f" $cpu]

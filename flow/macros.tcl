@@ -1,16 +1,18 @@
 # Places the sixteen hardened lanes in two rows of eight that face each
-# other across the register block: lanes 0 to 7 along the bottom with their
+# other across the bus block: lanes 0 to 7 along the bottom with their
 # die pins down, lanes 8 to 15 along the top, mirrored, with their die pins
 # up (flow/lane/pins.tcl). Each lane's die ports lie beside it on the nearer
 # edge (flow/pins.tcl), so no wire crosses a lane. Sourced by the flow's
 # macro placement step (MACRO_PLACEMENT_TCL in flow/config.mk). Units are
 # um. See flow-floorplan.md for the grid and the single row tried first.
-# Lanes are 30.1 by 58.2 um. The 10 um strips along the edges take the
-# die ports' wires, and the 41.8 um between the rows the register block.
-set pitch 31.0
+# Lanes are 30.9 by 59.8 um. The 10 um strips along the edges take the
+# die ports' wires, and the 20.4 um between the rows the bus block. At a
+# pitch of 31.0 um the 0.1 um gaps between lanes left power-grid channels
+# that the grid generator could not repair (PDN-0179).
+set pitch 31.4
 set left 4.0
 set bottom 12.0
-set top_row 112.0
+set top_row 92.0
 
 set block [ord::get_db_block]
 set placed 0

@@ -2,7 +2,7 @@
 # clk_tx, rx_clk, READY and FAIL, along the bottom edge and lanes 8 to 15
 # along the top, beside each row of lanes (flow/macros.tcl); the core clock,
 # reset and APB inputs are on the left edge and the APB outputs on the right,
-# level with the register block between the rows. With the flags on the right
+# level with the bus block between the rows. With the flags on the right
 # edge, lane 8's READY missed the slow corner by 120 ps after global route.
 # IO_CONSTRAINTS in flow/config.mk.
 set widths {

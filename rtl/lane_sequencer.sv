@@ -139,7 +139,8 @@ module lane_sequencer #(
                     clean <= word_error ? 8'd0 : clean + 8'd1;
             end
 
-            if (state != RESET)
+            // Words that arrive before the enable do not count.
+            if (state != RESET || !enable)
                 valid_words <= '0;
             else if (valid && valid_words != 5'(RESET_WORDS))
                 valid_words <= valid_words + 5'd1;

@@ -44,9 +44,13 @@ FLOW_LOGGED = [
     ("cell_area_um2", "standard-cell area, sixteen lanes and the top", "um2"),
     ("cells", "standard cells, sixteen lanes and the top", "cells"),
     ("lane_cells", "standard cells in one lane", "cells"),
+    ("top_cells", "standard cells in the top", "cells"),
+    ("top_nets", "signal nets in the top", "nets"),
+    ("top_hold_buffers", "hold buffers in the top", "cells"),
     ("power_slow_mw", "total power, slow corner (vectorless)", "mW"),
     ("power_fast_mw", "total power, fast corner (vectorless)", "mW"),
-    ("flow_wall_s", "flow run time", "s"),
+    ("flow_wall_s", "flow run time, lane and top", "s"),
+    ("flow_cpu_s", "flow CPU time, lane and top", "s"),
 ]
 
 SPEC_BEGIN = "<!-- specification: made by scripts/datasheet.py (make datasheet), do not edit -->"

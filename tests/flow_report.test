@@ -136,4 +136,40 @@ test flow-metric-5 {an empty file fails} -body {
     flow_report::metric "" detailedroute__route__drc_errors
 } -returnCodes error -match glob -result {*no metric*}
 
+# STAGE TIME
+
+test flow-elapsed-1 {minutes and seconds, as a step's log ends} {
+    flow_report::elapsed_s "\[INFO\] done\nElapsed time: 3:00.42\[h:\]min:sec. CPU time: user 963.28 sys 38.04 (554%). Peak memory: 3984160KB.\n"
+} 180.42
+
+test flow-elapsed-2 {under a minute reads as seconds, not minutes} {
+    flow_report::elapsed_s "Elapsed time: 0:11.51\[h:\]min:sec. CPU time: user 10.90 sys 0.72 (100%).\n"
+} 11.51
+
+test flow-elapsed-3 {hours, minutes and seconds} {
+    flow_report::elapsed_s "Elapsed time: 1:02:03.50\[h:\]min:sec. CPU time: user 1 sys 1 (1%).\n"
+} 3723.5
+
+test flow-elapsed-4 {a log without the line fails} -body {
+    flow_report::elapsed_s "\[INFO DRT-0195\] Start 0th optimization iteration.\n"
+} -returnCodes error -match glob -result {*found 0*}
+
+test flow-elapsed-5 {two lines in one log fail} -body {
+    flow_report::elapsed_s "Elapsed time: 0:01.00\[h:\]min:sec.\nElapsed time: 0:02.00\[h:\]min:sec.\n"
+} -returnCodes error -match glob -result {*found 2*}
+
+test flow-elapsed-6 {a garbled time fails} -body {
+    flow_report::elapsed_s "Elapsed time: 1:2:3:4\[h:\]min:sec.\n"
+} -returnCodes error -match glob -result {*not \[h:\]min:sec*}
+
+test flow-stage-1 {logs by stage, the global and the detailed route apart} {
+    lmap log {1_2_yosys.log 2_4_floorplan_pdn.log 3_3_place_gp.log 4_1_cts.log 5_1_grt.log 5_2_route.log 6_report.log generate_abstract.log} {
+        flow_report::stage /run/logs/$log
+    }
+} {synthesis floorplan placement clock_tree global_route detailed_route finish finish}
+
+test flow-stage-2 {a log of no known step fails} -body {
+    flow_report::stage /run/logs/7_extra.log
+} -returnCodes error -match glob -result {*no stage for the log 7_extra.log*}
+
 cleanupTests

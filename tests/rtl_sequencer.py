@@ -77,3 +77,16 @@ async def valid_words_after_late_enable(dut):
     assert await leave_reset(dut, valid_every=3) == (3 * RESET_WORDS + 1, TRIM, 0)
     await idle(dut, 100)
     assert await leave_reset(dut, valid_every=5) == (RESET_TIMEOUT + 1, FAIL, FAIL_RESET)
+
+
+@cocotb.test()
+async def valid_words_before_enable(dut):
+    """Words that arrive while the lane is disabled do not count towards the sixteen."""
+    await start(dut)
+    dut.enable.value = 0
+    dut.valid.value = 1
+    for _ in range(3 * RESET_WORDS):
+        await FallingEdge(dut.clk)
+    assert int(dut.state.value) == RESET
+    assert await leave_reset(dut, valid_every=1) == (RESET_WORDS + 1, TRIM, 0)
+

@@ -35,7 +35,7 @@ def test_rtl_retiming_model():
 
 def test_rtl_lane_loop_latency():
     """Words of votes at rx_word to the new code in pi's retiming flops, in 2 GHz steps."""
-    build = run_case(sorted((ROOT / "rtl").glob("*.sv")), "lane", "rtl_loop", "lane_latency", "lane_loop_latency",
+    build = run_case(sorted((ROOT / "rtl").glob("*.sv")), "lane_core", "rtl_loop", "lane_latency", "lane_loop_latency",
                      testcase="lane_loop_latency")
     delays = [int(value) for value in (build / "lane_loop_latency.txt").read_text().split()]
 
@@ -52,7 +52,8 @@ def test_rtl_code_lines_match_model():
 
 
 def test_rtl_registers():
-    run_case([ROOT / "rtl" / "apb_registers.sv"], "apb_registers", "rtl_registers", "registers", "registers")
+    sources = [ROOT / "rtl" / "apb_bus.sv", ROOT / "rtl" / "lane_registers.sv", ROOT / "tests" / "cases" / "registers_top.sv"]
+    run_case(sources, "registers_top", "rtl_registers", "registers", "registers")
 
 
 def test_rtl_mirror_detector():

@@ -19,7 +19,7 @@ def runner():
 
 
 @pytest.mark.parametrize("name", ["timeout_from_release", "timeout_after_late_enable", "timeout_after_disable",
-                                  "valid_words_after_late_enable"])
+                                  "valid_words_after_late_enable", "valid_words_before_enable"])
 def test_rtl_sequencer(runner, name):
     results = runner.test(test_module="rtl_sequencer", hdl_toplevel="lane_sequencer", testcase=name,
                           build_dir=BUILD, test_dir=BUILD / name)

@@ -116,3 +116,36 @@ proc flow_report::derate_pct {text} {
     }
     return [expr {100.0 * [tcl::mathfunc::min {*}$margins]}]
 }
+
+# STAGE TIME
+# Wall seconds of one flow step, from the line that the flow's logs end with:
+# "Elapsed time: 1:00.31[h:]min:sec. CPU time: ..." (hours are optional).
+proc flow_report::elapsed_s {text} {
+    set found [regexp -all -inline -line -- {^Elapsed time: ([0-9:.]+)\[h:\]min:sec} $text]
+    if {[llength $found] != 2} {
+        error "flow_report: expected one 'Elapsed time' line, found [expr {[llength $found] / 2}]"
+    }
+    set fields [split [lindex $found 1] :]
+    if {[llength $fields] ni {2 3}} {
+        error "flow_report: elapsed time '[lindex $found 1]' is not \[h:\]min:sec"
+    }
+    set seconds 0.0
+    foreach field $fields {
+        set seconds [expr {60.0 * $seconds + [number "elapsed time" [scan $field %f]]}]
+    }
+    return $seconds
+}
+
+# The stage that a flow step's log belongs to, by its file name.
+proc flow_report::stage {log} {
+    set name [file tail $log]
+    foreach {prefix stage} {
+        1_ synthesis 2_ floorplan 3_ placement 4_ clock_tree 5_1_ global_route 5_2_ detailed_route
+        5_3_ finish 6_ finish generate_abstract finish
+    } {
+        if {[string match $prefix* $name]} {
+            return $stage
+        }
+    }
+    error "flow_report: no stage for the log $name"
+}

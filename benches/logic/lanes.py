@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from cocotb.triggers import FallingEdge, ReadWrite, Timer
+from cocotb.triggers import FallingEdge, ReadWrite
 
 from model.loop import Prbs7Checker, prbs7_sequence
 from model.stream import LaneStream
@@ -157,6 +157,7 @@ class Bench:
         self.results = {}
         self.apb_phase = 0
         self.apb_ready = 0
+        self.apb_value = 0
 
     # REGISTERS
 
@@ -182,14 +183,17 @@ class Bench:
         elif self.apb_phase == 1:
             dut.penable.value = 1
             self.apb_ready = int(dut.pready.value)
+            self.apb_value = int(dut.prdata.value)
             self.apb_phase = 2
         else:
-            # pready as it stood in the access cycle just ended decides whether
-            # that cycle ended the transfer; a read waits one cycle.
+            # pready and prdata as they stood in the access cycle just ended
+            # decide whether that cycle ended the transfer. A read waits three
+            # cycles.
             if not self.apb_ready:
                 self.apb_ready = int(dut.pready.value)
+                self.apb_value = int(dut.prdata.value)
                 return
-            value = int(dut.prdata.value) if op[0] == "read" else None
+            value = self.apb_value if op[0] == "read" else None
             dut.psel.value = 0
             dut.penable.value = 0
             dut.pwrite.value = 0
@@ -332,9 +336,21 @@ class Bench:
         value = int(self.dut.offsets.value) >> 16 * lane & 0xFFFF
         return value - 0x10000 if value & 0x8000 else value
 
+    async def bench_edges(self, count):
+        for _ in range(count):
+            await FallingEdge(self.dut.clk_bench)
+
     async def reset(self):
         """Holds reset while the lane clocks go back to their own phases and the bench queues refill."""
         dut = self.dut
+
+        # Reset is counted in bench edges from a falling edge with clk_core low. cocotb starts the
+        # first case at 0 ps and every later one 1 ps after the last ended, so timers from the case's
+        # start would give a case run first one core cycle less between reset release and enable.
+        await self.bench_edges(1)
+        if int(dut.clk_core.value):
+            await self.bench_edges(1)
+
         dut.reset_n.value = 0
         dut.rx_word_sent.value = 0
         dut.tx_data.value = 0
@@ -348,9 +364,9 @@ class Bench:
         dut.sweeping.value = sum(1 << lane for lane in self.swept)
         dut.deep.value = sum(1 << lane for lane in self.deep)
         dut.restart.value = 1
-        await Timer(2000, unit="ps")
+        await self.bench_edges(4)
         dut.restart.value = 0
-        await Timer(3000, unit="ps")
+        await self.bench_edges(6)
         dut.reset_n.value = 1
         for _ in range(10):
             await self.step()

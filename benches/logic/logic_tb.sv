@@ -37,7 +37,7 @@ module logic_tb;
     logic [LANES-1:0]     walking_later = '0;      // both lane clocks walk 1 ps a core cycle
     logic [LANES-1:0]     walking_earlier = '0;
     logic [LANES-1:0]     deep = '0;               // DEEP words queued each way
-    logic                 restart = 1'b0;          // rising: offsets to 0; falling: queues refilled
+    logic                 restart = 1'b0;          // rising: offsets and sweep tick to 0; falling: queues refilled
     logic [16*LANES-1:0]  offsets;                 // signed ps, read by the cases
 
     // Each lane's transmitter is its own far end, so the request loops back.
@@ -52,10 +52,10 @@ module logic_tb;
     logic [4*LANES-1:0] lane_fifo_flags;
 
     for (genvar n = 0; n < LANES; n++) begin : status
-        assign lane_state[3*n +: 3]      = top.lanes[n].one.state;
-        assign lane_slip[4*n +: 4]       = top.lanes[n].one.slip;
-        assign lane_turns[8*n +: 8]      = top.lanes[n].one.quarter_turns;
-        assign lane_fifo_flags[4*n +: 4] = top.lanes[n].one.fifo_flags;
+        assign lane_state[3*n +: 3]      = top.lanes[n].one.core.state;
+        assign lane_slip[4*n +: 4]       = top.lanes[n].one.core.slip;
+        assign lane_turns[8*n +: 8]      = top.lanes[n].one.core.quarter_turns;
+        assign lane_fifo_flags[4*n +: 4] = top.lanes[n].one.core.fifo_flags;
     end
 
     // CLOCKS
@@ -81,38 +81,51 @@ module logic_tb;
         #250 clk_bench = 1'b0;
     end
 
+    // Each restart takes the tick back to 0, so that a sweep takes the same
+    // steps whatever ran before.
     always @(posedge clk_core)
         sweep_tick <= ~sweep_tick;
+
+    always @(posedge restart)
+        sweep_tick <= 1'b0;
 
     for (genvar n = 0; n < LANES; n++) begin : lane_clocks
         int offset = 0;
         int direction = n % 2 ? -1 : 1;
 
         // Each clock takes the offset's change since its last period into
-        // its next one, so both clocks of a lane walk together.
+        // its next one, so both clocks of a lane walk together. The return from
+        // a walk of more than 250 ps later skips whole periods, because a
+        // negative delay would stop the clock for good.
         initial begin
             int applied = 0;
-            int change;
+            int change, low;
             #(tx_phase(n));
             forever begin
                 clk_tx[n] = 1'b1;
                 #250 clk_tx[n] = 1'b0;
                 change = offset - applied;
                 applied = offset;
-                #(250 + change);
+                low = 250 + change;
+                while (low <= 0)
+                    low = low + 500;
+                #(low);
             end
         end
 
         initial begin
             int applied = 0;
-            int change;
+            int change, low;
             #(rx_phase(n));
             forever begin
                 rx_clk[n] = 1'b1;
                 #250 rx_clk[n] = 1'b0;
                 change = offset - applied;
                 applied = offset;
-                #(250 + change);
+                low = 250 + change;
+                while (low <= 0)
+                    low = low + 500;
+                #(low);
             end
         end
 

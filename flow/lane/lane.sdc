@@ -40,9 +40,12 @@ foreach lane_clock {rx_clk clk_tx} {
 }
 
 # The raw reset is asserted asynchronously and released through the lane's
-# own receive and transmit synchronisers.
+# own receive and transmit synchronisers. The top's wire from its reset_n
+# port to the farthest lane takes up to 400 ps of the bound, so the lane must
+# reach its synchronisers in the rest.
 set_max_delay $serial_period -ignore_clock_latency -from [get_ports reset_n]
 set_false_path -hold -from [get_ports reset_n]
+set_input_delay 400 [get_ports reset_n]
 
 # INPUTS
 # The deserialiser's words, as in the top's constraints.
@@ -52,38 +55,39 @@ set_input_delay -clock rx_clk -min 13 [get_ports {rx_word[*]}]
 # Ports on core-clocked registers count from the mean arrival of clk_core at
 # the lane's registers once the tree is built, as in the top's constraints.
 # Core data and the far request come from the die (40 % of the cycle left,
-# as at the top). The configuration and the released resets come from the
-# top's register block and synchronisers, whose flops and wires take up to
-# 300 ps of the cycle.
+# as at the top). The register bus, the enable and the released core reset
+# come from the top's flops across the die, which take up to 300 ps of the
+# cycle.
 source /opt/signoff/sdc.tcl
 set core_clock [at_mean_arrival clk_core]
 
 set die_inputs [get_ports {tx_data[*] far_request[*]}]
 set_input_delay {*}$core_clock -max 400 $die_inputs
-set_input_delay {*}$core_clock -min 0 $die_inputs
+# The top's clock tree puts a lane's registers up to 30 ps later than the
+# die's mean arrival, so the lane's own hold repair takes that on its die
+# inputs.
+set_input_delay {*}$core_clock -min -30 $die_inputs
 
-set register_inputs [get_ports {enable kp[*] ki[*] start_code[*] trim_override trim_values[*] error_clear fifo_clear reset_n_core}]
+set register_inputs [get_ports {enable reg_select reg_write reg_offset[*] reg_wdata[*] reset_n_core}]
 set_input_delay {*}$core_clock -max 300 $register_inputs
 set_input_delay {*}$core_clock -min 0 $register_inputs
 
-# The pattern field goes only to the synchroniser on clk_tx, so its path is a
-# crossing under the bound above, which ignores clock latency. Its delay
-# therefore counts from the ideal core edge.
-set_input_delay -clock clk_core -max 300 [get_ports {pattern[*]}]
-set_input_delay -clock clk_core -min 0 [get_ports {pattern[*]}]
-
 # OUTPUTS
-# tx_word against the lane's own clk_tx port, as at the top.
-set_output_delay -clock clk_tx -max [expr {$serial_period - $tx_word_latest_ps}] [get_ports {tx_word[*]}]
+# tx_word against the lane's own clk_tx port, as at the top, less 40 ps for
+# the top's wire and port buffer behind the lane's pin. Without that share the
+# lane left a weak inverter and output buffer on the word, and lane 0 missed
+# the top's budget by 1.1 ps at the slow corner (flow-transmit-clocks.md).
+set tx_word_top_ps 40
+set_output_delay -clock clk_tx -max [expr {$serial_period - $tx_word_latest_ps + $tx_word_top_ps}] [get_ports {tx_word[*]}]
 set_output_delay -clock clk_tx -min [expr {-$tx_word_earliest_ps}] [get_ports {tx_word[*]}]
 
-# The analog and core outputs leave for the die (400 ps, as at the top); the
-# status goes to the register block's read multiplexer and prdata, which
-# take up to 600 ps of the cycle.
-set die_outputs [get_ports {therm[*] sign[*] trims[*] cal rx_data[*] rx_valid request[*]}]
+# The analog and core outputs leave for the die (400 ps, as at the top). The
+# read data and the state leave flops for the top's read multiplexer and its
+# READY and FAIL decoders, which take up to 600 ps of the cycle.
+set die_outputs [get_ports {therm[*] sign[*] trims[*] cal rx_data[*] rx_valid request[*] ready fail}]
 set_output_delay {*}$core_clock -max 400 $die_outputs
 set_output_delay {*}$core_clock -min 0 $die_outputs
 
-set status_outputs [get_ports {state[*] fail_code[*] code[*] slip[*] trim_flags[*] lock_words[*] error_count[*] quarter_turns[*] fifo_flags[*]}]
+set status_outputs [get_ports {state[*] reg_rdata[*]}]
 set_output_delay {*}$core_clock -max 600 $status_outputs
 set_output_delay {*}$core_clock -min 0 $status_outputs

@@ -386,10 +386,13 @@ and in no other state does the code step by more than one code a word.
 
 ### Registers
 
-The register block is an APB slave with 32-bit registers and `pslverr` on an
-unmapped address. It takes the bus into flops before decoding it, so a write
-lands one cycle after its access phase and a read has one wait state (`pready`
-low in its first access cycle). Lane n has its registers at 0x100 + 0x20 n.
+The registers are an APB slave with 32-bit registers and `pslverr` on an
+unmapped address. Each lane's registers sit inside the hardened lane, and the
+top reaches them over a lane bus with one select line a lane. The top takes
+the bus into flops before decoding it, so a write lands one cycle after its
+access phase and a read has three wait states (`pready` low in its first
+three access cycles): the lane bus, the lane's read data and `prdata` each
+take an edge. Lane n has its registers at 0x100 + 0x20 n.
 
 | address | register | access | contents | reset |
 |---|---|---|---|---|

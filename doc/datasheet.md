@@ -37,7 +37,7 @@ Lane fields are packed from lane 0 at bit 0, so lane n of `rx_word` is `rx_word[
 | `paddr` | in | 12 | `clk_core` | APB byte address |
 | `pwdata` | in | 32 | `clk_core` | APB write data |
 | `prdata` | out | 32 | `clk_core` | APB read data |
-| `pready` | out | 1 | `clk_core` | low in a read's first access cycle (one wait state), high otherwise |
+| `pready` | out | 1 | `clk_core` | low in a read's first three access cycles (three wait states), high otherwise |
 | `pslverr` | out | 1 | `clk_core` | set for an access to an unmapped address |
 | `rx_clk` | in | 16 | | each lane's 2 GHz receive word clock (`ck2` of its `deser4`) |
 | `rx_word` | in | 16 x 24 | `rx_clk` of the lane | deserialiser word (`out0` to `out23` of the lane), launched on the rising edge and taken on the falling edge |
@@ -83,7 +83,16 @@ The supplies are separate so that the benches can charge energy to each block.
 
 ## Registers
 
-The register block is an APB slave on `clk_core` with 32-bit registers. It takes the bus into flops on every edge before decoding it, because APB arrives with 400 ps of the core cycle gone. A write has no wait state and lands one cycle after its access phase. A read has one wait state: `pready` is low in its first access cycle, and the read data, loaded from the address taken at the end of the setup phase, is valid in the second. `pslverr` is decoded from the bus itself and is valid in every access cycle. An access to an unmapped address (lane offsets 0x18 and 0x1C, or anything outside 0x000 to 0x00C and 0x100 to 0x2FF) sets `pslverr`, and a write to a read-only register is ignored with no error. The global registers are decoded at their exact addresses, while in the lane space `paddr[1:0]` is ignored.
+The registers are an APB slave on `clk_core` with 32-bit registers. Each lane's registers sit inside the hardened lane, next to the logic they set and report. The top keeps IDENTITY, ENABLE, READY and FAIL, and reaches the lanes over a shared lane bus with one select line a lane. The top takes APB into flops on every edge before decoding it, because APB arrives with 400 ps of the core cycle gone. A transfer is decoded from its setup phase and then passes one stage an edge, counted from the edge that ends the setup phase:
+
+| edge | read | write |
+|---|---|---|
+| 0 | bus taken into flops | bus taken into flops |
+| 1 | lane bus driven, gains clamped | lane bus driven, gains clamped |
+| 2 | lane read data loaded | register written, ERRORS or FIFO flag clear pulsed |
+| 3 | `prdata` loaded from the OR of the sixteen lanes and the top's own registers | |
+
+A write has no wait state and lands on edge 2, the edge after its access phase ends, so a read whose setup phase follows the write's access phase returns the new value. ENABLE is written on the same edge. A read has three wait states: `pready` is low in its first three access cycles, and `prdata` is valid in the fourth. `pslverr` is decoded from the bus itself and is valid in every access cycle. An access to an unmapped address (lane offsets 0x18 and 0x1C, or anything outside 0x000 to 0x00C and 0x100 to 0x2FF) sets `pslverr`, and a write to a read-only register is ignored with no error. The global registers are decoded at their exact addresses, while in the lane space `paddr[1:0]` is ignored.
 
 Lane n has its registers at 0x100 + 0x20 n, so lanes 8 to 15 sit at 0x200 to 0x2E0. Bits not listed read 0.
 
@@ -321,52 +330,23 @@ These failures are listed in `signoff/pending` (wire_study_ss). The lane's own r
 
 ## Logic through the OpenROAD flow
 
-The sixteen-lane logic (`norvane_top`) is taken through the kit's stock OpenROAD flow by `benches/flow.tcl` (`make flow`), with the slow and fast corners, a 5 % derate and the SDC in ps (`flow/`). It is the only part of the design with a layout. The routed logic must have no route violation and no negative setup or hold slack at the slow and fast corners, with a derate of at least 5 %.
+The sixteen-lane logic (`norvane_top`) is taken through the kit's stock OpenROAD flow by the sign-off bench `flow` (`benches/flow.tcl`, also `make flow`), with the slow and fast corners, a 5 % derate and the SDC in ps (`flow/`). It is the only part of the design with a layout. The routed logic must have no route violation and no negative setup or hold slack at the slow and fast corners, with a derate of at least 5 %. The planted slip `tests/faults/flow_derate_swap.patch` swaps the early and late derates, and the row `flow_derate` must catch it.
 
 ### Implementation
 
-- One lane (`flow/lane/config.mk`) is hardened once: 30.1 by 58.2 um, with its die pins along the bottom edge and its register pins along the top (`flow/lane/pins.tcl`), routed on M2 to M5, with its own power grid ending on M5.
-- The top (`flow/config.mk`) is 256 by 178 um. It places the lane sixteen times in two rows of eight that face each other (`flow/macros.tcl`). The register block, the reset synchronisers and the READY and FAIL decoders sit in the rows between them. Each lane's die ports, with its READY and FAIL flags, are on the nearer edge of the die (`flow/pins.tcl`).
+- One lane (`flow/lane/config.mk`) is hardened once with its registers: 30.9 by 59.8 um, with its die pins along the bottom edge and its bus pins along the top (`flow/lane/pins.tcl`), routed on M2 to M5, with its own power grid ending on M5.
+- The top (`flow/config.mk`) is 260 by 164 um. It places the lane sixteen times in two rows of eight that face each other, at a pitch of 31.4 um (`flow/macros.tcl`). The bus block, the core reset synchroniser and the pipelined read sit in the 20.4 um between the rows. Each lane's die ports, with its READY and FAIL flags, are on the nearer edge of the die (`flow/pins.tcl`) and go straight to the lane's pins: the top adds no port buffers, because the lane buffers its own.
 - The top uses the abstract of the routed lane (a LEF, and a Liberty model at each corner).
 - The bench reads the routed top and the routed lane as one netlist, with the lane's parasitics on each of the sixteen copies. It times that netlist flat in OpenSTA, one corner's Liberty at a time, against the committed `flow/norvane_top.sdc`. The lane's timing model only steers the top's own repair.
-- The core ports are budgeted from the mean arrival of the core clock at the registers once the tree is built (`flow/post_cts.tcl`). Each lane's `clk_tx` is its own clock, and `tx_word` is budgeted against its own lane's `clk_tx` port: it must change 20 to 400 ps after the port's rising edge (see Transmit interface). Every path between `clk_core` and a lane clock is bounded by 500 ps with no hold check, because the core clock has no designed phase to any lane clock.
-- The APB bus is taken into flops before it is decoded (see Registers).
+- The core ports are budgeted from the mean arrival of the core clock at the registers once the tree is built (`flow/post_cts.tcl`). In the flat timing nearly all of those registers are inside the lanes. The top's own session sees only its few registers, so it leaves the hold of the die inputs into the lanes to the lane's flow, and holds the lanes' `reset_n` pins to 300 ps of the 500 ps bound on the raw reset (see `doc/notes/flow-small-top.md`).
+- Each lane's `clk_tx` is its own clock, and `tx_word` is budgeted against its own lane's `clk_tx` port: it must change 20 to 400 ps after the port's rising edge (see Transmit interface). Every path between `clk_core` and a lane clock is bounded by 500 ps with no hold check, because the core clock has no designed phase to any lane clock.
 - The flow's `make lvs` fails on this platform as installed and is not called.
 
-Earlier settings and their figures are in `doc/notes/flow-floorplan.md`:
-- the flat flow of some 81,000 cells;
-- the 4 by 4 grid;
-- the single row;
-- the smaller die.
+Earlier floorplans and their figures are in `doc/notes/flow-floorplan.md` (the flat flow, the 4 by 4 grid, the single row, the smaller die) and `doc/notes/flow-transmit-clocks.md` (the top that held every lane's registers). The synthesis-only timing of the flat netlist is in `doc/notes/flow-synthesis-timing.md`.
 
-The synthesis-only timing of the flat netlist, by module and path group, made on the settings of commit 368ab5c, is in `doc/notes/flow-synthesis-timing.md`.
-
-The flow is not yet a sign-off bench. One run on 8 cores took about 7 minutes for the lane and 21 for the top, and the rows and the planted derate slip would run it twice, past CI's 60 minutes. So the table generated from the sign-off run reads not run.
-
-The last flow run is `make flow` on commit 77e7584 with the lane pitch of 31.0 um and the 256 by 178 um die (flow-transmit-clocks.md). Its figures are from the routed layout, timed flat, not from a sign-off run:
-
-| figure | value | limit |
-|---|---|---|
-| detailed-route violations, lane and top | 0 and 0 | 0 |
-| derate | 5 % | at least 5 % |
-| setup slack, slow corner | -50.98 ps (missed) | 0 or more |
-| hold slack, slow corner | +26.36 ps | 0 or more |
-| setup slack, fast corner | +157.99 ps | 0 or more |
-| hold slack, fast corner | +7.55 ps | 0 or more |
-| tx_word after the clk_tx port edge, over the sixteen lanes | 142 ps (fast) to 381 ps (slow) | 20 to 400 ps |
-| die | 256 by 178 um (one lane 30.1 by 58.2 um) | |
-| cells | 110,527 (6,290 a lane, 9,887 in the top) | |
-| cell area | 14,724 um2 | |
-| vectorless power, slow and fast corners | 43.0 and 71.1 mW | |
-
-The slow corner misses on two paths:
-- the top's `lane_kp` register into lane 7's loop filter, across the die (-50.98 ps);
-- lane 0's tx_word, which leaves its output register 381 ps after the port edge against the 380 ps that the budget leaves after 20 ps of clock uncertainty (-1.11 ps). The word still changes 52 ps inside the serialiser's measured window at ss.
-
-`doc/flow_routed.png` draws the routed top of that run (metals M2 to M7).
+The table below is generated from the sign-off run that it names. `doc/flow_routed.png` draws the routed top of that run: the lanes outlined and numbered, the top's own cells in yellow, and the routing metals in three colours.
 
 ![Routed logic](flow_routed.png)
-
 
 <!-- flow: made by scripts/datasheet.py (make datasheet), do not edit -->
 Run: signoff run of commit 77e7584 in .ci/run on a clean clone.

@@ -101,7 +101,7 @@ The three paths short at the slow corner:
 
 The second and third are gone since each lane has its own clk_tx, its own transmit reset synchroniser and a FIFO from the core clock: in the first flow run on that RTL no path ran from clk_core into tx_word, and no transmit flop's recovery came from the top (flow-transmit-clocks.md).
 
-The routed top is drawn in `doc/flow_routed.png` (`make flow-plot`, routing metals M2 to M7 only).
+That run's routed top was drawn by `make flow-plot`; `doc/flow_routed.png` now shows the run named in the datasheet.
 
 So one flow run is about half an hour. The six rows and the planted derate slip would run it twice in CI, once among the benches and once among the faults, which is more than the 60 minutes that CI has for everything. The flow therefore stays out of `signoff/lane.toml`, and its rows and fault stay on `signoff/pending`.
 

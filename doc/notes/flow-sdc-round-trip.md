@@ -14,3 +14,5 @@ We could not make it happen again. Rewriting the same SDC from the same netlist,
 What we changed:
 - `benches/flow.tcl` times the final layout (`6_final.odb` with its `6_final.spef`) against the committed `flow/norvane_top.sdc`, not against the flow's own copy. A lost exception then shows as a failing slack instead of a pass.
 - The derate is still read from `6_final.sdc`, because that is what the flow's repair steps used.
+
+Since the flow became the sign-off bench `flow`, every CI run times the routed layout flat against the committed SDC. A written copy that lost its exceptions would steer the flow's repair wrongly, and the result would show in the bench's setup or hold rows. It would not pass unseen, so the find is no longer kept open in `signoff/pending`.

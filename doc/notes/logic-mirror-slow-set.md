@@ -100,9 +100,59 @@ a quarter, and it locks at code 43 right after the sixteen steps. The start at
 without help, as do the starts at 24 and 25, while the start at 28 walks up.
 The model loop gives the same picture (one turn, from 27).
 
-Run alone (`--runs mirror_rc48`), the case gives the same turn but locks of
-63, 78, 110, 88 and 91 words. The RTL and the seeds were the same in both
-runs, so the difference comes from what the cases run before it leave behind
-in the simulation. We have not traced it further. Every start locks well inside the
+Run alone (`--runs mirror_rc48`), the case gave the same turn but locks of
+63, 78, 110, 88 and 91 words. Every start locks well inside the
 lock row either way. The quarter turn on a neutral band costs one 64-word
 window and sixteen steps, far from the 2,000 words of the row.
+
+## Case order
+
+The difference between the case alone and in the whole bench came from the
+testbench, not from the RTL or the seeds. cocotb starts the first case of a
+simulation at 0 ps and every later case 1 ps after the last one ended.
+`Bench.reset` timed restart and reset release with timers (2,000 ps and
+3,000 ps) from that start. For the first case the last timer ended exactly on
+a falling bench edge, and the first reset step took that same edge. A later
+case ended reset 1 ps after the edge and waited a whole bench period for the
+next one. The first case therefore had one core cycle less between reset
+release and enable. The transmit PRBS7 generator runs from reset release, so
+the lane model saw the same bits one core word later against its jitter and
+noise draws, which moved the lock times by a few words.
+
+We confirmed this on the working tree with the case alone in a one-case test
+module, once as it stands and once after a 1 ps wait. The wait alone turned
+the locks of the case run alone into those of the whole bench, and the
+generator state of lane 2 at stream start went from 74 to 14.
+
+| Run of `mirror_rc48` (starts 24 to 28) | Locks, words from ACQUIRE | Quarter turns |
+| --- | --- | --- |
+| Whole bench, before | 65, 84, 91, 89, 87 | 0, 0, 1, 1, 0 |
+| Alone, before | 65, 80, 90, 88, 85 | 0, 0, 1, 1, 0 |
+| Alone after a 1 ps wait, before | 65, 84, 91, 89, 87 | 0, 0, 1, 1, 0 |
+| Whole bench, after | 65, 84, 91, 89, 87 | 0, 0, 1, 1, 0 |
+| Alone, after | 65, 84, 91, 89, 87 | 0, 0, 1, 1, 0 |
+| Alone after a 2,001 ps wait, after | 65, 84, 91, 89, 87 | 0, 0, 1, 1, 0 |
+
+We changed the bench so that no case depends on when it starts:
+
+- `Bench.reset` waits for a falling bench edge with clk_core low and then
+  counts bench edges (four with restart high, six more to reset release)
+  instead of using timers.
+- The sweep tick of logic_tb.sv goes back to 0 on each restart. It used to
+  carry its phase over from the last case, which moved the first sweep step
+  of lanes 0 and 1 by one core cycle.
+- A lane clock returning from a walk of more than 250 ps later skips whole
+  periods. The return used to take a negative delay, which Icarus reads as
+  unsigned, so the clock stopped. Run after `fifo_walk` in one simulation,
+  `mirror_rc48` lost lane 0 (FAIL, fail code 1) and now gives the figures
+  above. No case of the bench runs after `fifo_walk` today.
+
+With the change the case's result file is identical alone and in the whole
+bench, traces included. In the whole bench every case but `sixteen_lanes`
+gives the same result files as before, apart from the trace of lane 1 in
+`long_idle`. `sixteen_lanes` used to run first, and two of its lanes now
+lock later or sooner (lane 4 from 25 to 24 words, lane 8 from 36 to 109
+words). The whole bench's printed figures did not change (failures 0,
+lock_cycles 338, idle figures 0, `mirror_quarter_turns_rc48` 2,
+`mirror_lock_cycles_rc48` 91, `fifo_flags_other` 0, `fifo_walk_flag` 2), from
+`python3 benches/logic/run.py` with SIGNOFF_DIR set, before and after.

@@ -35,3 +35,7 @@ Valid words that arrive while a lane is disabled still count towards the 16.
 From reading the RTL (no test covers it), a lane whose receive path ran
 before its enable goes to TRIM one word after the enable. This was left as
 it is.
+
+## Valid words before the enable
+
+The last case above was later covered by `valid_words_before_enable` in the same test: with valid words on every cycle for 48 words before the enable, the old RTL left RESET one word after the enable, as read. The sequencer now holds the count of valid words at zero while the lane is disabled, as it does the time-out, and the lane leaves RESET for TRIM 17 words after its enable.
