@@ -40,7 +40,10 @@ proc flow_make {config} {
     return [list make -f [file join $env(FLOW_HOME) Makefile] DESIGN_CONFIG=$config WORK_HOME=$work]
 }
 
-# FLOW_CORES may lower the core count while other jobs share the machine.
+# signoff runs every bench with OMP_NUM_THREADS=1, which nproc obeys, and
+# the flow's routers would then run on one thread. .ci/run therefore
+# passes the machine's cores in FLOW_CORES, and the flow shares them with the
+# benches that run beside it.
 set cores [exec nproc]
 if {[info exists env(FLOW_CORES)] && $env(FLOW_CORES) ne ""} {
     set cores $env(FLOW_CORES)

@@ -445,7 +445,9 @@ normal column), and `make slicer-plot` redraws `doc/slicer_offsets.png`.
 `build/ibis/` (the committed copy is `ibis/norvane.ibs`, and the sign-off
 checks that the two are equal), `make ami` builds the AMI receiver model into
 `build/ami/`, `make flow` takes the logic through the kit's OpenROAD flow in
-`build/flow/` (long: see the flow section), and `make datasheet
+`build/flow/` (about 16 minutes on 8 cores; `signoff sim signoff/lane.toml
+flow` runs the same bench), `make flow-plot FLOW_RUN=...` redraws
+`doc/flow_routed.png` from a flow run's folder, and `make datasheet
 DATASHEET_RUN=... DATASHEET_RUN_NAME=...` writes the tables and plots of
 `doc/datasheet.md` from a sign-off run folder.
 `signoff/pending` lists every row not met yet and every part of the
