@@ -284,13 +284,14 @@ eleven (V1 to V11), and a review after the logic's first route found four
        sixteen times in two facing rows; the core ports are budgeted from
        the mean clock arrival after the tree, and tx_word against its own
        lane's clk_tx port (W1); the APB bus is taken into flops before it is
-       decoded.
-     - ``make flow`` (flow-floorplan.md, flow-transmit-clocks.md): the lane
-       hardened once and placed sixteen times, timed flat at the slow and
-       fast corners; in the run of 77e7584 it routed with no violation and
-       missed setup at the slow corner by 51 ps; not yet a sign-off bench, so
-       the six flow rows and the derate fault wait in signoff/pending; the
-       loop latency test in ``tests/test_rtl_loop.py``.
+       decoded; each lane's registers sit inside the hardened lane, around a
+       small top with a pipelined read.
+     - The sign-off bench ``flow`` (flow-small-top.md): the lane hardened
+       once and placed sixteen times, timed flat at the slow and fast
+       corners; in the sign-off run of d9288f6 it routed with no violation,
+       setup +47.35 / +162.80 ps and hold +23.25 / +12.66 ps at slow / fast,
+       and the planted derate slip was caught; the loop latency test in
+       ``tests/test_rtl_loop.py``.
    * - V4
      - The forwarded clocks cross no switching neighbour, while the link puts
        CKI and CKQ side by side with data lanes outside them.

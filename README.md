@@ -28,8 +28,8 @@ The datasheet, with ports, registers and every row of the specification, is [doc
 ## Results
 
 Every figure below comes from the `signoff run signoff/lane.toml` that
-`.ci/run` made on a clean clone of commit 77e7584 with an empty HOME, which
-ended in SIGNOFF OPEN (everything that failed is on `signoff/pending`). The
+`.ci/run` made on a clean clone of commit d9288f6 with an empty HOME, which
+ended in SIGNOFF PASS. The
 lane, interpolator and phase-detector figures are schematic (transistor)
 figures from ngspice 45 on the ASAP7 models. The model figures come from the
 Python link model built inside the `model` bench from that corner's transistor
@@ -49,23 +49,23 @@ drivers.
 |---|---|---|---|---|
 | PRBS7 errors | 0 | 0 | 0 | 0 |
 | bits compared | 136 | 136 | 136 | 127 or more |
-| eye height at the slicer input (mV) | 639.2 | 426.9 | 730.6 | 120 at ss |
-| eye width at the slicer input (UI) | 0.906 | 0.797 | 0.938 | 0.55 at ss |
+| eye height at the slicer input (mV) | 639.3 | 427.0 | 730.6 | 120 at ss |
+| eye width at the slicer input (UI) | 0.906 | 0.813 | 0.938 | 0.55 at ss |
 | energy, clock lanes shared over 16 (pJ/bit) | 0.236 | 0.196 | 0.281 | 0.8 at tt |
-| model eye height against the transistor eye (%) | 2.24 | 0.71 | 0.53 | 20 |
-| IBIS eye height against the transistor eye (%) | 2.65 | 1.89 | 0.76 | 20 |
-| AMI eye height at its own settled phase against the transistor eye (%) | 8.07 | 6.54 | 2.55 | 20 |
-| data slicer sampling instant against the eye centre, worse slicer (UI) | -0.054 | 0.011 | -0.063 | within 0.094 (project) |
+| model eye height against the transistor eye (%) | 2.25 | 0.69 | 0.53 | 20 |
+| IBIS eye height against the transistor eye (%) | 2.67 | 1.90 | 0.76 | 20 |
+| AMI eye height at its own settled phase against the transistor eye (%) | 8.59 | 7.21 | 2.55 | 20 |
+| data slicer sampling instant against the eye centre, worse slicer (UI) | -0.025 | 0.035 | -0.063 | within 0.094 (project) |
 | transmit word change after the clk_tx port edge, less the SDC's latest (ps) | 2.43 | 3.41 | 2.01 | 0 to 10 (project) |
-| code the RTL reached / trims D0, E0, D1, E1 | 9 / 31 31 31 31 | 12 / 31 31 31 31 | 29 / 31 31 31 31 | |
-| code offset from the code placed by the delays (codes, modulo 32) | -1 | 1 | -2 | |
-| late minus early votes over the compared bits | -31 | -1 | -32 | |
+| code the RTL reached / trims D0, E0, D1, E1 | 10 / 31 31 31 31 | 13 / 31 31 31 31 | 29 / 31 31 31 31 | |
+| code offset from the code placed by the delays (codes, modulo 32) | 0 | 2 | -2 | |
+| late minus early votes over the compared bits | -12 | 14 | -32 | |
 | rise and fall skew of the data at the slicer input (ps) | -0.81 | -1.51 | -0.87 | |
-| CPU seconds a simulated bit, whole lane deck | 3.65 | 3.50 | 4.10 | 3 (target) |
-| characterisation, CPU minutes | 5.99 | 5.66 | 6.05 | 10 (target) |
+| CPU seconds a simulated bit, whole lane deck | 4.12 | 3.80 | 4.44 | 3 (target) |
+| characterisation, CPU minutes | 6.59 | 6.58 | 6.80 | 10 (target) |
 
 Energy by supply at tt (pJ/bit): driver 0.091, receiver (rxfe, slicers,
-phase detectors, deserialiser) 0.016, interpolator and bias 0.041, clock
+phase detectors, deserialiser) 0.016, interpolator and bias 0.042, clock
 buffers 0.029, serialiser with its input register, divider and clock port
 0.004, forwarded-clock drivers 0.021 and clock receivers with their
 sixteen-lane distribution 0.032, both over 16 lanes. The flops that stand in
@@ -75,8 +75,11 @@ changes at the latest instant the SDC allows (400 ps after the port edge).
 
 `doc/datasheet_eye_ss.png` shows the slicer-input eye at ss over exactly the
 compared bits of that run (`make eye` redraws a tt one from `make lane`). The
-worse data slicer samples 3.4 ps ahead of the transistor eye centre at tt,
-0.7 ps after it at ss and 3.9 ps ahead of it at ff. The older plots `doc/eye_tt.png` and `doc/eye_ss.png` are from the
+worse data slicer samples 1.6 ps ahead of the transistor eye centre at tt,
+2.2 ps after it at ss and 3.9 ps ahead of it at ff. Against the run of
+77e7584 the RTL settled one code later at tt and ss. Both the training's
+bench reset (logic-mirror-slow-set.md) and the lane's new ENABLE flop move its
+stream by a core word, and which of the two moved the code was not traced. The older plots `doc/eye_tt.png` and `doc/eye_ss.png` are from the
 run of 5270f56, before the clock distribution and the serialiser change.
 
 ### The link model (bench `model`)
@@ -116,11 +119,11 @@ this one, against 228 here.
 | figure | value | limit |
 |---|---|---|
 | failed lanes and cases | 0 | 0 |
-| lock, worst lane, judged against the model's eye centre (word clocks) | 288 | 2000 |
+| lock, worst lane, judged against the model's eye centre (word clocks) | 338 | 2000 |
 | lanes flagged for a trim beyond range | 1 | 1 or more |
 | outputs X or Z after reset | 0 of 1186 | 0 |
 | words delivered shifted, quarter turns and PRBS7 errors after 5,000 constant words in READY, sixteen lanes | 0, 0, 0 | 0 each (project) |
-| quarter turns at the mirror starts on the typical, slow and first-order sets | 1, 0, 2 | 1 or more on the first-order set (project) |
+| quarter turns at the mirror starts on the typical, slow and first-order sets | 0, 0, 2 | 1 or more on the first-order set (project) |
 | lock, worst mirror start on the first-order set (word clocks) | 91 | 2000 |
 | changes of the lag from sent to delivered words, sixteen lanes / lag (words) | 0 / 11 to 13 | |
 | lanes whose FIFO flag set in the walk case / flags set in every other case | 2 / 0 | 1 or more / 0 (project) |
@@ -227,42 +230,52 @@ inverse FFT of its ngspice S21.
 
 ### Run cost
 
-The whole `.ci/run` of commit 77e7584 on a clean clone, with an empty HOME,
-passed in 35 minutes 41 seconds of wall time and 195 CPU minutes (user and
-system time of the whole run, from `/usr/bin/time`): installs, build and
-`make test` about 2 minutes, the spec check 20 minutes and the three planted
-faults 13. Flow runs shared the machine at low priority for about ten of
-its first minutes and its last six. A second clean-clone run, of commit caed55b (the
-same circuits, benches and RTL, with documents and the flow's floorplan
-changed), on an otherwise idle machine gave the same figures in 36 minutes
-11 seconds and 198 CPU minutes. A third, of 82eada9, with four CPU-bound processes
-beside it throughout, passed in 53 minutes 36 seconds. The tables above come from that run. The run of c11642a took 51
-minutes 47 seconds and 271 CPU minutes on an earlier machine. The benches
-that this change left alone (interp, slicer, rxdig) ran 35 to 40 % faster
-here than there, so most of the drop comes from the machine; the new
-`serial` bench added about 10.5 CPU minutes.
+The whole `.ci/run` of commit d9288f6 on a clean clone, with an empty HOME,
+passed in 55 minutes 8 seconds of wall time and 366 CPU minutes (user and
+system time of the whole run, from `/usr/bin/time`), on an otherwise idle
+8-core machine: installs, build and `make test` 2.6 minutes, the spec check
+33.3 minutes and the four planted faults 19.3. The tables above come from
+that run. The run of 77e7584, without the flow, took 35 minutes 41 seconds and
+195 CPU minutes, so the flow and its planted slip added about 20 minutes of
+wall time and 170 CPU minutes (72 CPU minutes each, and the benches beside
+them ran slower).
+
+| bench | wall time in that run (minutes) |
+|---|---|
+| lane, per corner | 19.7 to 23.4 |
+| model, per corner | 6.8 to 9.1 |
+| interp, per run (two runs a corner) | 5.8 to 7.2 |
+| slicer, per corner | 6.6 to 7.0 |
+| rxdig, per corner | 5.2 to 5.8 |
+| serial, per corner | 4.3 to 5.0 |
+| logic | 4.1 |
+| reset | under 1 |
+| flow (1,052 s of flow, then the flat timing and the census) | 18.8 |
+| fault `driver_slice` (the model bench at three corners) | 7.5 to 8.6 a corner |
+| fault `interp_therm` (the interp bench at three corners) | 7.6 to 8.4 a corner |
+| fault `loop_sign` (the logic bench) | 8.5 |
+| fault `flow_derate_swap` (the flow bench) | 19.2 |
 
 Every bench runs its own decks from its own empty run folder, so the `model`
 bench characterises its corner again rather than reading the `lane` bench's
-decks. Each bench starts one ngspice run at a time (`LANE_NGSPICE` and
+decks. Each ngspice bench starts one run at a time (`LANE_NGSPICE` and
 `SLICER_NGSPICE` can raise that for a bench run alone), and `.ci/run` gives
 signoff `-j` equal to the cores over that count, because signoff counts a
-bench as one core. signoff shares `-j` among the three planted faults, so
-each runs two corners at once and then the third. In that run the lane bench
-took 17 to 19 minutes a corner, the model bench 6 to 7, the interpolator
-bench 5 to 6 (each of its two runs), the slicer bench 6.5, the serial bench
-3.5 to 3.8, rxdig 3.5, the logic bench 3.3 and the reset test 1. Every
-bench's time-out (`minutes` in `signoff/lane.toml`) was set at twice or more
-its wall time in an earlier run with four CPU-bound processes beside it,
-where each took about twice as long.
+bench as one core. signoff runs every bench with `OMP_NUM_THREADS=1`, so
+`.ci/run` passes the machine's core count to the flow bench in `FLOW_CORES`,
+and the flow's routers share the machine with the benches beside it. The
+flow started 14.5 minutes into the spec check and ran beside the lane,
+model, rxdig and serial benches, which is why the lane bench took 20 to 23
+minutes a corner against 17 to 19 in the run of 77e7584, and its deck 3.8 to
+4.4 CPU seconds a simulated bit against 3.5 to 4.1. Every bench's time-out
+(`minutes` in `signoff/lane.toml`) is at least twice its wall time here.
 
-The characterisation costs 5.7 to 6.0 CPU minutes a corner in the `lane`
-bench and 5.4 to 6.5 in the `model` bench, against a target of 10 (9.2 to
-10.8 in the run of c11642a, 27 to 29 before it was cut down, see
-`doc/notes/characterisation-cost.md`). Its clock sweep simulates 40 of the
-64 codes and places the other odd codes between their neighbours. The
-whole-lane deck, at 3.5 to 4.1 CPU seconds a simulated bit, is the largest
-single cost left.
+On a 2-core machine the same work is at least 183 minutes (366 CPU minutes
+over two cores), past CI's 120 minutes, so this sign-off does not land there
+as it stands. The largest parts are the lane deck (3.8 to 4.4 CPU seconds a
+simulated bit), the characterisations (6.6 to 6.8 CPU minutes each, twice a
+corner), the interpolator sweeps, the two flow runs and the reruns of the
+circuit faults.
 
 ### Wire-load study
 
@@ -297,42 +310,70 @@ one UI. `tests/test_ami.py` builds a
 copy with a planted sign slip (`tests/faults/ami_sign.patch`), whose figure
 must fail the row. The figures are in the lane table above.
 
-### The logic through the OpenROAD flow (not met)
+### The logic through the OpenROAD flow (bench `flow`)
 
-`benches/flow.tcl` (`make flow`) takes the
+The sign-off bench `flow` (`benches/flow.tcl`, also `make flow`) takes the
 sixteen-lane logic through the kit's stock OpenROAD flow for ASAP7 with the
 slow and fast corners, a 5 % derate and the SDC in ps:
-- `flow/lane/config.mk` hardens one lane (`flow/lane/lane.sdc`,
-  `flow/lane/pins.tcl`): die pins along its bottom edge, register pins along
-  its top.
+- `flow/lane/config.mk` hardens one lane with its registers
+  (`flow/lane/lane.sdc`, `flow/lane/pins.tcl`): die pins along its bottom
+  edge, bus pins along its top.
 - `flow/config.mk` places it sixteen times in two facing rows
-  (`flow/macros.tcl`, `flow/pins.tcl`) with the register block between them,
+  (`flow/macros.tcl`, `flow/pins.tcl`) around a small top (the bus staging,
+  the lane bus, the pipelined read and the READY and FAIL registers),
   against `flow/norvane_top.sdc`, with the routed lane's abstract.
 - The bench then reads both routed netlists as one, with each lane's
   parasitics, and times it flat in OpenSTA at each corner against the
   committed SDC. No timing model of the lane stands in.
 - It prints the route violations of the lane and the top, the smaller of
   their derates, setup and hold slack at both corners, cell counts, areas,
-  the vectorless power and its own run time.
+  the vectorless power, its stage times and its own run time.
 
-The flow's `make lvs` fails as installed and is not called. It is not a
-sign-off bench yet: one run took about 7 minutes for the lane and 21 for the
-top on 8 cores, and the rows and the planted derate slip
-(`tests/faults/flow_derate_swap.patch`) would run it twice, past CI's 60
-minutes. The six flow rows and the slip wait on `signoff/pending`.
+The planted slip `tests/faults/flow_derate_swap.patch` (early and late
+derates swapped) is a `[[fault]]` that the row `flow_derate` must catch. The
+flow's `make lvs` fails as installed and is not called.
 
-In the last run (`make flow` on commit 77e7584 with the lane pitch of 31.0 um
-and the 256 by 178 um die) the lane and the top routed with no violations.
-Timed flat, hold was met at both corners (+26.36 and +7.55 ps) and setup at
-the fast corner (+157.99 ps). The slow corner missed setup by 50.98 ps on the
-top's gain register into a lane's loop filter and by 1.11 ps on lane 0's
-`tx_word`, which changes 381 ps after its `clk_tx` port edge against the 380
-ps that its 400 ps budget leaves after clock uncertainty. Over the sixteen
-lanes `tx_word` changes 142 to 381 ps after the port edge, inside the
-serialiser's measured window. The datasheet has the table, and
-`doc/flow_routed.png` draws the routed top. `doc/notes/flow-floorplan.md`
-records the floorplans tried, and `doc/notes/flow-transmit-clocks.md` the two
-runs on the per-lane transmit clocks, with their stage times.
+In the sign-off run of commit d9288f6:
+
+| figure | value | limit |
+|---|---|---|
+| route violations, lane and top | 0 | 0 |
+| derate | 5 % | 5 % or more |
+| setup slack, slow / fast corner | +47.35 / +162.80 ps | 0 or more (aim 50 at slow) |
+| hold slack, slow / fast corner | +23.25 / +12.66 ps | 0 or more |
+| die, one lane | 260 by 164 um, 30.9 by 59.8 um | |
+| cells | 106,674 (6,598 a lane, 1,106 in the top) | |
+| top nets and buffers | 3,563 nets, 480 buffers (261 for hold, none at ports) | |
+| cell area | 14,660 um2 | |
+| vectorless power, slow / fast | 44.5 / 73.7 mW | |
+| flow wall time, lane and top | 1,052 s, 72 CPU minutes | 15 minutes alone on 8 cores |
+
+Stage times of that run, in seconds (the flow shared the machine with the
+other benches):
+
+| stage | lane | top |
+|---|---|---|
+| synthesis | 16 | 12 |
+| floorplan | 17 | 24 |
+| placement | 117 | 40 |
+| clock tree | 13 | 8 |
+| global route | 53 | 12 |
+| detailed route | 311 | 311 |
+| fill, report, abstract | 32 | 48 |
+
+Run alone on 8 cores, the flow of this configuration took 874 s (14 minutes
+34 seconds, with the test suite beside the lane's part), and the run before
+it, with the lane repaired to zero slack, 846 s on an idle machine. There the
+lane's detailed route took 185 to 188 s and the top's 318 to 348 s in four
+passes, against nine passes and 16 minutes in the run of 77e7584. The top has 1,106
+cells, against 9,960 in the run of c11642a (aim 3,000), and the lane 6,598
+(aim 5,500, listed in `signoff/pending`). Setup at the slow corner closed with
+47.35 ps on a receive FIFO write inside lane 10, short of the 50 ps aim.
+
+`doc/flow_routed.png` draws the routed top of that run.
+`doc/notes/flow-small-top.md` records the runs that closed the timing and
+cut the run time, and `doc/notes/flow-floorplan.md` and
+`doc/notes/flow-transmit-clocks.md` the floorplans and the tops before.
 
 Rows not met yet, and every part of the specification not built yet, are in
 `signoff/pending`, with the reason for each.

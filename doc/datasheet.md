@@ -173,15 +173,15 @@ The plot shows the sixteen lanes of the logic bench, started from sixteen codes 
 The table holds every row of the specification's locked limits and the project's own rows, each with its limit and its figure at tt, ss and ff. A blank cell is a corner at which the row is not stated. A cell reading "not run" has no figure in the run, and such a row is never counted as met. The status is the sign-off's own verdict on the row. The logic, reset and flow benches run once with no corner, and their rows are listed apart.
 
 <!-- specification: made by scripts/datasheet.py (make datasheet), do not edit -->
-Run: signoff run of commit 77e7584 in .ci/run on a clean clone.
+Run: signoff run of commit d9288f6 in .ci/run on a clean clone.
 
 | row | bench | kind | limit | unit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|---|---|
 | `prbs_errors_tt` PRBS7 at 16 Gb/s through serialiser, driver, channel, slicers and deserialiser, in transistors, typical corner | lane | schematic | at most 0 | errors | 0 |  |  | met |
 | `prbs_errors` PRBS7 at 16 Gb/s through the transistor lane with both neighbours switching, every corner | lane | schematic | at most 0 | errors | 0 | 0 | 0 | met |
 | `prbs_bits` bits compared with those sent in the transistor lane run | lane | schematic | at least 127 | bits | 136 | 136 | 136 | met |
-| `eye_height` eye height at the slicer input, aggressors switching (transistors) | lane | schematic | at least 120 | mV |  | 426.9 |  | met |
-| `eye_width` eye width at the slicer input, aggressors switching (transistors) | lane | schematic | at least 0.55 | UI |  | 0.7969 |  | met |
+| `eye_height` eye height at the slicer input, aggressors switching (transistors) | lane | schematic | at least 120 | mV |  | 427 |  | met |
+| `eye_width` eye width at the slicer input, aggressors switching (transistors) | lane | schematic | at least 0.55 | UI |  | 0.8125 |  | met |
 | `slicer_offset` residual input offset after trim, worst slicer of the fixed-seed mismatch run (transistors) | slicer | schematic | at most 12 | mV | 3.25 | 3.75 | 2.25 | met |
 | `interp_step` largest phase step between adjacent codes, the wrap from 63 to 0 included (transistors) | interp | schematic | at most 4.5 | ps | 2.216 | 2.217 | 2.613 | met |
 | `interp_monotonic` smallest phase step between adjacent codes, the wrap included: monotonic over 360 degrees (transistors) | interp | schematic | at least 0 | ps | 1.73 | 1.655 | 1.423 | met |
@@ -192,15 +192,15 @@ Run: signoff run of commit 77e7584 in .ci/run on a clean clone.
 | `lock_model` lock from the worst initial phase (model) | model | model | at most 2000 | word clocks | 228 | 470 | 64 | met |
 | `timing_margin` timing margin at an estimated 1e-15 rate with 0.4 ps rms random jitter, crosstalk, interpolator INL and dither (model) | model | model | at least 0.25 | UI | 0.5353 | 0.3184 | 0.5369 | met |
 | `dither` locked dither under the single-edge rule over that under the Alexander rule, PRBS7 (model) | model | model | at most 0.7 | ratio | 0.4845 | 0.4627 | 0.4271 | met (stretch) |
-| `model_agreement` model eye height against the transistor eye height at the same corner | lane | model against schematic | at most 20 | % | 2.238 | 0.7059 | 0.5286 | met |
-| `ibis_agreement` eye height from the IBIS driver model and the channel against the transistor eye height | lane | IBIS against schematic | at most 20 | % | 2.651 | 1.89 | 0.7633 | met |
-| `ami_agreement` eye height at the sampling phase found by the AMI receiver model against the transistor eye height | lane | AMI against schematic | at most 20 | % | 8.074 | 6.536 | 2.554 | met |
+| `model_agreement` model eye height against the transistor eye height at the same corner | lane | model against schematic | at most 20 | % | 2.253 | 0.6948 | 0.5286 | met |
+| `ibis_agreement` eye height from the IBIS driver model and the channel against the transistor eye height | lane | IBIS against schematic | at most 20 | % | 2.666 | 1.901 | 0.7633 | met |
+| `ami_agreement` eye height at the sampling phase found by the AMI receiver model against the transistor eye height | lane | AMI against schematic | at most 20 | % | 8.593 | 7.205 | 2.554 | met |
 | `ckbuf_margin` worst-code mixer amplitude over the smallest that still toggles every clock output in every cycle with its loads (transistors) | interp | schematic | at least 2 | ratio | 32.03 | 6.738 | 64.23 | met |
 | `vote_setup` smallest setup slack of the votes at deser4's sampling edge, less the sampling flop's own setup time (transistors) | rxdig | schematic | at least 0 | ps | 53.6 | 37.8 | 62.5 | met |
 | `vote_hold` smallest hold slack of the votes at deser4's sampling edge, less the sampling flop's own hold time (transistors) | rxdig | schematic | at least 0 | ps | 52.2 | 58.2 | 46.5 | met |
 | `tx_window_margin` smaller margin between the serialiser's input window, counted from the lane's clk_tx port, and the tx_word budget of the SDC, at every corner (transistors) | serial | schematic | at least 10 | ps | 51.09 | 33.21 | 42.1 | met |
 | `tx_launch_latest` earliest change of the lane deck's transmit word after its clk_tx port edge, less the latest change that the SDC's tx_word budget allows, so that the lane's rows carry a word launched as late as the logic may launch it (transistors, ideal delay on the stand-in output register's clock) | lane | schematic | 0 to 10 | ps | 2.43 | 3.405 | 2.013 | met |
-| `sample_offset` data slicer sampling instant against the centre of the transistor eye at vref over the compared bits, worse of D0 and D1 (transistors, code and trims from the RTL trained on the model) | lane | schematic | -0.094 to 0.094 | UI | -0.05374 | 0.01086 | -0.06303 | met |
+| `sample_offset` data slicer sampling instant against the centre of the transistor eye at vref over the compared bits, worse of D0 and D1 (transistors, code and trims from the RTL trained on the model) | lane | schematic | -0.094 to 0.094 | UI | -0.02496 | 0.03542 | -0.06303 | met |
 | `drift_errors` PRBS7 error bits while the locked loop tracks a phase drift of 0.02 and 0.25 ps a word each way, 600 core words a run (model) | model | model | at most 0 | errors | 0 | 0 | 0 | met |
 | `drift_lost` drift runs in which the loop lost the eye, a sampling instant 0.5 UI or more from the moving centre (model) | model | model | at most 0 | runs | 0 | 0 | 0 | met |
 
@@ -209,30 +209,21 @@ Rows of benches that run once, with no corner:
 | row | bench | kind | limit | unit | value | status |
 |---|---|---|---|---|---|---|
 | `logic_bench` self-checking logic bench closed around the model, sixteen lanes | logic | RTL | at most 0 | failures | 0 | met |
-| `lock_logic` lock from the worst initial phase, RTL loop closed around the model | logic | RTL | at most 2000 | word clocks | 288 | met |
+| `lock_logic` lock from the worst initial phase, RTL loop closed around the model | logic | RTL | at most 2000 | word clocks | 338 | met |
 | `logic_cal_fail` a lane whose slicer offset is beyond the trim range ends flagged as failed while the others come up | logic | RTL | at least 1 | lanes | 1 | met |
 | `reset_unknowns` outputs that are X or Z after reset in Icarus | reset | RTL | at most 0 | outputs | 0 | met |
-| `flow_route` detailed-route violations in the routed logic | flow | flow | at most 0 | violations | not run | not run |
-| `flow_derate` on-chip-variation derate applied in the flow's timing | flow | flow | at least 5 | % | not run | not run |
-| `flow_setup_slow` worst setup slack at the slow corner | flow | flow | at least 0 | ps | not run | not run |
-| `flow_hold_slow` worst hold slack at the slow corner | flow | flow | at least 0 | ps | not run | not run |
-| `flow_setup_fast` worst setup slack at the fast corner | flow | flow | at least 0 | ps | not run | not run |
-| `flow_hold_fast` worst hold slack at the fast corner | flow | flow | at least 0 | ps | not run | not run |
+| `flow_route` detailed-route violations in the routed logic | flow | flow | at most 0 | violations | 0 | met |
+| `flow_derate` on-chip-variation derate applied in the flow's timing | flow | flow | at least 5 | % | 5 | met |
+| `flow_setup_slow` worst setup slack at the slow corner | flow | flow | at least 0 | ps | 47.35 | met |
+| `flow_hold_slow` worst hold slack at the slow corner | flow | flow | at least 0 | ps | 23.25 | met |
+| `flow_setup_fast` worst setup slack at the fast corner | flow | flow | at least 0 | ps | 162.8 | met |
+| `flow_hold_fast` worst hold slack at the fast corner | flow | flow | at least 0 | ps | 12.66 | met |
 | `idle_shifted_words` core words delivered shifted against those sent, from the first of 5,000 constant words in READY on all sixteen lanes to the end of the case (RTL on the model) | logic | RTL | at most 0 | words | 0 | met |
 | `idle_quarter_turns` quarter turns made by the sixteen lanes from the first constant word in READY to the end of the idle case (RTL on the model) | logic | RTL | at most 0 | turns | 0 | met |
 | `idle_prbs_errors` PRBS7 errors counted by the sixteen lanes' checkers once traffic returns after the 5,000 constant words (RTL on the model) | logic | RTL | at most 0 | errors | 0 | met |
 | `mirror_band_turns` quarter turns made by the mirror starts on the parameter set whose first-order 48 ps channel leaves a neutral band at the mirror phase; each start must still lock (RTL on the model) | logic | RTL | at least 1 | turns | 2 | met |
 | `fifo_walk_flag` lanes whose FIFO flag set, read in STATUS and cleared on a write to STATUS while their clocks walked against clk_core past the FIFOs' slack, one later and one earlier (RTL on the model) | logic | RTL | at least 1 | lanes | 2 | met |
 | `fifo_flags_other` FIFO flags read in STATUS at the end of every lane's script in every other case of the logic bench, in which two lanes sweep both their clocks 249 ps either way against clk_core (RTL on the model) | logic | RTL | at most 0 | flags | 0 | met |
-
-Rows not met or not run, with the reason on the pending list:
-
-- `flow_route`, not run: the flow runs to the end (make flow, benches/flow.tcl: one lane hardened by flow/lane/config.mk and placed sixteen times by flow/config.mk, then timed flat), and in the run of make flow on commit 77e7584 with the lane pitch of 31.0 um and the 256 by 178 um die (flow-transmit-clocks.md) the lane and the top routed with 0 violations; it is not a sign-off bench, because one run takes longer than CI can give it twice (28 minutes 23 seconds on 8 cores in that run: lane about 7 minutes, the top's detailed route 16)
-- `flow_derate`, not run: the flow wrote -early 0.95 and -late 1.05 into both final SDCs in the run of make flow on commit 77e7584 with the lane pitch of 31.0 um and the 256 by 178 um die (flow-transmit-clocks.md), which the bench reads as 5 %, but no sign-off run has judged it (see flow_route)
-- `flow_setup_slow`, not run: not judged by a sign-off run (see flow_route); timed flat on the routed netlists in the run of make flow on commit 77e7584 with the lane pitch of 31.0 um and the 256 by 178 um die (flow-transmit-clocks.md), the slow corner missed by 50.98 ps (the top's lane_kp register into lane 7's loop/vote_step across the die) and 1.11 ps (lane 0's tx_word output register, 381 ps after its clk_tx port edge against the 380 ps that the 400 ps budget leaves after clock uncertainty); attempts: flat flow, 4 by 4 grid, single row, two rows with the APB bus staged, per-lane transmit clocks with the transmit FIFO's read side restructured
-- `flow_hold_slow`, not run: not judged by a sign-off run (see flow_route); +26.36 ps timed flat in the run of make flow on commit 77e7584 with the lane pitch of 31.0 um and the 256 by 178 um die (flow-transmit-clocks.md)
-- `flow_setup_fast`, not run: not judged by a sign-off run (see flow_route); +157.99 ps timed flat in the run of make flow on commit 77e7584 with the lane pitch of 31.0 um and the 256 by 178 um die (flow-transmit-clocks.md)
-- `flow_hold_fast`, not run: not judged by a sign-off run (see flow_route); +7.55 ps timed flat in the run of make flow on commit 77e7584 with the lane pitch of 31.0 um and the 256 by 178 um die (flow-transmit-clocks.md)
 <!-- end of specification -->
 
 Some limits of these figures are worth keeping in mind:
@@ -349,22 +340,26 @@ The table below is generated from the sign-off run that it names. `doc/flow_rout
 ![Routed logic](flow_routed.png)
 
 <!-- flow: made by scripts/datasheet.py (make datasheet), do not edit -->
-Run: signoff run of commit 77e7584 in .ci/run on a clean clone.
+Run: signoff run of commit d9288f6 in .ci/run on a clean clone.
 
 | figure | value | unit | limit | status |
 |---|---|---|---|---|
-| worst setup slack, slow corner | not run | ps | at least 0 | not run |
-| worst hold slack, slow corner | not run | ps | at least 0 | not run |
-| worst setup slack, fast corner | not run | ps | at least 0 | not run |
-| worst hold slack, fast corner | not run | ps | at least 0 | not run |
-| detailed-route violations | not run | violations | at most 0 | not run |
-| timing derate | not run | % | at least 5 | not run |
-| die area of the top | not run | um2 |  | not in the flow bench log |
-| die area of one hardened lane | not run | um2 |  | not in the flow bench log |
-| standard-cell area, sixteen lanes and the top | not run | um2 |  | not in the flow bench log |
-| standard cells, sixteen lanes and the top | not run | cells |  | not in the flow bench log |
-| standard cells in one lane | not run | cells |  | not in the flow bench log |
-| total power, slow corner (vectorless) | not run | mW |  | not in the flow bench log |
-| total power, fast corner (vectorless) | not run | mW |  | not in the flow bench log |
-| flow run time | not run | s |  | not in the flow bench log |
+| worst setup slack, slow corner | 47.35 | ps | at least 0 | met |
+| worst hold slack, slow corner | 23.25 | ps | at least 0 | met |
+| worst setup slack, fast corner | 162.8 | ps | at least 0 | met |
+| worst hold slack, fast corner | 12.66 | ps | at least 0 | met |
+| detailed-route violations | 0 | violations | at most 0 | met |
+| timing derate | 5 | % | at least 5 | met |
+| die area of the top | 42640 | um2 |  | printed by the flow bench |
+| die area of one hardened lane | 1853 | um2 |  | printed by the flow bench |
+| standard-cell area, sixteen lanes and the top | 14660 | um2 |  | printed by the flow bench |
+| standard cells, sixteen lanes and the top | 106674 | cells |  | printed by the flow bench |
+| standard cells in one lane | 6598 | cells |  | printed by the flow bench |
+| standard cells in the top | 1106 | cells |  | printed by the flow bench |
+| signal nets in the top | 3563 | nets |  | printed by the flow bench |
+| hold buffers in the top | 261 | cells |  | printed by the flow bench |
+| total power, slow corner (vectorless) | 44.54 | mW |  | printed by the flow bench |
+| total power, fast corner (vectorless) | 73.72 | mW |  | printed by the flow bench |
+| flow run time, lane and top | 1052 | s |  | printed by the flow bench |
+| flow CPU time, lane and top | 4313 | s |  | printed by the flow bench |
 <!-- end of flow -->
