@@ -370,8 +370,10 @@ eleven (V1 to V11), and a review after the logic's first route found four
        The lane deck's stand-in output register launches at the budget's
        latest instant.
      - ``serial`` bench (tx_window_margin at every corner); ``lane`` bench
-       (tx_launch_latest); ser4-input-register.md; the flow run of the new
-       RTL and SDC in flow-transmit-clocks.md.
+       (tx_launch_latest); ser4-input-register.md; the sign-off bench
+       ``flow``, whose flat timing holds tx_word to the budget at both
+       corners (124 to 315 ps after the port edge in the run before the
+       sign-off run, flow-small-top.md).
    * - W2
      - The SDC created clk_core and clk_tx as one synchronous pair, but no
        divider makes clk_core, and the transmit gearbox found its clk_tx edge
