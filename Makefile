@@ -1,6 +1,6 @@
 CELLS := txdiv ser4 ser2 txdrv pad rxfe slicer ckrx pi pibias ckbuf dff dlat nand3 nor2 ck2drv ckdist piin ck2port
 NETLIST := build/netlist
-CHANNEL := build/channel/trace3.sp
+CHANNEL := build/channel/trace3.sp build/channel/trace4.sp
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 PYTHON ?= python3
 CORNER ?= tt
@@ -27,8 +27,8 @@ $(NETLIST)/%.spice: xschem/%.sch xschem/xschemrc
 
 channel: $(CHANNEL)
 
-$(CHANNEL): scripts/channel.tcl
-	tclsh scripts/channel.tcl $@
+build/channel/trace%.sp: scripts/channel.tcl
+	tclsh scripts/channel.tcl $@ $*
 
 # IBIS VIEW
 # Writes build/ibis/norvane.ibs from the driver's sweeps. The committed copy
@@ -191,3 +191,10 @@ datasheet: deps
 		--run-name "$(DATASHEET_RUN_NAME)"
 	$(PYTHON) scripts/plot_training.py $(DATASHEET_LOGIC)/sixteen_lanes.json doc/datasheet_training.png \
 		--run-name "$(DATASHEET_LOGIC_NAME)"
+
+# SLICER CLOCK SPACING
+# The mismatch bench at one corner; the committed worst per corner is in
+# model/params/interp_spacing.json. CORNER names another corner.
+.PHONY: spacing
+spacing: all
+	signoff sim signoff/lane.toml spacing --corner $(CORNER)

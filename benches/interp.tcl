@@ -25,6 +25,10 @@ set threshold_cycles 8
 set threshold_steps 8
 set threshold_nets {clkd0 clke0 clkd1 clke1 dclkd0 dclke0 dclkd1 dclke1 ckd ckdb cke ckeb}
 
+# Gate charge of one interpolator clock input a net, measured on the piin cell
+# by benches/blocks/piin.sp at each corner.
+set pieqInput {ss 2.75f tt 3.13f ff 3.69f}
+
 # One step at a time through all 64 codes and back to 0, so the sweep also crosses every
 # quadrant boundary and the wrap with the clocks running.
 set sequence {}
@@ -118,10 +122,14 @@ proc distribution {} {
         }
         append text "xd$side $plus $minus [join $taps { }] $side ${side}b vdist 0 ckdist_trimmed\n"
     }
-    # the equivalent input of spice/ckpath.sp (pieq)
+    # the equivalent input of spice/ckpath.sp (pieq) at this corner
+    if {![dict exists $::pieqInput $env(SIGNOFF_CORNER)]} {
+        error "no equivalent interpolator input for corner '$env(SIGNOFF_CORNER)'"
+    }
+    set input [dict get $::pieqInput $env(SIGNOFF_CORNER)]
     for {set tap 0} {$tap < 15} {incr tap} {
         foreach net [list i$tap i${tap}b q$tap q${tap}b] {
-            append text "cin_$net $net 0 3.69f\n"
+            append text "cin_$net $net 0 $input\n"
         }
     }
     return $text

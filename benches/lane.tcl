@@ -23,7 +23,7 @@ if {[info exists env(LANE_NGSPICE)]} {
     set spice::limit $env(LANE_NGSPICE)
 }
 set spice::includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-    [file join $root build channel trace3.sp] \
+    [file join $root build channel trace3.sp] [file join $root build channel trace4.sp] \
     [file join $root spice tx.sp] [file join $root spice rx.sp] \
     [file join $root spice sepd.sp] [file join $root spice deser4.sp] \
     [file join $root spice ckpath.sp] [file join $root spice lane.sp]]
@@ -80,7 +80,7 @@ proc static_line {name node value} {
 proc lane_instance {} {
     set ports {ck8 ck8b rst_tx}
     for {set n 0} {$n < 8} {incr n} { lappend ports wb$n }
-    lappend ports aggr1 aggr3 cki ckq vref cal rst_rx
+    lappend ports aggr1 aggr3 cki ckq aggr_cki aggr_ckq vref cal rst_rx
     for {set n 0} {$n < 16} {incr n} { lappend ports therm$n }
     lappend ports sign0 sign1 {*}[trim_names]
     for {set n 0} {$n < 24} {incr n} { lappend ports out$n }
@@ -92,6 +92,18 @@ proc lane_instance {} {
 # level rather than settling through the first nanoseconds of every run.
 proc vref_source {} {
     return "v_vref vref_src 0 {vdd/2}\nr_vref vref_src vref 1k\nc_vref vref 0 {1p*cscale}\n.ic v(vref)=[expr {$::vdd / 2}]"
+}
+
+# EQUIVALENT INTERPOLATOR INPUT
+# The charge of piin's clock inputs a net, over vdd, from benches/blocks/piin.sp.
+set pieqLoads {ss 2.75e-15 tt 3.13e-15 ff 3.69e-15}
+
+proc pieq_param {} {
+    set corner $::env(SIGNOFF_CORNER)
+    if {![dict exists $::pieqLoads $corner]} {
+        error "no equivalent interpolator input for corner '$corner'"
+    }
+    return ".param cpieq=[dict get $::pieqLoads $corner]"
 }
 
 proc common_sources {} {
@@ -183,11 +195,42 @@ proc launch_register {} {
     return [join $lines \n]
 }
 
+# NEIGHBOUR DATA
+# Bits as a behavioural source behind 50 ohm. A pwl voltage source sets a
+# breakpoint at both corners of every edge, and ngspice restarts its step at
+# each, while this source sets none.
+proc bit_wave {name node bits start} {
+    set points [string range [spice::pwl_bits $bits $start $::ui 10e-12 1] 4 end-1]
+    set pairs {}
+    foreach {time value} $points { lappend pairs "$time, $value" }
+    set rows {}
+    for {set first 0} {$first < [llength $pairs]} {incr first 8} {
+        lappend rows [join [lrange $pairs $first [expr {$first + 7}]] {, }]
+    }
+    return "b_$name ${node}_src 0 v={vdd}*pwl(time, [join $rows ",\n+ "])\nr_$name ${node}_src $node 50"
+}
+
 proc aggressor_sources {start count} {
     set lines {}
     foreach {name order} {aggr1 9 aggr3 11} {
-        set bits [prbs::sequence $order $count]
-        lappend lines "v_$name ${name}_src 0 [spice::pwl_bits $bits $start $::ui 10e-12 {{vdd}}]\nr_$name ${name}_src $name 50"
+        lappend lines [bit_wave $name $name [prbs::sequence $order $count] $start]
+    }
+    return [join $lines \n]
+}
+
+# The clock lanes' neighbours take PRBS9 beside CKI and PRBS11 beside CKQ,
+# read from bit 256 on so that they do not repeat the data lane's neighbours.
+# They rest low until start.
+set clockNeighbourSkip 256
+
+proc clock_neighbour_bits {order count} {
+    return [lrange [prbs::sequence $order [expr {$::clockNeighbourSkip + $count}]] $::clockNeighbourSkip end]
+}
+
+proc clock_neighbour_sources {start count} {
+    set lines {}
+    foreach {name order} {aggr_cki 9 aggr_ckq 11} {
+        lappend lines [bit_wave $name $name [concat 0 [clock_neighbour_bits $order $count]] [expr {$start - $::ui}]]
     }
     return [join $lines \n]
 }
@@ -230,8 +273,8 @@ r_in sin_src sin 50
 v_ck ck_src 0 pulse(0 {vdd} [format %.4e $clock] 10p 10p 52.5p 125p)
 r_ck ck_src ck 100
 xs sin vref ck vdd_rx 0 0 0 0 0 q qb vdd_rx 0 slicer
-c_q q 0 3f
-c_qb qb 0 3f
+c_q q 0 {3f*cscale}
+c_qb qb 0 {3f*cscale}
 .tran 1p 180p uic
 .control
 run
@@ -511,6 +554,29 @@ for {set code 0} {$code < 64} {incr code} {
 set sweepChain {v(xck.ckri) v(xck.i1) v(xck.i7) v(xck.i13) v(xck.i)}
 set sweepVectors [concat {v(ck2) v(clkd0) v(clke0) v(clkd1) v(clke1)} $sweepChain]
 
+# CLOCK CROSSTALK
+# The clock lanes' neighbours are held low while the codes are swept, so the
+# delay table holds the clock path's own delays. After the last code the deck
+# steps on to code 0, where the D clocks follow CKI alone and the E clocks
+# CKQ alone. At other codes the mixers average the two lanes' crosstalk,
+# which only shrinks it. Each slicer clock's four quiet edges of one word
+# clock period are its reference: the word clock moves them by up to 0.3 ps
+# in a pattern that repeats every word, and that is no crosstalk. The
+# reference starts 750 ps after the word clock edge that loads code 0,
+# because the E clocks settle by 0.1 to 0.2 ps over the first 600 ps after
+# that step. The neighbours then start, late enough that the slicer clocks
+# cannot feel them before the reference ends (they lag the neighbours by a
+# whole clock path, over 150 ps) wherever the sweep lets that word clock edge
+# fall, 60 to 440 ps after the change. The window opens 500 ps after the start,
+# once the coupled echoes have built up, and holds 64 bits of each
+# neighbour. Every edge in it is taken against its reference edge a whole
+# number of words earlier.
+set crosstalkCode 0
+set crosstalkReference 750e-12
+set crosstalkStart 1300e-12
+set crosstalkSettle 500e-12
+set crosstalkBits 64
+
 # CLOCK PIN LOADS
 # With the slicer input quiet every slicer reads 1, so in sepd and deser4 each
 # data flop and the NAND3 outputs hold 1 and the votes hold 0. Flops on one
@@ -625,8 +691,8 @@ proc sweep_path {} {
         [spice::level_copy [file join $root spice ckpath.sp] ckpath ckpath_sweep {ckdist ckdist_trimmed}]] \n]
 }
 
-proc sweep_deck {codes firstWord} {
-    global sweepStep codeStep
+proc sweep_deck {codes firstWord crosstalk} {
+    global sweepStep codeStep ui crosstalkCode crosstalkStart crosstalkSettle crosstalkBits
     set first [expr {$firstWord + [lindex $codes 0] * $codeStep - $sweepStep / 2}]
     set changes {}
     set values {}
@@ -635,6 +701,24 @@ proc sweep_deck {codes firstWord} {
         lappend changes [expr {$index == 0 ? 0 : $first + $index * $sweepStep + ($code - [lindex $codes 0]) * $codeStep}]
         lappend values [code::lines $code]
         incr index
+    }
+    set stop [expr {[lindex $changes end] + $sweepStep + 300e-12}]
+    set window {}
+    set neighbours [join [list [static_line aggr_cki aggr_cki 0] [static_line aggr_ckq aggr_ckq 0]] \n]
+
+    # The crosstalk code counts on from the last one, so its change keeps to
+    # the word clock as the others do.
+    if {$crosstalk} {
+        set step [expr {($crosstalkCode - [lindex $codes end]) % 64}]
+        set change [expr {[lindex $changes end] + $sweepStep + $step * $codeStep}]
+        lappend changes $change
+        lappend values [code::lines $crosstalkCode]
+        set start [expr {$change + $sweepStep / 2 + $crosstalkStart}]
+        set from [expr {$start + $crosstalkSettle}]
+        set window [list $change $start $from [expr {$from + $crosstalkBits * $ui}]]
+        set stop [expr {[lindex $window end] + 100e-12}]
+        set count [expr {int(ceil(($stop - $start) / $ui)) + 1}]
+        set neighbours [clock_neighbour_sources $start $count]
     }
     set names {}
     for {set n 0} {$n < 16} {incr n} { lappend names therm$n }
@@ -645,25 +729,24 @@ proc sweep_deck {codes firstWord} {
         lappend lines "v_$name ${name}_src 0 [spice::pwl_steps $changes $levels 10e-12]\nr_$name ${name}_src $name 1k"
         incr position
     }
-    set ports [concat cki ckq $names sign0 sign1]
-    set stop [expr {[lindex $changes end] + $sweepStep + 300e-12}]
-    set body [join [list [supplies {vdd_rx vdd_ckdrv vdd_ckrx vdd_pi vdd_ckbuf}] \
+    set ports [concat cki ckq aggr_cki aggr_ckq $names sign0 sign1]
+    set body [join [list [supplies {vdd_rx vdd_ckdrv vdd_aggr vdd_ckrx vdd_pi vdd_ckbuf}] \
         [clock_wave cki cki $::clockStart] [clock_wave ckq ckq [expr {$::clockStart + $::period / 4}]] \
-        [vref_source] \
+        [vref_source] $neighbours \
         [rx_reset] [join $lines \n] \
-        [sweep_path] \
-        "xck [join $ports { }] ck2 clkd0 clke0 clkd1 clke1 dclkd0 dclke0 dclkd1 dclke1 vdd_ckdrv vdd_ckrx vdd_pi vdd_ckbuf 0 ckpath_sweep" \
+        [sweep_path] [pieq_param] \
+        "xck [join $ports { }] ck2 clkd0 clke0 clkd1 clke1 dclkd0 dclke0 dclkd1 dclke1 vdd_ckdrv vdd_aggr vdd_ckrx vdd_pi vdd_ckbuf 0 ckpath_sweep" \
         [clock_loads] \
         ".options reltol=1e-2" ".tran 2p [format %.4e $stop] uic"] \n]
-    return [list $body [lrange $changes 1 end]]
+    return [list $body [lrange $changes 1 [llength $codes]-1] $window]
 }
 
-proc sweep_rows {name codes changes} {
+proc sweep_rows {name codes changes window} {
     global folder vdd sweepStep
     set data [wave::read [file join $folder $name.txt]]
     set times [dict get $data time]
     set words [wave::crossings $times [dict get $data v(ck2)] [expr {$vdd / 2}] rise]
-    foreach change $changes {
+    foreach change [concat $changes [lrange $window 0 0]] {
         foreach word $words {
             if {abs($word - $change) < 60e-12} {
                 return [list {} [lindex [after_time $words $::rxReset] 0] \
@@ -697,7 +780,73 @@ proc sweep_rows {name codes changes} {
         }
         lappend rows $row
     }
-    return [list $rows [lindex [after_time $words $::rxReset] 0] {}]
+    set crosstalk {}
+    if {$window ne ""} {
+        lassign $window change start from to
+        set word [lindex [after_time $words $change] 0]
+        if {$word eq "" || $word + $::crosstalkReference + $sweepStep > $start + 150e-12} {
+            error "$name: the quiet reference of the crosstalk window would run past the neighbours' start"
+        }
+        set reference [expr {$word + $::crosstalkReference}]
+        foreach clock {clkd0 clke0 clkd1 clke1} {
+            set quiet [lmap time [dict get $edges $clock] { expr {$time >= $reference && $time < $reference + $sweepStep ? $time : [continue]} }]
+            if {[llength $quiet] != round($sweepStep / $::period)} {
+                error "$name: $clock has [llength $quiet] quiet edges in one word clock period"
+            }
+            set inside [lmap time [dict get $edges $clock] { expr {$time >= $from && $time < $to ? $time : [continue]} }]
+            dict set crosstalk $clock [reference_jitter_pp $quiet $inside $::period]
+        }
+    }
+    return [list $rows [lindex [after_time $words $::rxReset] 0] {} $crosstalk]
+}
+
+# PEAK-TO-PEAK JITTER AGAINST A REPEATED REFERENCE
+# reference holds one clock's consecutive quiet edges over one repeat of its
+# pattern; each edge is taken against the reference edge a whole number of
+# repeats before it.
+proc reference_jitter_pp {reference edges period} {
+    if {![string is double -strict $period] || $period <= 0} {
+        error "reference jitter: bad period '$period'"
+    }
+    if {[llength $reference] == 0} {
+        error "reference jitter: no reference edges"
+    }
+    if {[llength $edges] < 8} {
+        error "reference jitter: [llength $edges] edges, fewer than 8"
+    }
+    foreach edge [concat $reference $edges] {
+        if {![string is double -strict $edge]} {
+            error "reference jitter: '$edge' is not a time"
+        }
+    }
+    set first [lindex $reference 0]
+    set count [llength $reference]
+    set index 0
+    foreach edge $reference {
+        if {abs($edge - $first - $index * $period) > $period / 4} {
+            error "reference jitter: the reference edge at $edge is not [expr {$index}] periods after the first"
+        }
+        incr index
+    }
+    set residuals {}
+    set last ""
+    foreach edge $edges {
+        if {$last ne "" && abs($edge - $last - $period) > $period / 4} {
+            error "reference jitter: an edge at $edge follows the last by [expr {$edge - $last}], not one period"
+        }
+        set last $edge
+        set index [expr {round(($edge - $first) / $period)}]
+        if {$index < $count} {
+            error "reference jitter: the edge at $edge falls inside the reference"
+        }
+        set expected [expr {[lindex $reference [expr {$index % $count}]] + ($index / $count) * $count * $period}]
+        set residual [expr {$edge - $expected}]
+        if {abs($residual) > $period / 4} {
+            error "reference jitter: the edge at $edge lies [expr {$residual}] from its reference"
+        }
+        lappend residuals $residual
+    }
+    return [expr {[tcl::mathfunc::max {*}$residuals] - [tcl::mathfunc::min {*}$residuals]}]
 }
 
 # The first word clock edge comes from an estimate per corner. A deck whose
@@ -714,23 +863,29 @@ proc clock_sweep {firstWord} {
     set pending [lsearch -all $chunks *]
     array set found {}
     array set first {}
+    set crosstalk {}
     for {set attempt 0} {$attempt < 2 && [llength $pending] > 0} {incr attempt} {
         set names {}
         set bodies {}
         set moves {}
+        set windows {}
         foreach chunk $pending {
-            lassign [sweep_deck [lindex $chunks $chunk] [lindex $estimates $chunk]] body changes
+            lassign [sweep_deck [lindex $chunks $chunk] [lindex $estimates $chunk] [expr {$chunk == $sweepDecks - 1}]] body changes window
             set name sweep$chunk[expr {$attempt ? "_again" : ""}]
             lappend names $name
             lappend bodies $body\n[save_lines $name.txt $sweepVectors]
             lappend moves $changes
+            lappend windows $window
         }
         spice::run_many $names $bodies
         set again {}
-        foreach chunk $pending name $names changes $moves {
-            lassign [sweep_rows $name [lindex $chunks $chunk] $changes] rows word message
+        foreach chunk $pending name $names changes $moves window $windows {
+            lassign [sweep_rows $name [lindex $chunks $chunk] $changes $window] rows word message jitter
             if {$message eq ""} {
                 set found($chunk) $rows
+                if {$window ne ""} {
+                    set crosstalk $jitter
+                }
                 set first($chunk) [expr {$word - [lindex $chunks $chunk 0] * $codeStep}]
                 continue
             }
@@ -751,7 +906,10 @@ proc clock_sweep {firstWord} {
     if {[llength $table] != 64 || [lindex $table 0 0] != 0} {
         error "the clock sweep covers codes [lindex $table 0 0] to [lindex $table end 0], not 0 to 63"
     }
-    return [list $table $first(0)]
+    if {[dict size $crosstalk] != 4} {
+        error "the clock sweep gave no crosstalk window"
+    }
+    return [list $table $first(0) $crosstalk]
 }
 
 # THE WHOLE LANE
@@ -780,13 +938,14 @@ proc whole_lane {code trims path firstWord} {
         lappend changes [expr {$launch + $delay - 250e-12 + $word * 500e-12}]
     }
     set aggressorBits [expr {int($stop / $ui) + 4}]
-    set vectors [concat [outputs] {v(ck2) v(xlane.xrx.sin) v(vref) v(xlane.xtx.ser) v(aggr1) v(aggr3) v(xlane.clkd0) v(xlane.clkd1) v(ck2tx)} \
+    set vectors [concat [outputs] {v(ck2) v(xlane.xrx.sin) v(vref) v(xlane.xtx.ser) v(aggr1) v(aggr3) v(xlane.clkd0) v(xlane.clkd1) v(xlane.clke0) v(xlane.clke1) v(ck2tx)} \
         [lmap bit {0 1 2 3 4 5 6 7} { string cat "v(wb" $bit ")" }] \
         [lmap group $::groups { string cat "i(v_" $group ")" }]]
     set body [join [list [common_sources] [code_sources $code] [trim_sources $trims] \
         [word_sources $words $changes wd] [launch_clock $delay] [launch_register] \
         [aggressor_sources [expr {$launch + 20e-12}] $aggressorBits] \
-        [static_line cal cal 0] [rx_reset] \
+        [clock_neighbour_sources [expr {$launch + 20e-12}] $aggressorBits] \
+        [static_line cal cal 0] [rx_reset] [pieq_param] \
         [lane_instance] ".tran 2p [format %.4e $stop] uic" \
         [save_lines lane.txt $vectors]] \n]
     set before $spice::cpu
@@ -853,8 +1012,13 @@ proc characterise {} {
     if {![dict exists $wordEstimates $corner]} {
         error "no word clock estimate for corner '$corner'"
     }
-    lassign [clock_sweep [dict get $wordEstimates $corner]] table firstWord
+    lassign [clock_sweep [dict get $wordEstimates $corner]] table firstWord crosstalk
     report first_word_ps [expr {$firstWord * 1e12}]
+    dict for {clock jitter} $crosstalk {
+        report clock_xtalk_${clock}_pp_ps [expr {$jitter * 1e12}]
+    }
+    set crosstalkPeak [expr {[tcl::mathfunc::max {*}[dict values $crosstalk]] * 1e12}]
+    report clock_xtalk_pp_ps $crosstalkPeak
     set delays [timing::absolute_delays $table $::reference $::period]
     set handle [open [file join $folder clock_delays.csv] w]
     puts $handle "code,d0_ps,e0_ps,d1_ps,e1_ps"
@@ -879,7 +1043,8 @@ proc characterise {} {
         slicer_threshold_mv table $thresholds \
         slicer_threshold_below_mv table $below \
         slicer_noise_mv number $::slicerNoise \
-        slicer_noise_note string $::slicerNoiseNote]
+        slicer_noise_note string $::slicerNoiseNote \
+        clock_xtalk_pp_ps number $crosstalkPeak]
 
     report characterisation_cpu_min [expr {($spice::cpu - $before) / 60}]
     write_cpu [file join $folder characterisation_cpu.csv]
@@ -990,6 +1155,26 @@ proc lane_figures {code trims characterised run} {
         lappend offsets $offset
     }
     report sample_offset_ui [measure::worst {*}$offsets]
+
+    # EDGE CLOCKS ON THE CROSSINGS
+    # The code at which the edge slicers would sample the median crossing of
+    # the compared bits, against the code the lane runs at.
+    set crossings [lmap time [wave::crossings {*}$sin $vref both] { expr {$time >= $spanFrom && $time < $spanTo ? $time : [continue]} }]
+    set instants {}
+    foreach clock {clke0 clke1} {
+        foreach time [wave::crossings $times [dict get $data v(xlane.$clock)] [expr {$vdd / 2}] rise] {
+            set instant [expr {$time + $aperture}]
+            if {$instant >= $spanFrom - $ui && $instant < $spanTo + $ui} {
+                lappend instants $instant
+            }
+        }
+    }
+    set edgeOffset [measure::edge_offset $crossings $instants $ui]
+    set edgeCode [timing::place_edge_code $table $code $edgeOffset $ui]
+    report edge_offset_ps [expr {$edgeOffset * 1e12}]
+    report edge_code $edgeCode %d
+    report edge_offset_codes [measure::code_offset $code $edgeCode] %d
+
     lassign [timing::place_code $table [expr {[dict get $path phase] - $aperture}] $ui] placed
     report code $code %d
     foreach slicer {d0 e0 d1 e1} trim $trims {

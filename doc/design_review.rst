@@ -296,37 +296,55 @@ eleven (V1 to V11), and a review after the logic's first route found four
      - The forwarded clocks cross no switching neighbour, while the link puts
        CKI and CKQ side by side with data lanes outside them.
      - major
-     - Not built yet: both clock lanes on one coupled trace with a switching
-       data lane outside each, and the clock jitter in the model's budget.
-     - signoff/pending row review_clock_crosstalk.
+     - CKI and CKQ share one four-line coupled trace (``trace4``) with a data
+       lane outside each, carrying PRBS9 and PRBS11 through its own driver, in
+       the lane deck and the characterisation. The characterisation measures
+       the slicer clocks' crosstalk jitter over a 64 UI window against a quiet
+       reference, and the model takes half of it off each wall. The two clocks
+       also couple into each other, which moves D and E by about 1 ps in a
+       32-code pattern, and the model's lock row no longer holds.
+     - ``lane`` and ``model`` benches, figure clock_xtalk_pp_ps (signoff sim runs before the sign-off run);
+       timing_margin; clock-crosstalk.md; signoff/pending rows for
+       timing_margin and lock_model.
    * - V5
      - Nothing measures the D to E and D0 to D1 spacing under mismatch,
        while the loop centres E and so moves D by any spacing error.
      - major
-     - Not built yet: a fixed-seed mismatch bench of the last tap, pi and
-       ckbuf, and a project row on the spacing error.
-     - signoff/pending row review_interp_spacing.
+     - The ``spacing`` bench draws threshold shifts at the stated sigma on every
+       device of the distribution's last stage, pibias, pi and ckbuf over 16
+       fixed seeds, at codes 15, 16, 40 and 56. The worst error is 3 to 4
+       times the 1.95 ps row, mostly from ckbuf's CML pair offsets. The model
+       takes the committed worst per corner into its timing margin.
+     - ``spacing`` bench, rows clock_spacing and clock_spacing_budget
+       (signoff sim runs before the sign-off run); interp-spacing.md; signoff/pending row clock_spacing.
    * - V6
      - The vote race is timed from one ideal clock, while clke0 and dclke0
        come from different ckbuf drivers.
      - major
-     - Not built yet: rxdig driven through ckbuf's own drivers, or the slack
-       measured in the lane run.
-     - signoff/pending row review_vote_race_clocks.
+     - The ``rxdig`` bench clocks sepd and deser4 through ckbuf's own drivers
+       and times the slicer outputs from ckbuf's slicer clocks. deser4's lead
+       of ck2 over the ckdb shift is measured and held by its own row.
+     - ``rxdig`` bench, rows vote_setup, vote_hold, sepd_setup, sepd_hold,
+       ck2_lead and ck2_tap_setup at every corner (signoff sim runs before the sign-off run);
+       deser4-design.md, sepd-timing.md.
    * - V7
      - The slicer bench trims on a reference network the lane does not have,
        and no transistor deck runs with ``cal`` set.
      - minor
-     - Not built yet: the lane's vref network in the slicer bench and the kept
-       code checked once with ``cal`` set.
-     - signoff/pending row review_slicer_reference.
+     - The slicer bench uses the lane's vref network with four slicers on it,
+       and runs the kept code and its neighbours once with ``cal`` set and the
+       pad toggling. The code-32 offset turned out to be the other slicers'
+       kickback, not the reference's impedance. Two seeds disagree at ff.
+     - ``slicer`` bench, rows slicer_offset and slicer_cal_agree (signoff sim runs before the sign-off run);
+       slicer-cal-data-offset.md; signoff/pending row slicer_cal_agree.
    * - V8
      - The aperture deck's load and the equivalent interpolator input do not
        follow the corner.
      - minor
-     - Not built yet: ``{3f*cscale}`` in the aperture deck and the equivalent
-       input from each corner's own measurement.
-     - signoff/pending row review_corner_spread.
+     - The aperture deck's load is ``{3f*cscale}``, and the lane and interp
+       benches give the equivalent interpolator input each corner's own
+       measured value (2.75, 3.13 and 3.69 fF at ss, tt and ff).
+     - ``lane``, ``model`` and ``interp`` benches (signoff sim runs before the sign-off run).
    * - V9
      - The typical parameter set has no neutral band at the mirror phase, so
        the mirror starts pass without the mirror detector acting.
@@ -340,9 +358,11 @@ eleven (V1 to V11), and a review after the logic's first route found four
        over some 34 falling transitions at ff, and nothing says where they
        would balance.
      - minor
-     - Not built yet: the lane run prints the code at which its edge clocks
-       sit on the median crossing.
-     - signoff/pending row review_edge_offset.
+     - The lane run takes the median of its data crossings against its own
+       edge-clock times, finds from the clock sweep the code that would put the
+       edge clocks there, and prints it against the RTL's code.
+     - ``lane`` bench, figures edge_code and edge_offset_codes beside
+       sample_offset at every corner (signoff sim runs before the sign-off run).
    * - V11
      - CI gave signoff -j of 1.5 times the cores while each lane bench started
        three ngspice runs, and under other load the interp and slicer benches

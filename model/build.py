@@ -29,7 +29,8 @@ DRIVER_EDGE_PS = 12.0  # 10-90 % at the pad, used when the characterisation has 
 
 CHARACTERISATION_NUMBERS = ("vdd", "temp", "rscale", "cscale", "cwire", "ui_ps", "data_delay_ps",
                             "sampling_offset_ps", "driver_rout_up_ohm", "driver_rout_down_ohm",
-                            "vref_v", "slicer_noise_mv")
+                            "vref_v", "slicer_noise_mv", "clock_xtalk_pp_ps")
+SPACING = Path(__file__).resolve().parent / "params" / "interp_spacing.json"
 
 
 class BuildError(RuntimeError):
@@ -56,6 +57,8 @@ def read_characterisation(folder):
         value = data.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise BuildError(f"build: {path} key '{key}' is {value!r}, not a number")
+    if data["clock_xtalk_pp_ps"] < 0:
+        raise BuildError(f"build: {path} key 'clock_xtalk_pp_ps' is negative")
     for key in ("rscale", "cscale", "ui_ps", "driver_rout_up_ohm", "driver_rout_down_ohm", "vdd", "vref_v"):
         if data[key] <= 0:
             raise BuildError(f"build: {path} key '{key}' must be positive")
@@ -74,6 +77,24 @@ def slicer_thresholds(data):
     if overlap:
         raise BuildError(f"build: trim codes {sorted(overlap)} are both measured and below the search")
     return {**data["slicer_threshold_mv"], **below}, sorted(below, key=lambda code: int(code) if code.isdigit() else -1)
+
+
+def read_spacing(corner, path=SPACING):
+    """Worst D0 to E0 or D0 to D1 spacing error under mismatch at a corner, in ps."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise BuildError(f"build: cannot read {path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise BuildError(f"build: {path} is not JSON ({error})") from None
+    entry = data.get(corner) if isinstance(data, dict) else None
+    if not isinstance(entry, dict):
+        raise BuildError(f"build: {path} has no spacing for corner '{corner}'")
+    value = entry.get("worst_ps")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise BuildError(f"build: {path} worst_ps at '{corner}' is {value!r}, not a spacing")
+    return float(value), f"{path.name} at {corner}, {data.get('run', 'run not named')}"
 
 
 def read_clock_delays(folder):
@@ -198,10 +219,11 @@ def source_edge(edge_at_pad, resistance, load):
 
 # BUILD
 
-def build(folder, channel=CHANNEL, subckt="trace3"):
+def build(folder, channel=CHANNEL, subckt="trace3", spacing=SPACING):
     folder = Path(folder)
     data = read_characterisation(folder)
     delays = read_clock_delays(folder)
+    clock_spacing, spacing_source = read_spacing(data["corner"], spacing)
     if not Path(channel).exists():
         raise BuildError(f"build: no channel model {channel} (make channel writes it)")
 
@@ -256,6 +278,9 @@ def build(folder, channel=CHANNEL, subckt="trace3"):
         "tx_dcd_source": "characterisation" if "tx_dcd_ps" in data else "not characterised, taken as 0",
         "tx_skew_ps": data.get("tx_skew_ps", 0.0),
         "tx_skew_source": "characterisation" if "tx_skew_ps" in data else "not characterised, taken as 0",
+        "clock_xtalk_pp_ps": data["clock_xtalk_pp_ps"],
+        "clock_spacing_ps": clock_spacing,
+        "clock_spacing_source": spacing_source,
         "vote_lag_cycles": VOTE_LAG_CYCLES,
     }
     try:

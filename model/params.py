@@ -59,6 +59,9 @@ def validate(params):
         _number(params, key)
     for key in ("slicer_noise_mv", "tx_jitter_pp_ps"):
         _number(params, key, minimum=0)
+    for key in ("clock_xtalk_pp_ps", "clock_spacing_ps"):
+        if key in params:
+            _number(params, key, minimum=0)
     if "tx_dcd_ps" in params:
         _number(params, "tx_dcd_ps")
         if abs(params["tx_dcd_ps"]) > params["ui_ps"] / 4:

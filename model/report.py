@@ -384,6 +384,12 @@ def report(params):
     left, right = bathtub(params, threshold, params["tx_jitter_pp_ps"], RJ_PS_RMS)
     is_open = not math.isnan(left) and right > left
     figures["bathtub_open"] = int(is_open)
+    # The clock crosstalk moves each sampling edge by up to half its peak to
+    # peak, and the loop centres E, so a D to E spacing error moves D by as much.
+    # Parameter sets made before either was characterised take them as 0.
+    clock_jitter = params.get("clock_xtalk_pp_ps", 0.0) / 2 + params.get("clock_spacing_ps", 0.0)
+    figures["clock_xtalk_pp_ps"] = params.get("clock_xtalk_pp_ps", 0.0)
+    figures["clock_spacing_ps"] = params.get("clock_spacing_ps", 0.0)
     distances = []
     for slicer in ("d0", "d1"):
         record = instants[slicer] - stream.launch_ps
@@ -394,7 +400,7 @@ def report(params):
         if is_open:
             mean = float(np.mean(record))
             mean -= ui * round((mean - (left + right) / 2) / ui)
-            distances.append(wall_distance(mean, left, right) - inl - excursion)
+            distances.append(wall_distance(mean, left, right) - inl - excursion - clock_jitter)
             figures[f"wall_distance_ps_{slicer}"] = distances[-1]
 
     # A closed bathtub has no walls to measure from, so it leaves no margin.

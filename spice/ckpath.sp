@@ -1,37 +1,41 @@
-* FORWARDED CLOCK PATH
-* Each forwarded clock crosses its own trace between two quiet neighbours,
-* which are held low by their own drivers.
-.subckt ckline in out outb vdd_drv vdd_rx vss
-xdrv in near vdd_drv vss txdrv
-xquiet1 vss near1 vdd_drv vss txdrv
-xquiet3 vss near3 vdd_drv vss txdrv
-xpn near vdd_drv vss pad
-xpn1 near1 vdd_drv vss pad
-xpn3 near3 vdd_drv vss pad
-xtrace near1 near near3 far1 far far3 vss trace3
-xpf far vdd_rx vss pad
-xpf1 far1 vdd_rx vss pad
-xpf3 far3 vdd_rx vss pad
-xrx far out outb vdd_rx vss ckrx
-.ends ckline
+* FORWARDED CLOCK LANES
+* CKI and CKQ run side by side on one coupled trace, each with a data lane
+* outside it that carries its own data through its own driver and pads.
+.subckt cklanes cki ckq aggri aggrq ckri ckrib ckrq ckrqb vdd_drv vdd_aggr vdd_rx vss
+xdrvi cki neari vdd_drv vss txdrv
+xdrvq ckq nearq vdd_drv vss txdrv
+xdrva1 aggri neara1 vdd_aggr vss txdrv
+xdrva4 aggrq neara4 vdd_aggr vss txdrv
+xpni neari vdd_drv vss pad
+xpnq nearq vdd_drv vss pad
+xpna1 neara1 vdd_aggr vss pad
+xpna4 neara4 vdd_aggr vss pad
+xtrace neara1 neari nearq neara4 fara1 fari farq fara4 vss trace4
+xpfi fari vdd_rx vss pad
+xpfq farq vdd_rx vss pad
+xpfa1 fara1 vdd_aggr vss pad
+xpfa4 fara4 vdd_aggr vss pad
+xrxi fari ckri ckrib vdd_rx vss ckrx
+xrxq farq ckrq ckrqb vdd_rx vss ckrx
+.ends cklanes
 
 * EQUIVALENT INTERPOLATOR INPUT
 * The other lanes' interpolators load their taps only through the charge of
 * their clock inputs, measured on the piin cell by benches/blocks/piin.sp:
-* 2.75, 3.13 and 3.69 fF a net at ss, tt and ff. The ff value serves every
-* corner. It stands for gate capacitance, so it does not follow cscale.
+* 2.75, 3.13 and 3.69 fF a net at ss, tt and ff. The bench sets cpieq to the
+* corner's own value. It stands for gate capacitance, so it does not follow
+* cscale.
 .subckt pieq i ib q qb vss
-ci i vss 3.69f
-cib ib vss 3.69f
-cq q vss 3.69f
-cqb qb vss 3.69f
+ci i vss {cpieq}
+cib ib vss {cpieq}
+cq q vss {cpieq}
+cqb qb vss {cpieq}
 .ends pieq
 
-.subckt ckpath cki ckq therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
+.subckt ckpath cki ckq aggri aggrq therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 sign0 sign1 ck2
-+ clkd0 clke0 clkd1 clke1 dclkd0 dclke0 dclkd1 dclke1 vdd_ckdrv vdd_ckrx vdd_pi vdd_ckbuf vss
-xli cki ckri ckrib vdd_ckdrv vdd_ckrx vss ckline
-xlq ckq ckrq ckrqb vdd_ckdrv vdd_ckrx vss ckline
++ clkd0 clke0 clkd1 clke1 dclkd0 dclke0 dclkd1 dclke1 vdd_ckdrv vdd_aggr vdd_ckrx vdd_pi vdd_ckbuf vss
+xlanes cki ckq aggri aggrq ckri ckrib ckrq ckrqb vdd_ckdrv vdd_aggr vdd_ckrx vss cklanes
 
 * SIXTEEN-LANE DISTRIBUTION
 * Each receiver drives its own ckdist. This lane sits on the farthest taps, and

@@ -300,4 +300,34 @@ test ladder-5 {a missing count fails} -body {
     measure::ladder_window 0 1 11 {}
 } -returnCodes error -match glob -result {*zeros from 11 levels*}
 
+test edge-offset-1 {the median of crossing minus the nearest instant} {
+    set instants {}
+    for {set k 0} {$k < 12} {incr k} {
+        lappend instants [expr {$k * 62.5}]
+    }
+    # errors -1, 2, 3, 4 and 20: the median is 3, the mean 5.6
+    format %.2f [measure::edge_offset {124 187.5 253 316 457.5} $instants 62.5]
+} 3.00
+
+test edge-offset-2 {crossings ahead of the edge clocks read negative, in any order} {
+    set instants {250 0 125 62.5 187.5}
+    list [measure::edge_offset {60.5 121 185.5} $instants 62.5] [measure::edge_offset {185.5 60.5 121} [lsort -real $instants] 62.5]
+} {-2.0 -2.0}
+
+test edge-offset-3 {an even count takes the middle pair (errors 1, 2, 3 and 7.5)} {
+    measure::edge_offset {1 64.5 128 195} {0 62.5 125 187.5} 62.5
+} 2.5
+
+test edge-offset-4 {no crossings fail} -body {
+    measure::edge_offset {} {0 62.5} 62.5
+} -returnCodes error -match glob -result {*no data crossings*}
+
+test edge-offset-5 {a garbled instant fails} -body {
+    measure::edge_offset {1 2} {0 x} 62.5
+} -returnCodes error -match glob -result {*'x' is not a time*}
+
+test edge-offset-6 {a crossing beyond the instants fails} -body {
+    measure::edge_offset {1 300} {0 62.5} 62.5
+} -returnCodes error -match glob -result {*no edge instant within half a UI*}
+
 cleanupTests

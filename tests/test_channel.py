@@ -17,8 +17,8 @@ class SimulationError(RuntimeError):
 
 # HELPERS
 
-def generate(path):
-    return subprocess.run(["tclsh", str(GENERATOR), str(path)], capture_output=True, text=True)
+def generate(path, *lines):
+    return subprocess.run(["tclsh", str(GENERATOR), str(path), *lines], capture_output=True, text=True)
 
 
 def script_values():
@@ -31,10 +31,10 @@ def script_values():
 
 
 def run_ngspice(workdir, body, channel, data_names):
-    """Run one deck around trace3 and return the arrays that its wrdata lines wrote."""
+    """Run one deck around a generated trace and return the arrays that its wrdata lines wrote."""
     deck = workdir / "deck.sp"
     deck.write_text(
-        "trace3 test deck\n"
+        "trace test deck\n"
         ".param rscale=1 cscale=1\n"
         f".include {channel}\n"
         + body
@@ -187,6 +187,79 @@ def test_pulse_matches_inverse_fft_of_s21(channel, tmp_path):
     assert np.max(np.abs(y_fft[window] - y_tran[window])) < 0.03 * peak
 
 
+# FOUR LINES
+
+@pytest.fixture(scope="module")
+def channel4(tmp_path_factory):
+    path = tmp_path_factory.mktemp("channel4") / "trace4.sp"
+    result = generate(path, "4")
+    assert result.returncode == 0, result.stderr
+    return path
+
+
+PARTS = "R|L|Rskin1_|Lskin1_|Rskin2_|Lskin2_|C|Closs|Rloss"
+
+
+def elements(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "RLCK":
+            values[words[0]] = words[-1]
+    return values
+
+
+def test_trace4_repeats_trace3_section_by_section(channel, channel4):
+    three, four = elements(channel), elements(channel4)
+    for name, value in three.items():
+        assert four[name] == value, name
+
+    # line 4 mirrors line 3 and its couplings mirror those of line 1
+    extra = set(four) - set(three)
+    twins = set()
+    for name in extra:
+        coupling = re.fullmatch(r"(K34|K24|Cm34)_(\d+)", name)
+        single = re.fullmatch(rf"({PARTS})4_(\d+)", name)
+        assert coupling or single, name
+        if coupling:
+            twin = {"K34": "K12", "K24": "K13", "Cm34": "Cm12"}[coupling.group(1)] + "_" + coupling.group(2)
+        else:
+            twin = f"{single.group(1)}3_{single.group(2)}"
+        assert four[name] == three[twin], (name, twin)
+        twins.add(twin)
+    wanted = {name for name in three if re.fullmatch(rf"(K12|K13|Cm12)_\d+|({PARTS})3_\d+", name)}
+    assert twins == wanted
+
+
+def far_ends(workdir, channel, driven, frequency):
+    """|V(f1..f4)| over the source with one line driven through 50 ohm, every end in 50 ohm."""
+    lines = "".join(
+        f"rnear{k} n{k} 0 50\n" for k in range(1, 5) if k != driven
+    ) + "".join(f"rfar{k} f{k} 0 50\n" for k in range(1, 5))
+    body = (
+        f"vs in 0 dc 0 ac 1\nrs in n{driven} 50\n" + lines + "x1 n1 n2 n3 n4 f1 f2 f3 f4 0 trace4\n"
+        + ".control\nset num_threads=1\nset wr_singlescale\n"
+        + f"ac lin 1 {frequency:.6g} {frequency:.6g}\nwrdata ac.txt v(f1) v(f2) v(f3) v(f4)\n.endc"
+    )
+    (ac,) = run_ngspice(workdir, body, channel, ["ac.txt"])
+    return np.hypot(ac[0, 1::2], ac[0, 2::2])
+
+
+def test_trace4_crosstalk_mirrors_and_falls_with_distance(channel, channel4, tmp_path):
+    outer = far_ends(tmp_path, channel4, 1, 4e9)
+    other = far_ends(tmp_path, channel4, 4, 4e9)
+    assert np.allclose(outer, other[::-1], rtol=1e-6)
+    through, adjacent, second, farthest = outer
+    assert adjacent > 2 * second > 0
+    assert second > 2 * farthest
+    assert 0.005 < adjacent / through < 0.3
+
+    # an inner line loses what the middle line of trace3 loses, within 0.1 dB
+    inner = far_ends(tmp_path, channel4, 2, 8e9)[1]
+    transfer, _ = victim_transfer(tmp_path, channel, np.array([8e9]))
+    assert abs(20 * np.log10(inner / abs(transfer[0]))) < 0.1
+
+
 # BAD INPUT
 
 def test_generator_rejects_a_bad_argument(tmp_path):
@@ -194,6 +267,8 @@ def test_generator_rejects_a_bad_argument(tmp_path):
     assert generate(tmp_path).returncode != 0
     assert subprocess.run(["tclsh", str(GENERATOR)], capture_output=True).returncode != 0
     assert subprocess.run(["tclsh", str(GENERATOR), "a.sp", "b.sp"], capture_output=True).returncode != 0
+    assert generate(tmp_path / "t.sp", "5").returncode != 0
+    assert generate(tmp_path / "t.sp", "4", "4").returncode != 0
 
 
 def test_missing_channel_fails(tmp_path):

@@ -12,6 +12,7 @@ from model import build, params as model_params, rc_params
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model"
+SPACING_CASE = CASES / "interp_spacing.json"
 UI = 62.5e-12
 
 
@@ -105,7 +106,7 @@ def characterisation(tmp_path):
 
 def test_build_of_the_hand_made_characterisation(tmp_path, channel_model):
     folder = characterisation(tmp_path)
-    built = build.build(folder, channel=channel_model)
+    built = build.build(folder, channel=channel_model, spacing=SPACING_CASE)
     loaded = model_params.load(folder / "params.json")
     assert loaded["generator"] == "python3 -m model.build"
     step, ui = built["step_ps"], built["ui_ps"]
@@ -124,12 +125,12 @@ def test_build_of_the_hand_made_characterisation(tmp_path, channel_model):
 
 def test_cscale_slows_the_pulse(tmp_path, channel_model):
     folder = characterisation(tmp_path)
-    typical = np.array(build.build(folder, channel=channel_model)["pulse_v"])
+    typical = np.array(build.build(folder, channel=channel_model, spacing=SPACING_CASE)["pulse_v"])
     data = json.loads((folder / "characterisation.json").read_text())
     data["cscale"] = 1.15
     data["rscale"] = 1.15
     (folder / "characterisation.json").write_text(json.dumps(data))
-    slow = np.array(build.build(folder, channel=channel_model)["pulse_v"])
+    slow = np.array(build.build(folder, channel=channel_model, spacing=SPACING_CASE)["pulse_v"])
     assert np.max(slow) < np.max(typical) - 0.005
     assert np.argmax(slow) > np.argmax(typical)
 
@@ -143,6 +144,8 @@ def test_cscale_slows_the_pulse(tmp_path, channel_model):
     lambda d: d.pop("corner"),
     lambda d: d.__setitem__("slicer_threshold_mv", [1, 2]),
     lambda d: d["slicer_threshold_mv"].pop("63"),
+    lambda d: d.pop("clock_xtalk_pp_ps"),
+    lambda d: d.__setitem__("clock_xtalk_pp_ps", -0.5),
 ])
 def test_a_damaged_characterisation_fails(tmp_path, channel_model, damage):
     folder = characterisation(tmp_path)
@@ -150,7 +153,7 @@ def test_a_damaged_characterisation_fails(tmp_path, channel_model, damage):
     damage(data)
     (folder / "characterisation.json").write_text(json.dumps(data))
     with pytest.raises(build.BuildError):
-        build.build(folder, channel=channel_model)
+        build.build(folder, channel=channel_model, spacing=SPACING_CASE)
 
 
 @pytest.mark.parametrize("damage", [
@@ -165,7 +168,7 @@ def test_damaged_clock_delays_fail(tmp_path, channel_model, damage):
     path = folder / "clock_delays.csv"
     path.write_text(damage(path.read_text()))
     with pytest.raises(build.BuildError):
-        build.build(folder, channel=channel_model)
+        build.build(folder, channel=channel_model, spacing=SPACING_CASE)
 
 
 def test_missing_inputs_fail_from_the_command_line(tmp_path, channel_model):
@@ -175,7 +178,7 @@ def test_missing_inputs_fail_from_the_command_line(tmp_path, channel_model):
     assert result.returncode != 0 and "clock_delays.csv" in result.stderr
     assert subprocess.run(["python3", "-m", "model.build"], cwd=ROOT, capture_output=True).returncode != 0
     with pytest.raises(build.BuildError, match="no channel model"):
-        build.build(characterisation(tmp_path / "again"), channel=tmp_path / "absent.sp")
+        build.build(characterisation(tmp_path / "again"), channel=tmp_path / "absent.sp", spacing=SPACING_CASE)
 
 
 def test_a_broken_channel_fails(tmp_path, channel_model):
@@ -183,7 +186,7 @@ def test_a_broken_channel_fails(tmp_path, channel_model):
     lines = channel_model.read_text().splitlines()
     broken.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises(build.BuildError):
-        build.build(characterisation(tmp_path), channel=broken)
+        build.build(characterisation(tmp_path), channel=broken, spacing=SPACING_CASE)
 
 
 def test_codes_below_the_threshold_search_take_its_floor(tmp_path, channel_model):
@@ -192,7 +195,7 @@ def test_codes_below_the_threshold_search_take_its_floor(tmp_path, channel_model
     del data["slicer_threshold_mv"]["0"]
     data["slicer_threshold_below_mv"] = {"0": -350.0}
     (folder / "characterisation.json").write_text(json.dumps(data))
-    built = build.build(folder, channel=channel_model)
+    built = build.build(folder, channel=channel_model, spacing=SPACING_CASE)
     assert built["slicer_threshold_mv"]["0"] == -350.0
     assert built["slicer_threshold_mv"]["16"] == -44.4
     assert built["slicer_threshold_below_search"] == ["0"]
@@ -200,7 +203,30 @@ def test_codes_below_the_threshold_search_take_its_floor(tmp_path, channel_model
     data["slicer_threshold_below_mv"] = {"0": -350.0, "16": -350.0}
     (folder / "characterisation.json").write_text(json.dumps(data))
     with pytest.raises(build.BuildError, match="both measured and below"):
-        build.build(folder, channel=channel_model)
+        build.build(folder, channel=channel_model, spacing=SPACING_CASE)
+
+
+def test_clock_terms_reach_the_parameters(tmp_path, channel_model):
+    built = build.build(characterisation(tmp_path), channel=channel_model, spacing=SPACING_CASE)
+    assert built["clock_xtalk_pp_ps"] == 1.2
+    assert built["clock_spacing_ps"] == 0.8
+    assert built["clock_spacing_source"].startswith("interp_spacing.json at tt")
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "{",
+    '{"ss": {"worst_ps": 0.5}}',
+    '{"tt": {"worst_de_ps": 0.5}}',
+    '{"tt": {"worst_ps": -0.5}}',
+    '{"tt": {"worst_ps": "small"}}',
+])
+def test_a_missing_or_damaged_spacing_fails(tmp_path, channel_model, text):
+    path = tmp_path / "interp_spacing.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(build.BuildError):
+        build.build(characterisation(tmp_path), channel=channel_model, spacing=path)
 
 
 # PUBLISHED SETS

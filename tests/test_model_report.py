@@ -192,6 +192,29 @@ def test_command_line_prints_every_figure_as_a_number(tmp_path, monkeypatch, cap
     assert 0.2 < figures["dither_ratio"] < 0.8
 
 
+def test_clock_crosstalk_and_spacing_come_off_both_walls(typical, monkeypatch):
+    for name, value in (("LOCK_WORDS", 200), ("LOCK_CONFIRM_WORDS", 50), ("START_STRIDE", 32),
+                        ("MIRROR_SPAN", 0), ("DITHER_SETTLE_WORDS", 100), ("DITHER_WORDS", 200)):
+        monkeypatch.setattr(report, name, value)
+    plain = report.report(model_params.validate(copy.deepcopy(typical)))
+    params = copy.deepcopy(typical)
+    params["clock_xtalk_pp_ps"] = 4.0
+    params["clock_spacing_ps"] = 1.0
+    loaded = report.report(model_params.validate(params))
+    # half of 4 ps and all of 1 ps from the nearer wall, so 3 ps, or 0.096 UI of margin
+    assert loaded["wall_distance_ps_d0"] == pytest.approx(plain["wall_distance_ps_d0"] - 3.0, abs=1e-9)
+    assert loaded["timing_margin_ui"] == pytest.approx(plain["timing_margin_ui"] - 0.096, abs=1e-9)
+    assert loaded["clock_xtalk_pp_ps"] == 4.0 and loaded["clock_spacing_ps"] == 1.0
+
+
+@pytest.mark.parametrize("key", ["clock_xtalk_pp_ps", "clock_spacing_ps"])
+def test_a_negative_clock_term_fails(typical, key):
+    params = copy.deepcopy(typical)
+    params[key] = -1.0
+    with pytest.raises(model_params.ParamsError):
+        model_params.validate(params)
+
+
 def test_locked_instants_cross_the_code_wrap(typical):
     clock = report.LaneStream(typical, start_code=0, seed=1).clock
     instants = report.locked_instants(clock, "d0", [1, 0, 63, 62, 63, 0])

@@ -134,4 +134,28 @@ test timing-fill-5 {rows of unequal length fail} -body {
     timing::fill_codes {{0 1.0 2.0} {2 3.0}} 125
 } -returnCodes error -match glob -result {*differ in length*}
 
+test timing-edge-1 {edge placement moves with the shift, in either order} {
+    # E moves 2 a code; E1 is half a period after E0
+    set rows {}
+    for {set code 0} {$code < 6} {incr code} {
+        set e0 [expr {31.25 + 2 * $code}]
+        lappend rows [list $code 0 $e0 0 [expr {$e0 + 62.5}]]
+    }
+    list [timing::place_edge_code $rows 0 4.1 62.5] [timing::place_edge_code [lreverse $rows] 0 4.1 62.5] \
+        [timing::place_edge_code $rows 3 -2.2 62.5]
+} {2 2 2}
+
+test timing-edge-2 {edge placement wraps round the UI} {
+    set rows {{5 0 61.5 0 124.0} {6 0 1.5 0 64.0} {7 0 3.5 0 66.0}}
+    timing::place_edge_code $rows 5 2.0 62.5
+} 6
+
+test timing-edge-3 {a code missing from the table fails} -body {
+    timing::place_edge_code {{0 0 31 0 93.5}} 4 0 62.5
+} -returnCodes error -match glob -result {*code 4 is not in the table*}
+
+test timing-edge-4 {a row without E1 fails} -body {
+    timing::place_edge_code {{0 0 31 0}} 0 0 62.5
+} -returnCodes error -match glob -result {*no E1 time*}
+
 cleanupTests

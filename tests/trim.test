@@ -1,6 +1,5 @@
 package require tcltest
 namespace import ::tcltest::*
-source [file join [file dirname [file normalize [info script]]] .. benches lib wave.tcl]
 source [file join [file dirname [file normalize [info script]]] .. benches lib trim.tcl]
 source [file join [file dirname [file normalize [info script]]] .. benches lib mismatch.tcl]
 
@@ -73,50 +72,6 @@ test search-11 {no trial after the end} -body {
     trim::advance $state 0
 } -returnCodes error -match glob -result {*already done*}
 
-# DECISIONS FROM A WAVE
-test decisions-1 {q above half the supply reads 1} {
-    trim::decisions {0 1 2 3 4} {0 0.7 0.7 0.0 0.7} 0.7 {0.5 1.5 2.9 3.9}
-} {0 1 0 1}
-
-test decisions-2 {a sample outside the record fails} -body {
-    trim::decisions {0 1} {0 0.7} 0.7 {2}
-} -returnCodes error -match glob -result {*outside the record*}
-
-# STAIRCASE AND BRACKET
-test staircase-1 {even levels, both ends included} {
-    lmap level [trim::staircase -0.01 0.01 5] { format %.4f $level }
-} {-0.0100 -0.0050 0.0000 0.0050 0.0100}
-
-test staircase-2 {high below low fails} -body {
-    trim::staircase 0.01 -0.01 5
-} -returnCodes error -match glob -result {*low below high*}
-
-test bracket-1 {threshold between the last 0 and the first 1} {
-    set levels [trim::staircase -0.01 0.01 5]
-    lmap value [lrange [trim::bracket $levels {0 0 0 1 1}] 1 2] { format %.4f $value }
-} {0.0000 0.0050}
-
-test bracket-2 {a ragged edge is placed by its count of zeros} {
-    set levels [trim::staircase -0.01 0.01 5]
-    lmap value [lrange [trim::bracket $levels {0 1 0 1 1}] 1 2] { format %.4f $value }
-} {-0.0050 0.0000}
-
-test bracket-3 {all ones: the threshold is below the window} {
-    trim::bracket {0 1 2} {1 1 1}
-} below
-
-test bracket-4 {all zeros: the threshold is above the window} {
-    trim::bracket {0 1 2} {0 0 0}
-} above
-
-test bracket-5 {lengths that differ fail} -body {
-    trim::bracket {0 1 2} {0 1}
-} -returnCodes error -match glob -result {*3 levels but 2 decisions*}
-
-test bracket-6 {a decision that is not 0 or 1 fails} -body {
-    trim::bracket {0 1 2} {0 x 1}
-} -returnCodes error -match glob -result {*neither 0 nor 1*}
-
 # NOISY COUNT
 # Draws of plus and minus one, two and three sigma, then zeros.
 proc ladder {} {
@@ -164,41 +119,145 @@ test ones-9 {a zero sigma fails} -body {
     trim::ones 0.0 0 [ladder]
 } -returnCodes error -match glob -result {*not a positive number*}
 
-# THREE-LEVEL PROBE
-test probe-1 {both ends read one: the threshold is below the window} {
-    trim::probe 4e-3 {1 1 1}
-} below
 
-test probe-2 {both ends read zero: the threshold is above the window} {
-    trim::probe 4e-3 {0 0 0}
-} above
+# GRID BRACKET
+proc record_all {bracket pairs} {
+    foreach {index decision} $pairs {
+        set bracket [trim::bracket_record $bracket $index $decision]
+    }
+    return $bracket
+}
 
-test probe-3 {a one from vref on: the threshold is in the lower half} {
-    trim::probe 4e-3 {0 1 1}
-} {inside -0.004 0.0}
+test bracket-grid-1 {an empty bracket starts at vref} {
+    trim::bracket_next [trim::bracket_start] 8 700
+} 0
 
-test probe-4 {a one at the top only: the threshold is in the upper half} {
-    trim::probe 4e-3 {0 0 1}
-} {inside 0.0 0.004}
+test bracket-grid-2 {a 0 at vref reaches up by the first step, then doubles} {
+    set bracket [record_all [trim::bracket_start] {0 0}]
+    set first [trim::bracket_next $bracket 8 700]
+    list $first [trim::bracket_next [record_all $bracket {8 0}] 8 700]
+} {8 24}
 
-test probe-5 {ends that swap fail} -body {
-    trim::probe 4e-3 {1 1 0}
-} -returnCodes error -match glob -result {*fall as the level rises*}
+test bracket-grid-3 {a 1 at vref reaches down the same way} {
+    set bracket [record_all [trim::bracket_start] {0 1}]
+    list [trim::bracket_next $bracket 8 700] [trim::bracket_next [record_all $bracket {-8 1}] 8 700]
+} {-8 -24}
 
-test probe-6 {a middle that disagrees with agreeing ends fails} -body {
-    trim::probe 4e-3 {1 0 1}
-} -returnCodes error -match glob -result {*fall as the level rises*}
+test bracket-grid-4 {the reach stops at the limit, then the bracket is below or above} {
+    list [trim::bracket_next [record_all [trim::bracket_start] {-600 1}] 8 700] \
+        [trim::bracket_next [record_all [trim::bracket_start] {-700 1}] 8 700] \
+        [trim::bracket_next [record_all [trim::bracket_start] {700 0}] 8 700]
+} {-700 below above}
 
-test probe-7 {two decisions fail} -body {
-    trim::probe 4e-3 {0 1}
-} -returnCodes error -match glob -result {*needs 3 decisions, not 2*}
+test bracket-grid-5 {a closed bracket bisects, rounding down} {
+    trim::bracket_next [record_all [trim::bracket_start] {0 0 7 1}] 8 700
+} 3
 
-test probe-8 {a garbled decision fails} -body {
-    trim::probe 4e-3 {0 x 1}
+test bracket-grid-6 {a finished bracket gives its midpoint in volts} {
+    set bracket [record_all [trim::bracket_start] {3 0 4 1}]
+    list [trim::bracket_done $bracket] [format %.5f [trim::bracket_threshold $bracket 0.5e-3]]
+} {1 0.00175}
+
+test bracket-grid-7 {the same below vref} {
+    format %.5f [trim::bracket_threshold [record_all [trim::bracket_start] {-5 0 -4 1}] 0.5e-3]
+} -0.00225
+
+test bracket-grid-8 {an open bracket has no threshold} -body {
+    trim::bracket_threshold [record_all [trim::bracket_start] {3 0 6 1}] 0.5e-3
+} -returnCodes error -match glob -result {*still open*}
+
+test bracket-grid-9 {a 1 below a 0 fails} -body {
+    record_all [trim::bracket_start] {5 0 3 1}
+} -returnCodes error -match glob -result {*a 1 at level 3 below a 0 at level 5*}
+
+test bracket-grid-10 {the same two decisions in the other order fail too} -body {
+    record_all [trim::bracket_start] {3 1 5 0}
+} -returnCodes error -match glob -result {*a 0 at level 5 above a 1 at level 3*}
+
+test bracket-grid-11 {a garbled decision fails} -body {
+    trim::bracket_record [trim::bracket_start] 2 x
 } -returnCodes error -match glob -result {*neither 0 nor 1*}
 
-test probe-9 {a missing width fails} -body {
-    trim::probe {} {0 1 1}
-} -returnCodes error -match glob -result {*not a positive number*}
+test bracket-grid-12 {a garbled level fails} -body {
+    trim::bracket_record [trim::bracket_start] 2.5 1
+} -returnCodes error -match glob -result {*not an integer*}
+
+# COUNTS FROM A BRACKET
+test count-1 {threshold 1.25 mV above vref: the 2 and 3 sigma draws read one} {
+    trim::bracket_count [record_all [trim::bracket_start] {2 0 3 1}] 0.5e-3 4e-3 1e-3 [ladder]
+} 2
+
+test count-2 {threshold 1.25 mV below vref: all but the -2 and -3 sigma draws} {
+    trim::bracket_count [record_all [trim::bracket_start] {-3 0 -2 1}] 0.5e-3 4e-3 1e-3 [ladder]
+} 62
+
+test count-3 {a 1 at -4 mV gives all ones with the bracket still open} {
+    trim::bracket_count [record_all [trim::bracket_start] {-8 1}] 0.5e-3 4e-3 1e-3 [ladder]
+} 64
+
+test count-4 {a 0 at +4 mV gives none} {
+    trim::bracket_count [record_all [trim::bracket_start] {8 0}] 0.5e-3 4e-3 1e-3 [ladder]
+} 0
+
+test count-5 {an open bracket with a draw inside has no count yet} {
+    trim::bracket_count [record_all [trim::bracket_start] {0 0 4 1}] 0.5e-3 4e-3 1e-3 [ladder]
+} {}
+
+test count-6 {an open bracket with no draw inside has its count} {
+    trim::bracket_count [record_all [trim::bracket_start] {0 0 2 1}] 0.5e-3 4e-3 1e-3 [ladder]
+} 3
+
+test keep-1 {draws at +0.6 sigma: the bit needs a 1 at +0.5 mV} {
+    trim::keep_index 0.5e-3 4e-3 1e-3 [lrepeat 64 0.6]
+} 1
+
+test keep-2 {draws at -0.6 sigma: a 1 at -0.5 mV} {
+    trim::keep_index 0.5e-3 4e-3 1e-3 [lrepeat 64 -0.6]
+} -1
+
+test keep-3 {for every last 0 the decision at the keep level gives the count's bit} {
+    set draws [mismatch::normals 9100 64]
+    set index [trim::keep_index 0.5e-3 4e-3 1e-3 $draws]
+    set wrong 0
+    for {set last -12} {$last <= 12} {incr last} {
+        set bracket [record_all [trim::bracket_start] [list $last 0 [expr {$last + 1}] 1]]
+        set keep [expr {[trim::bracket_count $bracket 0.5e-3 4e-3 1e-3 $draws] > 32}]
+        if {$keep != ($index > $last)} { incr wrong }
+    }
+    set wrong
+} 0
+
+# CALIBRATION AGREEMENT
+test cal-1 {kept code reads as the search, below 1 and above 0} {
+    list [trim::cal_disagreements 1 1 1 0] [trim::cal_disagreements 0 1 0 0]
+} {0 0}
+
+test cal-2 {a kept code against the search} {
+    list [trim::cal_disagreements 0 1 1 0] [trim::cal_disagreements 1 1 0 0]
+} {1 1}
+
+test cal-3 {neighbours swapped count twice} {
+    trim::cal_disagreements 1 0 1 1
+} 2
+
+test cal-4 {a split count at the kept code disagrees} {
+    trim::cal_disagreements 1 1 {1 0} 0
+} 1
+
+test cal-5 {no code below 0 or above 63} {
+    list [trim::cal_disagreements 0 none 0 0] [trim::cal_disagreements 1 1 1 none]
+} {0 0}
+
+test cal-6 {the kept code cannot be missing} -body {
+    trim::cal_disagreements 1 1 none 0
+} -returnCodes error -match glob -result {*neither 0 nor 1*}
+
+test cal-7 {an empty list of decisions fails} -body {
+    trim::cal_disagreements 1 {} 1 0
+} -returnCodes error -match glob -result {*no calibration decisions at the below code*}
+
+test cal-8 {a garbled search decision fails} -body {
+    trim::cal_disagreements x 1 1 0
+} -returnCodes error -match glob -result {*search decision 'x'*}
 
 cleanupTests

@@ -3,6 +3,7 @@ source [file join $root benches lib wave.tcl]
 source [file join $root benches lib prbs.tcl]
 source [file join $root benches lib spice.tcl]
 source [file join $root benches lib slack.tcl]
+source [file join $root benches lib rxdig_measure.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     if {![info exists env($name)]} {
@@ -19,6 +20,13 @@ set spice::includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
 proc fail {message} {
     puts stderr "rxdig: $message"
     exit 1
+}
+
+if {[catch {spice::read_file $env(SIGNOFF_NETLIST)} cells]} {
+    fail $cells
+}
+if {![regexp -line -nocase {^\.subckt\s+ckbuf\s} $cells]} {
+    fail "ckbuf is not among the bench's cells"
 }
 
 proc analysis_seconds {log} {
@@ -102,10 +110,102 @@ set wr_vecnames
 wrdata $dir/flop.dat $characterisationProbes
 rusage everything
 .endc"
-if {[catch {spice::run flop $characterisation} log]} {
-    fail $log
+
+# TIMING
+# Times in ps. The mixer's D output rises through its common mode at
+# start + 125 n and E a quarter period later. Each clock follows by the
+# delay through ckbuf that the clock deck measures.
+set period 125.0
+set start 250.0
+set edge 10.0
+set clockToQMin 15.0
+set clockToQMax 40.0
+set inverterDelay 4.0
+set frequency [expr {1e12 / $period}]
+
+# CLOCK PATH
+# ckbuf drives the slicer clocks and, from drivers of its own, the phase
+# detector and deserialiser clocks, as in the lane. Its inputs are sines at
+# the mixer's common mode, D on ckd and ckdb from start and E a quarter
+# period later, each behind the mixer's output pole. The swing of 100 mV
+# across each pair is close to the smallest the interpolator gives (91 mV at
+# ss). Each slicer clock carries the gates of a slicer's precharge devices
+# (four of 4 fins) and tail (24 fins), and 0.27 fF for the rest of its clock
+# charge. Against a whole
+# slicer with a quiet input, that charge per edge agreed within 2 % at tt,
+# ss and ff.
+proc clock_network {} {
+    global start period frequency
+    set text "* MIXER OUTPUTS\n"
+    foreach {name sign delay} {ckd + 0.0 ckdb - 0.0 cke + 0.25 ckeb - 0.25} {
+        set time [expr {($start + $delay * $period) * 1e-12}]
+        append text [format "b%s %s_source 0 v=0.5%s0.05*sin(2*pi*%.6e*(time-%.6e))\n" \
+            $name $name $sign $frequency $time]
+        append text "r$name ${name}_source $name {2k*rscale}\n"
+        append text "c$name $name 0 {4f*cscale}\n"
+    }
+    append text "xbuf ckd ckdb cke ckeb clkd0 clke0 clkd1 clke1 dclkd0 dclke0 dclkd1 dclke1 vdd 0 ckbuf\n"
+    append text "* SLICER CLOCK INPUTS\n"
+    foreach clock {clkd0 clke0 clkd1 clke1} {
+        append text "N${clock}_precharge vdd $clock vdd vdd pmos_lvt l=20n nfin=16\n"
+        append text "N${clock}_tail 0 $clock 0 0 nmos_lvt l=20n nfin=24\n"
+        append text "c${clock}_slicer $clock 0 0.27f\n"
+    }
+    return $text
 }
-set cpu [analysis_seconds $log]
+
+# CLOCK DECK
+# The slicer clocks are found here first, because the slicer outputs are
+# timed from them. The phase detector and deserialiser clocks carry an
+# inverter of 4 + 4 fins for each flop or latch clock pin, with one wire on
+# each side, as in the interpolator bench. The main deck carries the cells
+# themselves, and its slicer clocks must agree with these within 1 ps.
+set pins {}
+foreach {level nets} [list deser4.sp {ckd dclkd0 ckdb dclkd1} sepd.sp {ck {dclke0 dclke1}}] {
+    foreach {pin count} [spice::clock_pins [file join $root spice $level]] {
+        set net [lindex $pin 1]
+        if {$net eq "ck2"} continue
+        if {![dict exists $nets $net]} {
+            fail "$level clocks a [lindex $pin 0] on '$net'"
+        }
+        foreach clock [dict get $nets $net] { dict incr pins $clock $count }
+    }
+}
+set clockDeck "vdd vdd 0 {vdd}\n[clock_network]* FLOP AND LATCH CLOCK PINS\n"
+dict for {clock count} $pins {
+    append clockDeck "N${clock}_pins_n ${clock}_pins $clock 0 0 nmos_rvt l=20n nfin=[expr {4 * $count}]\n"
+    append clockDeck "N${clock}_pins_p ${clock}_pins $clock vdd vdd pmos_rvt l=20n nfin=[expr {4 * $count}]\n"
+    append clockDeck "c${clock}_wire $clock 0 {$count*cwire}\n"
+    append clockDeck "c${clock}_pins ${clock}_pins 0 {$count*cwire}\n"
+}
+set clockNames {clkd0 clke0 clkd1 clke1 dclkd0 dclke0 dclkd1 dclke1}
+set clockOffsets [dict create clkd0 0.0 clke0 31.25 clkd1 62.5 clke1 93.75 \
+    dclkd0 0.0 dclke0 31.25 dclkd1 62.5 dclke1 93.75]
+set clockProbes [lmap clock $clockNames {string cat v($clock)}]
+set clockStop 1500.0
+set settled 750.0
+append clockDeck ".control
+set num_threads=1
+save $clockProbes
+tran 2p [format %.0f $clockStop]p 0 2p uic
+set wr_singlescale
+set wr_vecnames
+wrdata $dir/clocks.dat $clockProbes
+rusage everything
+.endc"
+
+# The flop and clock decks run side by side.
+set spice::limit 2
+if {[catch {spice::run_many {flop clocks} [list $characterisation $clockDeck]} message]} {
+    fail $message
+}
+set cpu 0.0
+foreach name {flop clocks} {
+    if {[catch {spice::check_log $name} log]} {
+        fail $log
+    }
+    set cpu [expr {$cpu + [analysis_seconds $log]}]
+}
 if {[catch {wave::read [file join $dir flop.dat]} flop]} {
     fail $flop
 }
@@ -155,23 +255,31 @@ foreach kind {setup hold} {
     set requirement($kind) $worst
 }
 
-# TIMING
-# Times in ps. dclkd0 rises at start + 125 n, and dclke0, dclkd1 and dclke1
-# follow at a quarter period each.
-set period 125.0
-set start 250.0
-set edge 10.0
-set clockToQMin 15.0
-set clockToQMax 40.0
-set inverterDelay 4.0
+# Delay of each clock after its ideal edge at start plus its offset.
+if {[catch {wave::read [file join $dir clocks.dat]} clockWave]} {
+    fail $clockWave
+}
+set clockTimes [lmap t [dict get $clockWave time] {expr {$t * 1e12}}]
+foreach clock $clockNames {
+    set edges [lmap t [wave::crossings $clockTimes [dict get $clockWave v($clock)] [expr {$vdd / 2}] rise] {
+        expr {$t > $settled ? $t : [continue]}
+    }]
+    if {[catch {rxdig::phase $edges $start $period 0.5} phase]} {
+        fail "$clock in the clock deck: $phase"
+    }
+    set delay($clock) [expr {fmod($phase - [dict get $clockOffsets $clock] + $period, $period)}]
+}
 
 # RESET RELEASES
-# Each segment holds reset for four ckd cycles and then runs. The first
-# segment is the long one. The release offsets walk across one ckd period,
-# both edges included.
+# Each segment holds reset for three ckd cycles and then runs. That leaves
+# three ckd edges inside the reset wherever it starts, and the divider needs
+# two to reach its fixed state. The first segment is the long one. The others
+# are as long as their words need at ss, with 30 ps or more to spare, and at
+# ss the last release is taken a cycle later. The release offsets walk
+# across one ckd period, both edges included.
 set releaseOffsets {60 0 30 90 115}
-set segmentLengths {2500 1900 1900 1900 1900}
-set resetHold 500.0
+set segmentLengths {2500 2000 1650 1650 1650}
+set resetHold 375.0
 set settle 400.0
 set tail 300.0
 
@@ -207,7 +315,7 @@ for {set n 0} {$n < $cycles} {incr n} {
 # SLICER OUTPUTS
 # Each slicer is a PWL source behind 100 ohm and an inverter, so the source
 # carries the complement, timed so that q crosses mid-rail clockToQ after the
-# slicer's own clock edge.
+# slicer's own clock edge from the clock deck.
 set launch [dict create d0 0.0 e0 31.25 d1 62.5 e1 93.75]
 set sources {}
 foreach stream $streams {
@@ -218,7 +326,8 @@ foreach stream $streams {
         set bit [lindex $bits($stream) $n]
         set clockToQ [expr {$clockToQMin + ($clockToQMax - $clockToQMin) * [uniform]}]
         if {$bit == $last} continue
-        set middle [expr {$start + $n * $period + [dict get $launch $stream] + $clockToQ - $inverterDelay}]
+        set middle [expr {$start + $n * $period + [dict get $launch $stream] + $delay(clk$stream) \
+            + $clockToQ - $inverterDelay}]
         lappend times [expr {$middle - $edge / 2}] [expr {$middle + $edge / 2}]
         lappend values [expr {$last ? 0.0 : $vdd}] [expr {$bit ? 0.0 : $vdd}]
         set last $bit
@@ -236,7 +345,7 @@ set releases {}
 for {set s 0} {$s < $segments} {incr s} {
     set segmentStart [lindex $segmentStarts $s]
     set cycle [expr {int(ceil(($segmentStart + $resetHold - $start) / $period))}]
-    set release [expr {$start + $cycle * $period + [lindex $releaseOffsets $s]}]
+    set release [expr {$start + $cycle * $period + $delay(dclkd0) + [lindex $releaseOffsets $s]}]
     lappend releases $release
     if {$s > 0} {
         lappend resetTimes [expr {$segmentStart - $edge / 2}] [expr {$segmentStart + $edge / 2}]
@@ -246,19 +355,6 @@ for {set s 0} {$s < $segments} {incr s} {
     lappend resetValues $vdd 0.0
 }
 
-# CLOCKS
-# The four copies of the slicer clocks that ckbuf drives for the phase
-# detectors and the deserialiser, each behind 100 ohm. Each is a squared sine
-# with a 10-90 % edge of about 11 ps. It sets no breakpoints, so the run needs
-# about a quarter fewer time points than with pulse sources.
-set clocks {}
-foreach {name offset} {dclkd0 0.0 dclke0 31.25 dclkd1 62.5 dclke1 93.75} {
-    set rise [expr {($start + $offset) * 1e-12}]
-    append clocks [format "b%s %s_source 0 v={vdd}/2*(1+tanh(4*sin(2*pi*8e9*(time-%.6e))))\n" \
-        $name $name $rise]
-    append clocks "r$name ${name}_source $name 100\n"
-}
-
 # DECK
 set outputs {}
 for {set i 0} {$i < 24} {incr i} { lappend outputs out$i }
@@ -266,10 +362,14 @@ set loads {}
 foreach output $outputs {
     append loads "c$output $output 0 1f\n"
 }
-set probes [join [concat {v(ck2) v(dclkd0) v(dclkd1) v(dclke0) v(dclke1) v(late0) v(early0) v(late1) v(early1)} \
-    [lmap o $outputs {string cat v($o)}]] { }]
+set taps {}
+foreach stream {d0 d1 l0 e0 l1 e1} {
+    for {set k 0} {$k < 4} {incr k} { lappend taps xdeser4.${stream}_shift$k }
+}
+set probes [join [concat {v(ck2) v(late0) v(early0) v(late1) v(early1) v(d0) v(e0) v(d1) v(e1)} $clockProbes \
+    [lmap o $outputs {string cat v($o)}] [lmap tap $taps {string cat v($tap)}]] { }]
 set deck "vdd vdd 0 {vdd}
-$clocks$sources
+[clock_network]$sources
 vrst rst_source 0 pwl(
 [pwl $resetTimes $resetValues])
 rrst rst_source rst 100
@@ -279,8 +379,8 @@ xdeser4 d0 late0 early0 d1 late1 early1 dclkd0 dclkd1 rst [join $outputs { }] ck
 * next stages: a logic flop input and wire on each output, the interpolator
 * code retiming and the logic on the word clock
 ${loads}cck2 ck2 0 20f
-* Steps of 4 or 5 ps stop the run at tt and ff on a time step too small at
-* dclkd0, so the step is held to 2 ps.
+* Steps of 4 or 5 ps stopped the run at tt and ff on a time step too small at
+* dclkd0 when ideal sources drove the clocks, so the step is held to 2 ps.
 .control
 set num_threads=1
 save $probes
@@ -368,7 +468,7 @@ for {set s 0} {$s < $segments} {incr s} {
     set sampled [lmap t $edges {word $wave $times [expr {$t + 250.0}]}]
     set best {}
     set bestErrors 1000000
-    set centre [expr {int(($release - $start) / $period)}]
+    set centre [expr {int(($release - $start - $delay(dclkd0)) / $period)}]
     for {set first [expr {$centre - 4}]} {$first < $centre + 24} {incr first} {
         set total 0
         set k 0
@@ -388,8 +488,9 @@ for {set s 0} {$s < $segments} {incr s} {
         foreach i {12 13 14 15 20 21 22 23} { incr earlyVotes [lindex $w $i] }
     }
     # word boundary against the first ckd edge after the release, in ckd cycles
-    puts [format "frame_%d = %d" $s [expr {($best - int(ceil(($release - $start) / $period))) % 4}]]
-    puts [format "release_%d_ps = %.1f" $s [expr {fmod($release - $start, $period)}]]
+    set sinceEdge [expr {$release - $start - $delay(dclkd0)}]
+    puts [format "frame_%d = %d" $s [expr {($best - int(ceil($sinceEdge / $period))) % 4}]]
+    puts [format "release_%d_ps = %.1f" $s [expr {fmod($sinceEdge, $period)}]]
 
     # output delay after the word clock
     foreach output $outputs {
@@ -414,30 +515,78 @@ proc delays {times wave clock nets from to} {
     }
     return $found
 }
-set from [expr {$start + 2 * $period}]
+# ckbuf starts from rest, so every figure is taken once its clocks have settled.
+set from $settled
 set sepd [concat [delays $times $wave dclke0 {late0 early0} $from $stop] \
     [delays $times $wave dclke1 {late1 early1} $from $stop]]
 set ck2Delays [delays $times $wave dclkd0 {ck2} $from $stop]
 
-# VOTE SLACK AT THE DESERIALISER
-# Path 0 votes are caught on dclkd0 and path 1 votes on dclkd1, both rising.
-set slackSetup {}
-set slackHold {}
-foreach {clock nets} {dclkd0 {late0 early0} dclkd1 {late1 early1}} {
-    set sampling [lmap t [wave::crossings $times [dict get $wave v($clock)] [expr {$vdd / 2}] rise] {
-        expr {$t > $from ? $t : [continue]}
+# SLICER CLOCKS AGAINST THE CLOCK DECK
+proc edges {clock direction {after ""}} {
+    global times wave vdd from
+    if {$after eq ""} { set after $from }
+    return [lmap t [wave::crossings $times [dict get $wave v($clock)] [expr {$vdd / 2}] $direction] {
+        expr {$t > $after ? $t : [continue]}
     }]
-    foreach net $nets {
-        set transitions [lmap t [wave::crossings $times [dict get $wave v($net)] [expr {$vdd / 2}] both] {
-            expr {$t > $from ? $t : [continue]}
-        }]
-        if {[catch {slack::window $transitions $sampling} window]} {
-            fail "$net: $window"
-        }
-        lappend slackSetup [lindex $window 0]
-        lappend slackHold [lindex $window 1]
-    }
 }
+set worstPlacement 0.0
+foreach clock {clkd0 clke0 clkd1 clke1} {
+    set placed {}
+    for {set n 0} {$n <= $cycles} {incr n} {
+        lappend placed [expr {$start + $n * $period + [dict get $clockOffsets $clock] + $delay($clock)}]
+    }
+    if {[catch {rxdig::largest [rxdig::skews $placed [edges $clock rise] $period]} placement]} {
+        fail "$clock: $placement"
+    }
+    if {abs($placement) > 1.0} {
+        fail [format "%s runs %.2f ps off its edges in the clock deck, which timed the slicer outputs" $clock $placement]
+    }
+    if {abs($placement) > abs($worstPlacement)} { set worstPlacement $placement }
+}
+
+# SKEW OF THE DETECTOR AND DESERIALISER CLOCKS
+# Mean rising-edge skew of each dclk* after its slicer clock.
+foreach clock {clkd0 clke0 clkd1 clke1} {
+    if {[catch {rxdig::mean [rxdig::skews [edges $clock rise 0] [edges d$clock rise] $period]} skew]} {
+        fail "d$clock: $skew"
+    }
+    set clockSkew($clock) $skew
+}
+
+# WINDOWS AT SAMPLING EDGES
+# Setup and hold of each net at the edges of its clock, less the flop's own
+# setup and hold.
+proc windows {cases} {
+    global requirement
+    set setup {}
+    set hold {}
+    foreach {clock direction nets} $cases {
+        set sampling [edges $clock $direction]
+        foreach net $nets {
+            if {[catch {slack::window [edges $net both] $sampling} window]} {
+                fail "$net: $window"
+            }
+            lappend setup [expr {[lindex $window 0] - $requirement(setup)}]
+            lappend hold [expr {[lindex $window 1] - $requirement(hold)}]
+        }
+    }
+    return [list [tcl::mathfunc::min {*}$setup] [tcl::mathfunc::min {*}$hold]]
+}
+
+# The path 0 votes are caught by latches that dclkd1 closes as it falls, and
+# the path 1 votes by flops on dclkd1 rising.
+lassign [windows {dclkd1 fall {late0 early0} dclkd1 rise {late1 early1}}] voteSetup voteHold
+
+# Each detector takes en and dn1 on its clock rising and holds dn in a latch
+# that closes as the clock falls. The clke* edge that matches the sampling
+# edge also launches the next en, so the hold of en is the slicer's
+# clock-to-q less the skew of dclke* after clke*.
+lassign [windows {dclke0 rise {e0 d1} dclke0 fall {d0} dclke1 rise {e1 d0} dclke1 fall {d1}}] sepdSetup sepdHold
+set enHold [lindex [windows {dclke0 rise {e0} dclke1 rise {e1}}] 1]
+
+# The output register takes the ckdb shift register's taps on ck2 rising,
+# ahead of the next shift.
+lassign [windows [list ck2 rise $taps]] tapSetup ck2Lead
 
 puts "errors = $errors"
 puts "words = $words"
@@ -445,8 +594,17 @@ puts "late_votes = $lateVotes"
 puts "early_votes = $earlyVotes"
 puts [format "flop_setup_ps = %.1f" $requirement(setup)]
 puts [format "flop_hold_ps = %.1f" $requirement(hold)]
-puts [format "vote_setup_ps = %.1f" [expr {[tcl::mathfunc::min {*}$slackSetup] - $requirement(setup)}]]
-puts [format "vote_hold_ps = %.1f" [expr {[tcl::mathfunc::min {*}$slackHold] - $requirement(hold)}]]
+puts [format "vote_setup_ps = %.1f" $voteSetup]
+puts [format "vote_hold_ps = %.1f" $voteHold]
+puts [format "sepd_setup_ps = %.1f" $sepdSetup]
+puts [format "sepd_hold_ps = %.1f" $sepdHold]
+puts [format "en_hold_ps = %.1f" $enHold]
+puts [format "ck2_lead_ps = %.1f" $ck2Lead]
+puts [format "tap_setup_ps = %.1f" $tapSetup]
+foreach clock {clkd0 clke0 clkd1 clke1} {
+    puts [format "%s_d%s_skew_ps = %.2f" $clock $clock $clockSkew($clock)]
+}
+puts [format "slicer_clock_placement_ps = %.2f" $worstPlacement]
 puts [format "output_delay_min_ps = %.1f" [tcl::mathfunc::min {*}$delays]]
 puts [format "output_delay_max_ps = %.1f" [tcl::mathfunc::max {*}$delays]]
 puts [format "sepd_delay_min_ps = %.1f" [tcl::mathfunc::min {*}$sepd]]

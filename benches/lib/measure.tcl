@@ -295,6 +295,45 @@ proc measure::code_offset {code placed} {
     return [expr {($code - $placed + 16) % 32 - 16}]
 }
 
+# EDGE CLOCK AGAINST THE CROSSINGS
+# Each data crossing is paired with the edge sampling instant nearest to it,
+# and the median of crossing minus instant is returned. Positive when the
+# crossings come after the edge clocks.
+proc measure::edge_offset {crossings instants ui} {
+    if {[llength $crossings] == 0} {
+        error "measure: no data crossings"
+    }
+    if {[llength $instants] == 0} {
+        error "measure: no edge sampling instants"
+    }
+    foreach time [concat $crossings $instants] {
+        if {![string is double -strict $time]} {
+            error "measure: '$time' is not a time"
+        }
+    }
+    set instants [lsort -real $instants]
+    set last [expr {[llength $instants] - 1}]
+    set index 0
+    set errors {}
+    foreach crossing [lsort -real $crossings] {
+        while {$index < $last && abs([lindex $instants [expr {$index + 1}]] - $crossing) <= abs([lindex $instants $index] - $crossing)} {
+            incr index
+        }
+        set error [expr {$crossing - [lindex $instants $index]}]
+        if {abs($error) > $ui / 2} {
+            error "measure: a crossing at $crossing has no edge instant within half a UI"
+        }
+        lappend errors $error
+    }
+    set errors [lsort -real $errors]
+    set count [llength $errors]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $errors $middle]
+    }
+    return [expr {([lindex $errors [expr {$middle - 1}]] + [lindex $errors $middle]) / 2.0}]
+}
+
 # NARROWING A THRESHOLD WINDOW
 # levels evenly spaced from low to top, rising, gave zeros decisions of 0.
 # Returns the window between the last level read as 0 and the first read as

@@ -83,6 +83,32 @@ proc timing::place_code {table crossingPhase ui} {
     return $best
 }
 
+# PLACE THE EDGE CLOCKS
+# The code whose E0 and E1 phase, modulo the UI, lies nearest the phase the
+# edge clocks have at code moved by shift.
+proc timing::place_edge_code {table code shift ui} {
+    set phases {}
+    foreach row $table {
+        if {[llength $row] < 5} {
+            error "edge placement: row '$row' has no E1 time"
+        }
+        lassign $row rowCode d0 e0 d1 e1
+        dict set phases $rowCode [circular_mean [list [wrap $e0 $ui] [wrap $e1 $ui]] $ui]
+    }
+    if {![dict exists $phases $code]} {
+        error "edge placement: code $code is not in the table"
+    }
+    set target [wrap [expr {[dict get $phases $code] + $shift}] $ui]
+    set best {}
+    dict for {rowCode phase} $phases {
+        set error [expr {abs([wrap [expr {$phase - $target + $ui / 2}] $ui] - $ui / 2)}]
+        if {$best eq "" || $error < [lindex $best 1]} {
+            set best [list $rowCode $error]
+        }
+    }
+    return [lindex $best 0]
+}
+
 # ABSOLUTE CLOCK DELAYS
 # Edge times come modulo the period. Each row ends with the times of a chain
 # of nodes from the clock receiver's output to the interpolator input at the

@@ -46,16 +46,6 @@ proc trim::advance {state ones} {
     return [dict merge $state [dict create done 1 code $decided flagged 1]]
 }
 
-# DECISIONS
-# q read at each sampling time, 1 above half the supply.
-proc trim::decisions {times q vdd sample_times} {
-    set result {}
-    foreach time $sample_times {
-        lappend result [expr {[wave::at $times $q $time] > $vdd / 2.0}]
-    }
-    return $result
-}
-
 # NOISY COUNT
 # The decision rule and the 64 samples are the RTL's. Transistors give the
 # threshold only, because ngspice's devices are silent in transient, so each
@@ -83,61 +73,134 @@ proc trim::ones {threshold sigma draws} {
     return $ones
 }
 
-# THREE-LEVEL PROBE
-# Decisions at vref - width, vref and vref + width, in that order. Ends that
-# agree put the threshold outside the window (below when both read 1). A
-# pattern that falls as the level rises cannot come from one threshold and
-# fails. Returns below, above or {inside low high}.
-proc trim::probe {width decisions} {
-    if {![string is double -strict $width] || $width <= 0} {
-        error "trim: probe width '$width' is not a positive number"
-    }
-    if {[llength $decisions] != 3} {
-        error "trim: the probe needs 3 decisions, not [llength $decisions]"
-    }
-    foreach decision $decisions {
-        if {$decision ni {0 1}} {
-            error "trim: decision '$decision' is neither 0 nor 1"
-        }
-    }
-    switch [join $decisions ""] {
-        111 { return below }
-        000 { return above }
-        011 { return [list inside [expr {-$width}] 0.0] }
-        001 { return [list inside 0.0 [expr {double($width)}]] }
-    }
-    error "trim: probe decisions [join $decisions { }] fall as the level rises"
+# GRID BRACKET
+# A threshold located on a grid of levels (index times the step). lo is the
+# highest index that read 0 and hi the lowest that read 1, either empty
+# while unknown, so the threshold lies in (lo, hi]. Every decision is taken
+# after a cycle that read 0, as on a rising staircase, so a finished bracket
+# (hi = lo + 1) matches the staircase's and its estimate is the midpoint.
+proc trim::bracket_start {} {
+    return [dict create lo {} hi {}]
 }
 
-# STAIRCASE LEVELS
-proc trim::staircase {low high count} {
-    if {$count < 2 || $high <= $low} {
-        error "trim: staircase needs two levels or more and low below high"
+proc trim::bracket_record {bracket index decision} {
+    if {![string is integer -strict $index]} {
+        error "trim: level index '$index' is not an integer"
     }
-    set levels {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend levels [expr {$low + ($high - $low) * $k / double($count - 1)}]
+    if {$decision ni {0 1}} {
+        error "trim: decision '$decision' is neither 0 nor 1"
     }
-    return $levels
+    set lo [dict get $bracket lo]
+    set hi [dict get $bracket hi]
+    if {$decision} {
+        if {$lo ne "" && $index <= $lo} {
+            error "trim: a 1 at level $index below a 0 at level $lo"
+        }
+        if {$hi eq "" || $index < $hi} { dict set bracket hi $index }
+    } else {
+        if {$hi ne "" && $index >= $hi} {
+            error "trim: a 0 at level $index above a 1 at level $hi"
+        }
+        if {$lo eq "" || $index > $lo} { dict set bracket lo $index }
+    }
+    return $bracket
 }
 
-# THRESHOLD BRACKET
-# Levels rise one a cycle, so every decision follows a 0 until the threshold
-# is passed. The count of zeros places the threshold, which keeps a pattern
-# made ragged by reference ripple in the right interval. Returns below or
-# above when the window misses, else {inside low high}.
-proc trim::bracket {levels decisions} {
-    if {[llength $levels] != [llength $decisions] || [llength $levels] < 2} {
-        error "trim: [llength $levels] levels but [llength $decisions] decisions"
+proc trim::bracket_done {bracket} {
+    set lo [dict get $bracket lo]
+    set hi [dict get $bracket hi]
+    expr {$lo ne "" && $hi ne "" && $hi == $lo + 1}
+}
+
+# Next level to try: bisection inside a closed bracket, else a reach from
+# the known side that starts at first and doubles with the distance. Returns
+# below or above when the limit has been tried and the bracket is still open.
+proc trim::bracket_next {bracket first limit} {
+    set lo [dict get $bracket lo]
+    set hi [dict get $bracket hi]
+    if {$lo eq "" && $hi eq ""} {
+        return 0
     }
-    set zeros 0
-    foreach decision $decisions {
-        if {$decision ni {0 1}} {
-            error "trim: decision '$decision' is neither 0 nor 1"
+    if {$lo eq ""} {
+        if {$hi <= -$limit} { return below }
+        return [expr {max($hi - max($first, 2 * abs($hi)), -$limit)}]
+    }
+    if {$hi eq ""} {
+        if {$lo >= $limit} { return above }
+        return [expr {min($lo + max($first, 2 * abs($lo)), $limit)}]
+    }
+    if {$hi <= $lo + 1} {
+        error "trim: the bracket ($lo, $hi] is already closed"
+    }
+    return [expr {$lo + ($hi - $lo) / 2}]
+}
+
+proc trim::bracket_threshold {bracket step} {
+    if {![bracket_done $bracket]} {
+        error "trim: the bracket ([dict get $bracket lo], [dict get $bracket hi]] is still open"
+    }
+    return [expr {([dict get $bracket lo] + 0.5) * $step}]
+}
+
+# COUNT FROM A BRACKET
+# The count a trial reads when the last 0 is at grid index last: all ones
+# when the threshold is at or below -window, none from +window up, else
+# drawn from the midpoint. Empty while the open bracket still allows two
+# counts.
+proc trim::grid_count {last step window sigma draws} {
+    set reach [expr {int(round($window / $step))}]
+    if {$last + 1 <= -$reach} { return $trim::samples }
+    if {$last >= $reach} { return 0 }
+    return [ones [expr {($last + 0.5) * $step}] $sigma $draws]
+}
+
+proc trim::bracket_count {bracket step window sigma draws} {
+    set reach [expr {int(round($window / $step))}]
+    set lo [dict get $bracket lo]
+    set hi [dict get $bracket hi]
+    set low [expr {$lo eq "" ? -$reach - 1 : max($lo, -$reach - 1)}]
+    set high [expr {$hi eq "" ? $reach : min($hi - 1, $reach)}]
+    set first [grid_count $low $step $window $sigma $draws]
+    if {[grid_count $high $step $window $sigma $draws] != $first} {
+        return ""
+    }
+    return $first
+}
+
+# The level whose decision alone settles the search's bit: more than half
+# ones exactly when the slicer reads 1 there.
+proc trim::keep_index {step window sigma draws} {
+    variable samples
+    set reach [expr {int(round($window / $step))}]
+    for {set last [expr {-$reach - 1}]} {$last <= $reach} {incr last} {
+        if {[grid_count $last $step $window $sigma $draws] <= $samples / 2} {
+            return $last
         }
-        if {!$decision} { incr zeros }
     }
-    if {$zeros == 0} { return below }
-    if {$zeros == [llength $levels]} { return above }
-    return [list inside [lindex $levels [expr {$zeros - 1}]] [lindex $levels $zeros]]
+    error "trim: no level settles the bit"
+}
+
+# CALIBRATION AGREEMENT
+# Decisions counted with cal set at the kept code and at the codes either
+# side, none for a side beyond the code range. The code below must read 1,
+# the code above 0, and the kept code the search's decision at vref. Returns
+# the count of codes that disagree.
+proc trim::cal_disagreements {search below kept above} {
+    if {$search ni {0 1}} {
+        error "trim: search decision '$search' is neither 0 nor 1"
+    }
+    set count 0
+    foreach decisions [list $below $kept $above] wanted [list 1 $search 0] side {below kept above} {
+        if {$decisions eq "none" && $side ne "kept"} continue
+        if {[llength $decisions] == 0} {
+            error "trim: no calibration decisions at the $side code"
+        }
+        foreach decision $decisions {
+            if {$decision ni {0 1}} {
+                error "trim: decision '$decision' is neither 0 nor 1"
+            }
+        }
+        if {[lsort -unique $decisions] ne $wanted} { incr count }
+    }
+    return $count
 }

@@ -56,7 +56,7 @@ Lane fields are packed from lane 0 at bit 0, so lane n of `rx_word` is `rx_word[
 
 ### Analog lane
 
-These are the ports of one lane as the lane testbench connects it (`spice/lane.sp`, over `tx`, `rx` and `ckpath`). The testbench's neighbour drivers (`aggr1`, `aggr3`, `vdd_aggr`) are not part of the lane. Signals from and to the logic are CMOS levels on the lane's supplies.
+These are the ports of one lane as the lane testbench connects it (`spice/lane.sp`, over `tx`, `rx` and `ckpath`). The testbench's neighbour drivers (`aggr1` and `aggr3` beside the data lane, `aggr_cki` and `aggr_ckq` outside the two clock lanes, all on `vdd_aggr`) are not part of the lane. Signals from and to the logic are CMOS levels on the lane's supplies.
 
 | port | direction | width | clock domain | meaning |
 |---|---|---|---|---|

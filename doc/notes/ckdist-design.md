@@ -50,7 +50,7 @@ Each rail of each spine repeats at every lane. A lane takes its clock from the s
 
 We kept the heavier form. The other form draws no current either, but with no tail current the pair sources rise until the devices are barely on, so it reads 12 to 15 % light.
 
-The benches do not carry fifteen transistor copies of piin, because they made every interpolator bench run about three times as expensive. The fifteen taps that feed other lanes carry instead `pieq` (spice/ckpath.sp), a capacitor on each of the four nets equal to the charge piin draws while a net rises, over vdd: 2.75, 3.13 and 3.69 fF at ss, tt and ff from `benches/blocks/piin.sp`, whose measurement reads exactly 2.00 fF on a 2 fF capacitor. A first version of that deck took the energy drawn from each source instead of the charge. With 8 ps edges behind 50 ohm a capacitor gives most of its energy back on the falling edge, so that figure is only the loss in the resistor and the pass gates. It read 1.62 fF at tt for piin and 0.05 fF for the 2 fF capacitor, which is how the error showed. The ff value serves every corner. Those taps sit behind their own tap buffers, so their load reaches the spine only through the buffers' inputs.
+The benches do not carry fifteen transistor copies of piin, because they made every interpolator bench run about three times as expensive. The fifteen taps that feed other lanes carry instead `pieq` (spice/ckpath.sp), a capacitor on each of the four nets equal to the charge piin draws while a net rises, over vdd: 2.75, 3.13 and 3.69 fF at ss, tt and ff from `benches/blocks/piin.sp`, whose measurement reads exactly 2.00 fF on a 2 fF capacitor. A first version of that deck took the energy drawn from each source instead of the charge. With 8 ps edges behind 50 ohm a capacitor gives most of its energy back on the falling edge, so that figure is only the loss in the resistor and the pass gates. It read 1.62 fF at tt for piin and 0.05 fF for the 2 fF capacitor, which is how the error showed. Each corner takes its own value, which the lane bench sets from the corner's name, and a corner it does not know fails the bench. The ff value used to serve every corner, which is 34 % heavy at ss (design review, V8). Those taps sit behind their own tap buffers, so their load reaches the spine only through the buffers' inputs.
 
 ## Results
 

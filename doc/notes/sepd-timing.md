@@ -37,17 +37,19 @@ en is launched by the same edge that takes it, so its hold rests on the slicer's
 
 ## Results
 
-Schematic (transistor) figures from `benches/blocks/rxdig.tcl` (bench `rxdig`, sepd0, sepd1 and deser4). The vote delay is from the rising edge of the detector's own clock to the mid-rail crossing of late or early. The slack is the smallest setup and hold of the four votes at deser4's sampling edges over the run, less the flop's own setup and hold taken in the same bench.
+Schematic (transistor) figures from `benches/blocks/rxdig.tcl` (bench `rxdig`, sepd0, sepd1 and deser4). The detectors and deser4 are clocked through ckbuf's own drivers, and the slicer outputs are timed from ckbuf's slicer clocks, so the skew between clke0 and dclke0 is in every slack (see `deser4-design.md`). The vote delay is from the rising edge of the detector's own clock to the mid-rail crossing of late or early. The slack is the smallest setup and hold of the four votes at deser4's sampling edges over the run, less the flop's own setup and hold taken in the same bench. Path 0 is timed at the dclkd1 falling edge that closes its latch.
 
-| corner | vote delay (ps) | vote setup slack (ps) | vote hold slack (ps) |
-|---|---|---|---|
-| tt | 21.9 to 25.5 | 53.7 | 52.2 |
-| ss | 28.6 to 34.3 | 38.0 | 58.2 |
-| ff | 17.3 to 19.9 | 62.6 | 46.5 |
+| corner | vote delay (ps) | vote setup slack (ps) | vote hold slack (ps) | en hold (ps) |
+|---|---|---|---|---|
+| tt | 20.8 to 24.2 | 57.8 | 47.5 | 14.7 |
+| ss | 28.3 to 33.8 | 43.9 | 52.8 | 15.1 |
+| ff | 16.0 to 18.5 | 65.9 | 42.3 | 12.6 |
+
+These come from `signoff sim` runs of the working tree on bc8ffcf, one corner at a time. With one ideal clock for every flop (the bench before ckbuf was added) the setup slacks were 53.7, 38.0 and 62.6 ps and the hold slacks 52.2, 58.2 and 46.5 ps. The change comes from the latch-closing edge, which falls about 3 ps after dclkd0 rises, and from ckbuf's sharper edges. The detector clocks lead the slicer clocks by 1.5 to 2.6 ps, which adds to the en hold.
 
 ## Crossed corners
 
-The same bench was run once outside CI at the crossed corners. The bench has no resistor or capacitor that follows rscale and cscale (the wire loads are fixed), so the passive spread moves nothing and ss with 0.85 gives exactly the ss figures.
+The bench with one ideal clock was run once outside CI at the crossed corners, and these have not been rerun with ckbuf's drivers. The bench has no resistor or capacitor that follows rscale and cscale (the wire loads are fixed), so the passive spread moves nothing and ss with 0.85 gives exactly the ss figures.
 
 | case | wrong outputs | vote delay (ps) | vote setup slack (ps) | vote hold slack (ps) |
 |---|---|---|---|---|

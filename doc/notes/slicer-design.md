@@ -34,7 +34,16 @@ Codes 33 to 63 switch resistor legs from the vref-side integration node into the
 | ss | 6.33 | 6.00 | 88.1 | below -300 | 2.84 |
 | ff | 6.23 | 5.00 | 86.3 | below -300 | 2.78 |
 
-The offset at code 32 is positive at every corner and comes from the bench's source impedances. The input device's drain falls by 0.7 V at the start of evaluation and kicks sin through its gate-drain capacitance. sin recovers through rxfe and 50 ohm, while vref sits on 100 fF, so sin dips more than vref. rxfe uses the same switch for vref in calibration as for the pad in data, so the trim found in calibration sees the same kick.
+The offset at code 32 in this table is positive at every corner, and we took it to come from the bench's reference, vref on 1 kohm with 100 fF. The slicer mismatch bench does not bear that out. The nominal slicer at tt in scratch copies of that bench, run by hand with the corner's header outside signoff (schematic), gave:
+
+| case | threshold at code 32 (mV) |
+|---|---|
+| slicer alone on sin, vref on 100 fF (as this table) | +4.75 |
+| slicer alone on sin, vref on the lane's 1 pF | +4.75 |
+| E0, D1 and E1 on the same sin and vref, 100 fF | -1.25 |
+| E0, D1 and E1 on the same sin and vref, 1 pF (the lane, and the mismatch bench) | -1.25 |
+
+The reference capacitor moves the threshold by less than the 0.5 mV grid, and the other three slicers move it by 6 mV, so the offset comes from the kickback of the slicers that share sin and vref, not from the reference. With the lane's network the mismatch bench puts the nominal slicer at -1.25 mV at tt and ss and -0.75 mV at ff, and the code-32 offsets of its 32 seeds moved down by as much. rxfe uses the same switch for vref in calibration as for the pad in data, so the trim found in calibration sees much the same kick. The mismatch bench checks this on every seed, and at ff two seeds whose threshold lies between vref and 0.5 mV above it read 1 with `cal` set and 0 in data, so there the two modes differ by up to 0.5 mV.
 
 ## Characterisation
 
@@ -54,7 +63,7 @@ All figures are schematic (transistor) figures from benches/blocks/slicer.tcl ru
 - The sampling instant is found by stepping sin by 200 mV across vref at different times against the clock, one placement per cycle, and bisecting on the time at which the slicer stops seeing the new value. The time is that of the sin crossing at the slicer's pin.
 - The smallest overdrive is measured about the threshold found to 0.05 mV, each overdrive given in both directions after a cycle that clears q, on a ladder that starts at 0.01 mV. Below about 0.1 mV the figure depends on how close the threshold estimate happens to be and on the reference ripple, so read it as "well under a millivolt".
 - Input capacitance is the small-signal capacitance at 8 GHz with ck held low and held high, the larger of the two. The ck input measured the same way in a scratch deck (not part of the bench) is 1.6 fF low and 2.0 fF high at tt, 1.3 and 1.7 fF at ss, and 1.8 and 2.4 fF at ff. Energy counts the slicer's own supply over cycles that toggle q, and leaves out the clock input charge, which belongs to the clock buffer.
-- Threshold searches run the slicer alone on rxfe, without the three other slicers, because their kickback settles long before the next sample. vref sits on 1 kohm with 100 fF, and its ripple from the kickback moves the threshold by a few tenths of a millivolt from cycle to cycle, so the search counts decisions rather than looking for a single clean edge.
+- Threshold searches run the slicer alone on rxfe, without the three other slicers. We expected their kickback to settle long before the next sample, but the mismatch bench found that they move the code-32 threshold by 6 mV (see Trim), so the thresholds here are those of a slicer alone. vref sits on 1 kohm with 100 fF, and its ripple from the kickback moves the threshold by a few tenths of a millivolt from cycle to cycle, so the search counts decisions rather than looking for a single clean edge.
 
 ## Not run
 

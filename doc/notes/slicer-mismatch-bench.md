@@ -1,10 +1,11 @@
 # Slicer mismatch bench
 
 The `slicer` bench (`tclsh benches/slicer.tcl`) gives the figure
-`slicer.residual_max_mv` of the specification's slicer offset row. ASAP7 has
+`slicer.residual_max_mv` of the specification's slicer offset row and
+`slicer.cal_disagreeing_seeds` of the project's calibration row. ASAP7 has
 no mismatch models, so the bench draws its own threshold shifts, runs the
-trim search of `rtl/trim_search.sv` on each slicer, and measures the offset
-left at the code the search keeps.
+trim search of `rtl/trim_search.sv` on each slicer, measures the offset left
+at the code the search keeps, and checks that code once with `cal` set.
 
 ## Testbench
 
@@ -22,22 +23,52 @@ left at the code the search keeps.
   the current at 0.40 V gate with no shift. The parameter therefore lowers
   the threshold by its value. The draws are symmetric, so this does not bias
   the run.
-- The slicer is clocked at 8 GHz, as each slicer in the lane, by a pulse with
-  15 ps edges behind 100 ohm. It is loaded as D0 in `spice/rx.sp`: the hold
-  latch of one phase detector, a flop of the other and the deserialiser's
-  capture flop on q, clocked from the same source through their own 100 ohm. The pad source
-  sits behind 50 ohm and rxfe (track mode), and vref behind 1 kohm with
-  100 fF, as in the block bench. Every bench net carries {cwire}.
-- The pad moves to each level 50 ps before a rising clock edge, in the
-  precharge half, with a 10 ps edge, and q is read 100 ps after the edge.
-  A threshold is the pad level against the vref source.
+- The slicer under test sits where D0 sits in `spice/rx.sp`. It is clocked
+  at 8 GHz by a pulse with 15 ps edges behind 100 ohm, and q carries the
+  hold latch of one phase detector, the flop of the other and the
+  deserialiser's capture flop, clocked from the same source through their
+  own 100 ohm. The two flops hold the same state, so they are one merged
+  copy twice as strong (`spice::merged_cell`), which gave the same
+  thresholds on four seeds and cut the CPU by 8 %.
+- vref is the lane's network (`vref_source` in `benches/lane.tcl`): a vdd/2
+  source, 1 kohm and `{1p*cscale}`, with `.ic` at vdd/2. E0, D1 and E1 sit
+  on the same sin and vref, each on its own clock a quarter period after
+  the one before, at code 32 as the lane holds them while D0 is searched.
+  Their q and qb carry 3 fF each.
+- At code 32 every trim leg is off, so E0, D1 and E1 are the slicer without
+  its trim decoder (`spice::shared_part`), with the leg gates tied to
+  ground. The decoder is static logic and carries no signal to sin or vref.
+  Leaving it out cut the CPU by about 18 % on two seeds at tt, run one
+  after the other, and moved one of their four thresholds by one grid step
+  (0.5 mV).
+- The pad source sits behind 50 ohm and rxfe, whose `cal` input is a PWL
+  source. Every bench net carries {cwire}.
 
-Each slicer copy runs in one ngspice process (`ngspice -p`) fed through a
-pipe. The netlist is read once, and each measurement is a set of `alter`
-commands (six trim sources and the pad's PWL) and a new transient from
-`uic`. A process starts in about 0.01 CPU s, so the saving over one process
-a trial is small and the transients set the cost. Two processes run side by
-side.
+The power-up from `uic` kicks vref about 0.3 mV high, and 1 kohm on 1 pF
+takes some 3 ns to bring it back (0.27 mV mean over the first nanosecond,
+0.04 mV over the third, in a scratch deck at tt). Thresholds taken early in
+a session were biased by that much, and one code-32 threshold moved by a
+grid step with the order of the work. An ideal switch therefore ties vref
+to its source until 10 ps before the second clock edge, inside the cycle
+that every session throws away, and is open after it. With it the mean of
+vref is within 0.02 mV of vdd/2 from the first nanosecond, with 0.13 mV of
+kickback ripple peak to peak.
+
+## Sessions
+
+Each slicer copy runs one ngspice process (`ngspice -p`) fed through a
+pipe, and one transient for its whole search. The transient pauses after
+each run of cycles (`stop when`), the PWL sources of the pad, `cal` and the
+six trim lines are extended, and it resumes. A run of cycles costs no
+start-up, so a single decision costs one or two cycles.
+
+- The pad and the trim lines move 20 ps before a rising clock edge, in the
+  precharge half, with a 10 ps edge. q is read 100 ps after the edge
+  (`meas`), and the transient pauses 1 ps later.
+- The PWL sources hold the whole search, so a session whose transient stops
+  is run again from the start at 1 ps in one transient and goes on at 1 ps
+  (`step_retries` counts these; a forced stop on one seed gave the same
+  thresholds).
 
 ## Search and samples
 
@@ -50,48 +81,41 @@ on counts of 64 samples:
 - a search that ends at 0 or 63 is flagged and gets no extra trial.
 
 ngspice's devices are silent in transient, so a simulated count is always 0
-or 64, and the extra trial would always tie. The samples are therefore
-drawn, not simulated one by one. For each trial code the bench finds the
-slicer's transistor threshold near vref, and sample i reads one when
-vref - threshold + n_i > 0, where n_i is a normal draw of 1 mV rms. That is
-the input-referred noise that the link model states as an estimate
-(`slicerNoise` in `benches/lane.tcl`), not a simulated figure. Trial t of
-seed k draws its 64 values from seed 9100 + 16 k + t of the same generator,
-apart from the mismatch seeds. To sum up, the decision rule and the sample
-count are the RTL's, the per-sample noise is a stated estimate, and the
-thresholds are transistor figures.
+or 64. The samples are therefore drawn: sample i reads one when
+vref - threshold + n_i > 0, where n_i is a normal draw of 1 mV rms, the
+input-referred noise that the link model states as an estimate
+(`slicerNoise` in `benches/lane.tcl`). Trial t of seed k draws its 64 values
+from seed 9100 + 16 k + t of the same generator. The decision rule and the
+sample count are the RTL's, the per-sample noise is a stated estimate, and
+the thresholds are transistor figures.
 
 ## Thresholds
 
-Most trial codes sit far from vref, so each is first probed at three pad
-levels, vref - 4 mV, vref and vref + 4 mV (four sigma of the noise), one
-level a cycle after one settle cycle.
+Every pad level is a whole number of 0.5 mV grid steps from vref. A
+threshold is bracketed between the highest level that read 0 and the
+lowest that read 1 (`trim::bracket_*`): by bisection inside a bracket, and
+outwards from the known side otherwise, 4 mV first and then twice the
+distance from vref. A finished bracket is one grid step wide and its
+midpoint is the threshold, which is the figure the earlier rising
+staircases gave.
 
-- If the decisions at vref - 4 mV and vref + 4 mV agree, the threshold is
-  outside the window and all 64 samples take that value. This neglects a
-  draw beyond four sigma, which has a probability of 3.2e-5 a sample and
-  2e-3 a trial. A kept bit needs 32 such draws to change.
-- Otherwise a rising staircase of 0.5 mV levels over the half window that
-  holds the threshold, and one level either side, places it to 0.25 mV, and
-  that value is used for the draws. A probe whose decisions fall as the
-  level rises stops the bench.
-- Before trim (code 32), and for the final code when its threshold is
-  outside the window, a coarse staircase of 4 mV levels runs from vref
-  outwards on the side the probe found, over 64 mV at a time, and is
-  followed by the fine staircase. It starts at vref and not at the probe
-  edge, because a threshold within a fraction of a millivolt of 4 mV fell on
-  different sides of the edge in two transients.
-
-A threshold once found for a seed and code is reused, but every trial draws
-new samples, so a repeated code counts again as the RTL would.
-
-One settle cycle is needed. We take the reason to be that the first
-evaluation of a transient sees no earlier decision and no kickback on vref.
-With no settle cycle, in the form that started from an operating point, the
-nominal thresholds at codes 32 and 63 came out 0.5 mV lower (one fine
-level). One and three settle cycles gave the same thresholds and counts on
-two seeds and the nominal slicer, and the `uic` start gave the same again
-(see the note on operating points).
+- Every decision follows a cycle that read 0 at the same code, as on a
+  rising staircase, because a 1 in the cycle before lowers the threshold by
+  a few tenths of a millivolt. When the code has just changed or the last
+  cycle read 1, one cycle half a grid step lower goes first and its
+  decision is thrown away. It also lets the trim legs settle.
+- A 0 above a 1 at the same code stops the bench.
+- The threshold at code 32 (`before`) is found first, so the first trial
+  costs nothing.
+- A trial before the last two needs only its bit. The count exceeds 32
+  exactly when the slicer reads 1 at one level set by the trial's draws
+  (`trim::keep_index`), so one decision settles it. Its count is listed as
+  `>32` or `<33` in the table.
+- The last two codes of the search need their counts, and a bracket is
+  narrowed until no draw lies inside it (`trim::bracket_count`). A
+  threshold at or below -4 mV gives 64 and one at or above +4 mV gives 0,
+  as the three-level probe of the earlier form did.
+- The kept code is bracketed to the grid step (`after`).
 
 The nominal slicer (no shifts) is measured once a corner at codes 32 and 63.
 At code 0 it is tried first with the pad at ground. It reads 1 there at
@@ -103,6 +127,28 @@ at code 0 still read 1. Below ground rxfe's off devices start to conduct and
 pull vref down (to 0.14 V with the pad at -0.35 V), so lower pad levels mean
 nothing. `trim_range_sigma` is therefore a lower bound at every corner, and
 `trim_high_sigma` is the side that limits the range.
+
+## Calibration check
+
+The lane trims with `cal` set, sin tied to vref inside rxfe, while the far
+end keeps sending PRBS7. The bench searches on pad levels instead, so each
+seed ends with one check in the same transient. `cal` is raised, the pad
+toggles PRBS7 between ground and vdd at the lane's 62.5 ps unit interval,
+crossing at the edge slicers' instants as data does in the lane, and the
+codes c - 1, c and c + 1 around the kept code c, where they exist, are each
+held for one settling cycle and one counted decision.
+
+The slicer agrees when all three of these hold:
+
+- at c it reads what the search read in data with the pad at vref, which
+  is a grid level: 1 when the kept threshold lies below vref, else 0;
+- at c - 1 it reads 1;
+- at c + 1 it reads 0.
+
+The threshold rises with the code, so the two neighbours place the
+crossing next to c in calibration as in the search. `cal_disagreeing_seeds`
+counts the seeds with any code that disagrees (`trim::cal_disagreements`),
+and the table lists the three decisions.
 
 ## Figures
 
@@ -116,80 +162,104 @@ nothing. `trim_range_sigma` is therefore a lower bound at every corner, and
 | trim_range_sigma | half of threshold(63) minus threshold(0) on the nominal slicer, over that sigma |
 | trim_high_sigma | threshold(63) minus threshold(32) on the nominal slicer, over that sigma |
 | flagged_seeds | searches that ended at 0 or 63 |
-| step_retries | transients run again at 1 ps |
-| transients_per_seed, cpu_s_per_seed | over the seeds, the nominal slicer included |
+| cal_disagreeing_seeds | seeds whose calibration check disagrees |
+| step_retries | sessions run again at 1 ps |
+| cycles_per_seed, cpu_s_per_seed | over the seeds; the CPU includes the nominal slicer |
 | nominal_cpu_s | CPU of the nominal slicer's process |
 
 `slicer_offsets.csv` in the run folder holds every seed's code, offsets,
-trial codes, counts, transients and CPU seconds, and `make slicer-plot`
-draws `doc/slicer_offsets.png` from the typical run.
+trial codes, counts, calibration decisions, cycles and CPU seconds, and
+`make slicer-plot` draws `doc/slicer_offsets.png` from the typical run.
 
 ## Results
 
-Each corner was run once with all 32 seeds by `signoff sim` through a
-development configuration under build/dev/slicermm that runs
-`benches/slicer.tcl` unchanged, one corner at a time, on a shared machine.
-All figures are schematic.
+Each corner was run once with all 32 seeds by `signoff sim
+signoff/lane.toml slicer`, one corner at a time, with two ngspice processes
+on a machine shared with other benches. The earlier form (1 kohm with
+100 fF on vref, the slicer alone on sin) was run the same way just before,
+at tt with two processes and at ss and ff with one. All figures are
+schematic.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| residual_max_mv (limit 12) | 3.25 | 3.75 | 2.25 |
-| offset_before_max_mv | 31.75 | 33.25 | 32.25 |
-| offset_before_mean_mv | 4.609 | 4.422 | 5.281 |
-| offset_before_sigma_mv | 12.369 | 12.759 | 12.496 |
-| nominal_offset_mv | 4.75 | 4.25 | 5.25 |
-| nominal_code63_mv | 94.25 | 94.75 | 99.25 |
-| nominal_code0_mv (pad at ground) | -350 | -332.5 | -367.5 |
-| trim_range_sigma (lower bound) | 17.958 | 16.743 | 18.676 |
-| trim_high_sigma | 7.236 | 7.093 | 7.523 |
-| flagged_seeds | 0 | 0 | 0 |
-| step_retries | 0 | 0 | 0 |
-| transients_per_seed | 9.6 | 9.4 | 9.6 |
-| cpu_s_per_seed | 16.7 | 20.1 | 18.1 |
-| nominal_cpu_s | 18.8 | 33.2 | 14.7 |
-| wall time of the run (min) | 6.0 | 8.0 | 6.0 |
+| figure | tt earlier | tt | ss earlier | ss | ff earlier | ff |
+|---|---|---|---|---|---|---|
+| residual_max_mv (limit 12) | 3.25 | 4.25 | 3.75 | 4.75 | 2.25 | 3.25 |
+| cal_disagreeing_seeds (limit 0) | | 0 | | 0 | | 2 |
+| offset_before_max_mv | 31.75 | 28.25 | 33.25 | 28.75 | 32.25 | 27.75 |
+| offset_before_mean_mv | 4.609 | -1.031 | 4.422 | -0.859 | 5.281 | -0.734 |
+| offset_before_sigma_mv | 12.369 | 12.250 | 12.759 | 12.505 | 12.496 | 12.323 |
+| nominal_offset_mv | 4.75 | -1.25 | 4.25 | -1.25 | 5.25 | -0.75 |
+| nominal_code63_mv | 94.25 | 86.25 | 94.75 | 86.75 | 99.25 | 90.25 |
+| nominal_code0_mv (pad at ground) | -350 | -350 | -332.5 | -332.5 | -367.5 | -367.5 |
+| trim_range_sigma (lower bound) | 17.958 | 17.806 | 16.743 | 16.763 | 18.676 | 18.574 |
+| trim_high_sigma | 7.236 | 7.143 | 7.093 | 7.037 | 7.523 | 7.385 |
+| flagged_seeds | 0 | 0 | 0 | 0 | 0 | 0 |
+| step_retries | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The offset sigma before trim, 12.4 to 12.8 mV, is a little above the 10.9 mV
-that the slicer note estimates from one-device sensitivities, and the
-nominal slicer sits 4 to 5 mV above vref, from the kick through the input
-device that the slicer note describes. The high side of the trim covers
-7.1 sigma at ss, and the low side more than that at every corner.
+The code-32 thresholds moved down by 5.3 to 6.0 mV on average, as the
+nominal slicer did, and their sigma by 1 to 2 %. Scratch copies of the
+bench with the nominal slicer at tt put the whole shift on E0, D1 and E1
+and none of it on the reference capacitor (see the slicer note). Code 63
+came down by 8 to 9 mV, so the trim's high side still covers 7.0 sigma at
+ss.
 
-The residual stays within one trim step of vref, which is 5 to 6 mV next to
-the centre. The extra trial moved the result in several seeds (7102, 7108,
-7125 and 7129 at tt, for example), which it never did while every count was
-0 or 64.
+At ff seeds 7113 and 7129 read 1 at the kept code with `cal` set, where
+their thresholds lie between vref and 0.5 mV above it. Their neighbours
+read as they should (see the note on the kept code with cal set at ff).
+
+The worst residual at tt, 4.25 mV, is seed 7104. Its threshold is +1.75 mV
+at code 32 and -4.25 mV at code 31, both more than 1.7 sigma of the noise
+from vref, so the counts are 0 and 64 and the extra trial ties. The RTL
+keeps the lower code on a tie, although code 32 would leave 1.75 mV. The
+limit is 12 mV.
 
 ## Cost
 
-The three corners took 1,756 CPU seconds in all, 18.3 a seed on average
-against the target of 20, where the first 4 GHz form of the bench took about
-115. Most of the saving comes from the probe: a trial code whose threshold
-is outside the window costs one transient of four cycles, and about two
-codes a seed need a fine staircase. At tt the 32 seeds ran 192 probes, 84
-fine staircases of 12 cycles and 22 coarse ones of 18 cycles, about 68
-clock cycles a seed. A seed whose code-32 threshold lies outside the window
-pays about 6 CPU s more for the coarse and fine staircases, which is why the
-seeds range from 6 to 30 CPU s.
+Trial codes far from vref now cost one decision each rather than a
+three-level probe, a threshold costs about one and a half cycles a bit
+rather than a staircase, and no run of cycles pays a start-up. At tt the
+search and the two thresholds took 31 clock cycles a seed and the
+calibration check 6, against about 68 in the earlier form. A cycle costs
+about twice as much as before, because four slicers switch on sin and
+vref, so the two cost about the same.
 
-The three load cells on q cost about 40 % of the CPU. Seed 7109's eleven
-transients at tt, replayed in one process with and without the loads, took
-15.3 and 18.5 CPU s with them and 9.6 and 10.2 CPU s without, on a shared
-machine. They are kept, because they are the slicer's real load in the
-lane.
+The CPU of one corner depends on what else the machine runs, so the two
+forms were also run side by side at tt outside signoff, from scratch
+copies of the bench with the corner's header, one ngspice process each.
 
-The bench runs two ngspice processes side by side, so signoff, which counts
-a command bench as one core, will see it use two.
+| run | form | wall (min) | CPU of the run (s) | CPU a seed (s) | nominal slicer (s) |
+|---|---|---|---|---|---|
+| side by side, tt | earlier | 7.1 | 423 | 13.2 | 17.3 |
+| side by side, tt | this | 7.3 | 435 | 13.6 | 9.7 |
+| signoff sim, tt, two processes | earlier | 4.2 | 386 | 12.0 | 13.8 |
+| signoff sim, tt, two processes | this | 3.9 | 422 | 13.2 | 13.4 |
+| signoff sim, ss | earlier, one process | 5.8 | 349 | 10.9 | 13.5 |
+| signoff sim, ss | this, two processes | 3.7 | 398 | 12.5 | 8.4 |
+| signoff sim, ff | earlier, one process | 6.4 | 383 | 11.9 | 17.2 |
+| signoff sim, ff | this, two processes | 4.3 | 468 | 14.7 | 10.2 |
+
+Side by side the bench costs 3 % more CPU than before. The same form at tt
+took 372 to 435 CPU s in three runs, so the spread between runs is larger
+than the difference. A seed takes 8 to 21 CPU s, 13 on average, against
+the 10 that the cost issue asks for. Two exact reductions are in: the
+merged flop (8 %) and the search's first trial taken from the code-32
+threshold. Two cuts were tried and left out, because they moved thresholds
+by a grid step: a 4 ps step limit (see the note on the step limit), and
+3 fF in place of the three load cells on q, which saved 19 % on four seeds
+at tt and moved two of their eight thresholds and the nominal code-63
+threshold.
 
 ## Limits of the method
 
-- Every threshold comes from a rising staircase, so the decision before each
-  level is a 0. In calibration the previous decision is as often a 1, which
-  the slicer note measures as a shift of -0.18 mV at tt and -0.58 mV at ss.
-  The bench does not model it.
+- Every threshold is taken after a 0, as on a rising staircase. In
+  calibration the previous decision is as often a 1, which the slicer note
+  measures as a shift of -0.18 mV at tt and -0.58 mV at ss. The
+  calibration check takes its decision after a settling cycle at the same
+  input, so it sees that shift.
 - The noise is one stated estimate at every corner, and the draws stand for
   it only near the threshold. Nothing here says how the real noise of the
   slicer compares.
-- The step-limit check (2 ps against 5 ps) was made on two seeds at tt, and
-  the load share on one seed at tt. No crossed corner and no doubled wire
-  load has been run.
+- E0, D1 and E1 have no mismatch, and hold code 32 throughout, as in the
+  lane during D0's search. The lane's E0 and E1 searches park D0 and D1 at
+  the ends, which the bench does not run.
+- The step-limit check (2 ps against 5 ps) was made with the earlier form.
+  No crossed corner and no doubled wire load has been run.

@@ -25,3 +25,6 @@ code.
   63, seeds -1.75 and 1.25 mV) and the same counts as the operating-point
   form with one and with three settle cycles. The 32-seed runs at tt, ss and
   ff then ran with no failed transient.
+
+The bench now runs one transient for each slicer's whole search, which
+starts with `uic` in the same way (see the note on the mismatch bench).

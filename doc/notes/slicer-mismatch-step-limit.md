@@ -39,3 +39,11 @@ twice, seed 7100 code 33, seed 7101 code 31) still stopped and ran again at
 2 ps, and the two seeds took 10.5 CPU s each against 11.2 and 10.1 at 2 ps.
 The bench therefore stays at 2 ps. The same comparison made earlier, when
 each transient still started from an operating point, agreed as well.
+
+This check was made on the earlier form of the bench, with one transient a
+measurement, the slicer alone on sin and vref on 100 fF. With four slicers
+on the lane's reference network, in a scratch copy of an intermediate form
+on seeds 7100 and 7101 at tt, a 4 ps limit moved the nominal code-63
+threshold from 86.25 to 83.75 mV and one code-32 threshold by a grid step,
+and the two seeds took 17.0 and 15.1 CPU s against 18.2 and 14.7 at 2 ps.
+The bench therefore stays at 2 ps.
