@@ -1138,8 +1138,12 @@ proc lane_figures {code trims characterised run} {
     if {abs($otherStart - $aggressorStart) > 2e-12} {
         error "the neighbours start [format %.1f [expr {($otherStart - $aggressorStart) * 1e12}]] ps apart"
     }
+    # The compared bits can begin less than half a UI after the record does
+    # (bit 1 at ss with code 42), so the eye reads from a UI ahead of them.
     set compared [lrange $bits $first [expr {$first + $wanted - 1}]]
-    set eye [measure::eye_at {*}$sin $ui $vref $compared [expr {$sinStart + $first * $ui}]]
+    set eyeStart [expr {$sinStart + $first * $ui}]
+    set eyeRecord [window $data v(xlane.xrx.sin) [expr {min($from, $eyeStart - $ui)}]]
+    set eye [measure::eye_at {*}$eyeRecord $ui $vref $compared $eyeStart]
     report eye_height_mv [expr {[dict get $eye height] * 1000}]
     report eye_width_ui [dict get $eye width]
 
@@ -1159,7 +1163,7 @@ proc lane_figures {code trims characterised run} {
     # EDGE CLOCKS ON THE CROSSINGS
     # The code at which the edge slicers would sample the median crossing of
     # the compared bits, against the code the lane runs at.
-    set crossings [lmap time [wave::crossings {*}$sin $vref both] { expr {$time >= $spanFrom && $time < $spanTo ? $time : [continue]} }]
+    set crossings [lmap time [wave::crossings {*}$eyeRecord $vref both] { expr {$time >= $spanFrom && $time < $spanTo ? $time : [continue]} }]
     set instants {}
     foreach clock {clke0 clke1} {
         foreach time [wave::crossings $times [dict get $data v(xlane.$clock)] [expr {$vdd / 2}] rise] {

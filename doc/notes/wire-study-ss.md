@@ -83,3 +83,7 @@ With both fixes, the new ser2 and the rewritten loop filter in the design (commi
 | model | sweep complete over 64 codes; tx_skew_ps -8.41 (-1.71 with normal wires); timing margin 0.290 UI; lock 81 words; drift rows met; dither ratio missed (the Alexander loop stops in the skew band and its dither reads near zero) |
 
 The model build no longer stops, because the ser2 change took the skew at ss with doubled wires from -16.6 to -8.4 ps. The lane bench at ss with doubled wires and `make wire-study` as a whole were not run, so the wire-load table in the datasheet is still that of commit 3828a55.
+
+## Rerun at d79c4f1
+
+`make wire-study` ran the interp, lane, model, slicer and rxdig benches at every corner with doubled wires on commit d79c4f1, after the clock lanes took their switching neighbours and rxdig its ckbuf drivers. The lane bench at ss now gets through its clock sweep and trains, so the half-pitch repeaters hold the far taps. The transistor lane then reads 35 errors in 136 bits at the code 7 that the RTL reached, and the bench stops because the received stream no longer lines up with the sent bits, so there is no ss eye with doubled wires. The data skew there is -9.3 ps and the crosstalk on the slicer clocks 5.7 ps peak to peak. rxdig, interp and the slicer threshold search hold at ss with doubled wires. The fault is on the transmit side. Sampled at the UI centres from its own crossings, the serialiser output (`xtx.ser`) of that run differs from the PRBS7 pattern in 37 of 138 bits at the best alignment, and its crossings spread over 23.7 ps. The same check on the tt run with doubled wires finds no wrong bit and a spread of 3.7 ps. So ser4, ser2 or txdiv fails at ss with doubled wires, before the channel. The study's bench list has no `serial` bench. Run alone at ss with doubled wires (`signoff sim signoff/lane.toml serial --corner ss --at cwire=3e-16` on d79c4f1), it stops because the nominal words appear nowhere on the line, so the serialiser fails even at the centre of its input window. Which stage fails has not been traced. The table in the datasheet is from this run.
