@@ -303,7 +303,7 @@ eleven (V1 to V11), and a review after the logic's first route found four
        reference, and the model takes half of it off each wall. The two clocks
        also couple into each other, which moves D and E by about 1 ps in a
        32-code pattern, and the model's lock row no longer holds.
-     - ``lane`` and ``model`` benches, figure clock_xtalk_pp_ps (signoff sim runs before the sign-off run);
+     - ``lane`` and ``model`` benches, figure clock_xtalk_pp_ps (sign-off run of 22e968b);
        timing_margin; clock-crosstalk.md; signoff/pending rows for
        timing_margin and lock_model.
    * - V5
@@ -316,7 +316,7 @@ eleven (V1 to V11), and a review after the logic's first route found four
        times the 1.95 ps row, mostly from ckbuf's CML pair offsets. The model
        takes the committed worst per corner into its timing margin.
      - ``spacing`` bench, rows clock_spacing and clock_spacing_budget
-       (signoff sim runs before the sign-off run); interp-spacing.md; signoff/pending row clock_spacing.
+       (sign-off run of 22e968b); interp-spacing.md; signoff/pending row clock_spacing.
    * - V6
      - The vote race is timed from one ideal clock, while clke0 and dclke0
        come from different ckbuf drivers.
@@ -325,7 +325,7 @@ eleven (V1 to V11), and a review after the logic's first route found four
        and times the slicer outputs from ckbuf's slicer clocks. deser4's lead
        of ck2 over the ckdb shift is measured and held by its own row.
      - ``rxdig`` bench, rows vote_setup, vote_hold, sepd_setup, sepd_hold,
-       ck2_lead and ck2_tap_setup at every corner (signoff sim runs before the sign-off run);
+       ck2_lead and ck2_tap_setup at every corner (sign-off run of 22e968b);
        deser4-design.md, sepd-timing.md.
    * - V7
      - The slicer bench trims on a reference network the lane does not have,
@@ -335,7 +335,7 @@ eleven (V1 to V11), and a review after the logic's first route found four
        and runs the kept code and its neighbours once with ``cal`` set and the
        pad toggling. The code-32 offset turned out to be the other slicers'
        kickback, not the reference's impedance. Two seeds disagree at ff.
-     - ``slicer`` bench, rows slicer_offset and slicer_cal_agree (signoff sim runs before the sign-off run);
+     - ``slicer`` bench, rows slicer_offset and slicer_cal_agree (sign-off run of 22e968b);
        slicer-cal-data-offset.md; signoff/pending row slicer_cal_agree.
    * - V8
      - The aperture deck's load and the equivalent interpolator input do not
@@ -344,7 +344,7 @@ eleven (V1 to V11), and a review after the logic's first route found four
      - The aperture deck's load is ``{3f*cscale}``, and the lane and interp
        benches give the equivalent interpolator input each corner's own
        measured value (2.75, 3.13 and 3.69 fF at ss, tt and ff).
-     - ``lane``, ``model`` and ``interp`` benches (signoff sim runs before the sign-off run).
+     - ``lane``, ``model`` and ``interp`` benches (sign-off run of 22e968b).
    * - V9
      - The typical parameter set has no neutral band at the mirror phase, so
        the mirror starts pass without the mirror detector acting.
@@ -362,7 +362,7 @@ eleven (V1 to V11), and a review after the logic's first route found four
        edge-clock times, finds from the clock sweep the code that would put the
        edge clocks there, and prints it against the RTL's code.
      - ``lane`` bench, figures edge_code and edge_offset_codes beside
-       sample_offset at every corner (signoff sim runs before the sign-off run).
+       sample_offset at every corner (sign-off run of 22e968b).
    * - V11
      - CI gave signoff -j of 1.5 times the cores while each lane bench started
        three ngspice runs, and under other load the interp and slicer benches

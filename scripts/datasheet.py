@@ -15,6 +15,7 @@ BENCH_KINDS = {
     "interp": "schematic",
     "slicer": "schematic",
     "rxdig": "schematic",
+    "spacing": "schematic",
     "serial": "schematic",
     "model": "model",
     "logic": "RTL",

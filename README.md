@@ -28,91 +28,123 @@ The datasheet, with ports, registers and every row of the specification, is [doc
 ## Results
 
 Every figure below comes from the `signoff run signoff/lane.toml` that
-`.ci/run` made on a clean clone of commit d9288f6 with an empty HOME, which
-ended in SIGNOFF PASS. The
-lane, interpolator and phase-detector figures are schematic (transistor)
-figures from ngspice 45 on the ASAP7 models. The model figures come from the
-Python link model built inside the `model` bench from that corner's transistor
-characterisation, and the logic figures from the RTL in Icarus around the
-model. The lane compares 136 bits, so zero errors says nothing about a low
-error rate, and every model rate is an estimate with the noise and jitter
-named beside it.
+`.ci/run` made on a clean clone of commit 22e968b with an empty HOME, which
+ended in SIGNOFF FAIL (the driver slice fault, see Run cost). The lane, interpolator, spacing, slicer and
+phase-detector figures are schematic (transistor) figures from ngspice 45 on
+the ASAP7 models. The model figures come from the Python link model built
+inside the `model` bench from that corner's transistor characterisation, and
+the logic figures from the RTL in Icarus around the model. The lane compares
+136 bits, so zero errors says nothing about a low error rate, and every model
+rate is an estimate with the noise and jitter named beside it.
 
 ### The lane (bench `lane`, schematic)
 
 The transistor lane runs at the interpolator code and slicer trims that one
 lane of the RTL reached when it was trained on that corner's model from the
-mirror phase. The neighbours carry PRBS9 and PRBS11 through their own
-drivers.
+mirror phase. The data lane's neighbours carry PRBS9 and PRBS11 through their
+own drivers. The two clock lanes now share one coupled trace with a switching
+data lane outside each, PRBS9 beside CKI and PRBS11 beside CKQ, and those
+neighbours switch for the whole lane run (`doc/notes/clock-crosstalk.md`).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | PRBS7 errors | 0 | 0 | 0 | 0 |
 | bits compared | 136 | 136 | 136 | 127 or more |
-| eye height at the slicer input (mV) | 639.3 | 427.0 | 730.6 | 120 at ss |
-| eye width at the slicer input (UI) | 0.906 | 0.813 | 0.938 | 0.55 at ss |
-| energy, clock lanes shared over 16 (pJ/bit) | 0.236 | 0.196 | 0.281 | 0.8 at tt |
-| model eye height against the transistor eye (%) | 2.25 | 0.69 | 0.53 | 20 |
-| IBIS eye height against the transistor eye (%) | 2.67 | 1.90 | 0.76 | 20 |
-| AMI eye height at its own settled phase against the transistor eye (%) | 8.59 | 7.21 | 2.55 | 20 |
-| data slicer sampling instant against the eye centre, worse slicer (UI) | -0.025 | 0.035 | -0.063 | within 0.094 (project) |
-| transmit word change after the clk_tx port edge, less the SDC's latest (ps) | 2.43 | 3.41 | 2.01 | 0 to 10 (project) |
-| code the RTL reached / trims D0, E0, D1, E1 | 10 / 31 31 31 31 | 13 / 31 31 31 31 | 29 / 31 31 31 31 | |
-| code offset from the code placed by the delays (codes, modulo 32) | 0 | 2 | -2 | |
-| late minus early votes over the compared bits | -12 | 14 | -32 | |
+| eye height at the slicer input (mV) | 640.0 | 425.4 | 731.4 | 120 at ss |
+| eye width at the slicer input (UI) | 0.906 | 0.797 | 0.938 | 0.55 at ss |
+| energy, clock lanes shared over 16 (pJ/bit) | 0.2345 | 0.197 | 0.281 | 0.8 at tt |
+| model eye height against the transistor eye (%) | 2.36 | 1.08 | 0.63 | 20 |
+| IBIS eye height against the transistor eye (%) | 2.78 | 1.53 | 0.87 | 20 |
+| AMI eye height at its own settled phase against the transistor eye (%) | 10.76 | 5.68 | 2.11 | 20 |
+| data slicer sampling instant against the eye centre, worse slicer (UI) | 0.038 | -0.078 | -0.056 | within 0.094 (project) |
+| edge clocks: code that places them on the median crossing / offset from the lane's code (codes) | 10 / 2 | 12 / -2 | 32 / -3 | |
+| crosstalk on the slicer clocks from the clock lanes' neighbours, worst clock, peak to peak (ps) | 2.29 | 4.16 | 1.40 | |
+| transmit word change after the clk_tx port edge, less the SDC's latest (ps) | 2.44 | 3.41 | 2.01 | 0 to 10 (project) |
+| code the RTL reached / trims D0, E0, D1, E1 | 12 / 31 31 31 31 | 42 / 31 31 31 31 | 29 / 31 31 31 31 | |
+| code offset from the code placed by the delays (codes, modulo 32) | 2 | -1 | -2 | |
+| late minus early votes over the compared bits | 33 | -11 | -32 | |
 | rise and fall skew of the data at the slicer input (ps) | -0.81 | -1.51 | -0.87 | |
-| CPU seconds a simulated bit, whole lane deck | 4.12 | 3.80 | 4.44 | 3 (target) |
-| characterisation, CPU minutes | 6.59 | 6.58 | 6.80 | 10 (target) |
+| CPU seconds a simulated bit, whole lane deck | 3.49 | 3.32 | 3.95 | 3 (target) |
+| characterisation, CPU minutes | 7.47 | 7.66 | 7.99 | 10 (target) |
 
 Energy by supply at tt (pJ/bit): driver 0.091, receiver (rxfe, slicers,
-phase detectors, deserialiser) 0.016, interpolator and bias 0.042, clock
+phase detectors, deserialiser) 0.016, interpolator and bias 0.041, clock
 buffers 0.029, serialiser with its input register, divider and clock port
 0.004, forwarded-clock drivers 0.021 and clock receivers with their
-sixteen-lane distribution 0.032, both over 16 lanes. The flops that stand in
-for the logic's output register and the neighbours' drivers are not counted.
-Those flops are clocked from `ck2tx` through an ideal delay, so that the word
-changes at the latest instant the SDC allows (400 ps after the port edge).
+sixteen-lane distribution 0.031, both over 16 lanes. The flops that stand in
+for the logic's output register, the data lane's neighbour drivers and the
+clock lanes' neighbour drivers (on their own `vdd_aggr`) are not counted.
+The stand-in flops are clocked from `ck2tx` through an ideal delay, so that
+the word changes at the latest instant the SDC allows (400 ps after the port
+edge).
 
-`doc/datasheet_eye_ss.png` shows the slicer-input eye at ss over exactly the
-compared bits of that run (`make eye` redraws a tt one from `make lane`). The
-worse data slicer samples 1.6 ps ahead of the transistor eye centre at tt,
-2.2 ps after it at ss and 3.9 ps ahead of it at ff. Against the run of
-77e7584 the RTL settled one code later at tt and ss. Both the training's
-bench reset (logic-mirror-slow-set.md) and the lane's new ENABLE flop move its
-stream by a core word, and which of the two moved the code was not traced. The older plots `doc/eye_tt.png` and `doc/eye_ss.png` are from the
-run of 5270f56, before the clock distribution and the serialiser change.
+The worse data slicer samples 2.4 ps after the transistor eye centre at tt,
+4.9 ps ahead of it at ss and 3.5 ps ahead of it at ff. The edge row gives the code at which
+the edge slicers would sample the median crossing of the compared bits. At
+tt the edge clocks sit 3.0 ps after that crossing, two codes from it, at
+ss 4.2 ps and at ff 4.5 ps ahead of it, two and three codes the other way. The crosstalk row is taken
+in the characterisation's sweep deck at code 0, where each mixer takes one
+clock lane alone, over a 64 UI window against quiet reference edges. The
+lane deck runs with the clock lanes' neighbours switching but does not
+measure the crosstalk at the lane's own code. `doc/datasheet_eye_ss.png`
+shows the slicer-input eye at ss over exactly the compared bits of the
+sign-off run of 22e968b (`make eye` redraws a tt one from `make lane`). The older plots `doc/eye_tt.png` and
+`doc/eye_ss.png` are from the run of 5270f56, before the clock distribution
+and the serialiser change.
 
 ### The link model (bench `model`)
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| timing margin at an estimated 1e-15, 0.4 ps rms random jitter (UI) | 0.535 | 0.318 | 0.537 | 0.25 or more |
-| lock, worst of 26 starts (word clocks) | 228 | 470 | 64 | 2000 |
-| locked dither, single-edge over Alexander rule | 0.48 | 0.46 | 0.43 | 0.70 (stretch) |
+| timing margin at an estimated 1e-15, 0.4 ps rms random jitter (UI) | 0.263 | -0.043 (missed) | 0.318 | 0.25 or more |
+| lock, worst of 26 starts (word clocks) | 2500 (missed) | 2500 (missed) | 2500 (missed) | 2000 |
+| locked dither, single-edge over Alexander rule | 0.49 | 0.48 | 0.44 | 0.70 (stretch) |
 | drift tracking, 0.02 and 0.25 ps a word each way: errors / lost runs | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 (project) |
-| drift tracking, worst offset from the moving centre (UI) | 0.209 | 0.195 | 0.212 | |
-| largest drift the loop holds (ps a 2 GHz word) | 0.366 | 0.351 | 0.351 | |
+| drift tracking, worst offset from the moving centre (UI) | 0.237 | 0.248 | 0.201 | |
+| largest drift the loop holds (ps a 2 GHz word) | 0.351 | 0.336 | 0.366 | |
 | peak-distortion eye height (mV) | 612 | 428 | 727 | |
-| interpolator INL, peak to peak, D0 / D1 (ps) | 1.5 / 1.1 | 2.2 / 4.4 | 3.2 / 2.9 | |
-| planted driver slice slip (`tests/faults/driver_slice.patch`), timing margin (UI) | 0.520 | 0.242 | 0.561 | caught at ss |
+| interpolator INL, peak to peak, D0 / D1 (ps) | 2.1 / 1.9 | 2.5 / 5.4 | 3.4 / 3.4 | |
+| clock crosstalk taken into the margin, peak to peak (ps) | 2.29 | 4.16 | 1.40 | |
+| slicer clock spacing error taken into the margin (ps) | 6.76 | 8.23 | 5.27 | |
+| planted driver slice slip (`tests/faults/driver_slice.patch`), timing margin (UI) | 0.261 | -0.155 | 0.363 | not judged, the clean ss margin already misses (pending) |
 
-The lock starts are every fourth code round the circle and five codes about
-each of the two mirror codes, with the neighbours on the victim's PRBS7 in
-step and 0.4 ps rms jitter, 2,500 words each. The model takes the rise and
-fall skew of the transistor data path from the characterisation: the bathtub
-loses half of it at each wall, and inside a band as wide as the skew both
-detector rules balance their votes and both loops stop. With the earlier
-serialiser the skew was -3.6 to -8.0 ps and the dither ratio missed its
-stretch row at tt and ss; the serialiser's mux now balances its edges with
-mixed threshold flavours (`doc/notes/ser2-skew.md`).
+The margin now takes two more terms off the distance from the locked
+sampling instant to the nearer bathtub wall: half the clock crosstalk that
+the characterisation measured (`clock_xtalk_pp_ps`) and the worst spacing
+error of the slicer clocks under mismatch (`clock_spacing_ps`). The model
+reads the second from `model/params/interp_spacing.json`, which holds the
+worst figures of the `spacing` bench below. Two rows are missed, and both are listed in
+`signoff/pending`:
+- The timing margin at ss is -0.043 UI against 0.25. With both new terms the
+  D1 wall distance goes negative (-1.35 ps). Before them it was 0.318 UI at
+  ss in the sign-off run of d9288f6. No attempt on the margin itself has
+  been made, because it follows the spacing row.
+- Lock takes the whole run (2,500 word clocks) at every corner against
+  2,000. CKI and CKQ now share one coupled trace, so each clock picks up
+  part of the other, and D and E move by about +-0.9 ps at tt and +-1.2 ps
+  at ss in a 32-code pattern. The locked loop's dither already reached the
+  0.1 UI lock band, and with the new delay tables some starts leave it late
+  in their runs. With the delay tables of the quiet-neighbour path the same
+  model locked in 228 and 470 words at tt and ss (`doc/notes/clock-crosstalk.md`).
+  A shield or a wider space between the two clocks, a quadrature trim and a
+  lower proportional gain have not been tried.
+
+The datasheet's Timing budget table (under Specification) gives every term
+of the margin at each corner. The lock starts are every fourth code round the
+circle and five codes about each of the two mirror codes, with the neighbours
+on the victim's PRBS7 in step and 0.4 ps rms jitter, 2,500 words each. The
+model takes the rise and fall skew of the transistor data path from the
+characterisation: the bathtub loses half of it at each wall, and inside a
+band as wide as the skew both detector rules balance their votes and both
+loops stop. With the earlier serialiser the skew was -3.6 to -8.0 ps and the
+dither ratio missed its stretch row at tt and ss; the serialiser's mux now
+balances its edges with mixed threshold flavours (`doc/notes/ser2-skew.md`).
 Transmit jitter (3.1 ps) and slicer noise (1 mV rms) are estimates the model
 states in its parameters, not simulated. The model applies a code ten words
 after the votes that made it, which is the RTL's longest loop counted to the
-code that `pi` has retimed (`doc/notes/loop-latency-from-rtl.md`). With that
-latency the locked loop's own swing comes close to the 0.1 UI lock band, so
-the lock figure depends on whether a late swing leaves the band: it read
-1,552 words at tt in a single `signoff sim` run of the working tree before
-this one, against 228 here.
+code that `pi` has retimed (`doc/notes/loop-latency-from-rtl.md`). The
+driver slice fault's figures come from that fault's own model runs in the
+same sign-off run.
 
 ### The logic (benches `logic` and `reset`)
 
@@ -162,7 +194,7 @@ every lane's script.
 | smallest step (ps) | 1.73 | 1.66 | 1.42 | 0 or more |
 | codes measured | 64 | 64 | 64 | 64 |
 | glitch edges across 15-16, 31-32, 47-48, 63-0 | 0 | 0 | 0 | 0 |
-| largest step, wire loads doubled (ps) | 2.12 | 2.51 | 2.60 | 4.5 (stretch) |
+| largest step, wire loads doubled (ps) | 2.11 | 2.51 | 2.60 | 4.5 (stretch) |
 | ckbuf margin, worst-code swing over toggle threshold | 32.0 | 6.74 | 64.2 | 2 or more (project) |
 | worst-code mixer swing (mV) | 140 | 91 | 211 | |
 | mixer output time constant (ps) | 47.3 | 61.8 | 36.2 | 23 at ff |
@@ -172,17 +204,36 @@ every lane's script.
 
 The bench drives the two clock distributions (`ckdist`) from its sources,
 with pi on the farthest taps and the equivalent inputs of the other fifteen
-lanes on the rest, as the lane does. Each distribution is trimmed to what
-drives the farthest tap (`doc/notes/interp-bench-cost.md`).
+lanes on the rest, as the lane does. Each equivalent input now follows the
+corner (2.75, 3.13 and 3.69 fF at ss, tt and ff, the gate charge of pi's
+clock input measured at each corner), where every corner used the ff value
+before. Each distribution is trimmed to what drives the farthest tap
+(`doc/notes/interp-bench-cost.md`). The fault row comes from the fault's own
+interp runs in the same sign-off run.
 
 ### Phase detectors and deserialiser (bench `rxdig`, schematic)
+
+The bench now clocks sepd and deser4 as the lane does, through ckbuf's own
+drivers (dclkd0, dclke0, dclkd1, dclke1), with the slicer outputs timed from
+ckbuf's slicer clocks, so the skew between the two sets of clocks is in every
+slack. Slacks are less the flop's own setup or hold time, taken in the same
+bench. A negative skew means the detector clock rises first.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | wrong outputs over the run | 0 | 0 | 0 | |
-| vote setup slack at deser4's sampling edge (ps) | 53.6 | 37.8 | 62.5 | 0 or more (project) |
-| vote hold slack at deser4's sampling edge (ps) | 52.2 | 58.2 | 46.5 | 0 or more (project) |
+| slicer output setup slack at sepd's sampling edges (ps) | 36.5 | 29.6 | 40.3 | 0 or more (project) |
+| slicer output hold slack at sepd's sampling edges (ps) | 14.7 | 15.1 | 12.6 | 0 or more (project) |
+| vote setup slack at deser4's sampling edge (ps) | 57.8 | 43.9 | 65.9 | 0 or more (project) |
+| vote hold slack at deser4's sampling edge (ps) | 47.5 | 52.8 | 42.3 | 0 or more (project) |
+| ck2 lead over the next shift of deser4's ckdb register (ps) | 35.9 | 25.8 | 40.1 | 0 or more (project) |
+| ckdb taps settled before ck2 (ps) | 69.0 | 68.4 | 68.3 | 0 or more (project) |
+| skew of dclkd0, dclke0, dclkd1, dclke1 against their slicer clocks (ps) | -2.40, -1.85, 2.80, -1.85 | -3.31, -2.56, 3.77, -2.56 | -1.92, -1.48, 2.33, -1.49 | |
 
+The smallest slack at sepd is the hold of en, because dclke* rises 1.5 to
+2.6 ps before clke*. The path 0 votes are timed at the falling edge of dclkd1
+that closes their latches (`doc/notes/sepd-timing.md`,
+`doc/notes/deser4-design.md`).
 ### Serialiser input window (bench `serial`, schematic)
 
 The serialiser takes `tx_word` in an input register on ck2's rising edge. The
@@ -196,26 +247,70 @@ budget for `tx_word` (20 to 400 ps after the port's rising edge).
 | window from ck2's rising edge at the register (ps) | 2.0 to 484.8 | 2.5 to 479.7 | 2.7 to 486.6 | |
 | ck2 to the `ck2tx` port (ps) | 33.3 | 46.6 | 24.9 | |
 | smaller margin to the SDC's budget (ps) | 51.1 | 33.2 | 42.1 | 10 or more (project) |
-| CPU seconds | 204 | 203 | 221 | 300 or less (aim) |
+| CPU seconds | 234 | 230 | 228 | 300 or less (aim) |
+
+
+### Slicer clock spacing (bench `spacing`, schematic)
+
+D and E come from separate mixers and separate ckbuf chains, and the loop
+centres E on the data crossings, so an error in the D to E spacing moves the
+D sampling instant by as much. The bench takes the last stage of both clock
+distributions, `pibias`, `pi` and `ckbuf` with the interp bench's clock
+loads, and draws a threshold shift for every device of them (30 mV over the
+square root of its fins) from 16 fixed mismatch seeds, beside a nominal
+deck. At each of codes 15, 16, 40 and 56 it times the rising crossings at
+ckbuf's slicer outputs, D0 to E0 against a quarter period (31.25 ps) and D0
+to D1 against half a period (62.5 ps), and reports the largest error.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| nominal D0 to E0, worst code (ps) | 31.41 | 31.55 | 31.35 | |
+| nominal D0 to D1, worst code (ps) | 62.19 | 61.81 | 62.33 | |
+| worst D0 to E0 error over the seeds (ps) | 6.26 | 6.66 | 4.89 | |
+| worst D0 to D1 error over the seeds (ps) | 6.76 | 8.23 | 5.26 | |
+| sigma over the seeds, D0 to E0 / D0 to D1 (ps) | 2.49 / 2.78 | 3.12 / 3.35 | 2.06 / 2.04 | |
+| worst spacing error (ps) | 6.76 (missed) | 8.23 (missed) | 5.26 (missed) | 1.95 (project) |
+| worst error less the committed figure the model reads (ps) | 0.000 | -0.001 | -0.009 | -0.01 to 0 (project) |
+| CPU seconds | 337 | 299 | 446 | |
+
+The 1.95 ps row (one code step) is missed at every corner by a factor of 3
+to 4 and is listed in `signoff/pending`. Most of the spread is the input
+offset of ckbuf's CML pairs, which the mixer output, crossing at about
+7 mV/ps, turns into several ps of opposite shift on clkd0 and clkd1. The
+nominal design adds little. Three attempts on the cells at tt are not yet
+in the design. The best of them, an offset loop in ckbuf with wider
+inverters, read 3.00 ps. The causes and attempts are in `doc/notes/interp-spacing.md` and
+`doc/notes/interp-spacing-attempts.md`.
 
 ### Slicer offset after trim (bench `slicer`, schematic)
 
 ASAP7 has no mismatch models, so the bench draws a threshold shift for every
 device of one slicer (`delvtrand`, 30 mV over the square root of its fins,
-from 32 fixed seeds), loads it as D0 is loaded in the lane and clocks it at
-8 GHz. It trims each seed with the RTL's search (64 samples a trial, a one
-kept when more than 32 read one, the extra trial at the code above). The
-thresholds at each trial code are transistor figures, and the 64 samples are
-drawn from them with the model's 1 mV rms noise estimate, because the
-transient has no noise. `doc/slicer_offsets.png` shows the tt run.
+from 32 fixed seeds) and places it where D0 sits in the lane, on the lane's
+vref network (a vdd/2 source behind 1 kohm and 1 pF) with E0, D1 and E1 on
+the same input and vref, each on its own clock, at code 32. It clocks the
+slicer at 8 GHz and trims each seed with the RTL's search (64 samples a
+trial, a one kept when more than 32 read one, the extra trial at the code
+above). The thresholds at each trial code are transistor figures, and the
+64 samples are drawn from them with the model's 1 mV rms noise estimate,
+because the transient has no noise. Each seed then ends with a cal check:
+with `cal` set and the pad toggling PRBS7, the slicer must read at the kept
+code as the data-mode search did at vref, 1 one code below and 0 one code
+above. `doc/slicer_offsets.png` shows the tt run.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| worst residual offset after trim (mV) | 3.25 | 3.75 | 2.25 | 12 |
-| CPU seconds a seed | 16.7 | 16.6 | 17.0 | 20 (target) |
+| worst residual offset after trim (mV) | 4.25 | 4.75 | 3.25 | 12 |
+| seeds whose cal check disagrees with the data-mode search | 0 | 0 | 2 (missed) | 0 (project) |
+| CPU seconds a seed | 15.7 | 12.9 | 15.1 | 20 (target) |
 
-The note on the mismatch bench gives the offsets before trim and the trim
-range.
+At ff two seeds, whose data-mode threshold at the kept code lies 0 to 0.5 mV
+above vref, read 1 there with `cal` set. Both read correctly one code either
+side, so calibration could keep the code next to the search's, at most one
+trim step (5 to 6 mV) off. The cause is not isolated, and the row
+`slicer_cal_agree` is listed in `signoff/pending`
+(`doc/notes/slicer-cal-data-offset.md`). The note on the mismatch bench gives
+the offsets before trim and the trim range.
 
 ### Driver (from the lane bench's characterisation)
 
@@ -226,65 +321,80 @@ range.
 The channel is our own coupled RLGC model (12 sections of 0.25 mm) fitted to
 2.5 dB of |S21| at 8 GHz at typical; `doc/channel.png` shows its loss and
 crosstalk, and `tests/test_channel.py` holds its transient pulse against an
-inverse FFT of its ngspice S21.
+inverse FFT of its ngspice S21. The clock lanes and their two neighbours run
+on a four-line version of it with the same section values.
 
 ### Run cost
 
-The whole `.ci/run` of commit d9288f6 on a clean clone, with an empty HOME,
-passed in 55 minutes 8 seconds of wall time and 366 CPU minutes (user and
-system time of the whole run, from `/usr/bin/time`), on an otherwise idle
-8-core machine: installs, build and `make test` 2.6 minutes, the spec check
-33.3 minutes and the four planted faults 19.3. The tables above come from
-that run. The run of 77e7584, without the flow, took 35 minutes 41 seconds and
-195 CPU minutes, so the flow and its planted slip added about 20 minutes of
-wall time and 170 CPU minutes (72 CPU minutes each, and the benches beside
-them ran slower).
+The whole `.ci/run` of commit 22e968b on a clean clone, with an empty HOME,
+took 53 minutes 50 seconds of wall time and 367 CPU minutes (user and system time of the
+whole run, from `/usr/bin/time`), on an otherwise idle 8-core machine:
+installs, build and `make test` 3.0 minutes, the spec check 33.2 and the
+four planted faults 17.6. Its verdict was SIGNOFF FAIL, because the planted
+driver slice slip could not be judged while the clean timing margin misses
+at ss. That fault is now listed in `signoff/pending`, which makes the same
+figures SIGNOFF OPEN; the whole run was not repeated. The CPU minutes stayed
+at 367 only because the fault found nothing to judge. Its model runs took
+about 30 CPU minutes, so the like-for-like figure is near 397. The CPU grew against the 366 CPU minutes of the
+sign-off run of d9288f6 for two reasons. The lane and model benches'
+characterisation gained a 64 UI crosstalk window after a quiet reference in
+its sweep deck (21.4 to 27.3 ns), which took it from 6.6 to 6.8 CPU
+minutes a corner in that run to 7.1 to 8.0 in this one, and it runs twice a
+corner. The new `spacing` bench took 16.5 CPU minutes over the three
+corners. Both are listed in `signoff/pending`
+under `cpu_characterisation`, against issue 15's bound on CI's CPU
+minutes.
 
 | bench | wall time in that run (minutes) |
 |---|---|
-| lane, per corner | 19.7 to 23.4 |
-| model, per corner | 6.8 to 9.1 |
-| interp, per run (two runs a corner) | 5.8 to 7.2 |
-| slicer, per corner | 6.6 to 7.0 |
-| rxdig, per corner | 5.2 to 5.8 |
-| serial, per corner | 4.3 to 5.0 |
-| logic | 4.1 |
-| reset | under 1 |
-| flow (1,052 s of flow, then the flat timing and the census) | 18.8 |
-| fault `driver_slice` (the model bench at three corners) | 7.5 to 8.6 a corner |
-| fault `interp_therm` (the interp bench at three corners) | 7.6 to 8.4 a corner |
-| fault `loop_sign` (the logic bench) | 8.5 |
-| fault `flow_derate_swap` (the flow bench) | 19.2 |
+| lane, per corner | 19.4 to 23.1 |
+| model, per corner | 8.3 to 11.5 |
+| interp, per run (two runs a corner) | 5.8 to 6.6 |
+| slicer, per corner | 5.9 to 7.0 |
+| spacing, per corner | 3.1 to 4.8 |
+| rxdig, per corner | 5.3 to 5.7 |
+| serial, per corner | 4.8 to 5.4 |
+| logic | 3.9 |
+| reset | 0.9 |
+| flow | 19.2 |
+| fault `driver_slice` (netlists, then the model bench at three corners) | 16 in all |
+| fault `interp_therm` (netlists, then the interp bench at three corners) | 13 in all |
+| fault `loop_sign` (the logic bench) | 7 |
+| fault `flow_derate_swap` (the flow bench) | 17 |
 
 Every bench runs its own decks from its own empty run folder, so the `model`
 bench characterises its corner again rather than reading the `lane` bench's
 decks. Each ngspice bench starts one run at a time (`LANE_NGSPICE` and
-`SLICER_NGSPICE` can raise that for a bench run alone), and `.ci/run` gives
-signoff `-j` equal to the cores over that count, because signoff counts a
-bench as one core. signoff runs every bench with `OMP_NUM_THREADS=1`, so
-`.ci/run` passes the machine's core count to the flow bench in `FLOW_CORES`,
-and the flow's routers share the machine with the benches beside it. The
-flow started 14.5 minutes into the spec check and ran beside the lane,
-model, rxdig and serial benches, which is why the lane bench took 20 to 23
-minutes a corner against 17 to 19 in the run of 77e7584, and its deck 3.8 to
-4.4 CPU seconds a simulated bit against 3.5 to 4.1. Every bench's time-out
-(`minutes` in `signoff/lane.toml`) is at least twice its wall time here.
+`SLICER_NGSPICE` can raise that for a bench run alone), except `spacing`,
+which runs two, and `.ci/run` gives signoff `-j` equal to the cores over that
+count, because signoff counts a bench as one core. signoff runs every bench
+with `OMP_NUM_THREADS=1`, so `.ci/run` passes the machine's core count to the
+flow bench in `FLOW_CORES`, and the flow's routers share the machine with the
+benches beside it.
 
-On a 2-core machine the same work is at least 183 minutes (366 CPU minutes
-over two cores), past CI's 120 minutes, so this sign-off does not land there
-as it stands. The largest parts are the lane deck (3.8 to 4.4 CPU seconds a
-simulated bit), the characterisations (6.6 to 6.8 CPU minutes each, twice a
-corner), the interpolator sweeps, the two flow runs and the reruns of the
-circuit faults.
+On a 2-core machine the same work is at least 184 minutes (367 CPU
+minutes over two cores), past CI's 120 minutes, so this sign-off does not
+land there as it stands. The largest parts are the lane deck (3.3 to
+4.0 CPU seconds a simulated bit), the characterisations (7.1
+to 8.0 CPU minutes each, twice a corner), the interpolator sweeps, the
+spacing bench, the two flow runs and the reruns of the circuit faults.
 
 ### Wire-load study
 
-`make wire-study` ran every bench with corners once more with every wire load
-doubled (cwire and the wire R and C of ckdist), on commit 3828a55. Its table
-and plot are in `doc/datasheet.md`. At tt and ff every margin holds; at ss the
-vote retiming before the deserialiser misses setup by 7.3 ps and the clock
-sweep of the lane and model benches loses clkd0 edges, so the lane has no ss
-figure with doubled wires (listed in `signoff/pending`).
+`make wire-study` ran the interp, lane, model, slicer and rxdig benches at
+every corner once more with every wire load doubled (cwire and the wire R
+and C of ckdist), on commit d79c4f1. Its table and plot are in
+`doc/datasheet.md`. At ss with doubled wires the lane bench now gets through
+its clock sweep and trains, but the transistor lane reads 35 errors in 136
+bits at the code 7 that the RTL reached, and the bench stops, so the lane
+has no ss figure with doubled wires. The fault is on the transmit side. The
+serialiser output of that run differs from PRBS7 in 37 of 138 bits, with its
+crossings spread over 23.7 ps (no wrong bit and 3.7 ps at tt with doubled
+wires), and the `serial` bench run alone at ss with doubled wires finds the
+nominal words nowhere on the line. So ser4, ser2 or txdiv fails there, and
+which of them has not been traced. rxdig, interp and the slicer threshold
+search hold at ss with doubled wires (`doc/notes/wire-study-ss.md`, listed in
+`signoff/pending`).
 
 ### IBIS and AMI views (bench `lane`)
 
@@ -305,8 +415,8 @@ GetWave), feeds it the transistor slicer-input waveform (one PRBS7 period of
 the compared span, repeated), starts the loop at the mirror phase, 16 codes
 (half a UI) from the RTL's code, and takes the eye height of the transistor
 waveform at the phase where the AMI loop settles, never at the best phase.
-The AMI loop settled within 0 to 2 codes of the code the RTL reached, modulo
-one UI. `tests/test_ami.py` builds a
+In the sign-off run of 22e968b the AMI loop settled 3 codes from the code
+the RTL reached at tt, on it at ff and 2 codes from it at ss, modulo one UI. `tests/test_ami.py` builds a
 copy with a planted sign slip (`tests/faults/ami_sign.patch`), whose figure
 must fail the row. The figures are in the lane table above.
 
@@ -333,7 +443,7 @@ The planted slip `tests/faults/flow_derate_swap.patch` (early and late
 derates swapped) is a `[[fault]]` that the row `flow_derate` must catch. The
 flow's `make lvs` fails as installed and is not called.
 
-In the sign-off run of commit d9288f6:
+In the sign-off run of commit 22e968b:
 
 | figure | value | limit |
 |---|---|---|
@@ -346,7 +456,7 @@ In the sign-off run of commit d9288f6:
 | top nets and buffers | 3,563 nets, 480 buffers (261 for hold, none at ports) | |
 | cell area | 14,660 um2 | |
 | vectorless power, slow / fast | 44.5 / 73.7 mW | |
-| flow wall time, lane and top | 1,052 s, 72 CPU minutes | 15 minutes alone on 8 cores |
+| flow wall time, lane and top | 1,079 s, 67 CPU minutes | 15 minutes alone on 8 cores |
 
 Stage times of that run, in seconds (the flow shared the machine with the
 other benches):
@@ -354,12 +464,12 @@ other benches):
 | stage | lane | top |
 |---|---|---|
 | synthesis | 16 | 12 |
-| floorplan | 17 | 24 |
-| placement | 117 | 40 |
-| clock tree | 13 | 8 |
-| global route | 53 | 12 |
-| detailed route | 311 | 311 |
-| fill, report, abstract | 32 | 48 |
+| floorplan | 15 | 21 |
+| placement | 121 | 47 |
+| clock tree | 14 | 8 |
+| global route | 58 | 15 |
+| detailed route | 316 | 308 |
+| fill, report, abstract | 40 | 48 |
 
 Run alone on 8 cores, the flow of this configuration took 874 s (14 minutes
 34 seconds, with the test suite beside the lane's part), and the run before
@@ -368,9 +478,11 @@ lane's detailed route took 185 to 188 s and the top's 318 to 348 s in four
 passes, against nine passes and 16 minutes in the run of 77e7584. The top has 1,106
 cells, against 9,960 in the run of c11642a (aim 3,000), and the lane 6,598
 (aim 5,500, listed in `signoff/pending`). Setup at the slow corner closed with
-47.35 ps on a receive FIFO write inside lane 10, short of the 50 ps aim.
+47.35 ps, short of the 50 ps aim. In the sign-off run of d9288f6, with the
+same slack, the worst path was a receive FIFO write inside lane 10.
 
-`doc/flow_routed.png` draws the routed top of that run.
+`doc/flow_routed.png` draws the routed top of the sign-off run of d9288f6,
+whose slacks and cell counts equal these.
 `doc/notes/flow-small-top.md` records the runs that closed the timing and
 cut the run time, and `doc/notes/flow-floorplan.md` and
 `doc/notes/flow-transmit-clocks.md` the floorplans and the tops before.

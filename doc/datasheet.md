@@ -173,36 +173,43 @@ The plot shows the sixteen lanes of the logic bench, started from sixteen codes 
 The table holds every row of the specification's locked limits and the project's own rows, each with its limit and its figure at tt, ss and ff. A blank cell is a corner at which the row is not stated. A cell reading "not run" has no figure in the run, and such a row is never counted as met. The status is the sign-off's own verdict on the row. The logic, reset and flow benches run once with no corner, and their rows are listed apart.
 
 <!-- specification: made by scripts/datasheet.py (make datasheet), do not edit -->
-Run: signoff run of commit d9288f6 in .ci/run on a clean clone.
+Run: sign-off run of commit 22e968b.
 
 | row | bench | kind | limit | unit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|---|---|
 | `prbs_errors_tt` PRBS7 at 16 Gb/s through serialiser, driver, channel, slicers and deserialiser, in transistors, typical corner | lane | schematic | at most 0 | errors | 0 |  |  | met |
 | `prbs_errors` PRBS7 at 16 Gb/s through the transistor lane with both neighbours switching, every corner | lane | schematic | at most 0 | errors | 0 | 0 | 0 | met |
 | `prbs_bits` bits compared with those sent in the transistor lane run | lane | schematic | at least 127 | bits | 136 | 136 | 136 | met |
-| `eye_height` eye height at the slicer input, aggressors switching (transistors) | lane | schematic | at least 120 | mV |  | 427 |  | met |
-| `eye_width` eye width at the slicer input, aggressors switching (transistors) | lane | schematic | at least 0.55 | UI |  | 0.8125 |  | met |
-| `slicer_offset` residual input offset after trim, worst slicer of the fixed-seed mismatch run (transistors) | slicer | schematic | at most 12 | mV | 3.25 | 3.75 | 2.25 | met |
-| `interp_step` largest phase step between adjacent codes, the wrap from 63 to 0 included (transistors) | interp | schematic | at most 4.5 | ps | 2.216 | 2.217 | 2.613 | met |
-| `interp_monotonic` smallest phase step between adjacent codes, the wrap included: monotonic over 360 degrees (transistors) | interp | schematic | at least 0 | ps | 1.73 | 1.655 | 1.423 | met |
+| `eye_height` eye height at the slicer input, aggressors switching (transistors) | lane | schematic | at least 120 | mV |  | 425.4 |  | met |
+| `eye_width` eye width at the slicer input, aggressors switching (transistors) | lane | schematic | at least 0.55 | UI |  | 0.7969 |  | met |
+| `slicer_offset` residual input offset after trim, worst slicer of the fixed-seed mismatch run (transistors) | slicer | schematic | at most 12 | mV | 4.25 | 4.75 | 3.25 | met |
+| `interp_step` largest phase step between adjacent codes, the wrap from 63 to 0 included (transistors) | interp | schematic | at most 4.5 | ps | 2.216 | 2.215 | 2.613 | met |
+| `interp_monotonic` smallest phase step between adjacent codes, the wrap included: monotonic over 360 degrees (transistors) | interp | schematic | at least 0 | ps | 1.734 | 1.656 | 1.423 | met |
 | `interp_codes` codes measured around the full circle (transistors) | interp | schematic | at least 64 | codes | 64 | 64 | 64 | met |
 | `interp_glitch` data-clock edges missing, extra or moved by more than one step while the code steps across each quadrant boundary and the wrap, clocks running (transistors) | interp | schematic | at most 0 | edges | 0 | 0 | 0 | met |
-| `interp_step_wire2x` largest interpolator step with every local wire load doubled (transistors), at cwire = 3e-16 | interp | schematic | at most 4.5 | ps | 2.118 | 2.513 | 2.601 | met (stretch) |
-| `energy` serialiser, driver, receiver, interpolator and clock buffers, forwarded-clock lanes shared over 16 (transistors) | lane | schematic | at most 0.8 | pJ/bit | 0.2359 |  |  | met |
-| `lock_model` lock from the worst initial phase (model) | model | model | at most 2000 | word clocks | 228 | 470 | 64 | met |
-| `timing_margin` timing margin at an estimated 1e-15 rate with 0.4 ps rms random jitter, crosstalk, interpolator INL and dither (model) | model | model | at least 0.25 | UI | 0.5353 | 0.3184 | 0.5369 | met |
-| `dither` locked dither under the single-edge rule over that under the Alexander rule, PRBS7 (model) | model | model | at most 0.7 | ratio | 0.4845 | 0.4627 | 0.4271 | met (stretch) |
-| `model_agreement` model eye height against the transistor eye height at the same corner | lane | model against schematic | at most 20 | % | 2.253 | 0.6948 | 0.5286 | met |
-| `ibis_agreement` eye height from the IBIS driver model and the channel against the transistor eye height | lane | IBIS against schematic | at most 20 | % | 2.666 | 1.901 | 0.7633 | met |
-| `ami_agreement` eye height at the sampling phase found by the AMI receiver model against the transistor eye height | lane | AMI against schematic | at most 20 | % | 8.593 | 7.205 | 2.554 | met |
+| `interp_step_wire2x` largest interpolator step with every local wire load doubled (transistors), at cwire = 3e-16 | interp | schematic | at most 4.5 | ps | 2.115 | 2.512 | 2.601 | met (stretch) |
+| `energy` serialiser, driver, receiver, interpolator and clock buffers, forwarded-clock lanes shared over 16 (transistors) | lane | schematic | at most 0.8 | pJ/bit | 0.2345 |  |  | met |
+| `lock_model` lock from the worst initial phase (model) | model | model | at most 2000 | word clocks | 2500 | 2500 | 2500 | missed |
+| `timing_margin` timing margin at an estimated 1e-15 rate with 0.4 ps rms random jitter, crosstalk, interpolator INL and dither (model) | model | model | at least 0.25 | UI | 0.2632 | -0.04328 | 0.3176 | missed |
+| `dither` locked dither under the single-edge rule over that under the Alexander rule, PRBS7 (model) | model | model | at most 0.7 | ratio | 0.4887 | 0.4811 | 0.4417 | met (stretch) |
+| `model_agreement` model eye height against the transistor eye height at the same corner | lane | model against schematic | at most 20 | % | 2.361 | 1.079 | 0.6339 | met |
+| `ibis_agreement` eye height from the IBIS driver model and the channel against the transistor eye height | lane | IBIS against schematic | at most 20 | % | 2.776 | 1.53 | 0.8691 | met |
+| `ami_agreement` eye height at the sampling phase found by the AMI receiver model against the transistor eye height | lane | AMI against schematic | at most 20 | % | 10.76 | 5.677 | 2.111 | met |
 | `ckbuf_margin` worst-code mixer amplitude over the smallest that still toggles every clock output in every cycle with its loads (transistors) | interp | schematic | at least 2 | ratio | 32.03 | 6.738 | 64.23 | met |
-| `vote_setup` smallest setup slack of the votes at deser4's sampling edge, less the sampling flop's own setup time (transistors) | rxdig | schematic | at least 0 | ps | 53.6 | 37.8 | 62.5 | met |
-| `vote_hold` smallest hold slack of the votes at deser4's sampling edge, less the sampling flop's own hold time (transistors) | rxdig | schematic | at least 0 | ps | 52.2 | 58.2 | 46.5 | met |
+| `vote_setup` smallest setup slack of the votes at deser4's sampling edge, less the sampling flop's own setup time (transistors) | rxdig | schematic | at least 0 | ps | 57.8 | 43.9 | 65.9 | met |
+| `vote_hold` smallest hold slack of the votes at deser4's sampling edge, less the sampling flop's own hold time (transistors) | rxdig | schematic | at least 0 | ps | 47.5 | 52.8 | 42.3 | met |
+| `sepd_setup` smallest setup slack of the slicer outputs at the phase detectors' sampling edges, slicer and detector clocks from ckbuf's own drivers, less the sampling flop's own setup time (transistors) | rxdig | schematic | at least 0 | ps | 36.5 | 29.6 | 40.3 | met |
+| `sepd_hold` smallest hold slack of the slicer outputs at the phase detectors' sampling edges, slicer and detector clocks from ckbuf's own drivers, less the sampling flop's own hold time (transistors) | rxdig | schematic | at least 0 | ps | 14.7 | 15.1 | 12.6 | met |
+| `ck2_lead` smallest time from a ck2 rising edge to the next change of deser4's ckdb shift register, less the output flop's own hold time (transistors) | rxdig | schematic | at least 0 | ps | 35.9 | 25.8 | 40.1 | met |
+| `ck2_tap_setup` smallest time from a change of deser4's ckdb shift register to the next ck2 rising edge, less the output flop's own setup time (transistors) | rxdig | schematic | at least 0 | ps | 69 | 68.4 | 68.3 | met |
 | `tx_window_margin` smaller margin between the serialiser's input window, counted from the lane's clk_tx port, and the tx_word budget of the SDC, at every corner (transistors) | serial | schematic | at least 10 | ps | 51.09 | 33.21 | 42.1 | met |
-| `tx_launch_latest` earliest change of the lane deck's transmit word after its clk_tx port edge, less the latest change that the SDC's tx_word budget allows, so that the lane's rows carry a word launched as late as the logic may launch it (transistors, ideal delay on the stand-in output register's clock) | lane | schematic | 0 to 10 | ps | 2.43 | 3.405 | 2.013 | met |
-| `sample_offset` data slicer sampling instant against the centre of the transistor eye at vref over the compared bits, worse of D0 and D1 (transistors, code and trims from the RTL trained on the model) | lane | schematic | -0.094 to 0.094 | UI | -0.02496 | 0.03542 | -0.06303 | met |
+| `tx_launch_latest` earliest change of the lane deck's transmit word after its clk_tx port edge, less the latest change that the SDC's tx_word budget allows, so that the lane's rows carry a word launched as late as the logic may launch it (transistors, ideal delay on the stand-in output register's clock) | lane | schematic | 0 to 10 | ps | 2.437 | 3.405 | 2.014 | met |
+| `sample_offset` data slicer sampling instant against the centre of the transistor eye at vref over the compared bits, worse of D0 and D1 (transistors, code and trims from the RTL trained on the model) | lane | schematic | -0.094 to 0.094 | UI | 0.03783 | -0.07773 | -0.0557 | met |
 | `drift_errors` PRBS7 error bits while the locked loop tracks a phase drift of 0.02 and 0.25 ps a word each way, 600 core words a run (model) | model | model | at most 0 | errors | 0 | 0 | 0 | met |
 | `drift_lost` drift runs in which the loop lost the eye, a sampling instant 0.5 UI or more from the moving centre (model) | model | model | at most 0 | runs | 0 | 0 | 0 | met |
+| `clock_spacing` worst error over 16 mismatch seeds at codes 15, 16, 40 and 56 of the clkd0 to clke0 spacing against a quarter period and of the clkd0 to clkd1 spacing against half a period, rising crossings at vdd/2 at ckbuf's slicer outputs (transistors) | spacing | schematic | at most 1.95 | ps | 6.76 | 8.229 | 5.261 | missed |
+| `clock_spacing_budget` worst spacing error of the spacing bench less the corner's worst_ps in the committed spacing file that the link model reads, so that the file follows the circuit (transistors) | spacing | schematic | -0.01 to 0 | ps | 0 | -0.001 | -0.009 | met |
+| `slicer_cal_agree` seeds of the fixed-seed mismatch run whose slicer, with cal set and the pad toggling, reads at the kept code otherwise than the data-mode search at vref, or reads other than 1 one code below it and 0 one code above (transistors) | slicer | schematic | at most 0 | seeds | 0 | 0 | 2 | missed |
 
 Rows of benches that run once, with no corner:
 
@@ -224,6 +231,13 @@ Rows of benches that run once, with no corner:
 | `mirror_band_turns` quarter turns made by the mirror starts on the parameter set whose first-order 48 ps channel leaves a neutral band at the mirror phase; each start must still lock (RTL on the model) | logic | RTL | at least 1 | turns | 2 | met |
 | `fifo_walk_flag` lanes whose FIFO flag set, read in STATUS and cleared on a write to STATUS while their clocks walked against clk_core past the FIFOs' slack, one later and one earlier (RTL on the model) | logic | RTL | at least 1 | lanes | 2 | met |
 | `fifo_flags_other` FIFO flags read in STATUS at the end of every lane's script in every other case of the logic bench, in which two lanes sweep both their clocks 249 ps either way against clk_core (RTL on the model) | logic | RTL | at most 0 | flags | 0 | met |
+
+Rows not met or not run, with the reason on the pending list:
+
+- `lock_model`, missed: 2,500 word clocks (the whole run) against 2,000 at every corner in the sign-off run of 22e968b, since CKI and CKQ share one coupled trace: each clock picks up part of the other, which moves D and E by +-0.9 ps at tt and +-1.2 ps at ss in a 32-code pattern, and the locked loop, whose dither already reached the 0.1 UI lock band (model_lock_band), now leaves it late in some starts; with the delay tables of the quiet-neighbour path the same model locks in 228 and 470 words at tt and ss (clock-crosstalk.md); a shield or wider space between the two clocks, a quadrature trim and a lower proportional gain were not tried
+- `timing_margin`, missed: the model's timing margin is -0.043 UI at ss against 0.25 (0.263 at tt, 0.318 at ff) in the sign-off run of 22e968b (datasheet, Timing budget), since it takes the worst D to E or D0 to D1 spacing error under mismatch (8.23 ps at ss, see clock_spacing) and half the clock crosstalk jitter (4.16 ps peak to peak at ss) off each wall; before both terms it was 0.318 UI at ss in the sign-off run of d9288f6; no attempt on the margin itself yet, it follows clock_spacing
+- `clock_spacing`, missed: the worst spacing error of the slicer clocks over 16 mismatch seeds is 6.76 / 8.23 / 5.26 ps at tt / ss / ff against 1.95 ps in the sign-off run of 22e968b (sigma 2.5 to 3.3 ps in signoff sim runs before it, interp-spacing.md); most of it is the input offset of ckbuf's CML pairs, met by the mixer output at about 7 mV/ps; three attempts on the cells at tt, none taken into the design yet (interp-spacing-attempts.md): an offset loop from ckbuf's second stage to its AC-coupled first pair (two codes: worst 4.98 ps), that loop with the first and middle inverters at 8 and 12 fins (3.00 ps from the whole bench, every interp row met at tt), and with pi's unit tails at 16 fins as well (two codes: 2.74 ps); pi alone leaves 0.8 ps sigma
+- `slicer_cal_agree`, missed: at ff two of the 32 seeds (7113 and 7129), whose data-mode threshold lies 0 to 0.5 mV above vref, read 1 at the kept code with cal set and the pad toggling, in the sign-off run of 22e968b and a signoff sim run before it; tt and ss agree on every seed; the cause is not isolated (slicer-cal-data-offset.md); one attempt, the pad crossing moved to where data crosses in the lane, which cleared a third seed
 <!-- end of specification -->
 
 Some limits of these figures are worth keeping in mind:
@@ -241,81 +255,97 @@ The eye at ss is drawn over exactly the bits the lane compared, at the slicer in
 
 The bathtub is the model's peak-distortion opening at vref, with transmit jitter and the driver's rise and fall skew taken off each wall and random jitter added as a Gaussian tail. With 0.4 ps rms random jitter, a wall moves by about 2 ps between 1e-3 and 1e-16, so the walls stand nearly upright. The timing margin in the table is smaller than the width shown, because it is taken from the loop's locked sampling instants less INL and dither.
 
+### Timing budget
+
+The timing margin is taken at the loop's locked sampling instants of the worse data slicer. The bathtub walls already carry half the transmit jitter and half the rise and fall skew, and the Gaussian tail of the random jitter at 1e-15. The terms below then come off the distance from the mean instant to the nearer wall, and the margin is twice what is left, over the UI. The clock crosstalk is the peak to peak of the slicer clocks with the clock lanes' neighbours switching, measured in the characterisation, and the spacing is the worst D0 to E0 or D0 to D1 error over the spacing bench's 16 mismatch seeds (`model/params/interp_spacing.json`). Figures are from the model bench (model on the transistor characterisation) in the sign-off run of commit 22e968b.
+
+| term (ps) | tt | ss | ff |
+|---|---|---|---|
+| worse slicer | D1 | D1 | D0 |
+| mean instant to the nearer bathtub wall | 23.43 | 19.35 | 24.40 |
+| interpolator INL, peak to peak | 1.90 | 5.38 | 3.39 |
+| locked excursion of the instant | 5.40 | 5.02 | 5.11 |
+| half the clock crosstalk, peak to peak | 1.14 | 2.08 | 0.70 |
+| clock spacing error under mismatch | 6.76 | 8.23 | 5.27 |
+| distance left | 8.22 | -1.35 | 9.93 |
+| timing margin (UI, at least 0.25) | 0.263 | -0.043 | 0.318 |
+
+The spacing error is the largest term at every corner, and with it the margin misses at ss. Both clock terms are new with the review of the clock path, and `signoff/pending` lists the row with its reasons.
+
 ![Loss and crosstalk of the 3 mm trace](channel.png)
 
 The channel plot is drawn by `make plots` from the channel model at tt with 50 ohm ports, not from a sign-off run.
 
 ## Wire-load study
 
-No analog block of the lane is drawn on ASAP7, so the layout's wires are estimated: every local net carries cwire (0.15 fF), and the clock distribution `ckdist` carries the wire R and C per length of the flow's layer settings. The study runs every bench that has corners once more with both doubled (`make wire-study`: cwire = 0.3 fF, and ckdist scales its wire R and C with cwire), the interpolator first, and sets each margin beside its figure at normal wires. The logic and reset benches are cycle-based RTL and have no wire loads, so they are not part of it.
+No analog block of the lane is drawn on ASAP7, so the layout's wires are estimated: every local net carries cwire (0.15 fF), and the clock distribution `ckdist` carries the wire R and C per length of the flow's layer settings. The study runs the interp, lane, model, slicer and rxdig benches once more with both doubled (`make wire-study`: cwire = 0.3 fF, and ckdist scales its wire R and C with cwire), the interpolator first, and sets each margin beside its figure at normal wires. The logic and reset benches are cycle-based RTL and have no wire loads. The serial and spacing benches are not part of it yet.
 
 <!-- wire study: made by scripts/wire_study.py (make wire-study), do not edit -->
-Normal wires: signoff run of commit 3828a55 in .ci/run on a clean clone. Doubled wires (cwire = 0.3 fF and the wire R and C of ckdist doubled): make wire-study at commit 3828a55.
+Normal wires: sign-off run of commit 22e968b. Doubled wires (cwire = 0.3 fF and the wire R and C of ckdist doubled): make wire-study at commit d79c4f1.
 All figures are from the schematic benches, except the model rows, which come from the link model built on the same run's characterisation.
 
 | figure | corner | normal | doubled | change |
 |---|---|---|---|---|
-| interpolator largest step (ps) | tt | 2.195 | 2.181 | -0.0141 |
-| interpolator largest step (ps) | ss | 2.287 | 2.746 | +0.4586 |
-| interpolator largest step (ps) | ff | 2.611 | 2.557 | -0.0536 |
-| interpolator smallest step (ps) | tt | 1.745 | 1.784 | +0.0388 |
-| interpolator smallest step (ps) | ss | 1.595 | 0.9515 | -0.6431 |
-| interpolator smallest step (ps) | ff | 1.522 | 1.532 | +0.01 |
+| interpolator largest step (ps) | tt | 2.216 | 2.115 | -0.1018 |
+| interpolator largest step (ps) | ss | 2.215 | 2.512 | +0.2968 |
+| interpolator largest step (ps) | ff | 2.613 | 2.601 | -0.0125 |
+| interpolator smallest step (ps) | tt | 1.734 | 1.784 | +0.0506 |
+| interpolator smallest step (ps) | ss | 1.656 | 1.142 | -0.5137 |
+| interpolator smallest step (ps) | ff | 1.423 | 1.488 | +0.0655 |
 | interpolator glitch edges | tt | 0 | 0 | +0 |
-| interpolator glitch edges | ss | 0 | 1 | +1 |
+| interpolator glitch edges | ss | 0 | 0 | +0 |
 | interpolator glitch edges | ff | 0 | 0 | +0 |
 | ckbuf margin (ratio) | tt | 32.03 | 25.62 | -6.41 |
 | ckbuf margin (ratio) | ss | 6.738 | 5.121 | -1.617 |
-| ckbuf margin (ratio) | ff | 64.24 | 64.23 | -0.008 |
+| ckbuf margin (ratio) | ff | 64.23 | 64.23 | +0.001 |
 | lane errors | tt | 0 | 0 | +0 |
-| lane errors | ss | 0 | failed |  |
+| lane errors | ss | 0 | 35 | +35 |
 | lane errors | ff | 0 | 0 | +0 |
 | lane bits compared | tt | 136 | 136 | +0 |
-| lane bits compared | ss | 136 | failed |  |
+| lane bits compared | ss | 136 | 136 | +0 |
 | lane bits compared | ff | 136 | 136 | +0 |
-| eye height (mV) | tt | 595.5 | 580.6 | -14.9 |
-| eye height (mV) | ss | 438.8 | failed |  |
-| eye height (mV) | ff | 720.9 | 698.4 | -22.5 |
-| eye width (UI) | tt | 0.875 | 0.8438 | -0.0312 |
-| eye width (UI) | ss | 0.7031 | failed |  |
-| eye width (UI) | ff | 0.9531 | 0.9219 | -0.0312 |
-| energy (pJ/bit) | tt | 0.2258 | 0.2444 | +0.0186 |
-| energy (pJ/bit) | ss | 0.1889 | failed |  |
-| energy (pJ/bit) | ff | 0.2722 | 0.295 | +0.0228 |
-| code offset (codes) | tt | 0 | 0 | +0 |
-| code offset (codes) | ss | 0 | failed |  |
-| code offset (codes) | ff | -1 | 1 | +2 |
-| sampling offset (UI) | tt | -0.03427 | -0.03725 | -0.00298 |
-| sampling offset (UI) | ss | -0.05626 | failed |  |
-| sampling offset (UI) | ff | -0.05314 | 0.01069 | +0.06383 |
-| model timing margin (UI) | tt | 0.5794 | 0.5196 | -0.05972 |
-| model timing margin (UI) | ss | 0.3441 | failed |  |
-| model timing margin (UI) | ff | 0.6006 | 0.5575 | -0.04308 |
-| model lock (words) | tt | 81 | 81 | +0 |
-| model lock (words) | ss | 99 | failed |  |
-| model lock (words) | ff | 89 | 58 | -31 |
-| slicer residual offset (mV) | tt | 3.25 | 2.75 | -0.5 |
-| slicer residual offset (mV) | ss | 3.75 | 2.75 | -1 |
-| slicer residual offset (mV) | ff | 2.25 | 2.25 | +0 |
-| vote setup slack (ps) | tt | 53.7 | 36.9 | -16.8 |
-| vote setup slack (ps) | ss | 38 | -7.3 | -45.3 |
-| vote setup slack (ps) | ff | 62.6 | 51.9 | -10.7 |
-| vote hold slack (ps) | tt | 52.2 | 58.6 | +6.4 |
-| vote hold slack (ps) | ss | 58.2 | 70 | +11.8 |
-| vote hold slack (ps) | ff | 46.5 | 52.7 | +6.2 |
+| eye height (mV) | tt | 640 | 598.6 | -41.4 |
+| eye height (mV) | ss | 425.4 | failed |  |
+| eye height (mV) | ff | 731.4 | 732.1 | +0.7 |
+| eye width (UI) | tt | 0.9062 | 0.8906 | -0.0156 |
+| eye width (UI) | ss | 0.7969 | failed |  |
+| eye width (UI) | ff | 0.9375 | 0.9531 | +0.0156 |
+| energy (pJ/bit) | tt | 0.2345 | 0.2531 | +0.0186 |
+| energy (pJ/bit) | ss | 0.1966 | failed |  |
+| energy (pJ/bit) | ff | 0.2806 | 0.3039 | +0.0233 |
+| code offset (codes) | tt | 2 | -1 | -3 |
+| code offset (codes) | ss | -1 | failed |  |
+| code offset (codes) | ff | -2 | 1 | +3 |
+| sampling offset (UI) | tt | 0.03783 | -0.06517 | -0.103 |
+| sampling offset (UI) | ss | -0.07773 | failed |  |
+| sampling offset (UI) | ff | -0.0557 | 0.01337 | +0.06907 |
+| model timing margin (UI) | tt | 0.2632 | 0.2301 | -0.03311 |
+| model timing margin (UI) | ss | -0.04328 | -0.004612 | +0.03866 |
+| model timing margin (UI) | ff | 0.3176 | 0.2897 | -0.02789 |
+| model lock (words) | tt | 2500 | 2500 | +0 |
+| model lock (words) | ss | 2500 | 137 | -2363 |
+| model lock (words) | ff | 2500 | 67 | -2433 |
+| slicer residual offset (mV) | tt | 4.25 | 2.75 | -1.5 |
+| slicer residual offset (mV) | ss | 4.75 | 2.75 | -2 |
+| slicer residual offset (mV) | ff | 3.25 | 2.75 | -0.5 |
+| vote setup slack (ps) | tt | 57.8 | 41.2 | -16.6 |
+| vote setup slack (ps) | ss | 43.9 | 18.3 | -25.6 |
+| vote setup slack (ps) | ff | 65.9 | 55.3 | -10.6 |
+| vote hold slack (ps) | tt | 47.5 | 53.9 | +6.4 |
+| vote hold slack (ps) | ss | 52.8 | 63.6 | +10.8 |
+| vote hold slack (ps) | ff | 42.3 | 48.5 | +6.2 |
 
 Runs that gave no figure:
 
 - lane at ss with doubled wires: run failed or stopped before this figure
-- model at ss with doubled wires: run failed or stopped before this figure
 <!-- end of wire study -->
 
 ![Change of each margin with doubled wires](wire_study.png)
 
-At tt and ff every margin holds with the wires doubled: the eye loses 15 to 23 mV and half a code of width, the model's timing margin 0.04 to 0.06 UI, and the energy rises by about 8 %. The slow corner is where the doubled wires break the lane:
+At tt and ff the doubled wires cost the lane little. The eye at tt loses 41 mV and a sixty-fourth of a UI, the ff eye is unchanged, the energy rises by about 8 %, and the model's timing margin falls by 0.03 UI. The lock and timing margin rows miss with normal wires as well (see `signoff/pending`), so their doubled figures say little about the wires. The slow corner is where the doubled wires break the lane:
 
-- The vote retiming flop before the deserialiser misses its setup by 7.3 ps, and the `rxdig` bench reads 28 wrong outputs. Both the phase detector's delay (34 to 48 ps) and the flop's own setup time grow.
-- The clock sweep of the `lane` and `model` benches loses clkd0 edges at code 32 and stops, so neither has a figure at ss. In the `interp` bench, whose distribution is driven from the bench's pulse sources, the smallest step falls to 0.95 ps, ckbuf's margin to 5.1 and one glitch edge is counted.
+- The serialiser fails. The lane bench reads 35 errors in 136 bits, because the serialiser's own output already differs from the PRBS7 pattern in 37 of 138 bits, with its crossings spread over 23.7 ps. The `serial` bench is not part of the study. Run alone at ss with doubled wires on commit d79c4f1, it finds the nominal words nowhere on the line. Which of ser4, ser2 and txdiv fails has not been traced.
+- The clock sweep now completes, and rxdig, the interpolator and the slicer search hold. The vote setup slack falls to 18.3 ps and the smallest interpolator step to 1.14 ps.
 
 These failures are listed in `signoff/pending` (wire_study_ss). The lane's own rows at normal wires are not affected.
 
@@ -340,7 +370,7 @@ The table below is generated from the sign-off run that it names. `doc/flow_rout
 ![Routed logic](flow_routed.png)
 
 <!-- flow: made by scripts/datasheet.py (make datasheet), do not edit -->
-Run: signoff run of commit d9288f6 in .ci/run on a clean clone.
+Run: sign-off run of commit 22e968b.
 
 | figure | value | unit | limit | status |
 |---|---|---|---|---|
@@ -360,6 +390,6 @@ Run: signoff run of commit d9288f6 in .ci/run on a clean clone.
 | hold buffers in the top | 261 | cells |  | printed by the flow bench |
 | total power, slow corner (vectorless) | 44.54 | mW |  | printed by the flow bench |
 | total power, fast corner (vectorless) | 73.72 | mW |  | printed by the flow bench |
-| flow run time, lane and top | 1052 | s |  | printed by the flow bench |
-| flow CPU time, lane and top | 4313 | s |  | printed by the flow bench |
+| flow run time, lane and top | 1079 | s |  | printed by the flow bench |
+| flow CPU time, lane and top | 4005 | s |  | printed by the flow bench |
 <!-- end of flow -->
