@@ -333,9 +333,8 @@ installs, build and `make test` 3.0 minutes, the spec check 33.2 and the
 four planted faults 17.6. Its verdict was SIGNOFF FAIL, because the planted
 driver slice slip could not be judged while the clean timing margin misses
 at ss. That fault is now listed in `signoff/pending`, which makes the same
-figures SIGNOFF OPEN; the whole run was not repeated. The CPU minutes stayed
-at 367 only because the fault found nothing to judge. Its model runs took
-about 30 CPU minutes, so the like-for-like figure is near 397. The CPU grew against the 366 CPU minutes of the
+figures SIGNOFF OPEN; the whole run was not repeated. The fault still ran its model benches
+(16 minutes), so the 367 CPU minutes include them. The CPU grew against the 366 CPU minutes of the
 sign-off run of d9288f6 for two reasons. The lane and model benches'
 characterisation gained a 64 UI crosstalk window after a quiet reference in
 its sweep deck (21.4 to 27.3 ns), which took it from 6.6 to 6.8 CPU
