@@ -334,8 +334,8 @@ four planted faults 17.6. Its verdict was SIGNOFF FAIL, because the planted
 driver slice slip could not be judged while the clean timing margin misses
 at ss. That fault is now listed in `signoff/pending`, which makes the same
 figures SIGNOFF OPEN; the whole run was not repeated. The fault still ran its model benches
-(16 minutes), so the 367 CPU minutes include them. The CPU grew against the 366 CPU minutes of the
-sign-off run of d9288f6 for two reasons. The lane and model benches'
+(16 minutes), so the 367 CPU minutes include them. The whole run's CPU is level with the 366 CPU minutes of the sign-off
+run of d9288f6, but two parts grew. The lane and model benches'
 characterisation gained a 64 UI crosstalk window after a quiet reference in
 its sweep deck (21.4 to 27.3 ns), which took it from 6.6 to 6.8 CPU
 minutes a corner in that run to 7.1 to 8.0 in this one, and it runs twice a
