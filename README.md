@@ -332,8 +332,8 @@ whole run, from `/usr/bin/time`), on an otherwise idle 8-core machine:
 installs, build and `make test` 3.0 minutes, the spec check 33.2 and the
 four planted faults 17.6. Its verdict was SIGNOFF FAIL, because the planted
 driver slice slip could not be judged while the clean timing margin misses
-at ss. That fault is now listed in `signoff/pending`, which makes the same
-figures SIGNOFF OPEN; the whole run was not repeated. The fault still ran its model benches
+at ss. That fault is now listed in `signoff/pending`, with which the same
+figures would end in SIGNOFF OPEN, but the whole run was not repeated. The fault still ran its model benches
 (16 minutes), so the 367 CPU minutes include them. The whole run's CPU is level with the 366 CPU minutes of the sign-off
 run of d9288f6, but two parts grew. The lane and model benches'
 characterisation gained a 64 UI crosstalk window after a quiet reference in
