@@ -64,7 +64,7 @@ These are the ports of one lane as the lane testbench connects it (`spice/lane.s
 | `rst_tx` | in | 1 | | resets `txdiv` to a known phase |
 | `wb0` to `wb7` | in | 8 | `ck2tx` | transmit word (`tx_word` of the logic), true bits, into the serialiser's input register, which takes it on ck2's rising edge |
 | `ck2tx` | out | 1 | | 2 GHz transmit word clock to the logic (`clk_tx`), ck2 through `ck2port` and an estimated 100 um wire to the logic's clock pin |
-| `cki`, `ckq` | in | 1 each | | forwarded 8 GHz clocks, I and Q, at the clock lanes' drivers (their traces and receivers are inside `ckpath`) |
+| `cki`, `ckq` | in | 1 each | | forwarded 8 GHz clocks, I and Q, with CKQ a quarter period (31.25 ps) after CKI, at the clock lanes' drivers (their traces and receivers are inside `ckpath`) |
 | `vref` | in | analog | | slicer reference |
 | `cal` | in | 1 | `clk_core` | `rxfe` isolates the pad and ties the slicer input to `vref` |
 | `rst_rx` | in | 1 | | resets the `deser4` divider, retimed on the data clock |
